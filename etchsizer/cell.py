@@ -1,0 +1,104 @@
+"""A cell as data: transistor topology with widths, and the stick diagram that lays it out.
+
+The topology is the schematic (LVS reference); the stick is only a placement of the same
+devices (Euler-ordered gate columns per row, shared diffusion between neighbours, li1 tracks
+through the channel). LVS then proves that the drawn stick realises the topology.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from . import spec as S
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str            # "n" or "p"
+    d: str
+    g: str
+    s: str
+    w: float             # width of one finger, um
+    nf: int = 1          # fingers, drawn side by side with shared diffusion
+
+    @property
+    def total_w(self) -> float:
+        return round(self.w * self.nf, 6)
+
+
+@dataclass(frozen=True)
+class Stick:
+    """Rows read left to right: diffusion net, device name, diffusion net, device name, ...
+
+    Each device name stands for one finger. A `None` diffusion entry is a diffusion break.
+    Both rows have the same number of entries so that gate columns line up.
+    gate_contacts: net -> diffusion-column index where its poly contact sits in the channel.
+    channel_tracks: (net, first diffusion column, last diffusion column) li1 joins.
+    """
+    n_row: tuple
+    p_row: tuple
+    gate_contacts: dict
+    channel_tracks: tuple = ()
+
+
+@dataclass(frozen=True)
+class Cell:
+    func: str                    # e.g. "inv_1": kit-style function_drive name
+    inputs: tuple
+    outputs: tuple
+    logic: dict                  # output -> Verilog expression of the inputs
+    devices: tuple
+    stick: Stick
+    pfet: str = "pfet"           # "pfet" (hvt, default) or an option name from the spec
+    notes: str = ""
+
+    @property
+    def name(self) -> str:
+        return S.cell_name(self.func)
+
+    @property
+    def ports(self) -> tuple:
+        sup = S.spec()["library"]["supplies"]
+        return (*self.inputs, *self.outputs, sup["power"], sup["ground"], sup["nwell"], sup["pwell"])
+
+    def device(self, name: str) -> Device:
+        for dev in self.devices:
+            if dev.name == name:
+                return dev
+        raise KeyError(f"{self.name}: stick names device '{name}', which the topology lacks")
+
+    def validate(self) -> "Cell":
+        for dev in self.devices:
+            check_width(self.name, dev)
+        return self
+
+
+def check_width(cell: str, dev: Device) -> None:
+    """Widths must be on the 5 nm grid and at least the template minimum for the device kind."""
+    devs = S.spec()["devices"]
+    kind = {"n": "nfet", "p": "pfet"}.get(dev.kind)
+    if kind is None:
+        raise S.SpecError(f"{cell}: device {dev.name} has kind '{dev.kind}', not 'n' or 'p'")
+    w_min = devs[kind]["w_min"]
+    if dev.w < w_min - 1e-9:
+        raise S.SpecError(f"{cell}: device {dev.name} ({kind}) width {dev.w} um is below "
+                          f"the minimum {w_min} um")
+    if not S.on_grid(dev.w, devs["width_grid"]):
+        raise S.SpecError(f"{cell}: device {dev.name} ({kind}) width {dev.w} um is off the "
+                          f"{devs['width_grid']} um grid")
+    if dev.nf < 1 or int(dev.nf) != dev.nf:
+        raise S.SpecError(f"{cell}: device {dev.name} has nf={dev.nf}; fingers must be a whole number >= 1")
+
+
+def model_name(kind: str, w: float, pfet_option: str = "pfet") -> str:
+    """Model a device of this kind and finger width is netlisted as (Magic's extraction names)."""
+    devs = S.spec()["devices"]
+    if kind == "n":
+        nfet = devs["nfet"]
+        return nfet["special_model"] if w < nfet["special_below"] - 1e-9 else nfet["model"]
+    pfet = devs["pfet"]
+    if pfet_option == "pfet":
+        return pfet["model"]
+    if pfet_option not in pfet["options"]:
+        raise S.SpecError(f"unknown pfet option '{pfet_option}'; the spec has {sorted(pfet['options'])}")
+    return pfet["options"][pfet_option]

@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# Make the project's venv (.venv, Python 3.11 or 3.12) and check the EDA tools it drives.
+# Works with an empty HOME: pyenv shims are bypassed and pip's cache goes to a temp folder.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+find_python() {
+  for py in python3.12 python3.11 /root/.pyenv/versions/3.12*/bin/python3 \
+            /root/.pyenv/versions/3.11*/bin/python3 /usr/bin/python3.12 /usr/bin/python3.11; do
+    if command -v "$py" >/dev/null 2>&1 && \
+       "$py" -c 'import sys; sys.exit(0 if (3, 11) <= sys.version_info[:2] < (3, 13) else 1)' 2>/dev/null; then
+      command -v "$py"; return 0
+    fi
+  done
+  return 1
+}
+
+need_apt=()
+for tool in magic netgen klayout ngspice iverilog yosys openroad sta; do
+  command -v "$tool" >/dev/null 2>&1 || need_apt+=("$tool")
+done
+if ((${#need_apt[@]})); then
+  # Only Icarus comes from Debian here; the others are part of the machine image.
+  if [[ " ${need_apt[*]} " == *" iverilog "* ]] && command -v apt-get >/dev/null; then
+    apt-get update -qq && apt-get install -y -qq iverilog
+  fi
+  for tool in "${need_apt[@]}"; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed" >&2; exit 1; }
+  done
+fi
+
+if [[ ! -x .venv/bin/python ]] || ! .venv/bin/python -c 'import hdl21, gdstk, klayout' 2>/dev/null; then
+  PY=$(find_python) || { echo "setup: no Python 3.11 or 3.12 found (Hdl21 refuses 3.13)" >&2; exit 1; }
+  echo "setup: venv from $PY"
+  "$PY" -m venv .venv
+  export PIP_CACHE_DIR=${PIP_CACHE_DIR:-${TMPDIR:-/tmp}/etchsizer-pip-cache}
+  .venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+  .venv/bin/pip install -q --disable-pip-version-check --no-deps -e .
+fi
+.venv/bin/python -m etchsizer.models   # trimmed model library, outside the repository
+echo "setup: ok"
