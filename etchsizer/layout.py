@@ -1,0 +1,408 @@
+"""Stick diagram -> GDS on the sky130_fd_sc_hd template (gdstk).
+
+Geometry model, left to right: diffusion-contact columns and gate columns alternate at the
+spec's column pitch. n diffusion hangs down from `ndiff_top`, p diffusion rises from
+`pdiff_bottom`; between them runs the channel (npc band) that holds the poly gate contacts
+and the li1 tracks joining columns. Rail nets strap straight to the li1 rails; a column whose
+n and p nets are the same non-rail net straps through the channel.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from . import spec as S
+from .cell import Cell
+
+NM = 1e-3   # one nanometre in um
+
+
+def _r(v: float) -> float:
+    """Snap to the manufacturing grid (every vertex we write is on it)."""
+    return S.snap(v)
+
+
+@dataclass
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str | None = None
+
+    def __post_init__(self):
+        self.x0, self.y0, self.x1, self.y1 = (_r(v) for v in (self.x0, self.y0, self.x1, self.y1))
+        if self.x1 - self.x0 < NM or self.y1 - self.y0 < NM:
+            raise ValueError(f"empty {self.layer} rectangle {self}")
+
+    def contains(self, x: float, y: float, margin: float = 0.0) -> bool:
+        return (self.x0 + margin - 1e-9 <= x <= self.x1 - margin + 1e-9 and
+                self.y0 + margin - 1e-9 <= y <= self.y1 - margin + 1e-9)
+
+    def gap(self, other: "Rect") -> float:
+        """Edge-to-edge distance (0 when touching or overlapping)."""
+        dx = max(other.x0 - self.x1, self.x0 - other.x1, 0.0)
+        dy = max(other.y0 - self.y1, self.y0 - other.y1, 0.0)
+        return math.hypot(dx, dy)
+
+
+class StickError(ValueError):
+    """The stick diagram cannot be drawn legally on this template."""
+
+
+@dataclass
+class Drawing:
+    cell: Cell
+    width: float
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)    # (layer, text, x, y)
+    pins: dict = field(default_factory=dict)       # net -> Rect on li1_pin / met1_pin
+
+    def add(self, layer, x0, y0, x1, y1, net=None) -> Rect:
+        rect = Rect(layer, x0, y0, x1, y1, net)
+        self.rects.append(rect)
+        return rect
+
+    def on(self, layer: str) -> list:
+        return [r for r in self.rects if r.layer == layer]
+
+
+# --------------------------------------------------------------------------- template numbers
+def _t():
+    sp = S.spec()
+    return sp["template"], sp["stick"], sp["rules"]
+
+
+def column_x(index: int) -> float:
+    """x of entry `index` of a stick row (even: diffusion column, odd: gate column)."""
+    _, st, _ = _t()
+    return _r(st["first_column_x"] + index * st["column_pitch"])
+
+
+def finger_limits() -> dict:
+    """Largest finger width per row kind that keeps the gate's end-caps inside the row."""
+    tpl, st, ru = _t()
+    n_bottom = max(ru["diff_edge_margin"], ru["poly_edge_margin"] + ru["poly_endcap"])
+    p_top = tpl["row_height"] - max(ru["diff_edge_margin"], ru["poly_edge_margin"] + ru["poly_endcap"],
+                                    ru["hvtp_gate_enclosure"])
+    return {"n": _r(st["ndiff_top"] - n_bottom), "p": _r(p_top - st["pdiff_bottom"])}
+
+
+def diff_span(kind: str, w: float) -> tuple:
+    _, st, _ = _t()
+    if kind == "n":
+        return _r(st["ndiff_top"] - w), st["ndiff_top"]
+    return st["pdiff_bottom"], _r(st["pdiff_bottom"] + w)
+
+
+def cell_width(cell: Cell) -> float:
+    tpl, _, ru = _t()
+    last = column_x(len(cell.stick.n_row) - 1)
+    reach = last + ru["licon_size"] / 2 + ru["licon_diff_enclosure"] + ru["diff_edge_margin"]
+    site = tpl["site"]["width"]
+    return _r(math.ceil(reach / site - 1e-9) * site)
+
+
+# --------------------------------------------------------------------------- checks on the stick
+def check_stick(cell: Cell) -> None:
+    st = cell.stick
+    if len(st.n_row) != len(st.p_row) or len(st.n_row) % 2 == 0:
+        raise StickError(f"{cell.name}: stick rows must have equal, odd length (net, dev, net, ...)")
+    limits = finger_limits()
+    for row, kind in ((st.n_row, "n"), (st.p_row, "p")):
+        for i in range(1, len(row), 2):
+            if row[i] is None:
+                continue
+            dev = cell.device(row[i])
+            if dev.kind != kind:
+                raise StickError(f"{cell.name}: device {dev.name} ({dev.kind}) sits in the {kind} row")
+            if dev.w > limits[kind] + 1e-9:
+                raise StickError(f"{cell.name}: device {dev.name} finger width {dev.w} um exceeds the "
+                                 f"{limits[kind]} um a {kind} row holds; use more fingers")
+            terminals = {row[i - 1], row[i + 1]}
+            if terminals != {dev.d, dev.s}:
+                raise StickError(f"{cell.name}: finger of {dev.name} at column {i} joins {sorted(map(str, terminals))}, "
+                                 f"but the device connects {dev.d} and {dev.s}")
+    for dev in cell.devices:
+        fingers = sum(1 for row in (st.n_row, st.p_row) for e in row[1::2] if e == dev.name)
+        if fingers != dev.nf:
+            raise StickError(f"{cell.name}: device {dev.name} has nf={dev.nf} but the stick draws {fingers} fingers")
+
+
+# --------------------------------------------------------------------------- drawing
+def draw(cell: Cell) -> Drawing:
+    check_stick(cell)
+    d = Drawing(cell=cell, width=cell_width(cell))
+    _template(d)
+    _rows(d)
+    _gates(d)
+    _channel_tracks(d)
+    _pins(d)
+    _check_li_spacing(d)
+    return d
+
+
+def _template(d: Drawing) -> None:
+    tpl, _, ru = _t()
+    sup = S.spec()["library"]["supplies"]
+    w, h = d.width, tpl["row_height"]
+    d.add("boundary", 0, 0, w, h)
+    d.add("areaid_sc", 0, 0, w, h)
+    ov = tpl["nwell"]["x_overhang"]
+    d.add("nwell", -ov, tpl["nwell"]["y"][0], w + ov, tpl["nwell"]["y"][1])
+    d.add("nsdm", 0, tpl["nsdm"]["y"][0], w, tpl["nsdm"]["y"][1])
+    d.add("psdm", 0, tpl["psdm"]["y"][0], w, tpl["psdm"]["y"][1])
+    if d.cell.pfet == "pfet":      # hvt pfets are the default device
+        d.add("hvtp", 0, tpl["hvtp"]["y"][0], w, tpl["hvtp"]["y"][1])
+    d.add("npc", 0, tpl["npc"]["y"][0], w, tpl["npc"]["y"][1])
+    for rail in (sup["ground"], sup["power"]):
+        y0, y1 = tpl["rail_met1"][rail]
+        d.add("met1", 0, y0, w, y1, rail)
+        d.pins[rail] = d.add("met1_pin", 0, y0, w, y1, rail)
+        ly0, ly1 = tpl["rail_li1"][rail]
+        d.add("li1", 0, ly0, w, ly1, rail)
+        yc = (ly0 + ly1) / 2
+        half = ru["mcon_size"] / 2
+        x = tpl["pin_grid"]["x0"]
+        while x + half + ru["li_edge_margin"] <= w + 1e-9:
+            d.add("mcon", x - half, yc - half, x + half, yc + half, rail)
+            x += tpl["rail_mcon_pitch"]
+        d.labels.append(("met1_label", rail, _r(w / 2), _r((y0 + y1) / 2)))
+    d.labels.append(("nwell_label", sup["nwell"], _r(w / 2), _r(sum(tpl["nwell"]["y"]) / 2)))
+    d.labels.append(("pwell_label", sup["pwell"], _r(w / 2), 0.0))
+
+
+def _row_rail(kind: str) -> str:
+    sup = S.spec()["library"]["supplies"]
+    return sup["ground"] if kind == "n" else sup["power"]
+
+
+def _column_span(cell: Cell, row: tuple, kind: str, col: int):
+    """y-span of diffusion under diffusion column `col` (entry 2*col), or None if undrawn."""
+    spans = []
+    for gi in (2 * col - 1, 2 * col + 1):
+        if 0 <= gi < len(row) and row[gi] is not None:
+            spans.append(diff_span(kind, cell.device(row[gi]).w))
+    if not spans or row[2 * col] is None:
+        return None
+    return max(s[0] for s in spans), min(s[1] for s in spans)   # inside every neighbour
+
+
+def _licon_stack(y0: float, y1: float) -> list:
+    """Centres of as many licons as fit in [y0, y1] (licon edges included), centred."""
+    _, _, ru = _t()
+    size, pitch = ru["licon_size"], ru["licon_size"] + ru["licon_space"]
+    if y1 - y0 < size - 1e-9:
+        return []
+    count = int((y1 - y0 - size) / pitch + 1e-9) + 1
+    first = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    return [_r(first + k * pitch) for k in range(count)]
+
+
+def _rows(d: Drawing) -> None:
+    cell = d.cell
+    tpl, st, ru = _t()
+    enc, enc_dir = ru["licon_diff_enclosure"], ru["licon_diff_enclosure_dir"]
+    half = ru["licon_size"] / 2
+    li_enc = ru["li_licon_enclosure_dir"]
+    rail_li = tpl["rail_li1"]
+    for kind, row in (("n", cell.stick.n_row), ("p", cell.stick.p_row)):
+        # diffusion: one rectangle per finger, reaching over both contact columns
+        for gi in range(1, len(row), 2):
+            if row[gi] is None:
+                continue
+            y0, y1 = diff_span(kind, cell.device(row[gi]).w)
+            for col in (gi - 1, gi + 1):
+                if row[col] is None:
+                    raise StickError(f"{cell.name}: finger at column {gi} meets a diffusion break")
+            d.add("diff", column_x(gi - 1) - half - enc, y0, column_x(gi + 1) + half + enc, y1)
+        # contacts and li1 straps
+        for col in range(0, len(row), 2):
+            span = _column_span(cell, row, kind, col // 2)
+            if span is None:
+                continue
+            net, x = row[col], column_x(col)
+            lo, hi = span[0] + enc_dir, span[1] - enc_dir
+            if net != _row_rail(kind):      # keep non-rail li clear of the rail's li
+                if kind == "n":
+                    lo = max(lo, rail_li[_row_rail("n")][1] + ru["li_space"] + li_enc)
+                else:
+                    hi = min(hi, rail_li[_row_rail("p")][0] - ru["li_space"] - li_enc)
+            centres = _licon_stack(lo, hi)
+            if not centres:
+                raise StickError(f"{cell.name}: no room for a contact on {net} at column {col} ({kind} row)")
+            for yc in centres:
+                d.add("licon", x - half, yc - half, x + half, yc + half, net)
+            s0, s1 = centres[0] - half - li_enc, centres[-1] + half + li_enc
+            if net == _row_rail(kind):
+                s0, s1 = (rail_li[net][0], s1) if kind == "n" else (s0, rail_li[net][1])
+            d.add("li1", x - ru["li_width"] / 2, s0, x + ru["li_width"] / 2, s1, net)
+        # straps through the channel where n and p share a non-rail net
+    for col in range(0, len(cell.stick.n_row), 2):
+        n_net, p_net = cell.stick.n_row[col], cell.stick.p_row[col]
+        if n_net is not None and n_net == p_net and n_net not in (_row_rail("n"), _row_rail("p")):
+            x = column_x(col)
+            straps = [r for r in d.on("li1") if r.net == n_net and abs((r.x0 + r.x1) / 2 - x) < 1e-6]
+            y0, y1 = min(r.y0 for r in straps), max(r.y1 for r in straps)
+            d.add("li1", x - ru["li_width"] / 2, y0, x + ru["li_width"] / 2, y1, n_net)
+
+
+def _gate_net(cell: Cell, gi: int) -> dict:
+    """Gate nets at gate column gi, per row kind."""
+    nets = {}
+    for kind, row in (("n", cell.stick.n_row), ("p", cell.stick.p_row)):
+        if row[gi] is not None:
+            nets[kind] = cell.device(row[gi]).g
+    return nets
+
+
+def _gates(d: Drawing) -> None:
+    cell = d.cell
+    _, st, ru = _t()
+    pw = ru["poly_width"] / 2
+    for gi in range(1, len(cell.stick.n_row), 2):
+        nets = _gate_net(cell, gi)
+        x = column_x(gi)
+        spans = {k: diff_span(k, cell.device((cell.stick.n_row if k == "n" else cell.stick.p_row)[gi]).w)
+                 for k in nets}
+        if len(set(nets.values())) == 1:          # one poly line across both rows
+            y0 = min(s[0] for s in spans.values()) - ru["poly_endcap"]
+            y1 = max(s[1] for s in spans.values()) + ru["poly_endcap"]
+            d.add("poly", x - pw, y0, x + pw, y1, next(iter(nets.values())))
+        else:
+            raise StickError(f"{cell.name}: split gates at column {gi} ({nets}) are not drawable yet")
+    cy0, cy1 = st["gate_contact_y"]
+    half = ru["licon_size"] / 2
+    for net, col in cell.stick.gate_contacts.items():
+        x = column_x(2 * col)
+        for gi in (2 * col - 1, 2 * col + 1):       # neighbouring poly must be this net
+            if 0 < gi < len(cell.stick.n_row) and set(_gate_net(cell, gi).values()) - {net}:
+                raise StickError(f"{cell.name}: contact of {net} at column {2 * col} sits beside another gate")
+        if any(r.layer == "li1" and r.x0 < x < r.x1 and r.y0 < cy1 and r.y1 > cy0 for r in d.rects):
+            raise StickError(f"{cell.name}: contact of {net} at column {2 * col} lands on a channel strap")
+        d.add("licon", x - half, cy0, x + half, cy1, net)
+        pe, pe_dir = ru["licon_poly_enclosure"], ru["licon_poly_enclosure_dir"]
+        pad = d.add("poly", x - half - pe, cy0 - pe_dir, x + half + pe, cy1 + pe_dir, net)
+        le = ru["li_licon_enclosure_dir"]      # along x: the channel is too low for it along y
+        d.add("li1", x - half - le, cy0, x + half + le, cy1, net)
+        gate_xs = [column_x(gi) for gi in range(1, len(cell.stick.n_row), 2) if net in _gate_net(cell, gi).values()]
+        x0, x1 = min(gate_xs + [pad.x0 + pw]) - pw, max(gate_xs + [pad.x1 - pw]) + pw
+        d.add("poly", x0, pad.y0, x1, pad.y1, net)         # bar joining every finger of this gate
+
+
+def _channel_tracks(d: Drawing) -> None:
+    cell = d.cell
+    _, st, ru = _t()
+    y0, y1 = st["channel_li_y"]
+    for net, c0, c1 in cell.stick.channel_tracks:
+        for col in range(c0, c1 + 1):
+            entries = {cell.stick.n_row[2 * col], cell.stick.p_row[2 * col]}
+            through = [r for r in d.on("li1") if r.net not in (net, None) and r.x0 <= column_x(2 * col) <= r.x1
+                       and r.y0 < y1 and r.y1 > y0]
+            if through:
+                raise StickError(f"{cell.name}: track {net} crosses {through[0].net} at column {2 * col}")
+            if col in (c0, c1) and net not in entries:
+                raise StickError(f"{cell.name}: track {net} ends on column {2 * col}, which is not {net}")
+        hw = ru["li_width"] / 2
+        d.add("li1", column_x(2 * c0) - hw, y0, column_x(2 * c1) + hw, y1, net)
+
+
+def _grid_points(d: Drawing):
+    tpl, _, _ = _t()
+    g = tpl["pin_grid"]
+    xs = [_r(g["x0"] + k * g["dx"]) for k in range(int(d.width / g["dx"]) + 1) if g["x0"] + k * g["dx"] < d.width]
+    ys = [_r(g["y0"] + k * g["dy"]) for k in range(int(tpl["row_height"] / g["dy"]) + 1)
+          if g["y0"] + k * g["dy"] < tpl["row_height"]]
+    return xs, ys
+
+
+def _pins(d: Drawing) -> None:
+    """Each signal pin is its net's li1, plus a tab reaching a routing-grid point if none is covered."""
+    cell = d.cell
+    _, st, ru = _t()
+    xs, ys = _grid_points(d)
+    hw = ru["li_width"] / 2
+    for net in (*cell.inputs, *cell.outputs):
+        shapes = [r for r in d.on("li1") if r.net == net]
+        if not shapes:
+            raise StickError(f"{cell.name}: pin {net} has no li1")
+        hit = [(x, y) for r in shapes for x in xs for y in ys if r.contains(x, y, hw)]
+        if not hit:
+            hit = [_pin_tab(d, net, shapes, xs, ys)]
+        best = min(hit, key=lambda p: (abs(p[1] - sum(st["channel_li_y"]) / 2), p[0]))
+        shapes = [r for r in d.on("li1") if r.net == net]
+        for r in shapes:
+            d.add("li1_pin", r.x0, r.y0, r.x1, r.y1, net)
+        d.pins[net] = shapes
+        d.labels.append(("li1_label", net, best[0], best[1]))
+
+
+def _pin_tab(d: Drawing, net: str, shapes: list, xs: list, ys: list):
+    """Extend the net's li1 sideways in the channel to the nearest clear routing-grid point."""
+    _, st, ru = _t()
+    hw = ru["li_width"] / 2
+    yc = min(ys, key=lambda y: abs(y - sum(st["channel_li_y"]) / 2))
+    reach = [r for r in shapes if r.y0 < yc + hw and r.y1 > yc - hw]
+    others = [r for r in d.on("li1") if r.net != net]
+    for x in sorted(xs, key=lambda x: min(abs(x - (r.x0 + r.x1) / 2) for r in reach)):
+        for r in reach:
+            tab = Rect("li1", min(x - hw, r.x0), yc - hw, max(x + hw, r.x1), yc + hw, net)
+            if tab.x0 >= ru["li_edge_margin"] - 1e-9 and tab.x1 <= d.width - ru["li_edge_margin"] + 1e-9 \
+                    and all(tab.gap(o) >= ru["li_space"] - 1e-9 for o in others):
+                d.rects.append(tab)
+                return x, yc
+    raise StickError(f"{d.cell.name}: pin {net} cannot reach a routing-grid point")
+
+
+def _check_li_spacing(d: Drawing) -> None:
+    """Different nets' li1 must keep li.3 apart; a short here is a stick error, not a DRC surprise."""
+    _, _, ru = _t()
+    li = [r for r in d.on("li1") if r.net]
+    for i, a in enumerate(li):
+        for b in li[i + 1:]:
+            if a.net != b.net and a.gap(b) < ru["li_space"] - 1e-9:
+                raise StickError(f"{d.cell.name}: li1 of {a.net} and {b.net} too close ({a.gap(b):.3f} um)")
+
+
+# --------------------------------------------------------------------------- output
+def to_gdstk(d: Drawing) -> gdstk.Cell:
+    gcell = gdstk.Cell(d.cell.name)
+    for r in d.rects:
+        lay, dt = S.layer(r.layer)
+        gcell.add(gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1), layer=lay, datatype=dt))
+    for lname, text, x, y in d.labels:
+        lay, dt = S.layer(lname)
+        gcell.add(gdstk.Label(text, (x, y), layer=lay, texttype=dt))
+    return gcell
+
+
+def write_gds(cell: Cell, path: Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(name=S.spec()["library"]["name"], unit=1e-6, precision=1e-9)
+    lib.add(to_gdstk(draw(cell)))
+    lib.write_gds(str(path))
+    return path
+
+
+def write_library(cells, path: Path) -> Path:
+    """All cells in one GDS file (what the flow and the LEF writer read)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(name=S.spec()["library"]["name"], unit=1e-6, precision=1e-9)
+    for cell in cells:
+        lib.add(to_gdstk(draw(cell)))
+    lib.write_gds(str(path))
+    return path
+
+
+if __name__ == "__main__":
+    import sys
+    from . import cells as C
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    for c in C.all_cells():
+        print(write_gds(c, out / f"{c.name}.gds"))
