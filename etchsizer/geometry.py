@@ -1,0 +1,31 @@
+"""Plain-text geometry digest of a drawn cell: the regression reference the tests regenerate.
+
+One line per shape, sorted, in nm integers, so a diff shows exactly what moved.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from . import layout as L
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "geometry"
+
+
+def digest(cell) -> str:
+    d = L.draw(cell)
+    nm = lambda v: int(round(v * 1000))
+    lines = [f"{r.layer} {nm(r.x0)} {nm(r.y0)} {nm(r.x1)} {nm(r.y1)} {r.net or '-'}" for r in d.rects]
+    lines += [f"label {lay} {text} {nm(x)} {nm(y)}" for lay, text, x, y in d.labels]
+    return f"# {cell.name} width {nm(d.width)} nm\n" + "\n".join(sorted(lines)) + "\n"
+
+
+def reference(cell) -> Path:
+    return CASES / f"{cell.name}.txt"
+
+
+if __name__ == "__main__":      # regenerate the references after an intended change
+    from . import cells as C
+    for c in C.all_cells():
+        reference(c).write_text(digest(c))
+        print(reference(c))
