@@ -235,6 +235,7 @@ def cache_root() -> Path:
     return Path(base) / "models"
 
 
+@functools.lru_cache(maxsize=None)
 def _key(kit_lib: Path) -> str:
     digest = hashlib.sha256()
     digest.update(str(kit_lib).encode())
@@ -253,7 +254,6 @@ def render(kit_lib: Path) -> str:
     return "\n".join(out)
 
 
-@functools.lru_cache(maxsize=None)
 def build(kit: str | None = None) -> Path:
     """Path of the trimmed library for this kit and spec, written first if missing."""
     kit_lib = S.kit(kit)["models"]
