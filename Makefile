@@ -19,6 +19,7 @@ cells: setup            ## draw every cell (GDS) and write its schematic
 signoff: cells          ## Magic + KLayout DRC in context, netgen LVS, RC extraction
 	$(PY) -m etchsizer.drc $(BUILD)/signoff
 	$(PY) -m etchsizer.lvs $(BUILD)/signoff
+	$(PY) -m etchsizer.extract $(BUILD)/signoff
 
 lib: signoff            ## LEF, Liberty (tt, ss) and Verilog views into views/
 	$(PY) -m etchsizer.lef

@@ -172,8 +172,13 @@ def _template(d: Drawing) -> None:
             d.add("mcon", x - half, yc - half, x + half, yc + half, rail)
             x += tpl["rail_mcon_pitch"]
         d.labels.append(("met1_label", rail, _r(w / 2), _r((y0 + y1) / 2)))
-    d.labels.append(("nwell_label", sup["nwell"], _r(w / 2), _r(sum(tpl["nwell"]["y"]) / 2)))
-    d.labels.append(("pwell_label", sup["pwell"], _r(w / 2), 0.0))
+    # Body terminals: a pin square under each label, without which Magic makes no port of them.
+    # VPB sits on the nwell over the VPWR rail, VNB on the substrate under the VGND rail.
+    x = tpl["pin_grid"]["x0"]
+    half = tpl["well_pin_half"]
+    for kind, net, y in (("nwell", sup["nwell"], tpl["row_height"]), ("pwell", sup["pwell"], 0.0)):
+        d.add(f"{kind}_pin", x - half, y - half, x + half, y + half, net)
+        d.labels.append((f"{kind}_label", net, x, y))
 
 
 def _row_rail(kind: str) -> str:

@@ -1,0 +1,222 @@
+"""LVS sign-off: Magic extraction vs the Hdl21 schematic through netgen, with every gate's edges."""
+import dataclasses
+import re
+
+import pytest
+
+from etchsizer import cells as C
+from etchsizer import damage as D
+from etchsizer import layout, lvs, netlist
+from etchsizer import spec as S
+from etchsizer.cell import model_name
+from etchsizer.cells.inv import inv
+
+CELLS = list(C.CATALOGUE)
+
+
+@pytest.fixture(scope="module")
+def lvs_dir(build_dir):
+    return build_dir / "lvs"
+
+
+@pytest.fixture(scope="module")
+def real(lvs_dir):
+    """LVS of each real cell; its extracted netlist is reused by the schematic-variant tests."""
+    out = {}
+    for f in CELLS:
+        cell = C.get(f)
+        gds = layout.write_gds(cell, lvs_dir / f / f"{cell.name}.gds")
+        out[f] = lvs.lvs(cell, gds, lvs_dir / f)
+    return out
+
+
+@pytest.mark.parametrize("func", CELLS)
+def test_cell_matches(real, func):
+    r = real[func]
+    assert r.ok, r.line()
+    assert [v.tag for v in r.verdicts] == ["kit", "fingers"] and all(v.ok for v in r.verdicts)
+    lvs.require_match(r)
+
+
+@pytest.mark.parametrize("func", CELLS)
+def test_body_terminals_are_ports(real, func):
+    sup = S.spec()["library"]["supplies"]
+    assert {sup["nwell"], sup["pwell"]} <= set(real[func].layout_ports), real[func].layout_ports
+
+
+@pytest.mark.parametrize("func", CELLS)
+def test_extracted_fingers_and_models(real, func):
+    cell = C.get(func)
+    want = {}
+    for dev in cell.devices:
+        m = model_name(dev.kind, dev.w, cell.pfet)
+        want[m] = want.get(m, 0) + dev.nf
+    assert real[func].layout_models == want
+
+
+# ------------------------------------------------------------------ narrow nfets under areaid.sc
+def _model_of(kind, r):
+    return [m for m in r.layout_models if ("nfet" in m) == (kind == "n")]
+
+
+def _narrow_widths():
+    devs = S.spec()["devices"]
+    limit, grid = devs["nfet"]["special_below"], devs["width_grid"]
+    return {"min": devs["nfet"]["w_min"], "just_below": round(limit - grid, 6), "at": limit}
+
+
+@pytest.mark.parametrize("which", ["min", "just_below", "at"])
+def test_special_nfet_threshold(lvs_dir, which):
+    """Magic names nfets under areaid.sc below a width special_nfet_01v8: model_name must agree on
+    both sides of the threshold, or the schematic and the extraction disagree."""
+    w = _narrow_widths()[which]
+    cell = inv(drive=1, wn=w).validate()
+    gds = layout.write_gds(cell, lvs_dir / f"narrow_{which}" / f"{cell.name}.gds")
+    r = lvs.lvs(cell, gds, lvs_dir / f"narrow_{which}")
+    assert _model_of("n", r) == [model_name("n", w)], f"w={w}: Magic extracts {_model_of('n', r)}"
+    assert r.ok, r.line()
+
+
+def test_special_nfet_named_plainly_fails(lvs_dir):
+    nfet = S.spec()["devices"]["nfet"]
+    cell = inv(drive=1, wn=_narrow_widths()["min"]).validate()
+    work = lvs_dir / "narrow_wrong"
+    gds = layout.write_gds(cell, work / f"{cell.name}.gds")
+    wrong = work / "wrong.spice"
+    wrong.write_text(netlist.spice(cell).replace(nfet["special_model"], nfet["model"]))
+    r = lvs.lvs(cell, gds, work, schematic=wrong)
+    assert not r.ok
+
+
+# ------------------------------------------------------------------ property tolerances
+def _variant(cell, kind, **changes):
+    devices = tuple(dataclasses.replace(d, **changes) if d.kind == kind else d for d in cell.devices)
+    return dataclasses.replace(cell, devices=devices)
+
+
+def _run_variant(real, func, name, schematic_text):
+    r0 = real[func]
+    path = r0.layout_spice.parent / f"{name}.spice"
+    path.write_text(schematic_text)
+    return lvs.lvs(C.get(func), None, r0.layout_spice.parent / name, schematic=path, layout=r0.layout_spice)
+
+
+def _tol(cell, kind, prop):
+    dev = next(d for d in cell.devices if d.kind == kind)
+    return lvs.kit_tolerances()[model_name(kind, dev.w, cell.pfet)][prop], dev
+
+
+EDGES = [(sign, inside) for sign in (+1, -1) for inside in (True, False)]
+
+
+@pytest.mark.parametrize("sign,inside", EDGES)
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("func", CELLS)
+def test_width_tolerance_edges(real, func, kind, sign, inside):
+    """Schematic finger width off by tol*w - 1 nm (passes) or tol*w + 5 nm (fails), each side.
+
+    tol is read from the kit's netgen setup (1 % for these FETs); netgen's relative difference
+    |a-b| / mean(a, b) is below tol for the first and above it for the second.
+    """
+    cell = C.get(func)
+    tol, dev = _tol(cell, kind, "w")
+    grid = S.spec()["grid"]
+    step = tol * dev.w - 0.001 if inside else tol * dev.w + grid
+    w = round(dev.w + sign * step, 6)
+    r = _run_variant(real, func, f"w_{kind}_{sign}_{inside}", netlist.spice(_variant(cell, kind, w=w)))
+    assert r.ok == inside, (w, r.problems)
+    if not inside:
+        assert any("Property errors" in p for p in r.problems), r.problems
+
+
+@pytest.mark.parametrize("sign,inside", EDGES)
+@pytest.mark.parametrize("func", CELLS)
+def test_length_tolerance_edges(real, func, sign, inside):
+    cell = C.get(func)
+    tol, _ = _tol(cell, "n", "l")
+    length = S.spec()["devices"]["length"]
+    step = tol * length - 0.001 if inside else tol * length + S.spec()["grid"]
+    text = re.sub(r"\bl='[0-9.]+'", f"l='{round(length + sign * step, 6)}'", netlist.spice(cell))
+    r = _run_variant(real, func, f"l_{sign}_{inside}", text)
+    assert r.ok == inside, r.problems
+
+
+@pytest.mark.parametrize("delta", [+1, -1])
+@pytest.mark.parametrize("func", CELLS)
+def test_finger_count_off_by_one_fails(real, func, delta):
+    cell = C.get(func)
+    dev = next(d for d in cell.devices if d.kind == "n")
+    r = _run_variant(real, func, f"m_{delta}", netlist.spice(_variant(cell, "n", nf=dev.nf + delta)))
+    assert not r.ok, r.problems
+
+
+def test_fingers_merged_into_one_wide_device_fails(real):
+    """inv_4's four 0.55 um fingers against one 2.2 um device: equal total width, so the kit setup
+    alone matches; the finger-exact run must not."""
+    func = "inv_4"
+    cell = C.get(func)
+    dev = next(d for d in cell.devices if d.kind == "n")
+    merged = _variant(cell, "n", w=dev.total_w, nf=1)
+    r = _run_variant(real, func, "merged", netlist.spice(merged))
+    kit, fingers = r.verdicts
+    assert kit.ok and not fingers.ok and not r.ok, r.problems
+
+
+# ------------------------------------------------------------------ damaged layouts
+DAMAGE = [
+    ("inv_1", "no_ndrain_contact", lambda c: D.drop_contacts(c, "Y", "n")),     # the only contact of Y's n drain
+    ("inv_1", "no_gate_contact", lambda c: D.drop_contacts(c, "A", "gate")),    # the only contact of A
+    ("inv_4", "no_gate_contact", lambda c: D.drop_contacts(c, "A", "gate")),
+    ("inv_4", "finger_drain_cut", lambda c: D.cut_strap(c, "Y", "n", -1)),      # one finger pair's drain cut off
+    ("inv_1", "drain_strap_cut", lambda c: D.cut_strap(c, "Y", "p", 0)),
+]
+
+
+@pytest.mark.parametrize("func,name,damage", DAMAGE, ids=[f"{f}-{n}" for f, n, _ in DAMAGE])
+def test_damaged_layout_fails(lvs_dir, func, name, damage):
+    cell = C.get(func)
+    work = lvs_dir / "damage" / f"{func}_{name}"
+    gds = D.write(damage(cell), work / f"{cell.name}.gds")
+    r = lvs.lvs(cell, gds, work)
+    assert not r.ok
+    assert all(not v.ok for v in r.verdicts), r.problems
+    with pytest.raises(lvs.LvsError):
+        lvs.require_match(r)
+
+
+def test_cut_strap_leaves_drc_clean_layout(lvs_dir):
+    """The inner-node cut is drawn legally: only LVS can catch it, so LVS must."""
+    from etchsizer import drc
+    cell = C.get("inv_4")
+    work = lvs_dir / "damage" / "cut_drc"
+    gds = D.write(D.cut_strap(cell, "Y", "n", -1), work / f"{cell.name}.gds")
+    res = drc.check({cell.name: gds}, work, contexts=("taps",), tools=("magic",))
+    assert res[0].count == 0, res[0].line()
+
+
+# ------------------------------------------------------------------ report parsing
+PASS = "Cell pin lists are equivalent.\nDevice classes x and x are equivalent.\n\nFinal result: Circuits match uniquely.\n.\n"
+
+
+def test_parse_report_pass():
+    assert lvs.parse_report(PASS) == []
+
+
+@pytest.mark.parametrize("text", [
+    PASS + "Property errors were found.\n",
+    PASS.replace("Circuits match uniquely.", "Netlists do not match."),
+    PASS.replace("Circuits match uniquely.", "Circuits match correctly."),
+    PASS.replace("Circuits match uniquely.", "Top level cell failed pin matching."),
+    PASS.replace("Cell pin lists are equivalent.", "Cell pin lists for x and x altered to match."),
+    PASS.replace("Final result: Circuits match uniquely.", ""),
+    "",
+])
+def test_parse_report_failures(text):
+    assert lvs.parse_report(text)
+
+
+def test_kit_tolerances_read_from_setup():
+    tol = lvs.kit_tolerances()
+    for kind in ("nfet", "pfet"):
+        model = S.spec()["devices"][kind]["model"]
+        assert set(tol[model]) == {"w", "l"} and all(0 < v < 1 for v in tol[model].values())
