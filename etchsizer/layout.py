@@ -77,10 +77,38 @@ def _t():
     return sp["template"], sp["stick"], sp["rules"]
 
 
-def column_x(index: int) -> float:
-    """x of entry `index` of a stick row (even: diffusion column, odd: gate column)."""
-    _, st, _ = _t()
-    return _r(st["first_column_x"] + index * st["column_pitch"])
+def column_pitch() -> float:
+    """Contact column to gate column: the tightest the rules allow (licon.11 to the poly edge)."""
+    _, _, ru = _t()
+    return _r(ru["licon_size"] / 2 + ru["licon_gate_space"] + ru["poly_width"] / 2)
+
+
+def _diff_reach() -> float:
+    """From a contact column's centre to the edge of its diffusion."""
+    _, _, ru = _t()
+    return ru["licon_size"] / 2 + ru["licon_diff_enclosure"]
+
+
+def _span(entries: int) -> float:
+    """Width the diffusion of a row of `entries` stick entries needs, boundary margins included."""
+    _, _, ru = _t()
+    return (entries - 1) * column_pitch() + 2 * (_diff_reach() + ru["diff_edge_margin"])
+
+
+def row_width(entries: int) -> float:
+    tpl, _, _ = _t()
+    site = tpl["site"]["width"]
+    return _r(math.ceil(_span(entries) / site - 1e-9) * site)
+
+
+def column_x(index: int, entries: int) -> float:
+    """x of entry `index` of a stick row of `entries` (even: contact column, odd: gate column).
+
+    The columns sit centred in the whole number of sites the row needs."""
+    _, _, ru = _t()
+    slack = row_width(entries) - _span(entries)
+    first = ru["diff_edge_margin"] + _diff_reach() + S.snap(slack / 2)
+    return _r(first + index * column_pitch())
 
 
 def finger_limits() -> dict:
@@ -99,12 +127,12 @@ def diff_span(kind: str, w: float) -> tuple:
     return st["pdiff_bottom"], _r(st["pdiff_bottom"] + w)
 
 
+def _x(cell: Cell, index: int) -> float:
+    return column_x(index, len(cell.stick.n_row))
+
+
 def cell_width(cell: Cell) -> float:
-    tpl, _, ru = _t()
-    last = column_x(len(cell.stick.n_row) - 1)
-    reach = last + ru["licon_size"] / 2 + ru["licon_diff_enclosure"] + ru["diff_edge_margin"]
-    site = tpl["site"]["width"]
-    return _r(math.ceil(reach / site - 1e-9) * site)
+    return row_width(len(cell.stick.n_row))
 
 
 # --------------------------------------------------------------------------- checks on the stick
@@ -224,13 +252,13 @@ def _rows(d: Drawing) -> None:
             for col in (gi - 1, gi + 1):
                 if row[col] is None:
                     raise StickError(f"{cell.name}: finger at column {gi} meets a diffusion break")
-            d.add("diff", column_x(gi - 1) - half - enc, y0, column_x(gi + 1) + half + enc, y1)
+            d.add("diff", _x(cell, gi - 1) - half - enc, y0, _x(cell, gi + 1) + half + enc, y1)
         # contacts and li1 straps
         for col in range(0, len(row), 2):
             span = _column_span(cell, row, kind, col // 2)
             if span is None:
                 continue
-            net, x = row[col], column_x(col)
+            net, x = row[col], _x(cell, col)
             lo, hi = span[0] + enc_dir, span[1] - enc_dir
             if net != _row_rail(kind):      # keep non-rail li clear of the rail's li
                 if kind == "n":
@@ -250,7 +278,7 @@ def _rows(d: Drawing) -> None:
     for col in range(0, len(cell.stick.n_row), 2):
         n_net, p_net = cell.stick.n_row[col], cell.stick.p_row[col]
         if n_net is not None and n_net == p_net and n_net not in (_row_rail("n"), _row_rail("p")):
-            x = column_x(col)
+            x = _x(cell, col)
             straps = [r for r in d.on("li1") if r.net == n_net and abs((r.x0 + r.x1) / 2 - x) < 1e-6]
             y0, y1 = min(r.y0 for r in straps), max(r.y1 for r in straps)
             d.add("li1", x - ru["li_width"] / 2, y0, x + ru["li_width"] / 2, y1, n_net)
@@ -271,7 +299,7 @@ def _gates(d: Drawing) -> None:
     pw = ru["poly_width"] / 2
     for gi in range(1, len(cell.stick.n_row), 2):
         nets = _gate_net(cell, gi)
-        x = column_x(gi)
+        x = _x(cell, gi)
         spans = {k: diff_span(k, cell.device((cell.stick.n_row if k == "n" else cell.stick.p_row)[gi]).w)
                  for k in nets}
         if len(set(nets.values())) == 1:          # one poly line across both rows
@@ -283,7 +311,7 @@ def _gates(d: Drawing) -> None:
     cy0, cy1 = st["gate_contact_y"]
     half = ru["licon_size"] / 2
     for net, col in cell.stick.gate_contacts.items():
-        x = column_x(2 * col)
+        x = _x(cell, 2 * col)
         for gi in (2 * col - 1, 2 * col + 1):       # neighbouring poly must be this net
             if 0 < gi < len(cell.stick.n_row) and set(_gate_net(cell, gi).values()) - {net}:
                 raise StickError(f"{cell.name}: contact of {net} at column {2 * col} sits beside another gate")
@@ -294,7 +322,7 @@ def _gates(d: Drawing) -> None:
         pad = d.add("poly", x - half - pe, cy0 - pe_dir, x + half + pe, cy1 + pe_dir, net)
         le = ru["li_licon_enclosure_dir"]      # along x: the channel is too low for it along y
         d.add("li1", x - half - le, cy0, x + half + le, cy1, net)
-        gate_xs = [column_x(gi) for gi in range(1, len(cell.stick.n_row), 2) if net in _gate_net(cell, gi).values()]
+        gate_xs = [_x(cell, gi) for gi in range(1, len(cell.stick.n_row), 2) if net in _gate_net(cell, gi).values()]
         x0, x1 = min(gate_xs + [pad.x0 + pw]) - pw, max(gate_xs + [pad.x1 - pw]) + pw
         d.add("poly", x0, pad.y0, x1, pad.y1, net)         # bar joining every finger of this gate
 
@@ -306,14 +334,14 @@ def _channel_tracks(d: Drawing) -> None:
     for net, c0, c1 in cell.stick.channel_tracks:
         for col in range(c0, c1 + 1):
             entries = {cell.stick.n_row[2 * col], cell.stick.p_row[2 * col]}
-            through = [r for r in d.on("li1") if r.net not in (net, None) and r.x0 <= column_x(2 * col) <= r.x1
+            through = [r for r in d.on("li1") if r.net not in (net, None) and r.x0 <= _x(cell, 2 * col) <= r.x1
                        and r.y0 < y1 and r.y1 > y0]
             if through:
                 raise StickError(f"{cell.name}: track {net} crosses {through[0].net} at column {2 * col}")
             if col in (c0, c1) and net not in entries:
                 raise StickError(f"{cell.name}: track {net} ends on column {2 * col}, which is not {net}")
         hw = ru["li_width"] / 2
-        d.add("li1", column_x(2 * c0) - hw, y0, column_x(2 * c1) + hw, y1, net)
+        d.add("li1", _x(cell, 2 * c0) - hw, y0, _x(cell, 2 * c1) + hw, y1, net)
 
 
 def _grid_points(d: Drawing):
