@@ -25,6 +25,7 @@ lib: signoff            ## LEF, Liberty (tt, ss) and Verilog views into views/
 	$(PY) -m etchsizer.lef
 	$(PY) -m etchsizer.liberty
 	$(PY) -m etchsizer.verilog
+	$(PY) -m etchsizer.sta
 
 block: lib              ## ORFS sky130hd block using every cell, then its DRC and LVS
 	$(PY) -m etchsizer.block $(BUILD)/block

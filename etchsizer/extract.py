@@ -66,11 +66,34 @@ def extract_gds(gds: Path, cell: str, out_dir: Path) -> Rcx:
     M.verify_loaded(run, gds, [cell])
     if not out.is_file():
         raise ExtractError(f"Magic wrote no netlist for {cell} (log {run.log})")
-    text = out.read_text()
+    text = canonical(out.read_text())
+    out.write_text(text)
     parasitics = {kind: len(re.findall(rf"^{kind}\d+ ", text, re.M)) for kind in "RC"}
     if not all(parasitics.values()):
         raise ExtractError(f"{out} holds {parasitics} parasitic elements: extresist/ext2spice did not run as set")
     return read_rcx(out, cell)
+
+
+def canonical(text: str) -> str:
+    """Magic numbers and orders parasitic R and C lines differently from run to run (measured:
+    same elements, other order), which moves simulated figures by up to 0.6 %. Sort them and
+    renumber, so that the same layout always gives the same netlist."""
+    lines = text.splitlines()
+    parasitic = re.compile(r"^([RC])\d+\s+(.*)$")
+    out, found = [], {"R": [], "C": []}
+    for line in lines:
+        m = parasitic.match(line)
+        if m:
+            found[m.group(1)].append(m.group(2))
+            continue
+        if line.strip().lower().startswith(".ends") and any(found.values()):
+            for kind in ("R", "C"):
+                out += [f"{kind}{i} {body}" for i, body in enumerate(sorted(found[kind]))]
+                found[kind] = []
+        out.append(line)
+    if any(found.values()):
+        raise ExtractError("parasitic elements after the last .ends")
+    return "\n".join(out) + "\n"
 
 
 def extract_cell(cell, out_dir: Path) -> Rcx:

@@ -1,0 +1,555 @@
+"""Liberty view: NLDM characterisation of each cell at the spec's corners, and the .lib writer.
+
+One ngspice session per cell and corner holds every vector: one copy of the cell per
+(input slew, output load) point of the spec's index, each with its own supply source (so its
+supply energy is its own), its own ideal ramp on the input pin and a capacitor on the output
+pin, plus one copy held at each input state for leakage (read at t = 0, the DC operating
+point). Ramps are linear and full swing: a 20-80 % slew s takes s / (upper - lower) from rail
+to rail. Step control: spec `liberty` (max_step, chgtol, trtol), KLU solver.
+
+Figures, at the cell's pins, with the kit's thresholds (spec `characterisation`):
+  cell_rise / cell_fall            50 % input to 50 % output, named by the output edge
+  rise_transition / fall_transition 20-80 % of the output edge (divided by slew_derate)
+  rise_capacitance / fall_capacitance  charge into the input pin over its whole edge window /
+                                   VDD, at the spec's pin_cap point (Miller charge of the switching
+                                   output included; the two are equal by charge conservation);
+                                   capacitance is their mean
+  leakage_power per input state    VDD x current drawn from VPWR (VPB tied to it)
+  rise_power / fall_power          energy from VPWR over the output edge minus C V^2 / 2 (the
+                                   switching energy a tool adds per toggle), as the kit's tables
+
+    python -m etchsizer.liberty             # characterise, write views/*.lib
+"""
+from __future__ import annotations
+
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells as C
+from . import layout as L
+from . import sim
+from . import spec as S
+
+BUILD = S.REPO / "build" / "views" / "liberty"
+MAX_PARALLEL = 2                     # ngspice sessions at once: the machine is shared
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+DELAY_TEMPLATE = "delay_template"
+POWER_TEMPLATE = "power_template"
+
+
+class LibertyError(RuntimeError):
+    """A cell this characteriser cannot handle, or a Liberty file that does not read back."""
+
+
+# --------------------------------------------------------------------------- the netlist
+@dataclass(frozen=True)
+class Dut:
+    netlist: Path
+    subckt: str
+    ports: tuple
+    source: str                      # "extracted" or "schematic"
+
+
+def dut(cell, folder: Path, source: str = "extracted") -> Dut:
+    """The netlist the cell is characterised from: the RC extraction of its layout, or the
+    schematic (pre-layout, for comparison only)."""
+    from . import extract
+    folder = Path(folder)
+    if source == "schematic":
+        from . import netlist
+        rcx = extract.read_rcx(netlist.write(cell, folder / f"{cell.name}.schematic.spice"), cell.name)
+    elif source == "extracted":
+        rcx = extract.extract_cell(cell, folder)
+    else:
+        raise LibertyError(f"unknown netlist source '{source}'")
+    return Dut(Path(rcx.path), rcx.subckt, tuple(rcx.ports), source)
+
+
+# --------------------------------------------------------------------------- the arc
+@dataclass(frozen=True)
+class Arc:
+    pin_in: str
+    pin_out: str
+    inverting: bool
+
+
+def arc(cell) -> Arc:
+    """The one timing arc of a single-input, single-output combinational cell."""
+    if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+        raise LibertyError(f"{cell.name}: only one-input one-output cells are characterised so far")
+    pin_in, pin_out = cell.inputs[0], cell.outputs[0]
+    low, high = (evaluate(cell.logic[pin_out], {pin_in: v}) for v in (0, 1))
+    if low == high:
+        raise LibertyError(f"{cell.name}: {pin_out} does not depend on {pin_in}")
+    return Arc(pin_in, pin_out, inverting=bool(low))
+
+
+def evaluate(expr: str, values: dict) -> int:
+    """Value of a cell's Verilog output expression for 0/1 inputs (the extractor's evaluator)."""
+    from .extract import logic_value
+    return logic_value(expr, values)
+
+
+def liberty_function(expr: str) -> str:
+    """Liberty spelling of a Verilog expression of ~ & | ^ (only the negation differs)."""
+    return "(" + expr.replace("~", "!") + ")"
+
+
+# --------------------------------------------------------------------------- the deck
+def _ch() -> dict:
+    return S.spec()["characterisation"]
+
+
+def _lib() -> dict:
+    return S.spec()["liberty"]
+
+
+def full_ramp(slew: float) -> float:
+    """Rail-to-rail time of a linear ramp whose lower-upper threshold time is `slew`."""
+    ch = _ch()
+    return slew * ch["slew_derate"] / (ch["slew_upper"] - ch["slew_lower"])
+
+
+def edge_times() -> dict:
+    """Input edges (ns): rise at `settle`, fall one window later; stop one window after that."""
+    w = _lib()["window"]
+    settle = _lib()["settle"]
+    return {"rise": settle, "fall": settle + w, "stop": settle + 2 * w}
+
+
+def _points():
+    ch = _ch()
+    return [(i, j, s, c) for i, s in enumerate(ch["index_slew"]) for j, c in enumerate(ch["index_load"])]
+
+
+def _connect(dut: Dut, nets: dict) -> str:
+    return " ".join(nets[p.upper()] for p in dut.ports)
+
+
+def _nets(dut: Dut, a: str, pin_in: str, y: str, pin_out: str, vdd: str) -> dict:
+    sup = S.spec()["library"]["supplies"]
+    nets = {sup["power"]: vdd, sup["nwell"]: vdd, sup["ground"]: "0", sup["pwell"]: "0",
+            pin_in: a, pin_out: y}
+    nets = {k.upper(): v for k, v in nets.items()}
+    if set(nets) != {p.upper() for p in dut.ports}:
+        raise LibertyError(f"{dut.subckt} ports {dut.ports} are not {sorted(nets)}")
+    return nets
+
+
+def deck(cell, corner: str, dut: Dut) -> str:
+    ch = _ch()
+    a = arc(cell)
+    vdd = sim.supply(corner)
+    t = edge_times()
+    n = sim.num
+    lines = [f"* Liberty characterisation of {dut.subckt} ({dut.source}) at {corner}",
+             sim.corner_header(corner),
+             f".include {Path(dut.netlist).resolve()}",
+             f".option klu gmin={n(_lib()['gmin'])} chgtol={n(_lib()['chgtol'])} trtol={n(_lib()['trtol'])}"]
+    for i, j, slew, load in _points():
+        k = f"{i}_{j}"
+        ramp = full_ramp(slew)
+        pwl = (f"0 0 {n(t['rise'])}n 0 {n(t['rise'] + ramp)}n {n(vdd)} "
+               f"{n(t['fall'])}n {n(vdd)} {n(t['fall'] + ramp)}n 0")
+        lines += [f"vdd_{k} vdd_{k} 0 {n(vdd)}",
+                  f"va_{k} a_{k} 0 pwl({pwl})",
+                  f"x_{k} {_connect(dut, _nets(dut, f'a_{k}', a.pin_in, f'y_{k}', a.pin_out, f'vdd_{k}'))} {dut.subckt}",
+                  f"cl_{k} y_{k} 0 {n(load)}p"]
+        lines += _measures(k, vdd, a.inverting, t)
+    for v in (0, 1):            # the two input states; read at t = 0, the DC operating point
+        nets = _nets(dut, f"a_lk{v}", a.pin_in, f"y_lk{v}", a.pin_out, f"vdd_lk{v}")
+        lines += [f"vdd_lk{v} vdd_lk{v} 0 {n(vdd)}", f"va_lk{v} a_lk{v} 0 {n(v * vdd)}",
+                  f"x_lk{v} {_connect(dut, nets)} {dut.subckt}",
+                  f".meas tran il_{v} find i(vdd_lk{v}) at=0"]
+    lines += [f".tran {n(_lib()['max_step'])}n {n(t['stop'])}n",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _measures(k: str, vdd: float, inverting: bool, t: dict) -> list[str]:
+    ch = _ch()
+    n = sim.num
+    mid, lo, hi = (n(ch[key] * vdd) for key in ("delay_threshold", "slew_lower", "slew_upper"))
+    out_edge = {"rise": "fall", "fall": "rise"} if inverting else {"rise": "rise", "fall": "fall"}
+    windows = {"rise": (t["rise"], t["fall"]), "fall": (t["fall"], t["stop"])}
+    lines = []
+    for edge_in, edge_out in out_edge.items():
+        begin, end = (n(v) for v in windows[edge_in])
+        lines += [f".meas tran d{edge_out[0]}_{k} trig v(a_{k}) val={mid} {edge_in}=1 "
+                  f"targ v(y_{k}) val={mid} {edge_out}=1",
+                  f".meas tran q{edge_in[0]}_{k} integ i(va_{k}) from={begin}n to={end}n",
+                  f".meas tran e{edge_out[0]}_{k} integ i(vdd_{k}) from={begin}n to={end}n"]
+    lines += [f".meas tran tr_{k} trig v(y_{k}) val={lo} rise=1 targ v(y_{k}) val={hi} rise=1",
+              f".meas tran tf_{k} trig v(y_{k}) val={hi} fall=1 targ v(y_{k}) val={lo} fall=1"]
+    return lines
+
+
+# --------------------------------------------------------------------------- figures
+@dataclass
+class CellFigures:
+    cell: str
+    corner: str
+    source: str
+    area: float
+    function: str
+    arc: Arc
+    tables: dict                     # table name -> [[value per load] per slew], ns or pJ
+    rise_capacitance: float          # pF
+    fall_capacitance: float
+    leakage: dict                    # input value (0/1) -> nW
+    seconds: float = 0.0
+
+    @property
+    def capacitance(self) -> float:
+        return (self.rise_capacitance + self.fall_capacitance) / 2
+
+    @property
+    def cell_leakage_power(self) -> float:
+        return sum(self.leakage.values()) / len(self.leakage)
+
+
+def figures(cell, corner: str, measures: dict, source: str) -> CellFigures:
+    """Measures (SI, ngspice signs) -> Liberty units: ns, pF, nW, pJ."""
+    ch = _ch()
+    vdd = sim.supply(corner)
+    nslew, nload = len(ch["index_slew"]), len(ch["index_load"])
+    grid = lambda f: [[f(i, j, ch["index_load"][j]) for j in range(nload)] for i in range(nslew)]
+    m = lambda key, i, j: measures[f"{key}_{i}_{j}"]
+    half_cv2 = lambda c: 0.5 * c * vdd * vdd                      # pF V^2 = pJ
+    tables = {
+        "cell_rise": grid(lambda i, j, c: m("dr", i, j) * 1e9),
+        "cell_fall": grid(lambda i, j, c: m("df", i, j) * 1e9),
+        "rise_transition": grid(lambda i, j, c: m("tr", i, j) * 1e9 / ch["slew_derate"]),
+        "fall_transition": grid(lambda i, j, c: m("tf", i, j) * 1e9 / ch["slew_derate"]),
+        # Supply current flows out of the source's + terminal: ngspice reports it negative.
+        "rise_power": grid(lambda i, j, c: -m("er", i, j) * vdd * 1e12 - half_cv2(c)),
+        "fall_power": grid(lambda i, j, c: -m("ef", i, j) * vdd * 1e12 - half_cv2(c)),
+    }
+    ci, cj = _pin_cap_point()
+    a = arc(cell)
+    return CellFigures(
+        cell=cell.name, corner=corner, source=source,
+        area=round(L.cell_width(cell) * S.spec()["template"]["row_height"], 6),
+        function=liberty_function(cell.logic[a.pin_out]), arc=a, tables=tables,
+        rise_capacitance=-m("qr", ci, cj) / vdd * 1e12,
+        fall_capacitance=m("qf", ci, cj) / vdd * 1e12,
+        leakage={0: -measures["il_0"] * vdd * 1e9, 1: -measures["il_1"] * vdd * 1e9})
+
+
+def _pin_cap_point() -> tuple:
+    ch = _ch()
+    pc = _lib()["pin_cap"]
+    try:
+        return ch["index_slew"].index(pc["slew"]), ch["index_load"].index(pc["load"])
+    except ValueError:
+        raise LibertyError(f"liberty.pin_cap {pc} must be a point of the index") from None
+
+
+def _sanity(f: CellFigures) -> None:
+    # Delays may be negative (a slow input ramp crosses the switching point before 50 %).
+    bad = [name for name in TABLES[2:] for row in f.tables[name] for v in row if not v > 0]
+    bad += [name for name in TABLES[:2] for row in f.tables[name] for v in row if not math.isfinite(v)]
+    bad += [k for k in ("rise_capacitance", "fall_capacitance") if not getattr(f, k) > 0]
+    bad += [f"leakage {k}" for k, v in f.leakage.items() if not v > 0]
+    if bad:
+        raise LibertyError(f"{f.cell} at {f.corner}: non-positive figures in {sorted(set(bad))}")
+
+
+def characterise(cell, corner: str, dut_: Dut | None = None, folder: Path | None = None,
+                 source: str = "extracted") -> CellFigures:
+    folder = Path(folder or BUILD / corner / cell.name)
+    dut_ = dut_ or dut(cell, BUILD / "netlists" / cell.name, source)
+    result = sim.run(deck(cell, corner, dut_), folder, name="char")
+    f = figures(cell, corner, result.measures, dut_.source)
+    f.seconds = result.seconds
+    _sanity(f)
+    return f
+
+
+def characterise_all(cells=None, corners=None, source: str = "extracted",
+                     folder: Path = BUILD) -> dict:
+    """corner -> [CellFigures]; netlists first (one each), then at most MAX_PARALLEL sessions."""
+    cells = list(cells or C.all_cells())
+    corners = list(corners or S.spec()["corners"])
+    folder = Path(folder)
+    duts = {c.name: dut(c, folder / "netlists" / c.name, source) for c in cells}
+    jobs = [(c, k) for k in corners for c in cells]
+    run = lambda job: characterise(job[0], job[1], duts[job[0].name], folder / job[1] / job[0].name)
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+        done = list(pool.map(run, jobs))
+    out = {k: [] for k in corners}
+    for (c, k), f in zip(jobs, done):
+        out[k].append(f)
+    return out
+
+
+# --------------------------------------------------------------------------- writing
+def library_name(corner: str) -> str:
+    """es_sc_hd__tt_025C_1v80: the kit's corner name with our library name."""
+    kit_name = S.corner(corner)["kit_liberty"]
+    kit_lib = S.kit()["kit_lib"]
+    if not kit_name.startswith(kit_lib + "__"):
+        raise LibertyError(f"corner {corner}: kit_liberty {kit_name} does not start with {kit_lib}__")
+    return S.spec()["library"]["cell_prefix"] + kit_name[len(kit_lib) + 2:]
+
+
+def view_path(corner: str) -> Path:
+    views = S.spec()["views"]
+    lib = S.spec()["library"]["name"]
+    name = views["liberty"]["file"].format(lib=lib, corner=library_name(corner)[len(lib) + 2:])
+    return S.REPO / views["dir"] / name
+
+
+def fmt(v: float) -> str:
+    return f"{v:.7g}"
+
+
+def _row(values) -> str:
+    return "\"" + ", ".join(fmt(v) for v in values) + "\""
+
+
+def _table(name: str, template: str, rows: list, indent: str) -> list[str]:
+    ch = _ch()
+    body = f", \\\n{indent}        ".join(_row(r) for r in rows)
+    return [f"{indent}{name} (\"{template}\") {{",
+            f"{indent}    index_1({_row(ch['index_slew'])});",
+            f"{indent}    index_2({_row(ch['index_load'])});",
+            f"{indent}    values({body});",
+            f"{indent}}}"]
+
+
+def header(corner: str) -> list[str]:
+    ch = _ch()
+    c = S.corner(corner)
+    sup = S.spec()["library"]["supplies"]
+    op = library_name(corner)[len(S.spec()["library"]["cell_prefix"]):]
+    pct = lambda key: fmt(ch[key] * 100)
+    lines = [f"library (\"{library_name(corner)}\") {{",
+             "    technology (\"cmos\");",
+             "    delay_model : \"table_lookup\";",
+             "    time_unit : \"1ns\";",
+             "    voltage_unit : \"1V\";",
+             "    current_unit : \"1mA\";",
+             "    leakage_power_unit : \"1nW\";",
+             "    pulling_resistance_unit : \"1kohm\";",
+             "    capacitive_load_unit (1, \"pf\");",
+             f"    nom_process : 1;",
+             f"    nom_temperature : {fmt(c['temp'])};",
+             f"    nom_voltage : {fmt(c['vdd'])};",
+             f"    operating_conditions (\"{op}\") {{",
+             "        process : 1;",
+             f"        temperature : {fmt(c['temp'])};",
+             f"        voltage : {fmt(c['vdd'])};",
+             "    }",
+             f"    default_operating_conditions : \"{op}\";",
+             f"    input_threshold_pct_rise : {pct('delay_threshold')};",
+             f"    input_threshold_pct_fall : {pct('delay_threshold')};",
+             f"    output_threshold_pct_rise : {pct('delay_threshold')};",
+             f"    output_threshold_pct_fall : {pct('delay_threshold')};",
+             f"    slew_lower_threshold_pct_rise : {pct('slew_lower')};",
+             f"    slew_lower_threshold_pct_fall : {pct('slew_lower')};",
+             f"    slew_upper_threshold_pct_rise : {pct('slew_upper')};",
+             f"    slew_upper_threshold_pct_fall : {pct('slew_upper')};",
+             f"    slew_derate_from_library : {fmt(ch['slew_derate'])};",
+             f"    default_max_transition : {fmt(max(ch['index_slew']))};"]
+    for role in ("power", "nwell"):
+        lines.append(f"    voltage_map (\"{sup[role]}\", {fmt(c['vdd'])});")
+    for role in ("ground", "pwell"):
+        lines.append(f"    voltage_map (\"{sup[role]}\", 0);")
+    for name, kind in ((DELAY_TEMPLATE, "lu_table_template"), (POWER_TEMPLATE, "power_lut_template")):
+        lines += [f"    {kind} (\"{name}\") {{",
+                  "        variable_1 : input_net_transition;",
+                  "        variable_2 : total_output_net_capacitance;",
+                  f"        index_1({_row(ch['index_slew'])});",
+                  f"        index_2({_row(ch['index_load'])});",
+                  "    }"]
+    return lines
+
+
+def cell_group(f: CellFigures) -> list[str]:
+    ch = _ch()
+    sup = S.spec()["library"]["supplies"]
+    a = f.arc
+    i = "    "
+    lines = [f"{i}cell (\"{f.cell}\") {{",
+             f"{i}    area : {fmt(f.area)};",
+             f"{i}    cell_footprint : \"{f.cell.rsplit('_', 1)[0]}\";",
+             f"{i}    cell_leakage_power : {fmt(f.cell_leakage_power)};"]
+    for value in (1, 0):
+        when = a.pin_in if value else f"!{a.pin_in}"
+        lines += [f"{i}    leakage_power () {{", f"{i}        value : {fmt(f.leakage[value])};",
+                  f"{i}        when : \"{when}\";", f"{i}    }}"]
+    pg = (("power", "primary_power", "nwell"), ("ground", "primary_ground", "pwell"),
+          ("nwell", "nwell", None), ("pwell", "pwell", None))
+    for role, pg_type, bias in pg:
+        lines += [f"{i}    pg_pin (\"{sup[role]}\") {{", f"{i}        pg_type : {pg_type};",
+                  f"{i}        voltage_name : \"{sup[role]}\";"]
+        if bias:
+            lines.append(f"{i}        related_bias_pin : \"{sup[bias]}\";")
+        else:
+            lines.append(f"{i}        physical_connection : device_layer;")
+        lines.append(f"{i}    }}")
+    related = [f"{i}        related_power_pin : \"{sup['power']}\";",
+               f"{i}        related_ground_pin : \"{sup['ground']}\";"]
+    lines += [f"{i}    pin (\"{a.pin_in}\") {{", f"{i}        direction : input;",
+              f"{i}        capacitance : {fmt(f.capacitance)};",
+              f"{i}        rise_capacitance : {fmt(f.rise_capacitance)};",
+              f"{i}        fall_capacitance : {fmt(f.fall_capacitance)};",
+              f"{i}        max_transition : {fmt(max(ch['index_slew']))};", *related, f"{i}    }}"]
+    lines += [f"{i}    pin (\"{a.pin_out}\") {{", f"{i}        direction : output;",
+              f"{i}        function : \"{f.function}\";",
+              f"{i}        max_capacitance : {fmt(max(ch['index_load']))};", *related,
+              f"{i}        timing () {{", f"{i}            related_pin : \"{a.pin_in}\";",
+              f"{i}            timing_sense : {'negative_unate' if a.inverting else 'positive_unate'};",
+              f"{i}            timing_type : combinational;"]
+    for name in TABLES:
+        lines += _table(name, DELAY_TEMPLATE, f.tables[name], i * 3)
+    lines += [f"{i}        }}", f"{i}        internal_power () {{",
+              f"{i}            related_pin : \"{a.pin_in}\";"]
+    for name in POWER_TABLES:
+        lines += _table(name, POWER_TEMPLATE, f.tables[name], i * 3)
+    lines += [f"{i}        }}", f"{i}    }}", f"{i}}}"]
+    return lines
+
+
+def render(corner: str, figs: list) -> str:
+    lines = header(corner)
+    for f in figs:
+        if f.source != "extracted":
+            lines.append(f"    /* {f.cell}: characterised from the {f.source} netlist */")
+        lines += cell_group(f)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_all(figs_by_corner: dict, folder: Path | None = None) -> list[Path]:
+    out = []
+    for corner, figs in figs_by_corner.items():
+        path = view_path(corner) if folder is None else Path(folder) / view_path(corner).name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(render(corner, figs))
+        out.append(path)
+    return out
+
+
+# --------------------------------------------------------------------------- reading back
+def read(text: str) -> dict:
+    """Every figure of a Liberty file as {key tuple: float}: (cell, entry[, when][, i, j])."""
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(text)
+    out = {}
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for key in ("area", "cell_leakage_power"):
+            out[(name, key)] = float(cell[key])
+        for lk in cell.get_groups("leakage_power"):
+            out[(name, "leakage_power", str(lk["when"]).strip('"'))] = float(lk["value"])
+        for pin in cell.get_groups("pin"):
+            pname = str(pin.args[0]).strip('"')
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if pin[key] is not None:
+                    out[(name, pname, key)] = float(pin[key])
+            for group in (*pin.get_groups("timing"), *pin.get_groups("internal_power")):
+                for table in group.groups:
+                    values = table.get_array("values")
+                    for i, row in enumerate(values):
+                        for j, v in enumerate(row):
+                            out[(name, pname, table.group_name, i, j)] = float(v)
+    if not out:
+        raise LibertyError("Liberty text holds no cell figures")
+    return out
+
+
+def is_time(key: tuple) -> bool:
+    return any(part in TABLES for part in key)
+
+
+def is_energy(key: tuple) -> bool:
+    return any(part in POWER_TABLES for part in key)
+
+
+def abs_floor(key: tuple, tol: dict) -> float:
+    """The absolute part of a tolerance for this figure: ns for delays and transitions, pJ for
+    internal energies; none for capacitance and leakage (relative only)."""
+    if is_time(key):
+        return tol["abs"]
+    return tol["abs_energy"] if is_energy(key) else 0.0
+
+
+def compare(committed: str, regenerated: str, tol: dict | None = None) -> list[str]:
+    """Figures of `committed` outside tolerance of `regenerated`: relative for every figure,
+    or its absolute floor (`abs_floor`), whichever is larger."""
+    return compare_figures(read(committed), read(regenerated), tol)
+
+
+def compare_figures(a: dict, b: dict, tol: dict | None = None) -> list[str]:
+    tol = tol or _ch()["liberty_match"]
+    problems = [f"{k}: only in one file" for k in sorted(set(a) ^ set(b), key=str)]
+    for key in sorted(set(a) & set(b), key=str):
+        if not sim.within(a[key], b[key], tol["rel"], abs_floor(key, tol)):
+            problems.append(f"{key}: committed {a[key]:.7g}, regenerated {b[key]:.7g}")
+    return problems
+
+
+def interpolate(table: list, slew: float, load: float) -> float:
+    """Bilinear interpolation (extrapolation at the edges) of a table over the spec index,
+    as a timer does."""
+    ch = _ch()
+    xs, ys = ch["index_slew"], ch["index_load"]
+    i = _segment(xs, slew)
+    j = _segment(ys, load)
+    u = (slew - xs[i]) / (xs[i + 1] - xs[i])
+    v = (load - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+def _segment(axis: list, x: float) -> int:
+    for k in range(len(axis) - 2, -1, -1):
+        if x >= axis[k]:
+            return k
+    return 0
+
+
+def table_of(text: str, cell: str, pin: str, name: str) -> list:
+    """One table of a Liberty text as rows per slew."""
+    return table_of_figs(read(text), cell, pin, name)
+
+
+def table_of_figs(figs: dict, cell: str, pin: str, name: str) -> list:
+    ch = _ch()
+    return [[figs[(cell, pin, name, i, j)] for j in range(len(ch["index_load"]))]
+            for i in range(len(ch["index_slew"]))]
+
+
+# --------------------------------------------------------------------------- command line
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    source = "schematic" if "--schematic" in argv else "extracted"
+    start = time.perf_counter()
+    try:
+        figs = characterise_all(source=source)
+        paths = write_all(figs)
+        for p in paths:
+            read(p.read_text())
+    except (LibertyError, sim.SimError, S.SpecError) as err:
+        print(f"etchsizer.liberty: {err}", file=sys.stderr)
+        return 1
+    for corner, fl in figs.items():
+        for f in fl:
+            print(f"{f.cell:18} {corner:3} {f.source:9} C={f.capacitance * 1e3:.3f} fF "
+                  f"leak={f.cell_leakage_power:.4g} nW  ngspice {f.seconds:.1f} s")
+    for p in paths:
+        print(p)
+    print(f"etchsizer.liberty: {time.perf_counter() - start:.1f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,272 @@
+"""Verilog view: a behavioural model per cell whose specify delays come from the Liberty file.
+
+Each cell is a continuous assignment of its logic with a specify path per arc; the rise and
+fall delays are the Liberty table values (cell_rise, cell_fall) at the spec's stated corner,
+input slew and output load (`views.verilog.delay`), a point of the table index, so no
+interpolation stands between the two views.
+
+The check that the model tells the truth: the same sequence of input vectors runs through
+the committed model in Icarus and through the cell's extracted netlist in ngspice, and the
+output sampled at the end of every vector period must agree at every corner.
+
+    python -m etchsizer.verilog        # regenerate views/es_sc_hd.v from views/*.lib
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import cells as C
+from . import liberty as Lb
+from . import sim
+from . import spec as S
+
+BUILD = S.REPO / "build" / "views" / "verilog"
+
+
+class VerilogError(RuntimeError):
+    """The model cannot be written, or a simulator failed."""
+
+
+def _v() -> dict:
+    return S.spec()["views"]["verilog"]
+
+
+def view_path() -> Path:
+    return S.REPO / S.spec()["views"]["dir"] / _v()["file"].format(lib=S.spec()["library"]["name"])
+
+
+# --------------------------------------------------------------------------- delays
+def delay_point() -> tuple:
+    """(corner, slew index, load index) of the stated delay point."""
+    d = _v()["delay"]
+    ch = S.spec()["characterisation"]
+    try:
+        return d["corner"], ch["index_slew"].index(d["slew"]), ch["index_load"].index(d["load"])
+    except ValueError:
+        raise VerilogError(f"views.verilog.delay {d} must be a point of the Liberty index") from None
+
+
+def liberty_delays(liberty_text: str, cells) -> dict:
+    """cell -> (rise, fall) in ns: cell_rise / cell_fall of its arc at the delay point."""
+    _, i, j = delay_point()
+    figs = Lb.read(liberty_text)
+    out = {}
+    for cell in cells:
+        a = Lb.arc(cell)
+        out[cell.name] = tuple(figs[(cell.name, a.pin_out, t, i, j)] for t in ("cell_rise", "cell_fall"))
+    return out
+
+
+_UNITS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
+
+
+def timescale_ns() -> tuple:
+    """(unit, precision) of the spec's timescale, in ns; the Liberty time unit is 1 ns."""
+    parts = []
+    for part in _v()["timescale"].split("/"):
+        m = re.fullmatch(r"\s*(1|10|100)\s*([munpf]?s)\s*", part)
+        if not m:
+            raise VerilogError(f"bad timescale '{_v()['timescale']}'")
+        parts.append(int(m.group(1)) * _UNITS[m.group(2)])
+    if parts[0] != 1.0:
+        raise VerilogError("the timescale unit must be 1ns, the Liberty time unit")
+    return tuple(parts)
+
+
+PRECISION = timescale_ns()[1]
+
+
+def _ns(v: float) -> str:
+    """A delay in ns at the timescale's precision."""
+    decimals = max(0, round(-math.log10(PRECISION)))
+    return f"{v:.{decimals}f}"
+
+
+# --------------------------------------------------------------------------- the model
+def module(cell, rise: float, fall: float) -> str:
+    sup = S.spec()["library"]["supplies"]
+    a = Lb.arc(cell)
+    pg = [sup[k] for k in ("power", "ground", "nwell", "pwell")]
+    ports = [*cell.outputs, *cell.inputs]
+    lines = [f"module {cell.name} ({', '.join(ports)}",
+             "`ifdef USE_POWER_PINS",
+             f"    , {', '.join(pg)}",
+             "`endif",
+             ");",
+             *(f"    output {p};" for p in cell.outputs),
+             *(f"    input {p};" for p in cell.inputs),
+             "`ifdef USE_POWER_PINS",
+             f"    inout {', '.join(pg)};",
+             "`endif",
+             *(f"    assign {out} = {expr};" for out, expr in cell.logic.items()),
+             "    specify",
+             f"        ({a.pin_in} => {a.pin_out}) = ({_ns(rise)}, {_ns(fall)});",
+             "    endspecify",
+             "endmodule"]
+    return "\n".join(lines)
+
+
+def render(cells, liberty_text: str) -> str:
+    corner, i, j = delay_point()
+    ch = S.spec()["characterisation"]
+    delays = liberty_delays(liberty_text, cells)
+    head = [f"// {S.spec()['library']['name']}: behavioural models. Specify delays (rise, fall) are",
+            f"// the Liberty cell_rise / cell_fall at corner {corner}, input slew "
+            f"{ch['index_slew'][i]} ns, load {ch['index_load'][j]} pF.",
+            f"`timescale {_v()['timescale']}", ""]
+    body = []
+    for cell in cells:
+        body += ["`celldefine", module(cell, *delays[cell.name]), "`endcelldefine", ""]
+    return "\n".join(head + body)
+
+
+def liberty_for_delays() -> Path:
+    return Lb.view_path(delay_point()[0])
+
+
+def write(path: Path | None = None, cells=None) -> Path:
+    cells = list(cells or C.all_cells())
+    path = Path(path or view_path())
+    path.write_text(render(cells, liberty_for_delays().read_text()))
+    return path
+
+
+_SPECIFY = re.compile(r"module\s+(\w+).*?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-\d.eE+]+)\s*,"
+                      r"\s*([-\d.eE+]+)\s*\)", re.S)
+
+
+def read_specify(text: str) -> dict:
+    """cell -> (rise, fall) in ns as written in a model file (first path of each module)."""
+    out = {}
+    for block in text.split("endmodule"):
+        m = _SPECIFY.search(block)
+        if m:
+            out[m.group(1)] = (float(m.group(4)), float(m.group(5)))
+    return out
+
+
+def specify_mismatches(verilog_text: str, liberty_text: str, cells) -> list[str]:
+    """Cells whose specify (rise, fall) is more than half the timescale precision (0.5 ps)
+    from the Liberty value, or missing."""
+    written = read_specify(verilog_text)
+    problems = []
+    for name, want in liberty_delays(liberty_text, cells).items():
+        got = written.get(name)
+        # (1e-9 ns of slack for the float rounding of a value exactly halfway between steps)
+        if got is None or any(abs(g - w) > PRECISION / 2 + 1e-9 for g, w in zip(got, want)):
+            problems.append(f"{name}: specify (rise, fall) {got}, Liberty {want}")
+    return problems
+
+
+# --------------------------------------------------------------------------- vectors
+def vectors(cell) -> list[dict]:
+    """Every ordered pair of input states back to back: each transition (and each hold)
+    of every input appears at least once."""
+    states = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+    return [v for u, w in itertools.product(states, repeat=2) for v in (u, w)]
+
+
+def expected(cell, vecs: list[dict]) -> list[dict]:
+    return [{o: Lb.evaluate(e, v) for o, e in cell.logic.items()} for v in vecs]
+
+
+def icarus(cell, model: Path, vecs: list[dict], folder: Path) -> list[dict]:
+    """Outputs of the Verilog model sampled at the end of each vector period."""
+    period = _v()["vector_period"]
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    tb = [f"`timescale {_v()['timescale']}", "module tb;",
+          *(f"    reg {p};" for p in cell.inputs), *(f"    wire {p};" for p in cell.outputs),
+          f"    {cell.name} dut ({', '.join(f'.{p}({p})' for p in (*cell.outputs, *cell.inputs))});",
+          "    initial begin"]
+    for v in vecs:
+        tb += [f"        {p} = 1'b{v[p]};" for p in cell.inputs]
+        tb += [f"        #{period};",
+               "        $display(\"ES> " + " ".join(f"%b" for _ in cell.outputs) + "\", "
+               + ", ".join(cell.outputs) + ");"]
+    tb += ["        $finish;", "    end", "endmodule"]
+    (folder / "tb.v").write_text("\n".join(tb) + "\n")
+    vvp = folder / "tb.vvp"
+    _run(["iverilog", "-gspecify", "-o", str(vvp), str(Path(model).resolve()), "tb.v"], folder)
+    out = _run(["vvp", "-n", str(vvp)], folder)
+    rows = [line.split()[1:] for line in out.splitlines() if line.startswith("ES>")]
+    if len(rows) != len(vecs):
+        raise VerilogError(f"Icarus gave {len(rows)} samples for {len(vecs)} vectors ({folder})")
+    return [{o: _bit(b) for o, b in zip(cell.outputs, row)} for row in rows]
+
+
+def _bit(text: str):
+    return int(text) if text in ("0", "1") else "x"
+
+
+def _run(cmd: list, folder: Path) -> str:
+    proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise VerilogError(f"{' '.join(cmd)} failed in {folder}:\n{proc.stdout}{proc.stderr}")
+    return proc.stdout
+
+
+def spice(cell, corner: str, dut: "Lb.Dut", vecs: list[dict], folder: Path) -> list[dict]:
+    """Outputs of the netlist in ngspice sampled at the end of each vector period: 1 or 0
+    when within the spec's margin of a rail, else 'x'."""
+    period = _v()["vector_period"]
+    _, i, j = delay_point()
+    ch = S.spec()["characterisation"]
+    ramp = Lb.full_ramp(ch["index_slew"][i])
+    vdd = sim.supply(corner)
+    n = sim.num
+    sup = S.spec()["library"]["supplies"]
+    nets = {sup["power"]: "vdd", sup["nwell"]: "vdd", sup["ground"]: "0", sup["pwell"]: "0"}
+    nets.update({p: f"in_{p}" for p in cell.inputs})
+    nets.update({p: f"out_{p}" for p in cell.outputs})
+    nets = {k.upper(): v for k, v in nets.items()}
+    lines = [f"* {cell.name} ({dut.source}) against its Verilog vectors at {corner}",
+             sim.corner_header(corner), f".include {Path(dut.netlist).resolve()}",
+             f"vdd vdd 0 {n(vdd)}",
+             f"x1 {' '.join(nets[p.upper()] for p in dut.ports)} {dut.subckt}"]
+    for p in cell.outputs:
+        lines.append(f"cl_{p} out_{p} 0 {n(ch['index_load'][j])}p")
+    for p in cell.inputs:
+        pts, level = [f"0 {n(vecs[0][p] * vdd)}"], vecs[0][p]
+        for k, v in enumerate(vecs[1:], start=1):
+            if v[p] != level:
+                pts += [f"{n(k * period)}n {n(level * vdd)}", f"{n(k * period + ramp)}n {n(v[p] * vdd)}"]
+                level = v[p]
+        lines.append(f"v_{p} in_{p} 0 pwl({' '.join(pts)})")
+    for k in range(len(vecs)):
+        for p in cell.outputs:
+            lines.append(f".meas tran s_{p.lower()}_{k} find v(out_{p}) at={n((k + 1) * period)}n")
+    lines += [f".tran {n(ch['tran_step'])}n {n(len(vecs) * period)}n", ".end"]
+    res = sim.run("\n".join(lines) + "\n", folder, name="vectors")
+    margin = _v()["rail_margin"] * vdd
+    level = lambda x: 1 if x > vdd - margin else (0 if x < margin else "x")
+    return [{p: level(res.measures[f"s_{p.lower()}_{k}"]) for p in cell.outputs} for k in range(len(vecs))]
+
+
+def agree(cell, corner: str, dut: "Lb.Dut", model: Path, folder: Path) -> list[str]:
+    """Vectors where the netlist and the model disagree (empty when they agree everywhere)."""
+    vecs = vectors(cell)
+    got_spice = spice(cell, corner, dut, vecs, folder / "spice")
+    got_model = icarus(cell, model, vecs, folder / "icarus")
+    return [f"{cell.name} {corner} vector {k} {v}: ngspice {s}, Verilog {m}"
+            for k, (v, s, m) in enumerate(zip(vecs, got_spice, got_model)) if s != m]
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        path = write(Path(argv[0]) if argv else None)
+    except (VerilogError, Lb.LibertyError, OSError) as err:
+        print(f"etchsizer.verilog: {err}", file=sys.stderr)
+        return 1
+    print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
