@@ -362,9 +362,12 @@ def header(corner: str) -> list[str]:
         lines.append(f"    voltage_map (\"{sup[role]}\", {fmt(c['vdd'])});")
     for role in ("ground", "pwell"):
         lines.append(f"    voltage_map (\"{sup[role]}\", 0);")
-    for name, kind in ((DELAY_TEMPLATE, "lu_table_template"), (POWER_TEMPLATE, "power_lut_template")):
+    # Delay tables index the input pin's net transition; power tables (OpenSTA refuses the other
+    # name there) the input transition time.
+    for name, kind, slew_axis in ((DELAY_TEMPLATE, "lu_table_template", "input_net_transition"),
+                                  (POWER_TEMPLATE, "power_lut_template", "input_transition_time")):
         lines += [f"    {kind} (\"{name}\") {{",
-                  "        variable_1 : input_net_transition;",
+                  f"        variable_1 : {slew_axis};",
                   "        variable_2 : total_output_net_capacitance;",
                   f"        index_1({_row(ch['index_slew'])});",
                   f"        index_2({_row(ch['index_load'])});",

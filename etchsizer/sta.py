@@ -60,6 +60,7 @@ def script(liberty: Path, netlist: Path) -> str:
         f"report_checks -rise_to [get_ports out] -digits {DIGITS}",
         "puts \"ES> fall\"",
         f"report_checks -fall_to [get_ports out] -digits {DIGITS}",
+        "report_power",           # reads the internal-power tables, as the flow's floorplan step does
         "puts \"ES> done\"",
     ]) + "\n"
 
@@ -78,7 +79,7 @@ def run(liberty: Path, cells=None, folder: Path | None = None) -> dict:
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (folder / "sta.log").write_text(log)
-    if proc.returncode != 0 or "ES> done" not in log or re.search(r"^(Error|Warning)", log, re.M):
+    if proc.returncode != 0 or "ES> done" not in log or re.search(r"^(Error|Warning|Critical)", log, re.M):
         raise StaError(f"OpenSTA failed on {liberty} (exit {proc.returncode}); log {folder}/sta.log:\n"
                        f"{log[-1500:]}")
     out = {}

@@ -1,5 +1,7 @@
 """OpenSTA reads each Liberty view and times a path through every cell; the arrival equals the
 hand walk through the Liberty tables. A Liberty copy with one delay halved shifts the arrival."""
+from pathlib import Path
+
 import pytest
 
 from etchsizer import liberty as Lb
@@ -55,4 +57,15 @@ def test_opensta_failure_is_reported(tmp_path):
     bad = tmp_path / "broken.lib"
     bad.write_text("library (broken) {\n  cell (x) {\n")
     with pytest.raises(sta.StaError):
+        sta.run(bad, folder=tmp_path / "sta")
+
+
+def test_power_table_axis_is_checked(tmp_path):
+    """OpenSTA refuses an internal-power table indexed by the delay tables' axis name (the flow's
+    floorplan step then crashes): the power report in our check must trip on it."""
+    good = Path(Lb.view_path("tt")).read_text()
+    head, tail = good.split("power_lut_template", 1)
+    bad = tmp_path / "bad_axis.lib"
+    bad.write_text(head + "power_lut_template" + tail.replace("input_transition_time", "input_net_transition", 1))
+    with pytest.raises(sta.StaError, match="Critical"):
         sta.run(bad, folder=tmp_path / "sta")

@@ -37,7 +37,7 @@ library ("es_sc_hd__ss_100C_1v60") {
         index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
     }
     power_lut_template ("power_template") {
-        variable_1 : input_net_transition;
+        variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1("0.01, 0.05, 0.2, 0.5, 1.5");
         index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");

@@ -1,0 +1,545 @@
+"""Sign-off of the routed block's merged GDS (the flow's 6_final.gds) and of its timing.
+
+  DRC   the kit's KLayout deck on a copy whose pin shapes (datatype 16) are also drawn
+        (datatype 20): the flow writes top-level pins on the pin datatype only; then Magic's
+        full style. Both through etchsizer.drc's runners; both must report 0.
+  LVS   Magic extraction of the merged GDS (extract(): Magic must hold exactly the cells of
+        that file, none from the kit's layout folders, and our cells as we drew them) against the
+        routed netlist in SPICE: every instance of the final database, written with its supply
+        pins (VDD/VSS), our cells' subcircuits from etchsizer.netlist and the kit's from its
+        .spice library; that netlist must be the flow's 6_final.v plus the supply-only cells
+        (fill, tap, decap) it leaves out. Fill and tap cells have no devices: Magic writes no
+        subcircuit for them and netgen flattens their empty schematic counterparts; decaps
+        compare as devices. The kit's netgen setup as installed; pass only on "Circuits match
+        uniquely." (etchsizer.lvs.parse_report).
+  SAME  our cells in the merged GDS are the cells we drew (KLayout XOR per layer is empty).
+  SPEC  what the flow used, read back from its outputs and logs (final SDC, Liberty files,
+        OpenRCX rules, derates), equals spec.yaml: sdc_drift(), flow_drift(), sta_drift().
+  STA   every spec corner: the corner's kit and our Liberty, the SPEF of the corner's RC rules
+        (tt <-> nom, ss <-> max), the flow's final SDC; worst setup and hold slack and the
+        max transition / capacitance / fanout checks.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spec as S
+
+MARK = "ES>"
+
+
+class BlockError(RuntimeError):
+    """A sign-off step of the block could not be run or trusted."""
+
+
+# --------------------------------------------------------------------------- pins -> drawing
+def pin_layer_pairs() -> list:
+    """[(pin layer, drawing layer)] for every spec layer X with an X_pin beside it."""
+    layers = S.spec()["layers"]
+    return [(tuple(layers[n]), tuple(layers[n[:-4]])) for n in layers
+            if n.endswith("_pin") and n[:-4] in layers]
+
+
+def pins_to_drawing(src: Path, dst: Path) -> Path:
+    """Copy of the GDS with every pin shape also on its drawing datatype, in every cell."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(src))
+    for (pl, pd), (dl, dd) in pin_layer_pairs():
+        src_idx = ly.find_layer(pl, pd)
+        if src_idx is None:
+            continue
+        ly.copy_layer(src_idx, ly.layer(dl, dd))
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return dst
+
+
+# --------------------------------------------------------------------------- DRC
+def drc(gds: Path, top: str, ours: list, workdir: Path) -> list:
+    """[KLayout deck result, Magic full-style result] on the merged GDS (pins drawn)."""
+    from . import drc as D
+    drawn = pins_to_drawing(gds, Path(workdir) / f"{top}.pins_drawn.gds")
+    return [D.klayout_drc(drawn, top, ours, Path(workdir) / "klayout", "block"),
+            D.magic_drc(drawn, top, ours, Path(workdir) / "magic", "block")]
+
+
+# --------------------------------------------------------------------------- netlist for LVS
+def powered_verilog(odb: Path, out: Path) -> Path:
+    """Every instance of the final database (fill, tap and decap too) with its supply pins."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    script = out.with_suffix(".tcl")
+    script.write_text(f"read_db {{{Path(odb).resolve()}}}\n"
+                      f"write_verilog -include_pwr_gnd {{{out.resolve()}}}\n")
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if proc.returncode != 0 or not out.is_file():
+        raise BlockError(f"openroad could not write {out}: {proc.stdout[-2000:]}{proc.stderr[-2000:]}")
+    return out
+
+
+_TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bBhHdD][0-9a-fA-FxXzZ_]+|\d+|\S")
+
+
+def _tokens(text: str) -> list:
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    return [t[1:] if t.startswith("\\") else t for t in _TOKEN.findall(text)]
+
+
+@dataclass
+class Netlist:
+    """A flat structural module: ports in order, instances as (name, master, {pin: net})."""
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)
+    aliases: list = field(default_factory=list)      # (net, net) from `assign a = b;`
+
+
+def read_verilog(path: Path) -> Netlist:
+    """Parse the one flat module that OpenROAD's write_verilog produces (named connections)."""
+    toks = _tokens(Path(path).read_text())
+    if "module" not in toks:
+        raise BlockError(f"{path}: no module")
+    i = toks.index("module")
+    name = toks[i + 1]
+    j = toks.index(";", i)
+    ports = [t for t in toks[i + 2:j] if t not in {"(", ")", ","}]
+    net = Netlist(name, ports)
+    i = j + 1
+    decl = {"input", "output", "inout", "wire", "supply0", "supply1"}
+    while i < len(toks) and toks[i] != "endmodule":
+        t = toks[i]
+        if t in decl:
+            i = toks.index(";", i) + 1
+        elif t == "assign":
+            j = toks.index(";", i)
+            lhs, eq, rhs = toks[i + 1:j][0], toks[i + 1:j][1], toks[i + 1:j][2:]
+            if eq != "=" or len(rhs) != 1:
+                raise BlockError(f"{path}: unsupported assign {' '.join(toks[i:j])}")
+            net.aliases.append((lhs, rhs[0]))
+            i = j + 1
+        else:
+            master, inst = t, toks[i + 1]
+            j = toks.index(";", i)
+            body, pins = toks[i + 2:j], {}
+            k = 0
+            while k < len(body):
+                if body[k] == ".":
+                    pin, k = body[k + 1], k + 3          # . PIN (
+                    depth, conn = 1, []
+                    while depth:
+                        if body[k] == "(":
+                            depth += 1
+                        elif body[k] == ")":
+                            depth -= 1
+                        if depth:
+                            conn.append(body[k])
+                        k += 1
+                    if "{" in conn or "," in conn:
+                        raise BlockError(f"{path}: {inst}.{pin} connects to {conn}; one net expected")
+                    if conn:                      # `.PIN()` is an open pin, as if not listed
+                        pins[pin] = "".join(conn)     # a bus bit, d [ 3 ], is the net d[3]
+                else:
+                    k += 1
+            net.instances.append((inst, master, pins))
+            i = j + 1
+    return net
+
+
+def _spice_subckts(text: str) -> dict:
+    """{subckt name: [ports]} of a SPICE text (continuation lines joined)."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    out = {}
+    for line in joined:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            out[words[1]] = [w for w in words[2:] if "=" not in w]
+    return out
+
+
+def schematic_spice(netlist: Netlist, out: Path) -> Path:
+    """The routed netlist as SPICE: our cells' schematics, the kit's .spice library, the top."""
+    from . import cells, netlist as N
+    kit_spice = S.kit()["kit_spice"]
+    ours = {c.name: N.spice(c) for c in cells.all_cells()}
+    ports = _spice_subckts(kit_spice.read_text())
+    for text in ours.values():
+        ports.update(_spice_subckts(text))
+    alias = _alias_map(netlist.aliases, netlist.ports)
+    supplies = set(S.spec()["library"]["supplies"].values())
+    lines = [f"* {netlist.name}: routed netlist for LVS (etchsizer.block_signoff)",
+             f".include {kit_spice}", *ours.values(),
+             f".subckt {netlist.name} {' '.join(alias.get(p, p) for p in netlist.ports)}"]
+    for inst, master, pins in netlist.instances:
+        if master not in ports:
+            raise BlockError(f"no subcircuit for {master} (instance {inst}) in {kit_spice} or ours")
+        extra = [p for p in pins if p not in ports[master]]
+        unpowered = [p for p in ports[master] if p not in pins and p in supplies]
+        if extra or unpowered:
+            raise BlockError(f"instance {inst} of {master}: pins {extra} unknown, supply pins {unpowered} "
+                             f"unconnected (subcircuit ports {ports[master]})")
+        # a signal pin left open (a CTS dummy load's output) is a net of its own
+        nets = " ".join(alias.get(pins[p], pins[p]) if p in pins else f"{inst}__{p}__open"
+                        for p in ports[master])
+        lines.append(f"X{inst} {nets} {master}")
+    lines += [".ends", ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out
+
+
+def _alias_map(pairs: list, ports: list) -> dict:
+    """Nets joined by assigns -> one representative; a port wins, since it labels the layout."""
+    parent = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    for a, b in pairs:
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            if rb in ports and ra not in ports:
+                ra, rb = rb, ra
+            elif ra in ports and rb in ports:
+                raise BlockError(f"ports {ra} and {rb} are shorted by an assign")
+            parent[rb] = ra
+    return {n: find(n) for n in parent}
+
+
+def same_as_final(powered: Netlist, final: Netlist) -> list:
+    """Problems if the LVS netlist is not the flow's final Verilog: every final instance with its
+    master and signal nets, and beyond them only instances whose master has supply pins alone."""
+    supplies = set(S.spec()["library"]["supplies"].values())
+    ports = _spice_subckts(S.kit()["kit_spice"].read_text())
+    signal = lambda pins: {p: n for p, n in pins.items() if p not in supplies}
+    have = {inst: (master, signal(pins)) for inst, master, pins in powered.instances}
+    problems = []
+    for inst, master, pins in final.instances:
+        if have.get(inst) != (master, signal(pins)):
+            problems.append(f"final instance {inst} ({master}) differs in the LVS netlist: {have.get(inst)}")
+    final_names = {inst for inst, _, _ in final.instances}
+    for inst, master, _ in powered.instances:
+        if inst not in final_names and set(ports.get(master, ["?"])) - supplies:
+            problems.append(f"LVS netlist instance {inst} ({master}) has signal pins but is not in the final Verilog")
+    return problems
+
+
+# --------------------------------------------------------------------------- LVS
+@dataclass
+class BlockLvs:
+    ok: bool
+    problems: list
+    verdicts: list
+    layout: Path
+    schematic: Path
+    seconds_extract: float
+    seconds_netgen: float
+
+
+def extract(gds: Path, top: str, ours: list, workdir: Path) -> tuple:
+    """Magic LVS extraction of the merged GDS in `workdir`; Magic must hold exactly the file's
+    cells (none from the kit's layout folders) and our cells with the geometry we drew."""
+    from . import magic as M
+    out = f"{top}.lvs.spice"
+    body = (M.tcl_read(gds) + M.tcl_report(ours) +
+            f"load {top}\nselect top cell\nextract do local\nextract all\n"
+            f"ext2spice lvs\next2spice -o {out}\n")
+    run = M.run(body, workdir, "extract_lvs")
+    M.verify_loaded(run, gds, ours)
+    path = Path(workdir) / out
+    if not path.is_file():
+        raise BlockError(f"Magic wrote no netlist for {top} (log {run.log})")
+    return path, run.seconds
+
+
+def lvs(gds: Path, odb: Path, final_v: Path, top: str, ours: list, workdir: Path) -> BlockLvs:
+    """LVS of the merged GDS against the final database's netlist, which must be the flow's
+    final Verilog plus device-less or supply-only (fill, tap, decap) instances."""
+    from . import lvs as L
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    verilog = powered_verilog(odb, workdir / f"{top}.powered.v")
+    schematic = schematic_spice(read_verilog(verilog), workdir / f"{top}.schematic.spice")
+    layout, t_extract = extract(gds, top, ours, workdir / "extract")
+    verdicts = [L.netgen(layout, schematic, top, S.kit()["netgen_setup"], workdir, "kit")]
+    problems = [f"{v.tag}: {p}" for v in verdicts for p in v.problems]
+    problems += same_as_final(read_verilog(verilog), read_verilog(final_v))
+    return BlockLvs(not problems, problems, verdicts, layout, schematic, t_extract,
+                    sum(v.seconds for v in verdicts))
+
+
+# --------------------------------------------------------------------------- STA per corner
+@dataclass
+class CornerTiming:
+    corner: str
+    liberty: list
+    rc_rules: Path
+    setup_ws: float
+    hold_ws: float
+    limit_violations: dict            # check -> number of violating pins/nets
+    seconds: float
+    log: Path
+
+    @property
+    def met(self) -> bool:
+        return self.setup_ws >= 0 and self.hold_ws >= 0 and not any(self.limit_violations.values())
+
+
+LIMIT_CHECKS = ("max_slew", "max_capacitance", "max_fanout")
+NO_PATH = 1e29          # OpenSTA reports 1e30 as the slack of a design without constrained paths
+
+
+def sta(run, views, corner_name: str, workdir: Path) -> CornerTiming:
+    """OpenROAD: final database, the corner's Liberty, OpenRCX with the corner's rules, final SDC."""
+    from . import block as B
+    workdir = Path(workdir) / corner_name
+    workdir.mkdir(parents=True, exist_ok=True)
+    libs = [B.kit_liberty(corner_name), Path(views.libs[corner_name])]
+    rules = B.rc_rules(corner_name)
+    spef = workdir / f"{run.design}.{corner_name}.spef"
+    clock = S.spec()["block"]["sdc"]["clock_port"]
+    script = workdir / "sta.tcl"
+    script.write_text(
+        "".join(f"read_liberty {{{p}}}\n" for p in libs) +
+        f"read_db {{{run.result('6_final.odb')}}}\n"
+        f"read_sdc {{{run.result('6_final.sdc')}}}\n"
+        "set_propagated_clock [all_clocks]\n"
+        "define_process_corner -ext_model_index 0 X\n"
+        f"extract_parasitics -ext_model_file {{{rules}}}\n"
+        f"write_spef {{{spef}}}\n"
+        f"read_spef {{{spef}}}\n"
+        "report_checks -path_delay max -format full_clock_expanded\n"
+        "report_checks -path_delay min\n"
+        # the limit checks are set up by report_check_types; the counts after it only read them
+        "report_check_types -max_slew -max_capacitance -max_fanout -violators\n"
+        f"foreach lib [get_libs *] {{ puts \"{MARK} lib [get_property $lib filename]\" }}\n"
+        f"puts \"{MARK} period [get_property [get_clocks {clock}] period]\"\n"
+        f"puts \"{MARK} setup [sta::time_sta_ui [sta::worst_slack_cmd max]]\"\n"
+        f"puts \"{MARK} hold [sta::time_sta_ui [sta::worst_slack_cmd min]]\"\n"
+        f"puts \"{MARK} limit max_slew [sta::max_slew_violation_count]\"\n"
+        f"puts \"{MARK} limit max_capacitance [sta::max_capacitance_violation_count]\"\n"
+        f"puts \"{MARK} limit max_fanout [sta::max_fanout_violation_count]\"\n")
+    t0 = time.monotonic()
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", script.name], cwd=workdir,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - t0
+    log = workdir / "sta.log"
+    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    vals = {}
+    for line in proc.stdout.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[0] == MARK:
+            vals[tuple(parts[1:-1])] = parts[-1]
+    try:
+        setup = float(vals[("setup",)])
+        hold = float(vals[("hold",)])
+        limits = {c: int(vals[("limit", c)]) for c in LIMIT_CHECKS}
+    except (KeyError, ValueError):
+        raise BlockError(f"STA at {corner_name} gave no slack or limit figures (log {log})") from None
+    if max(abs(setup), abs(hold)) >= NO_PATH:
+        raise BlockError(f"STA at {corner_name} found no constrained path (log {log})")
+    return CornerTiming(corner_name, libs, rules, setup, hold, limits, seconds, log)
+
+
+# --------------------------------------------------------------------------- our cells as drawn
+def cells_as_drawn(merged: Path, ours_gds: Path, names: list) -> dict:
+    """{cell: number of layers whose XOR against our GDS is non-empty} for each of our cells."""
+    import klayout.db as kdb
+    a, b = kdb.Layout(), kdb.Layout()
+    a.read(str(merged))
+    b.read(str(ours_gds))
+    out = {}
+    for name in names:
+        ca, cb = a.cell(name), b.cell(name)
+        if ca is None or cb is None:
+            out[name] = -1
+            continue
+        keys = {(i.layer, i.datatype) for ly in (a, b) for i in ly.layer_infos()}
+        diff = 0
+        for lay, dt in keys:
+            ra = kdb.Region(ca.begin_shapes_rec(a.layer(lay, dt))) if a.find_layer(lay, dt) is not None else kdb.Region()
+            rb = kdb.Region(cb.begin_shapes_rec(b.layer(lay, dt))) if b.find_layer(lay, dt) is not None else kdb.Region()
+            diff += int(not (ra ^ rb).is_empty())
+        out[name] = diff
+    return out
+
+
+# --------------------------------------------------------------------------- read-back vs spec
+def _close(text: str, want: float) -> bool:
+    """A printed number equals the spec value to the precision it was printed with."""
+    decimals = len(text.split(".")[1]) if "." in text else 0
+    return abs(float(text) - float(want)) < 0.5 * 10 ** -decimals
+
+
+def sdc_drift(sdc_text: str) -> list:
+    """Mismatches between an SDC written by the flow and spec.yaml `block` (sdc, limits, derates)."""
+    b = S.spec()["block"]
+    sdc, lim = b["sdc"], b["limits"]
+    num = r"(-?[0-9.]+(?:[eE][-+]?\d+)?)"
+    problems = []
+
+    def one(cmd_re: str, what: str, want):
+        hits = re.findall(cmd_re, sdc_text, re.M)
+        if not hits:
+            problems.append(f"{what}: not in the SDC (spec {want})")
+        for got in hits:
+            if not _close(got, want):
+                problems.append(f"{what}: SDC has {got}, spec {want}")
+
+    clocks = re.findall(r"^create_clock\s.*-period\s+" + num + r".*get_ports\s+\{?(\w+)\}?", sdc_text, re.M)
+    if len(clocks) != 1:
+        problems.append(f"clock: {len(clocks)} create_clock lines, one expected")
+    for period, port in clocks:
+        if port != sdc["clock_port"]:
+            problems.append(f"clock port: SDC has {port}, spec {sdc['clock_port']}")
+        if not _close(period, sdc["clock_period"]):
+            problems.append(f"clock period: SDC has {period}, spec {sdc['clock_period']}")
+    one(r"^set_input_delay\s+" + num, "input delay", sdc["input_delay"])
+    one(r"^set_output_delay\s+" + num, "output delay", sdc["output_delay"])
+    one(r"^set_max_transition\s+" + num + r"\s+\[current_design\]", "max_transition", lim["max_transition"])
+    one(r"^set_max_capacitance\s+" + num + r"\s+\[current_design\]", "max_capacitance", lim["max_capacitance"])
+    one(r"^set_max_fanout\s+" + num + r"\s+\[current_design\]", "max_fanout", lim["max_fanout"])
+    derates = re.findall(r"^set_timing_derate\s+-(early|late)\s+" + num, sdc_text, re.M)
+    want = {} if b["derates"] in (None, "none") else dict(b["derates"])
+    got = {k: v for k, v in derates}
+    if set(got) != set(want) or any(not _close(got[k], want[k]) for k in want):
+        problems.append(f"derates: SDC has {got or 'none'}, spec {b['derates']}")
+    return problems
+
+
+def flow_drift(run, views) -> list:
+    """Mismatches between spec.yaml and what the flow used, read from its logs: the Liberty files
+    (the flow corner's kit Liberty and ours), the OpenRCX rules of the corner's RC, no derate file."""
+    from . import block as B
+    corner = B.flow_corner()["name"]
+    report = (run.logs / "6_report.log").read_text()
+    problems = []
+    rules = re.findall(r"Reading extraction model file (\S+)", report)
+    if rules != [str(B.rc_rules(corner))]:
+        problems.append(f"RC rules: flow read {rules}, spec {corner} <-> {B.rc_rules(corner).name}")
+    libs = re.findall(r"^read_liberty (\S+)", report, re.M)
+    want_kit = B.kit_liberty(corner).name
+    if sorted(Path(p).name for p in libs) != sorted([want_kit, Path(views.libs[corner]).name]) or \
+            str(views.libs[corner]) not in libs:
+        problems.append(f"Liberty: flow read {libs}, spec {corner}: {want_kit} and {views.libs[corner]}")
+    for log in sorted(run.logs.glob("*.log")):
+        if "derate" in log.read_text():
+            problems.append(f"derates: {log.name} mentions a derate, spec {S.spec()['block']['derates']}")
+    return problems
+
+
+def sta_drift(timing: list) -> list:
+    """Mismatches between each sign-off corner's STA log and the spec's corner pairing and period."""
+    from . import block as B
+    problems = []
+    for t in timing:
+        log = Path(t.log).read_text()
+        rules = re.findall(r"Reading extraction model file (\S+)", log)
+        if rules != [str(B.rc_rules(t.corner))]:
+            problems.append(f"STA {t.corner}: RC rules {rules}, spec {B.rc_rules(t.corner).name}")
+        libs = re.findall(rf"^{MARK} lib (\S+)", log, re.M)
+        if sorted(Path(p).name for p in libs) != sorted(Path(p).name for p in t.liberty) or \
+                B.kit_liberty(t.corner).name not in [Path(p).name for p in libs]:
+            problems.append(f"STA {t.corner}: Liberty {libs}, spec {B.kit_liberty(t.corner).name} and ours")
+        period = re.findall(rf"^{MARK} period (\S+)", log, re.M)
+        if len(period) != 1 or not _close(period[0], S.spec()["block"]["sdc"]["clock_period"]):
+            problems.append(f"STA {t.corner}: clock period {period}, spec {S.spec()['block']['sdc']['clock_period']}")
+    return problems
+
+
+# --------------------------------------------------------------------------- driver
+@dataclass
+class SignoffResult:
+    cells_used: dict              # our cell -> instances in 6_final.v
+    cells_changed: dict           # our cell -> layers differing from what we drew
+    drc: list
+    lvs: BlockLvs
+    timing: list
+    drift: list                   # read-back mismatches against spec.yaml
+    seconds: dict
+
+    @property
+    def passed(self) -> bool:
+        return (all(n > 0 for n in self.cells_used.values())
+                and not any(self.cells_changed.values())
+                and all(r.clean for r in self.drc) and self.lvs.ok
+                and all(t.met for t in self.timing) and not self.drift)
+
+    def as_dict(self) -> dict:
+        return {
+            "passed": self.passed,
+            "cells_used": self.cells_used,
+            "cells_changed": self.cells_changed,
+            "drc": {r.tool: {"count": r.count, "reasons": r.reasons, "seconds": round(r.seconds, 2),
+                             "report": str(r.report)} for r in self.drc},
+            "lvs": {"ok": self.lvs.ok, "problems": self.lvs.problems,
+                    "reports": [str(v.report) for v in self.lvs.verdicts],
+                    "layout": str(self.lvs.layout), "schematic": str(self.lvs.schematic),
+                    "seconds_extract": round(self.lvs.seconds_extract, 2),
+                    "seconds_netgen": round(self.lvs.seconds_netgen, 2)},
+            "timing": {t.corner: {"setup_ws": t.setup_ws, "hold_ws": t.hold_ws,
+                                  "limit_violations": t.limit_violations, "met": t.met,
+                                  "rc_rules": str(t.rc_rules), "liberty": [str(p) for p in t.liberty],
+                                  "log": str(t.log), "seconds": round(t.seconds, 2)} for t in self.timing},
+            "drift": self.drift,
+            "seconds": {k: round(v, 2) for k, v in self.seconds.items()},
+        }
+
+
+def signoff(run, views, out: Path) -> SignoffResult:
+    from . import block as B
+    out = Path(out)
+    gds, top = run.result("6_final.gds"), run.design
+    used = B.our_cells_used(run.result("6_final.v"))
+    ours = list(used)
+    seconds = {}
+
+    def timed(key, fn, *args):
+        t0 = time.monotonic()
+        value = fn(*args)
+        seconds[key] = time.monotonic() - t0
+        return value
+    changed = timed("same", cells_as_drawn, gds, views.gds, ours)
+    drc_results = timed("drc", drc, gds, top, ours, out / "drc")
+    lvs_result = timed("lvs", lvs, gds, run.result("6_final.odb"), run.result("6_final.v"), top, ours, out / "lvs")
+    timing = timed("sta", lambda: [sta(run, views, c, out / "sta") for c in S.spec()["corners"]])
+    drift = (sdc_drift(run.result("6_final.sdc").read_text()) + flow_drift(run, views) + sta_drift(timing))
+    return SignoffResult(used, changed, drc_results, lvs_result, timing, drift, seconds)
+
+
+def summary(run, result: SignoffResult, total: float) -> str:
+    lines = [f"block {run.design}: {'PASS' if result.passed else 'FAIL'}",
+             "our cells in 6_final.v: " + ", ".join(f"{k} x{v}" for k, v in result.cells_used.items()) +
+             "; as drawn: " + ("yes" if not any(result.cells_changed.values()) else str(result.cells_changed))]
+    for r in result.drc:
+        why = "; ".join(f"{k} x{v}" for k, v in sorted(r.reasons.items()))
+        lines.append(f"DRC {r.tool:8s} {r.count} error(s)  {r.seconds:6.1f} s  {why}")
+    lv = result.lvs
+    lines.append(f"LVS {'Circuits match uniquely' if lv.ok else 'FAIL: ' + '; '.join(lv.problems)}"
+                 f"  (extract {lv.seconds_extract:.1f} s, netgen {lv.seconds_netgen:.1f} s)")
+    for t in result.timing:
+        lim = ", ".join(f"{k} {v}" for k, v in t.limit_violations.items())
+        lines.append(f"STA {t.corner} ({Path(t.liberty[0]).stem}, RC {t.rc_rules.name}): worst setup slack "
+                     f"{t.setup_ws:.3f} ns, worst hold slack {t.hold_ws:.3f} ns; limit violations: {lim}  "
+                     f"{t.seconds:.1f} s")
+    lines.append("spec read-back: " + ("SDC, limits, derates, Liberty and RC rules as in spec.yaml"
+                                       if not result.drift else "DRIFT: " + "; ".join(result.drift)))
+    lines.append("times: flow {:.1f} s [{}]".format(
+        run.seconds, ", ".join(f"{k} {v:.1f}" for k, v in run.stages.items())))
+    lines.append("       sign-off " + ", ".join(f"{k} {v:.1f} s" for k, v in result.seconds.items()) +
+                 f"; total {total:.1f} s")
+    return "\n".join(lines)
