@@ -5,8 +5,9 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 find_python() {
-  for py in python3.12 python3.11 /root/.pyenv/versions/3.12*/bin/python3 \
-            /root/.pyenv/versions/3.11*/bin/python3 /usr/bin/python3.12 /usr/bin/python3.11; do
+  # Real interpreters first: a pyenv shim may exist yet refuse to run without pyenv's HOME set-up.
+  for py in /root/.pyenv/versions/3.12*/bin/python3 /usr/bin/python3.12 /root/.pyenv/versions/3.11*/bin/python3 \
+            /usr/bin/python3.11 python3.12 python3.11; do
     if command -v "$py" >/dev/null 2>&1 && \
        "$py" -c 'import sys; sys.exit(0 if (3, 11) <= sys.version_info[:2] < (3, 13) else 1)' 2>/dev/null; then
       command -v "$py"; return 0
@@ -29,13 +30,13 @@ if ((${#need_apt[@]})); then
   done
 fi
 
-if [[ ! -x .venv/bin/python ]] || ! .venv/bin/python -c 'import hdl21, gdstk, klayout' 2>/dev/null; then
+if [[ ! -x .venv/bin/python ]]; then
   PY=$(find_python) || { echo "setup: no Python 3.11 or 3.12 found (Hdl21 refuses 3.13)" >&2; exit 1; }
   echo "setup: venv from $PY"
   "$PY" -m venv .venv
-  export PIP_CACHE_DIR=${PIP_CACHE_DIR:-${TMPDIR:-/tmp}/etchsizer-pip-cache}
-  .venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
-  .venv/bin/pip install -q --disable-pip-version-check --no-deps -e .
 fi
+export PIP_CACHE_DIR=${PIP_CACHE_DIR:-${TMPDIR:-/tmp}/etchsizer-pip-cache}
+.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+.venv/bin/pip install -q --disable-pip-version-check --no-deps -e .
 .venv/bin/python -m etchsizer.models   # trimmed model library, outside the repository
 echo "setup: ok"
