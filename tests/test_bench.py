@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from etchsizer import bench, cells, models, netlist, sim
+from etchsizer import bench, cells, extract, models, netlist, sim
 from etchsizer import spec as S
 
 CASES = Path(__file__).parent / "cases" / "independent"
@@ -65,7 +65,20 @@ def nets(tmp_path_factory):
                                r"\1 VGND A VNB\n+ VPB VPWR Y", text))
     assert "VGND A VNB\n+ VPB VPWR Y" in permuted.read_text()
     return {"inv_1": ours["inv_1"], "inv_4": ours["inv_4"], "permuted": permuted,
-            "kit": S.kit()["kit_spice"], "root": root}
+            "kit": S.kit()["kit_spice"], "root": root, **extracted_inv_1(root)}
+
+
+def extracted_inv_1(root: Path) -> dict:
+    """The RC-extracted inv_1 as Magic writes it, and the same netlist behind a hand-written
+    wrapper in the schematic's port order (what the independent deck instantiates)."""
+    rcx = extract.extract_cell(cells.get("inv_1"), root / "rcx")
+    inner = rcx.path.read_text().replace(f".subckt {CELL} ", ".subckt es_rcx_inner ", 1)
+    assert "es_rcx_inner" in inner
+    order = netlist.spice(cells.get("inv_1")).split("\n+ ", 1)[1].split("\n", 1)[0].split()
+    wrapped = root / "rcx_wrapped.spice"
+    wrapped.write_text(inner + f"\n.subckt {CELL} {' '.join(order)}\n"
+                       f"xin {' '.join(rcx.ports)} es_rcx_inner\n.ends\n")
+    return {"rcx": rcx.path, "rcx_wrapped": wrapped}
 
 
 @pytest.fixture(scope="module")
@@ -75,6 +88,10 @@ def runs(nets):
         **{("bench", c): lambda c=c: bench.fo4(nets["inv_1"], CELL, c, folder=root / f"b_{c}")
            for c in CORNERS},
         **{("indep", c): lambda c=c: run_independent(c, nets["inv_1"], root / f"i_{c}")
+           for c in CORNERS},
+        **{("bench_rcx", c): lambda c=c: bench.fo4(nets["rcx"], CELL, c, folder=root / f"br_{c}")
+           for c in CORNERS},
+        **{("indep_rcx", c): lambda c=c: run_independent(c, nets["rcx_wrapped"], root / f"ir_{c}")
            for c in CORNERS},
         ("permuted", "tt"): lambda: bench.fo4(nets["permuted"], CELL, "tt", folder=root / "p"),
         ("inv_4", "tt"): lambda: bench.fo4(nets["inv_4"], "es_sc_hd__inv_4", "tt",
@@ -95,6 +112,16 @@ def test_bench_matches_independent_deck(runs, corner):
     print(f"\n{corner}: bench {got['seconds']:.2f} s", {k: round(got[k], 5) for k in FIGURES})
     print(f"{corner}: indep", {k: round(ref[k], 5) for k in FIGURES})
     assert bench.mismatches(got, ref, TOL) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bench_on_extraction_matches_independent_deck(runs, corner):
+    """The report's extracted figures: same bench, same hand-written deck, Magic's RC netlist."""
+    got, ref = runs[("bench_rcx", corner)], runs[("indep_rcx", corner)]
+    assert bench.mismatches(got, ref, TOL) == []
+    # parasitics must show: the extracted cell is slower and heavier than its schematic
+    sch = runs[("bench", corner)]
+    assert got["delay_rise"] > sch["delay_rise"] and got["cap"] > sch["cap"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
