@@ -1,9 +1,6 @@
 """FO4 bench: port order from the netlist, scaled groups, figures against an independent deck,
 and the tolerance that compares them, just inside and just past each limit."""
-import os
 import re
-import string
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +8,8 @@ import pytest
 
 from etchsizer import bench, cells, extract, models, netlist, sim
 from etchsizer import spec as S
+
+from independent_deck import run_independent
 
 CASES = Path(__file__).parent / "cases" / "independent"
 CORNERS = list(S.spec()["corners"])
@@ -21,34 +20,11 @@ CELL = "es_sc_hd__inv_1"
 
 # ---------------------------------------------------------------- the independent deck
 
-def run_independent(corner: str, cell_netlist: Path, folder: Path) -> dict:
-    """tests/cases/independent/fo4_inv_1.sp filled in and run with plain ngspice (no etchsizer
-    runner, no bench code); returns its figures in ns and pF."""
-    ch = S.spec()["characterisation"]
-    lib, section = models.library(corner)
-    corner_spec = S.corner(corner)
-    deck = string.Template((CASES / "fo4_inv_1.sp").read_text()).substitute(
-        lib=lib, section=section, temp=corner_spec["temp"], vdd=corner_spec["vdd"],
-        netlist=cell_netlist, half=ch["fo4_half_period"], edge=ch["fo4_source_edge"],
-        step=ch["tran_step"])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "indep.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "indep.sp"], cwd=folder, capture_output=True,
-                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "indep.log").write_text(proc.stdout + proc.stderr)
-    found = dict(re.findall(r"^(\w+)\s+=\s+([-+.\deE]+)", proc.stdout, re.M))
-    assert proc.returncode == 0 and "failed" not in proc.stdout + proc.stderr, folder
-    out = {k: float(found[k]) * 1e9 for k in bench.TIME_FIGURES}
-    out.update({k: float(found[k]) * 1e12 for k in ("cap_rise", "cap_fall")})
-    return out
-
-
 def test_independent_deck_fits_the_spec_setup():
     """The hand-written deck has 3 drivers, fanout 4 and loads of 4 then 16: the spec must too."""
     ch = S.spec()["characterisation"]
     assert (ch["fo4_stages"], ch["fo4_fanout"], ch["fo4_load_stages"]) == (3, 4, 2), \
-        "tests/cases/independent/fo4_inv_1.sp is written for this set-up; rewrite it by hand"
+        "tests/cases/independent/fo4.sp is written for this set-up; rewrite it by hand"
 
 
 # ---------------------------------------------------------------- runs shared by the tests
@@ -69,16 +45,8 @@ def nets(tmp_path_factory):
 
 
 def extracted_inv_1(root: Path) -> dict:
-    """The RC-extracted inv_1 as Magic writes it, and the same netlist behind a hand-written
-    wrapper in the schematic's port order (what the independent deck instantiates)."""
-    rcx = extract.extract_cell(cells.get("inv_1"), root / "rcx")
-    inner = rcx.path.read_text().replace(f".subckt {CELL} ", ".subckt es_rcx_inner ", 1)
-    assert "es_rcx_inner" in inner
-    order = netlist.spice(cells.get("inv_1")).split("\n+ ", 1)[1].split("\n", 1)[0].split()
-    wrapped = root / "rcx_wrapped.spice"
-    wrapped.write_text(inner + f"\n.subckt {CELL} {' '.join(order)}\n"
-                       f"xin {' '.join(rcx.ports)} es_rcx_inner\n.ends\n")
-    return {"rcx": rcx.path, "rcx_wrapped": wrapped}
+    """The RC-extracted inv_1, ports in Magic's order."""
+    return {"rcx": extract.extract_cell(cells.get("inv_1"), root / "rcx").path}
 
 
 @pytest.fixture(scope="module")
@@ -91,7 +59,7 @@ def runs(nets):
            for c in CORNERS},
         **{("bench_rcx", c): lambda c=c: bench.fo4(nets["rcx"], CELL, c, folder=root / f"br_{c}")
            for c in CORNERS},
-        **{("indep_rcx", c): lambda c=c: run_independent(c, nets["rcx_wrapped"], root / f"ir_{c}")
+        **{("indep_rcx", c): lambda c=c: run_independent(c, nets["rcx"], root / f"ir_{c}")
            for c in CORNERS},
         ("permuted", "tt"): lambda: bench.fo4(nets["permuted"], CELL, "tt", folder=root / "p"),
         ("inv_4", "tt"): lambda: bench.fo4(nets["inv_4"], "es_sc_hd__inv_4", "tt",

@@ -1,4 +1,4 @@
-* Independent FO4 deck for es_sc_hd__inv_1, written by hand (not by etchsizer.bench).
+* Independent FO4 deck for a single-input inverting cell, written by hand (not by etchsizer.bench).
 *
 * Same set-up as the bench (three FO4-loaded drivers, the cell, a load of 4 then 16 copies),
 * but built differently: every group of N copies is N plain instances in parallel (the bench
@@ -7,9 +7,10 @@
 * cell driven straight from an ideal ramp (the bench reads the current at the FO4 slope).
 * The charge over a whole transition barely depends on the slope, so both must agree.
 *
-* Filled in by tests/test_bench.py (string.Template): lib, section, temp, vdd, netlist,
-* half (ns), edge (ns), step (ns).
-* Port order of es_sc_hd__inv_1, as its .subckt line writes it: A Y VPWR VGND VPB VNB
+* Filled in by tests/independent_deck.py (string.Template): lib, section, temp, vdd, netlist,
+* cell, half (ns), edge (ns), step (ns).
+* Port order of ${cell}: A Y VPWR VGND VPB VNB (a cell whose netlist orders them otherwise is
+* given a hand-written wrapper subcircuit in this order).
 
 .lib ${lib} ${section}
 .temp ${temp}
@@ -19,15 +20,15 @@
 
 * N copies in parallel
 .subckt g3 a y vp vn
-xc1 a y vp vn vp vn es_sc_hd__inv_1
-xc2 a y vp vn vp vn es_sc_hd__inv_1
-xc3 a y vp vn vp vn es_sc_hd__inv_1
+xc1 a y vp vn vp vn ${cell}
+xc2 a y vp vn vp vn ${cell}
+xc3 a y vp vn vp vn ${cell}
 .ends g3
 .subckt g4 a y vp vn
-xc1 a y vp vn vp vn es_sc_hd__inv_1
-xc2 a y vp vn vp vn es_sc_hd__inv_1
-xc3 a y vp vn vp vn es_sc_hd__inv_1
-xc4 a y vp vn vp vn es_sc_hd__inv_1
+xc1 a y vp vn vp vn ${cell}
+xc2 a y vp vn vp vn ${cell}
+xc3 a y vp vn vp vn ${cell}
+xc4 a y vp vn vp vn ${cell}
 .ends g4
 .subckt g12 a y vp vn
 xq1 a y vp vn g4
@@ -43,7 +44,7 @@ xq4 a y vp vn g4
 
 * one FO4-loaded driver: the next stage hangs on y outside; three dummies with their own load
 .subckt drv a y vp vn
-xd a y vp vn vp vn es_sc_hd__inv_1
+xd a y vp vn vp vn ${cell}
 xdum y dm vp vn g3
 xdl dm dml vp vn g12
 .ends drv
@@ -55,13 +56,13 @@ vin s0 0 pwl(0 0 {edge} 0 {2*edge} {vdd} {edge+half} {vdd} {2*edge+half} 0)
 xs1 s0 s1 vp 0 drv
 xs2 s1 s2 vp 0 drv
 xs3 s2 pin vp 0 drv
-xcell pin out vp 0 vp 0 es_sc_hd__inv_1
+xcell pin out vp 0 vp 0 ${cell}
 xl1 out l1 vp 0 g4
 xl2 l1 l2 vp 0 g16
 
 * capacitance: a second cell, same load, driven by an ideal ramp
 vramp cpin 0 pwl(0 0 {edge} 0 {edge+0.1n} {vdd} {edge+half} {vdd} {edge+half+0.1n} 0)
-xccell cpin cout vp 0 vp 0 es_sc_hd__inv_1
+xccell cpin cout vp 0 vp 0 ${cell}
 xcl1 cout cl1 vp 0 g4
 xcl2 cl1 cl2 vp 0 g16
 
