@@ -189,7 +189,7 @@ def klayout_drc(gds: Path, top: str, ours: list[str], workdir: Path, context: st
     """The kit's KLayout deck with every rule group the spec names switched on; count report items."""
     import klayout.rdb as rdb
     kit = S.kit()
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()       # the deck runs with cwd=workdir
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / "klayout.lyrdb"
     report.unlink(missing_ok=True)
@@ -259,7 +259,7 @@ def signoff(cells, out: Path) -> list[DrcResult]:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0] if argv else "build/signoff")
+    out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
     from . import cells as C
     try:
         results = signoff(C.all_cells(), out)

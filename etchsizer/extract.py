@@ -220,7 +220,7 @@ def signoff(cells, out: Path) -> tuple:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0] if argv else "build/signoff")
+    out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
     from . import cells as C
     try:
         rows, checks = signoff(C.all_cells(), out)

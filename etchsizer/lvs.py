@@ -160,7 +160,8 @@ def finger_setup(workdir: Path) -> Path:
 
 
 def netgen(layout: Path, schematic: Path, cell: str, setup: Path, workdir: Path, tag: str) -> NetgenVerdict:
-    report = Path(workdir) / f"netgen_{tag}.out"
+    workdir = Path(workdir).resolve()      # netgen runs with cwd=workdir: every path absolute
+    report = workdir / f"netgen_{tag}.out"
     report.unlink(missing_ok=True)
     cmd = ["netgen", "-batch", "lvs", f"{Path(layout).resolve()} {cell}", f"{Path(schematic).resolve()} {cell}",
            str(Path(setup).resolve()), str(report.resolve())]
@@ -223,7 +224,7 @@ def signoff(cells, out: Path) -> list:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0] if argv else "build/signoff")
+    out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
     from . import cells as C
     try:
         results = signoff(C.all_cells(), out)

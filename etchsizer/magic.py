@@ -53,7 +53,7 @@ class MagicRun:
 
 def run(body: str, workdir: Path, name: str) -> MagicRun:
     """Run Tcl `body` in Magic (no display) inside `workdir`; raise on any Tcl error."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()      # Magic runs with cwd=workdir: every path absolute
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"{name}.tcl"
     script.write_text(
