@@ -29,7 +29,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import sim
+from . import sim, spicefile
 from . import spec as S
 
 REPO = S.REPO
@@ -49,19 +49,10 @@ class BenchError(ValueError):
 
 def ports(netlist: Path, subckt: str) -> list[str]:
     """Port names of `subckt` in the order of its .subckt line (continuations followed)."""
-    lines = Path(netlist).read_text().splitlines()
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
-            tokens = words[2:]
-            for more in lines[i + 1:]:
-                if more.lstrip().startswith("*"):
-                    continue
-                if not more.lstrip().startswith("+"):
-                    break
-                tokens += more.lstrip()[1:].split()
-            return [t for t in tokens if "=" not in t]
-    raise BenchError(f"{netlist} has no .subckt {subckt}")
+    try:
+        return spicefile.subckt_ports(netlist, subckt)
+    except spicefile.SpiceFileError as err:
+        raise BenchError(str(err)) from None
 
 
 def _logical_lines(lines):

@@ -6,6 +6,7 @@ through the channel). LVS then proves that the drawn stick realises the topology
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 
 from . import spec as S
@@ -102,3 +103,15 @@ def model_name(kind: str, w: float, pfet_option: str = "pfet") -> str:
     if pfet_option not in pfet["options"]:
         raise S.SpecError(f"unknown pfet option '{pfet_option}'; the spec has {sorted(pfet['options'])}")
     return pfet["options"][pfet_option]
+
+
+def logic_value(expr: str, values: dict) -> int:
+    """Evaluate a cell's Verilog output expression (~ & | ^ and parentheses) for 0/1 inputs."""
+    if "~~" in expr.replace(" ", "") or not re.fullmatch(r"[\w\s~&|^()]+", expr):
+        raise S.SpecError(f"logic expression '{expr}' uses more than ~ & | ^ ( )")
+    names = set(re.findall(r"[A-Za-z_]\w*", expr))
+    if names - set(values):
+        raise S.SpecError(f"logic expression '{expr}' names unknown inputs {sorted(names - set(values))}")
+    # ~x -> (1-x): binds tighter than & ^ | in Python, as ~ does in Verilog
+    py = re.sub(r"~\s*", "1-", expr)
+    return int(eval(py, {"__builtins__": {}}, dict(values))) & 1

@@ -85,14 +85,19 @@ def _columns(rects) -> list:
     return sorted({round((r.x0 + r.x1) / 2, 6) for r in rects})
 
 
-def drop_contacts(cell, net: str, row: str, column: int = 0) -> L.Drawing:
-    """Remove every licon of `net` in diffusion/contact column number `column` of `row`."""
-    d = drawing(cell)
+def _column_contacts(d: L.Drawing, cell, net: str, row: str, column: int) -> list:
+    """The licon stack of `net` in its `column`-th contact column of `row` ("n" or "p")."""
     mine = [r for r in d.on("licon") if r.net == net and _row_of((r.y0 + r.y1) / 2) == row]
     if not mine:
         raise DamageError(f"{cell.name}: {net} has no contact in the {row} row")
     x = _columns(mine)[column]
-    gone = [r for r in mine if abs((r.x0 + r.x1) / 2 - x) < 1e-9]
+    return [r for r in mine if abs((r.x0 + r.x1) / 2 - x) < 1e-9]
+
+
+def drop_contacts(cell, net: str, row: str, column: int = 0) -> L.Drawing:
+    """Remove every licon of `net` in diffusion/contact column number `column` of `row`."""
+    d = drawing(cell)
+    gone = _column_contacts(d, cell, net, row, column)
     d.rects = [r for r in d.rects if all(r is not g for g in gone)]
     return d
 
@@ -105,11 +110,8 @@ def cut_strap(cell, net: str, row: str = "n", column: int = -1) -> L.Drawing:
     """
     _, _, ru = L._t()
     d = drawing(cell)
-    contacts = [r for r in d.on("licon") if r.net == net and _row_of((r.y0 + r.y1) / 2) == row]
-    if not contacts:
-        raise DamageError(f"{cell.name}: {net} has no contact in the {row} row")
-    x = _columns(contacts)[column]
-    stack = [r for r in contacts if abs((r.x0 + r.x1) / 2 - x) < 1e-9]
+    stack = _column_contacts(d, cell, net, row, column)
+    x = (stack[0].x0 + stack[0].x1) / 2
     enc = ru["li_licon_enclosure_dir"]
     if row == "n":
         lo = max(r.y1 for r in stack) + enc

@@ -22,6 +22,8 @@ from typing import NamedTuple
 import gdstk
 
 from . import magic as M
+from . import spicefile
+from .cell import logic_value
 from . import spec as S
 
 
@@ -37,13 +39,11 @@ class Rcx(NamedTuple):
 
 def read_rcx(path: Path, name: str | None = None) -> Rcx:
     """(path, subckt name, ports) from the first (or the named) .subckt line of a netlist."""
-    text = Path(path).read_text()
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and (name is None or words[1] == name):
-            return Rcx(Path(path), words[1], [w for w in words[2:] if "=" not in w])
-    raise ExtractError(f"{path} has no .subckt {name or ''}")
+    try:
+        subckt, ports = spicefile.subckt_header(path, name)
+    except spicefile.SpiceFileError as err:
+        raise ExtractError(str(err)) from None
+    return Rcx(Path(path), subckt, ports)
 
 
 def magic_script(gds: Path, cell: str, out: Path) -> str:
@@ -128,18 +128,6 @@ def extract_kit_cell(name: str, out_dir: Path) -> Rcx:
 
 
 # ------------------------------------------------------------------ DC operating-point check
-def logic_value(expr: str, values: dict) -> int:
-    """Evaluate a cell's Verilog output expression (~ & | ^ and parentheses) for 0/1 inputs."""
-    if "~~" in expr.replace(" ", "") or not re.fullmatch(r"[\w\s~&|^()]+", expr):
-        raise ExtractError(f"logic expression '{expr}' uses more than ~ & | ^ ( )")
-    names = set(re.findall(r"[A-Za-z_]\w*", expr))
-    if names - set(values):
-        raise ExtractError(f"logic expression '{expr}' names unknown inputs {sorted(names - set(values))}")
-    # ~x -> (1-x): binds tighter than & ^ | in Python, as ~ does in Verilog
-    py = re.sub(r"~\s*", "1-", expr)
-    return int(eval(py, {"__builtins__": {}}, dict(values))) & 1
-
-
 def level_ok(volts: float, bit: int, vdd: float) -> bool:
     """An output level passes when within the spec's margin (fraction of the supply) of its rail."""
     margin = S.spec()["signoff"]["dc_level_margin"] * vdd

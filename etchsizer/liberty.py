@@ -91,8 +91,8 @@ def arc(cell) -> Arc:
 
 
 def evaluate(expr: str, values: dict) -> int:
-    """Value of a cell's Verilog output expression for 0/1 inputs (the extractor's evaluator)."""
-    from .extract import logic_value
+    """Value of a cell's Verilog output expression for 0/1 inputs."""
+    from .cell import logic_value
     return logic_value(expr, values)
 
 

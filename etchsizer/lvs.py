@@ -23,6 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import magic as M
+from . import spicefile
 from . import spec as S
 
 FAIL_PHRASES = (
@@ -106,18 +107,11 @@ def kit_tolerances(setup: Path | None = None) -> dict:
 
 # ------------------------------------------------------------------ extraction
 def subckt_ports(spice: Path, name: str) -> list:
-    """Port list of `.subckt name` in a SPICE file (continuation lines joined)."""
-    lines, joined = Path(spice).read_text().splitlines(), []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return [w for w in words[2:] if "=" not in w]
-    raise LvsError(f"{spice} has no .subckt {name}")
+    """Port list of `.subckt name` in a SPICE file."""
+    try:
+        return spicefile.subckt_ports(spice, name)
+    except spicefile.SpiceFileError as err:
+        raise LvsError(str(err)) from None
 
 
 def device_models(spice: Path) -> Counter:

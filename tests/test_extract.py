@@ -6,6 +6,7 @@ import pytest
 from etchsizer import cells as C
 from etchsizer import extract as X
 from etchsizer import spec as S
+from etchsizer.cell import logic_value
 
 CELLS = list(C.CATALOGUE)
 
@@ -81,10 +82,10 @@ def test_level_gate_edges():
     ("A ^ ~B", {"A": 1, "B": 0}, 0), ("A | B", {"A": 0, "B": 0}, 0),
 ])
 def test_logic_value(expr, values, want):
-    assert X.logic_value(expr, values) == want
+    assert logic_value(expr, values) == want
 
 
 @pytest.mark.parametrize("expr", ["~~A", "A + B", "__import__('os')", "C"])
 def test_logic_value_refuses(expr):
-    with pytest.raises(X.ExtractError):
-        X.logic_value(expr, {"A": 0, "B": 0})
+    with pytest.raises(S.SpecError):
+        logic_value(expr, {"A": 0, "B": 0})

@@ -119,6 +119,14 @@ def _ports(dut, nets):
     return " ".join(nets[p.upper()] for p in dut.ports)
 
 
+def _bench_nets(cell) -> dict:
+    """Port (upper case) -> net of the plain decks: supplies on vp/0, the arc on pin/out."""
+    a = Lb.arc(cell)
+    sup = S.spec()["library"]["supplies"]
+    return {sup["power"].upper(): "vp", sup["nwell"].upper(): "vp", sup["ground"].upper(): "0",
+            sup["pwell"].upper(): "0", a.pin_in.upper(): "pin", a.pin_out.upper(): "out"}
+
+
 def _independent_tran(dut, cell, corner, slew, load, folder):
     """A plain deck: one copy, a 0 V sense source in series with the input pin, one ramp up
     at 1 ns and one down at 11 ns, thresholds written out."""
@@ -126,10 +134,7 @@ def _independent_tran(dut, cell, corner, slew, load, folder):
     vdd = c["vdd"]
     lo, hi, mid = CH["slew_lower"] * vdd, CH["slew_upper"] * vdd, CH["delay_threshold"] * vdd
     full = slew * CH["slew_derate"] / (CH["slew_upper"] - CH["slew_lower"])
-    a = Lb.arc(cell)
-    sup = S.spec()["library"]["supplies"]
-    nets = {sup["power"].upper(): "vp", sup["nwell"].upper(): "vp", sup["ground"].upper(): "0",
-            sup["pwell"].upper(): "0", a.pin_in.upper(): "pin", a.pin_out.upper(): "out"}
+    nets = _bench_nets(cell)
     deck = f"""* independent check of {dut.subckt} at {corner}
 {sim.corner_header(corner)}
 .include {dut.netlist}
@@ -164,10 +169,7 @@ cload out 0 {load}p
 def _independent_leakage(dut, cell, corner, folder):
     """DC operating points at both input states (the characteriser reads a transient's end)."""
     vdd = S.corner(corner)["vdd"]
-    a = Lb.arc(cell)
-    sup = S.spec()["library"]["supplies"]
-    nets = {sup["power"].upper(): "vp", sup["nwell"].upper(): "vp", sup["ground"].upper(): "0",
-            sup["pwell"].upper(): "0", a.pin_in.upper(): "pin", a.pin_out.upper(): "out"}
+    nets = _bench_nets(cell)
     deck = f"""* independent leakage of {dut.subckt} at {corner}
 {sim.corner_header(corner)}
 .include {dut.netlist}
