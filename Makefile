@@ -13,22 +13,22 @@ setup: .venv/.done
 	touch $@
 
 cells: setup            ## draw every cell (GDS) and write its schematic
-	$(PY) -m etchsizer.layout $(BUILD)/gds
-	$(PY) -m etchsizer.kitxor $(BUILD)/kitxor
+	$(PY) -m etchsizer.layout.stick $(BUILD)/gds
+	$(PY) -m etchsizer.signoff.kitxor $(BUILD)/kitxor
 
 signoff: cells          ## Magic + KLayout DRC in context, netgen LVS, RC extraction
-	$(PY) -m etchsizer.drc $(BUILD)/signoff
-	$(PY) -m etchsizer.lvs $(BUILD)/signoff
-	$(PY) -m etchsizer.extract $(BUILD)/signoff
+	$(PY) -m etchsizer.signoff.drc $(BUILD)/signoff
+	$(PY) -m etchsizer.signoff.lvs $(BUILD)/signoff
+	$(PY) -m etchsizer.signoff.extract $(BUILD)/signoff
 
 lib: signoff            ## LEF, Liberty (tt, ss) and Verilog views into views/
-	$(PY) -m etchsizer.lef
-	$(PY) -m etchsizer.liberty
-	$(PY) -m etchsizer.verilog
-	$(PY) -m etchsizer.sta
+	$(PY) -m etchsizer.views.lef
+	$(PY) -m etchsizer.views.liberty
+	$(PY) -m etchsizer.views.verilog
+	$(PY) -m etchsizer.views.sta
 
 block: lib              ## ORFS sky130hd block using every cell, then its DRC and LVS
-	$(PY) -m etchsizer.block $(BUILD)/block
+	$(PY) -m etchsizer.block.flow $(BUILD)/block
 
 report: setup           ## reports/spine.md
 	$(PY) -m etchsizer.report

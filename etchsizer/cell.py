@@ -7,7 +7,7 @@ through the channel). LVS then proves that the drawn stick realises the topology
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import spec as S
 

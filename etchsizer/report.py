@@ -8,7 +8,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, cells as C, drc, extract, layout, lvs, netlist, spec as S
+from .sim import fo4 as bench
+from . import cells as C
+from .signoff import drc
+from .signoff import extract
+from .layout import stick as layout
+from .signoff import lvs
+from .schematic import netlist
+from . import spec as S
 
 REPORT = S.REPO / "reports" / "spine.md"
 BUILD = S.REPO / "build" / "report"

@@ -38,5 +38,5 @@ fi
 export PIP_CACHE_DIR=${PIP_CACHE_DIR:-${TMPDIR:-/tmp}/etchsizer-pip-cache}
 .venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 .venv/bin/pip install -q --disable-pip-version-check --no-deps -e .
-.venv/bin/python -m etchsizer.models   # trimmed model library, outside the repository
+.venv/bin/python -m etchsizer.sim.models   # trimmed model library, outside the repository
 echo "setup: ok"

@@ -7,7 +7,8 @@ import string
 import subprocess
 from pathlib import Path
 
-from etchsizer import bench, models
+from etchsizer.sim import fo4 as bench
+from etchsizer.sim import models
 from etchsizer import spec as S
 
 DECK = Path(__file__).parent / "cases" / "independent" / "fo4.sp"

@@ -6,7 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from etchsizer import bench, cells, extract, models, netlist, sim
+from etchsizer.sim import fo4 as bench
+from etchsizer import cells
+from etchsizer.signoff import extract
+from etchsizer.sim import models
+from etchsizer.schematic import netlist
+from etchsizer.sim import ngspice as sim
 from etchsizer import spec as S
 
 from independent_deck import run_independent

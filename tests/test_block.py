@@ -2,7 +2,7 @@
 merged GDS (KLayout deck + Magic full DRC, Magic/netgen LVS), its timing at every spec corner,
 and a read-back of what the flow used (SDC, limits, derates, Liberty, RC rules) against spec.yaml.
 
-The flow runs once per session (`python -m etchsizer.block`, about 2 minutes on 8 cores); the
+The flow runs once per session (`python -m etchsizer.block.flow`, about 2 minutes on 8 cores); the
 damaged-copy cases below reuse its outputs and must each fail their gate.
 """
 import json
@@ -15,15 +15,18 @@ from pathlib import Path
 
 import pytest
 
-from etchsizer import block as B
-from etchsizer import block_signoff as BS
+from etchsizer.block import config as BC
+from etchsizer.block import flow as BF
+from etchsizer.block import netlist as BN
+from etchsizer.block import readback as BR
+from etchsizer.block import signoff as BS
 from etchsizer import cells as C
-from etchsizer import drc
-from etchsizer import lvs as L
+from etchsizer.signoff import drc
+from etchsizer.signoff import lvs as L
 from etchsizer import spec as S
 
 # The views the block is built from (views/ unless a session points elsewhere).
-VIEWS = Path(os.environ.get("ES_BLOCK_VIEWS", B.VIEWS))
+VIEWS = Path(os.environ.get("ES_BLOCK_VIEWS", BC.VIEWS))
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +37,7 @@ def block_run(build_dir):
     marker = out / "started"
     marker.write_text("")
     time.sleep(0.01)
-    proc = subprocess.run([sys.executable, "-m", "etchsizer.block", str(out), "--views", str(VIEWS)],
+    proc = subprocess.run([sys.executable, "-m", "etchsizer.block.flow", str(out), "--views", str(VIEWS)],
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     summary = json.loads((out / "summary.json").read_text()) if (out / "summary.json").is_file() else {}
     return proc, summary, out, marker
@@ -42,7 +45,7 @@ def block_run(build_dir):
 
 @pytest.fixture(scope="module")
 def run(block_run):
-    return B.flow_run(block_run[2])
+    return BF.flow_run(block_run[2])
 
 
 def _explain(block_run) -> str:
@@ -68,7 +71,7 @@ def test_flow_writes_nothing_into_flow_home(block_run):
 
 
 def test_every_cell_of_ours_in_final_netlist(run, block_run):
-    used = B.our_cells_used(run.result("6_final.v"))
+    used = BN.our_cells_used(run.result("6_final.v"))
     assert set(used) == {c.name for c in C.all_cells()}
     assert all(n > 0 for n in used.values()), used
     assert block_run[1]["cells_used"] == used
@@ -115,7 +118,7 @@ def test_timing_met_at_spec_period_every_corner(block_run):
 
 # ------------------------------------------------------------------ what the flow used vs spec.yaml
 def test_final_sdc_matches_spec(run):
-    assert BS.sdc_drift(run.result("6_final.sdc").read_text()) == []
+    assert BR.sdc_drift(run.result("6_final.sdc").read_text()) == []
 
 
 def test_every_stage_sdc_matches_spec(run):
@@ -123,23 +126,23 @@ def test_every_stage_sdc_matches_spec(run):
     sdcs = [p for p in sorted(run.results.glob("*.sdc")) if p.name != "updated_clks.sdc"]
     assert len(sdcs) >= 5
     for p in sdcs:
-        assert BS.sdc_drift(p.read_text()) == [], p.name
+        assert BR.sdc_drift(p.read_text()) == [], p.name
 
 
 def test_flow_used_spec_liberty_rc_and_no_derate(run, block_run):
-    views = B.default_views(block_run[2], VIEWS)
-    assert BS.flow_drift(run, views) == []
+    views = BC.default_views(block_run[2], VIEWS)
+    assert BR.flow_drift(run, views) == []
 
 
 def test_signoff_sta_used_each_corner_pairing(block_run):
     timing = block_run[1]["timing"]
     for corner, t in timing.items():
         rc = S.corner(corner)["rc"]
-        assert Path(t["rc_rules"]) == B.rc_rules(corner)
+        assert Path(t["rc_rules"]) == BC.rc_rules(corner)
         assert f".{rc}." in Path(t["rc_rules"]).name
         assert Path(t["liberty"][0]).stem == S.corner(corner)["kit_liberty"]
         log = Path(t["log"]).read_text()
-        assert f"Reading extraction model file {B.rc_rules(corner)}" in log
+        assert f"Reading extraction model file {BC.rc_rules(corner)}" in log
     assert block_run[1]["drift"] == []
 
 
@@ -161,9 +164,9 @@ def _spec_sdc(**override) -> str:
 
 
 def test_sdc_gate_passes_spec_values():
-    assert BS.sdc_drift(_spec_sdc()) == []
+    assert BR.sdc_drift(_spec_sdc()) == []
     period = S.spec()["block"]["sdc"]["clock_period"]
-    assert BS.sdc_drift(_spec_sdc(period=f"{period:.6f}")) == []      # more digits, same value
+    assert BR.sdc_drift(_spec_sdc(period=f"{period:.6f}")) == []      # more digits, same value
 
 
 @pytest.mark.parametrize("key", ["period", "input", "output", "max_transition", "max_capacitance", "max_fanout"])
@@ -173,18 +176,18 @@ def test_sdc_gate_fails_one_digit_off(key, sign):
     b = S.spec()["block"]
     spec_value = {"period": b["sdc"]["clock_period"], "input": b["sdc"]["input_delay"],
                   "output": b["sdc"]["output_delay"], **b["limits"]}[key]
-    assert BS.sdc_drift(_spec_sdc(**{key: spec_value + sign * 1e-4}))
-    assert BS.sdc_drift(_spec_sdc(**{key: f"{spec_value + sign * 1e-5:.5f}"}))     # printed finer
+    assert BR.sdc_drift(_spec_sdc(**{key: spec_value + sign * 1e-4}))
+    assert BR.sdc_drift(_spec_sdc(**{key: f"{spec_value + sign * 1e-5:.5f}"}))     # printed finer
 
 
 @pytest.mark.parametrize("missing", ["max_transition", "max_capacitance", "max_fanout"])
 def test_sdc_gate_fails_missing_limit(missing):
-    assert any(missing in p for p in BS.sdc_drift(_spec_sdc(**{missing: None})))
+    assert any(missing in p for p in BR.sdc_drift(_spec_sdc(**{missing: None})))
 
 
 def test_sdc_gate_fails_derate_and_clock_port():
-    assert any("derates" in p for p in BS.sdc_drift(_spec_sdc(extra=["set_timing_derate -late 1.0500"])))
-    assert any("clock port" in p for p in BS.sdc_drift(_spec_sdc(port="clk2")))
+    assert any("derates" in p for p in BR.sdc_drift(_spec_sdc(extra=["set_timing_derate -late 1.0500"])))
+    assert any("clock port" in p for p in BR.sdc_drift(_spec_sdc(port="clk2")))
 
 
 # ------------------------------------------------------------------ damaged copies must fail
@@ -257,10 +260,10 @@ def _netgen(layout, schematic, workdir, tag):
 
 def test_lvs_gate_fails_swapped_nets(lvs_parts, tmp_path):
     """Two of our inverters' inputs swapped in the schematic: netgen must not match."""
-    from etchsizer import netlist
+    from etchsizer.schematic import netlist
     layout, schematic = lvs_parts
     cell = C.get("inv_1")
-    k = 1 + BS._spice_subckts(netlist.spice(cell))[cell.name].index(cell.inputs[0])
+    k = 1 + BN._spice_subckts(netlist.spice(cell))[cell.name].index(cell.inputs[0])
     lines = schematic.read_text().splitlines()
     idx = [i for i, ln in enumerate(lines) if ln.startswith("X") and ln.split()[-1] == cell.name][:2]
     a = [ln.split() for ln in (lines[idx[0]], lines[idx[1]])]
@@ -307,34 +310,34 @@ def test_lvs_gate_fails_removed_instance(run, lvs_parts, tmp_path):
 
 # ------------------------------------------------------------------ netlist plumbing
 def test_lvs_netlist_is_final_verilog_plus_supply_only_cells(run, block_run):
-    powered = BS.read_verilog(Path(block_run[1]["lvs"]["schematic"]).with_name(f"{run.design}.powered.v"))
-    final = BS.read_verilog(run.result("6_final.v"))
-    assert BS.same_as_final(powered, final) == []
+    powered = BN.read_verilog(Path(block_run[1]["lvs"]["schematic"]).with_name(f"{run.design}.powered.v"))
+    final = BN.read_verilog(run.result("6_final.v"))
+    assert BN.same_as_final(powered, final) == []
     # an instance missing from the LVS netlist, or a signal instance added, is caught
-    short = BS.Netlist(powered.name, powered.ports, [i for i in powered.instances if i[0] != final.instances[0][0]])
-    assert BS.same_as_final(short, final)
-    extra = BS.Netlist(powered.name, powered.ports, powered.instances + [("xtra", final.instances[0][1], {})])
-    assert BS.same_as_final(extra, final)
+    short = BN.Netlist(powered.name, powered.ports, [i for i in powered.instances if i[0] != final.instances[0][0]])
+    assert BN.same_as_final(short, final)
+    extra = BN.Netlist(powered.name, powered.ports, powered.instances + [("xtra", final.instances[0][1], {})])
+    assert BN.same_as_final(extra, final)
     assert len(powered.instances) > len(final.instances)      # fill and tap cells added back
 
 
 def test_schematic_refuses_unpowered_cell(tmp_path):
     cell = C.get("inv_1")
     pins = {p: p for p in cell.ports if p != S.spec()["library"]["supplies"]["pwell"]}
-    net = BS.Netlist("t", list(pins), [("u0", cell.name, pins)])
+    net = BN.Netlist("t", list(pins), [("u0", cell.name, pins)])
     with pytest.raises(BS.BlockError, match="supply pins"):
-        BS.schematic_spice(net, tmp_path / "t.spice")
+        BN.schematic_spice(net, tmp_path / "t.spice")
 
 
 def test_inputs_written_from_spec(tmp_path):
-    assert BS.sdc_drift(B.sdc_text()) == []
-    views = B.Views(lef=tmp_path / "x.lef", libs={c: tmp_path / f"{c}.lib" for c in S.spec()["corners"]},
+    assert BR.sdc_drift(BC.sdc_text()) == []
+    views = BC.Views(lef=tmp_path / "x.lef", libs={c: tmp_path / f"{c}.lib" for c in S.spec()["corners"]},
                     gds=tmp_path / "x.gds")
-    config = B.config_text(views, tmp_path / "c.sdc")
+    config = BC.config_text(views, tmp_path / "c.sdc")
     assert "@" not in config
-    assert f"ADDITIONAL_LIBS  = {views.libs[B.flow_corner()['name']]}" in config
-    cmd = B.make_command(tmp_path / "config.mk", B.flow_run(tmp_path))
-    assert f"RCX_RULES={B.rc_rules(B.flow_corner()['name'])}" in cmd
+    assert f"ADDITIONAL_LIBS  = {views.libs[BC.flow_corner()['name']]}" in config
+    cmd = BF.make_command(tmp_path / "config.mk", BF.flow_run(tmp_path))
+    assert f"RCX_RULES={BC.rc_rules(BC.flow_corner()['name'])}" in cmd
     assert f"OR_SEED={S.spec()['block']['seed']}" in cmd
     assert f"NUM_CORES={len(os.sched_getaffinity(0))}" in cmd
 
@@ -344,7 +347,7 @@ def test_magic_must_not_take_cells_from_elsewhere(run, tmp_path):
     somewhere else (the kit's layout folders), and the extraction must refuse that."""
     import gdstk
 
-    from etchsizer import magic as M
+    from etchsizer.signoff import magic as M
     lib = gdstk.read_gds(str(run.result("6_final.gds")))
     fill = next(c for c in lib.cells if "fill" in c.name and any(
         r.cell is c for top in lib.top_level() for r in top.references))
@@ -360,15 +363,15 @@ CASES = Path(__file__).parent / "cases" / "block"
 
 def test_verilog_to_spice_on_a_written_case(tmp_path):
     """Escaped names, bus bits, an open pin and an assign, as OpenROAD writes them."""
-    net = BS.read_verilog(CASES / "tiny_powered.v")
+    net = BN.read_verilog(CASES / "tiny_powered.v")
     assert net.name == "tiny" and net.ports == ["a", "y", "VDD", "VSS"]
     insts = {i: (m, p) for i, m, p in net.instances}
     assert sorted(insts) == ["TAP_0", "load", "u1", "u[0]"]
     assert insts["u[0]"][1]["Y"] == "n[0]" and insts["u1"][1]["A"] == "n[0]"
     assert "X" not in insts["load"][1]
     assert net.aliases == [("y", "n[1]")]
-    text = BS.schematic_spice(net, tmp_path / "tiny.spice").read_text()
-    kit_ports = BS._spice_subckts(S.kit()["kit_spice"].read_text())
+    text = BN.schematic_spice(net, tmp_path / "tiny.spice").read_text()
+    kit_ports = BN._spice_subckts(S.kit()["kit_spice"].read_text())
     load = next(ln.split() for ln in text.splitlines() if ln.startswith("Xload "))
     got = dict(zip(kit_ports["sky130_fd_sc_hd__clkbuf_1"], load[1:-1]))
     assert got["A"] == "y" and got["X"] == "load__X__open" and got["VNB"] == "VSS"

@@ -2,9 +2,9 @@
 import pytest
 
 from etchsizer import cells as C
-from etchsizer import damage as D
-from etchsizer import drc
-from etchsizer import magic as M
+from etchsizer.signoff import damage as D
+from etchsizer.signoff import drc
+from etchsizer.signoff import magic as M
 from etchsizer import spec as S
 
 CELLS = list(C.CATALOGUE)

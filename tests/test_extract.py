@@ -1,10 +1,9 @@
 """RC extraction of our cells and their kit counterparts, the same way; the netlists simulate."""
-import os
 
 import pytest
 
 from etchsizer import cells as C
-from etchsizer import extract as X
+from etchsizer.signoff import extract as X
 from etchsizer import spec as S
 from etchsizer.cell import logic_value
 

@@ -2,7 +2,10 @@
 import klayout.db as kdb
 import pytest
 
-from etchsizer import cells as C, kitxor, layout as L, spec as S
+from etchsizer import cells as C
+from etchsizer.signoff import kitxor
+from etchsizer.layout import stick as L
+from etchsizer import spec as S
 
 
 @pytest.mark.parametrize("func", sorted(C.CATALOGUE))

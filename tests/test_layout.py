@@ -3,7 +3,10 @@ import dataclasses
 
 import pytest
 
-from etchsizer import cells as C, geometry, layout as L, spec as S
+from etchsizer import cells as C
+from etchsizer.layout import geometry
+from etchsizer.layout import stick as L
+from etchsizer import spec as S
 from etchsizer.cell import Device
 
 

@@ -8,7 +8,7 @@ import re
 import pytest
 
 from etchsizer import cells as C
-from etchsizer import lef
+from etchsizer.views import lef
 from etchsizer import spec as S
 
 
@@ -115,8 +115,8 @@ def test_layout_without_a_body_pin_shape_is_refused(tmp_path):
     """Damaged layout: the pwell pin square under VNB removed. Magic then makes no VNB port,
     and the LEF writer must stop rather than write a macro without VNB."""
     import klayout.db as kdb
-    from etchsizer import layout as L
-    from etchsizer import magic as M
+    from etchsizer.layout import stick as L
+    from etchsizer.signoff import magic as M
     cells = [C.get("inv_1")]
     gds = L.write_library(cells, tmp_path / "damaged.gds")
     ly = kdb.Layout()

@@ -5,8 +5,8 @@ characteriser's deck), tightly enough to catch a factor of 2, a swapped edge and
 import pytest
 
 from etchsizer import cells as C
-from etchsizer import liberty as Lb
-from etchsizer import sim
+from etchsizer.views import liberty as Lb
+from etchsizer.sim import ngspice as sim
 from etchsizer import spec as S
 
 CORNERS = sorted(S.spec()["corners"])

@@ -5,8 +5,10 @@ import re
 import pytest
 
 from etchsizer import cells as C
-from etchsizer import damage as D
-from etchsizer import layout, lvs, netlist
+from etchsizer.signoff import damage as D
+from etchsizer.layout import stick as layout
+from etchsizer.signoff import lvs
+from etchsizer.schematic import netlist
 from etchsizer import spec as S
 from etchsizer.cell import model_name
 from etchsizer.cells.inv import inv
@@ -186,7 +188,7 @@ def test_damaged_layout_fails(lvs_dir, func, name, damage):
 
 def test_cut_strap_leaves_drc_clean_layout(lvs_dir):
     """The inner-node cut is drawn legally: only LVS can catch it, so LVS must."""
-    from etchsizer import drc
+    from etchsizer.signoff import drc
     cell = C.get("inv_4")
     work = lvs_dir / "damage" / "cut_drc"
     gds = D.write(D.cut_strap(cell, "Y", "n", -1), work / f"{cell.name}.gds")

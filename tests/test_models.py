@@ -6,7 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from etchsizer import cells, models, netlist, sim
+from etchsizer import cells
+from etchsizer.sim import models
+from etchsizer.schematic import netlist
+from etchsizer.sim import ngspice as sim
 from etchsizer import spec as S
 
 CORNERS = list(S.spec()["corners"])
@@ -143,14 +146,14 @@ def test_nokit_is_refused():
 
 def test_nokit_from_the_command_line():
     env = dict(os.environ, ES_KIT="nokit")
-    proc = subprocess.run([sys.executable, "-m", "etchsizer.models"], env=env,
+    proc = subprocess.run([sys.executable, "-m", "etchsizer.sim.models"], env=env,
                           capture_output=True, text=True, cwd=S.REPO)
     assert proc.returncode != 0
     assert "nokit" in proc.stderr and proc.stdout == ""
 
 
 def test_command_line_prints_the_path():
-    proc = subprocess.run([sys.executable, "-m", "etchsizer.models"], capture_output=True,
+    proc = subprocess.run([sys.executable, "-m", "etchsizer.sim.models"], capture_output=True,
                           text=True, cwd=S.REPO)
     assert proc.returncode == 0
     assert proc.stdout.strip() == str(models.build())

@@ -4,7 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from etchsizer import bench, cells as C, extract, netlist
+from etchsizer.sim import fo4 as bench
+from etchsizer import cells as C
+from etchsizer.signoff import extract
+from etchsizer.schematic import netlist
 from etchsizer import spec as S
 
 from independent_deck import run_independent

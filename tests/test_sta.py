@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from etchsizer import liberty as Lb
+from etchsizer.views import liberty as Lb
 from etchsizer import spec as S
-from etchsizer import sta
+from etchsizer.views import sta
 
 CORNERS = sorted(S.spec()["corners"])
 

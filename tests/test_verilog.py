@@ -6,9 +6,9 @@ import re
 import pytest
 
 from etchsizer import cells as C
-from etchsizer import liberty as Lb
+from etchsizer.views import liberty as Lb
 from etchsizer import spec as S
-from etchsizer import verilog as V
+from etchsizer.views import verilog as V
 
 CORNERS = sorted(S.spec()["corners"])
 HALF_PS = V.PRECISION / 2

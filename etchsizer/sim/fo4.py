@@ -20,7 +20,7 @@ the pin over a whole input transition (read through a 0 V source in series with 
 at the FO4 slope and with the real load switching, so Miller charge is included. The same
 bench runs any netlist file and subckt: the port order is read from its .subckt line.
 
-    python -m etchsizer.bench      # FO4 figures of our inv_1/inv_4 and the kit's, tt and ss
+    python -m etchsizer.sim.fo4      # FO4 figures of our inv_1/inv_4 and the kit's, tt and ss
 """
 from __future__ import annotations
 
@@ -29,8 +29,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import sim, spicefile
-from . import spec as S
+from ..sim import ngspice as sim
+from ..schematic import spicefile
+from .. import spec as S
 
 REPO = S.REPO
 BUILD = REPO / "build" / "sim" / "fo4"
@@ -110,7 +111,7 @@ def _tokens(line: str) -> list[str]:
 def _scaled_element(line: str, n: int) -> str:
     """One element line with its multiplicity times n. Devices must be kit FET models: m= on
     an instance of anything else (a cell) would be silently ignored."""
-    from . import models
+    from ..sim import models
     tokens = _tokens(line)
     kind = tokens[0][0].lower()
     if kind == "x":
@@ -301,7 +302,8 @@ def mismatches(got: dict, ref: dict, tol: dict) -> list[str]:
 # ---------------------------------------------------------------- the table
 
 def _jobs() -> list[tuple]:
-    from . import cells, netlist
+    from .. import cells
+    from ..schematic import netlist
     kit = S.kit()
     jobs = []
     for func in ("inv_1", "inv_4"):

@@ -6,7 +6,7 @@ nothing is ever extracted inside $PDK_ROOT and both sides of the same-bench comp
 through the same script. The port order is read back from the netlist's .subckt line (Magic
 orders ports its own way, not as the schematic does).
 
-    python -m etchsizer.extract build/signoff    # our cells and their kit counterparts + DC check
+    python -m etchsizer.signoff.extract build/signoff    # our cells and their kit counterparts + DC check
 """
 from __future__ import annotations
 
@@ -21,10 +21,10 @@ from typing import NamedTuple
 
 import gdstk
 
-from . import magic as M
-from . import spicefile
-from .cell import logic_value
-from . import spec as S
+from ..signoff import magic as M
+from ..schematic import spicefile
+from ..cell import logic_value
+from .. import spec as S
 
 
 class ExtractError(RuntimeError):
@@ -98,7 +98,7 @@ def canonical(text: str) -> str:
 
 def extract_cell(cell, out_dir: Path) -> Rcx:
     """Our cell: draw its GDS into the scratch folder, then extract."""
-    from . import layout
+    from ..layout import stick as layout
     gds = layout.write_gds(cell, Path(out_dir) / "rcx" / cell.name / f"{cell.name}.gds")
     return extract_gds(gds, cell.name, out_dir)
 
@@ -110,7 +110,7 @@ def kit_counterpart(cell) -> str:
 
 def kit_cell_gds(name: str, path: Path) -> Path:
     """Copy one kit cell (with anything it references) out of the kit's GDS into `path`."""
-    from .drc import kit_cells
+    from ..signoff.drc import kit_cells
     cells = kit_cells()
     if name not in cells:
         raise ExtractError(f"the kit's GDS has no cell {name}")
@@ -149,7 +149,7 @@ def dc_op_check(items: list, workdir: Path, corner_name: str = "tt") -> list:
 
     The kit's own combined library is used (as installed), one thread.
     """
-    from .models import full_library
+    from ..sim.models import full_library
     corner = S.corner(corner_name)
     lib, section = full_library(corner_name)
     sup = S.spec()["library"]["supplies"]
@@ -209,11 +209,11 @@ def signoff(cells, out: Path) -> tuple:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
-    from . import cells as C
+    from .. import cells as C
     try:
         rows, checks = signoff(C.all_cells(), out)
     except (ExtractError, M.MagicError, S.SpecError) as err:
-        print(f"etchsizer.extract: {err}", file=sys.stderr)
+        print(f"etchsizer.signoff.extract: {err}", file=sys.stderr)
         return 1
     for who, rcx, sec in rows:
         if rcx:
@@ -224,7 +224,7 @@ def main(argv=None) -> int:
         print(f"  {c.subckt:28s} {c.inputs} -> {c.output} = {c.volts:.4f} V (want {c.expected}) "
               f"{'ok' if c.ok else 'FAIL'}")
     if not all(c.ok for c in checks):
-        print("etchsizer.extract: FAIL: an extracted netlist does not hold its logic levels", file=sys.stderr)
+        print("etchsizer.signoff.extract: FAIL: an extracted netlist does not hold its logic levels", file=sys.stderr)
         return 1
     return 0
 

@@ -7,7 +7,7 @@ and `.include` files, keeps the options, the FET subcircuits named in the spec a
 repository, as a library with one section per corner of the spec. tests/test_models.py proves
 that a deck gives the same numbers against it as against the kit's own file.
 
-    python -m etchsizer.models      # build if missing, print the path
+    python -m etchsizer.sim.models      # build if missing, print the path
 """
 from __future__ import annotations
 
@@ -19,7 +19,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spec as S
+from .. import spec as S
 
 FILE_NAME = "sky130_trim.lib.spice"
 
@@ -246,7 +246,7 @@ def _key(kit_lib: Path) -> str:
 
 
 def render(kit_lib: Path) -> str:
-    out = [f"* Trimmed from {kit_lib} by etchsizer.models; do not edit.",
+    out = [f"* Trimmed from {kit_lib} by etchsizer.sim.models; do not edit.",
            f"* Devices: {' '.join(devices())}"]
     for section in sections():
         kept = trim(_pieces(_section_lines(kit_lib, section)), devices())
@@ -276,7 +276,7 @@ def main() -> int:
     try:
         print(build())
     except (S.SpecError, ModelTrimError) as err:
-        print(f"etchsizer.models: {err}", file=sys.stderr)
+        print(f"etchsizer.sim.models: {err}", file=sys.stderr)
         return 1
     return 0
 

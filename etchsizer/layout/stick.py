@@ -14,8 +14,8 @@ from pathlib import Path
 
 import gdstk
 
-from . import spec as S
-from .cell import Cell
+from .. import spec as S
+from ..cell import Cell
 
 NM = 1e-3   # one nanometre in um
 
@@ -435,7 +435,7 @@ def write_library(cells, path: Path) -> Path:
 
 if __name__ == "__main__":
     import sys
-    from . import cells as C
+    from .. import cells as C
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     for c in C.all_cells():
         print(write_gds(c, out / f"{c.name}.gds"))

@@ -10,7 +10,7 @@ A lone sky130 cell shows tap faults in Magic's full style, hence the contexts. M
 context flattened: its hierarchical check keeps each subcell's own lone-cell errors (tap rules)
 regardless of the taps placed around it, so only the flat check answers "is this placement clean".
 
-    python -m etchsizer.drc build/signoff     # every cell, every context, both tools; exit 1 on a miss
+    python -m etchsizer.signoff.drc build/signoff     # every cell, every context, both tools; exit 1 on a miss
 """
 from __future__ import annotations
 
@@ -25,8 +25,8 @@ from pathlib import Path
 
 import gdstk
 
-from . import magic as M
-from . import spec as S
+from ..signoff import magic as M
+from .. import spec as S
 
 CONTEXTS = ("taps", "array")
 
@@ -241,7 +241,7 @@ def check(gds_paths: dict, workdir: Path, contexts=CONTEXTS, tools=tuple(TOOLS),
 
 
 def cell_gds(cell, out_dir: Path) -> Path:
-    from . import layout
+    from ..layout import stick as layout
     return layout.write_gds(cell, Path(out_dir) / f"{cell.name}.gds")
 
 
@@ -260,11 +260,11 @@ def signoff(cells, out: Path) -> list[DrcResult]:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
-    from . import cells as C
+    from .. import cells as C
     try:
         results = signoff(C.all_cells(), out)
     except (DrcError, M.MagicError, S.SpecError) as err:
-        print(f"etchsizer.drc: {err}", file=sys.stderr)
+        print(f"etchsizer.signoff.drc: {err}", file=sys.stderr)
         return 1
     print(f"{'tool':8s} {'ctx':6s} {'cell':28s} {'errs':>4s}  {'time':>7s}")
     for r in results:
@@ -272,9 +272,9 @@ def main(argv=None) -> int:
     try:
         require_clean(results)
     except DrcError as err:
-        print(f"etchsizer.drc: FAIL\n{err}", file=sys.stderr)
+        print(f"etchsizer.signoff.drc: FAIL\n{err}", file=sys.stderr)
         return 1
-    print(f"etchsizer.drc: all {len(results)} checks report 0")
+    print(f"etchsizer.signoff.drc: all {len(results)} checks report 0")
     return 0
 
 

@@ -10,7 +10,7 @@ layout's ports equal to the cell's ports. Two netgen runs, both must pass:
            tolerance) and the finger count (M, exact) are compared too. Without it one 2.2 um
            device in the schematic would pass against four 0.55 um fingers in the layout.
 
-    python -m etchsizer.lvs build/signoff      # every cell; exit 1 on a miss
+    python -m etchsizer.signoff.lvs build/signoff      # every cell; exit 1 on a miss
 """
 from __future__ import annotations
 
@@ -22,9 +22,9 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import magic as M
-from . import spicefile
-from . import spec as S
+from ..signoff import magic as M
+from ..schematic import spicefile
+from .. import spec as S
 
 FAIL_PHRASES = (
     "Property errors were found",
@@ -141,7 +141,7 @@ def extract_lvs(gds: Path, cell: str, workdir: Path) -> tuple:
 # ------------------------------------------------------------------ netgen
 def finger_setup(workdir: Path) -> Path:
     """Kit setup, then parallel merging only among fingers of equal width (W and M compared)."""
-    from .models import devices
+    from ..sim.models import devices
     path = Path(workdir) / "setup_fingers.tcl"
     path.write_text(
         f"source {{{S.kit()['netgen_setup']}}}\n"
@@ -171,7 +171,7 @@ def netgen(layout: Path, schematic: Path, cell: str, setup: Path, workdir: Path,
 
 # ------------------------------------------------------------------ driver
 def schematic_models(cell) -> set:
-    from .cell import model_name
+    from ..cell import model_name
     return {model_name(d.kind, d.w, cell.pfet) for d in cell.devices}
 
 
@@ -180,7 +180,7 @@ def lvs(cell, gds: Path, workdir: Path, schematic: Path | None = None, layout: P
 
     `layout` reuses an already extracted netlist (schematic variants against one extraction).
     """
-    from . import netlist
+    from ..schematic import netlist
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     schematic = Path(schematic) if schematic else netlist.write(cell, workdir / f"{cell.name}.schematic.spice")
@@ -207,7 +207,7 @@ def require_match(result: LvsResult) -> None:
 
 
 def signoff(cells, out: Path) -> list:
-    from . import layout
+    from ..layout import stick as layout
     out = Path(out) / "lvs"
     results = []
     for cell in cells:
@@ -219,19 +219,19 @@ def signoff(cells, out: Path) -> list:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
-    from . import cells as C
+    from .. import cells as C
     try:
         results = signoff(C.all_cells(), out)
     except (LvsError, M.MagicError, S.SpecError) as err:
-        print(f"etchsizer.lvs: {err}", file=sys.stderr)
+        print(f"etchsizer.signoff.lvs: {err}", file=sys.stderr)
         return 1
     for r in results:
         print(r.line())
     bad = [r for r in results if not r.ok]
     if bad:
-        print(f"etchsizer.lvs: FAIL for {', '.join(r.cell for r in bad)}", file=sys.stderr)
+        print(f"etchsizer.signoff.lvs: FAIL for {', '.join(r.cell for r in bad)}", file=sys.stderr)
         return 1
-    print(f"etchsizer.lvs: all {len(results)} cells match uniquely (kit setup and finger-exact setup)")
+    print(f"etchsizer.signoff.lvs: all {len(results)} cells match uniquely (kit setup and finger-exact setup)")
     return 0
 
 

@@ -12,7 +12,7 @@ import hdl21 as h
 from sky130_hdl21 import MosParams
 from sky130_hdl21 import primitives as prim
 
-from .cell import Cell, model_name
+from ..cell import Cell, model_name
 
 # Models sky130-hdl21 does not carry (Magic's name for narrow nfets under areaid.sc).
 _EXTRA = {}
@@ -50,7 +50,7 @@ def module(cell: Cell) -> h.Module:
 
 
 def _length() -> float:
-    from . import spec as S
+    from .. import spec as S
     return S.spec()["devices"]["length"]
 
 

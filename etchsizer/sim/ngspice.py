@@ -13,8 +13,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import models
-from . import spec as S
+from ..sim import models
+from .. import spec as S
 
 # ngspice reads .spiceinit from the run folder. The kit's spinit asks for hsa (nf versus W as
 # the models expect) and nomodcheck; wr_* make wrdata tables one time column with a header.

@@ -5,7 +5,7 @@ and shape from the layout; this module sets them in a Magic Tcl script, writes o
 cell, and merges them into the library's one LEF file. The checks below read that LEF back:
 SIZE against the boundary layer, every pin rectangle against the layout's pin shapes.
 
-    python -m etchsizer.lef            # regenerate views/es_sc_hd.lef
+    python -m etchsizer.views.lef            # regenerate views/es_sc_hd.lef
 """
 from __future__ import annotations
 
@@ -14,10 +14,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells as C
-from . import layout as L
-from . import magic as M
-from . import spec as S
+from .. import cells as C
+from ..layout import stick as L
+from ..signoff import magic as M
+from .. import spec as S
 
 BUILD = S.REPO / "build" / "views" / "lef"
 
@@ -344,10 +344,10 @@ def main(argv=None) -> int:
         gds = BUILD / f"{S.spec()['library']['name']}.gds"
         problems = check(path.read_text(), gds)
     except (LefError, M.MagicError, S.SpecError) as err:
-        print(f"etchsizer.lef: {err}", file=sys.stderr)
+        print(f"etchsizer.views.lef: {err}", file=sys.stderr)
         return 1
     for p in problems:
-        print(f"etchsizer.lef: {p}", file=sys.stderr)
+        print(f"etchsizer.views.lef: {p}", file=sys.stderr)
     print(path)
     return 1 if problems else 0
 

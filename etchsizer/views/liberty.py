@@ -18,7 +18,7 @@ Figures, at the cell's pins, with the kit's thresholds (spec `characterisation`)
   rise_power / fall_power          energy from VPWR over the output edge minus C V^2 / 2 (the
                                    switching energy a tool adds per toggle), as the kit's tables
 
-    python -m etchsizer.liberty             # characterise, write views/*.lib
+    python -m etchsizer.views.liberty             # characterise, write views/*.lib
 """
 from __future__ import annotations
 
@@ -29,10 +29,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells as C
-from . import layout as L
-from . import sim
-from . import spec as S
+from .. import cells as C
+from ..layout import stick as L
+from ..sim import ngspice as sim
+from .. import spec as S
 
 BUILD = S.REPO / "build" / "views" / "liberty"
 MAX_PARALLEL = 2                     # ngspice sessions at once: the machine is shared
@@ -59,10 +59,10 @@ class Dut:
 def dut(cell, folder: Path, source: str = "extracted") -> Dut:
     """The netlist the cell is characterised from: the RC extraction of its layout, or the
     schematic (pre-layout, for comparison only)."""
-    from . import extract
+    from ..signoff import extract
     folder = Path(folder)
     if source == "schematic":
-        from . import netlist
+        from ..schematic import netlist
         rcx = extract.read_rcx(netlist.write(cell, folder / f"{cell.name}.schematic.spice"), cell.name)
     elif source == "extracted":
         rcx = extract.extract_cell(cell, folder)
@@ -92,7 +92,7 @@ def arc(cell) -> Arc:
 
 def evaluate(expr: str, values: dict) -> int:
     """Value of a cell's Verilog output expression for 0/1 inputs."""
-    from .cell import logic_value
+    from ..cell import logic_value
     return logic_value(expr, values)
 
 
@@ -542,7 +542,7 @@ def main(argv=None) -> int:
         for p in paths:
             read(p.read_text())
     except (LibertyError, sim.SimError, S.SpecError) as err:
-        print(f"etchsizer.liberty: {err}", file=sys.stderr)
+        print(f"etchsizer.views.liberty: {err}", file=sys.stderr)
         return 1
     for corner, fl in figs.items():
         for f in fl:
@@ -550,7 +550,7 @@ def main(argv=None) -> int:
                   f"leak={f.cell_leakage_power:.4g} nW  ngspice {f.seconds:.1f} s")
     for p in paths:
         print(p)
-    print(f"etchsizer.liberty: {time.perf_counter() - start:.1f} s wall")
+    print(f"etchsizer.views.liberty: {time.perf_counter() - start:.1f} s wall")
     return 0
 
 

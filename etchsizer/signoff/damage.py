@@ -17,8 +17,8 @@ from pathlib import Path
 
 import gdstk
 
-from . import layout as L
-from . import spec as S
+from ..layout import stick as L
+from .. import spec as S
 
 
 class DamageError(ValueError):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import spec as S
+from .. import spec as S
 
 COMPARED = ("diff", "poly", "met1")
 
@@ -53,7 +53,8 @@ def equal_kit_cells(our_gds: Path, cell_name: str, kit_gds: Path | None = None, 
 
 
 def main(argv=None) -> int:
-    from . import cells as C, layout as L
+    from .. import cells as C
+    from ..layout import stick as L
     out = Path((argv or sys.argv[1:] or ["build/kitxor"])[0])
     bad = 0
     for cell in C.all_cells():

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import spec as S
+from .. import spec as S
 
 MARK = "ES>"
 

@@ -6,7 +6,7 @@ the timer must interpolate. `expected` walks the same chain with the Liberty tab
 (bilinear interpolation, the receiving pin's edge capacitance as load) and the arrival
 OpenSTA reports must agree with it to within its printed digits.
 
-    python -m etchsizer.sta            # report both corners
+    python -m etchsizer.views.sta            # report both corners
 """
 from __future__ import annotations
 
@@ -15,9 +15,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cells as C
-from . import liberty as Lb
-from . import spec as S
+from .. import cells as C
+from ..views import liberty as Lb
+from .. import spec as S
 
 BUILD = S.REPO / "build" / "views" / "sta"
 DIGITS = 6
@@ -131,7 +131,7 @@ def main() -> int:
         try:
             got = run(lib)
         except StaError as err:
-            print(f"etchsizer.sta: {err}", file=sys.stderr)
+            print(f"etchsizer.views.sta: {err}", file=sys.stderr)
             return 1
         want = expected(lib.read_text())
         for edge in ("rise", "fall"):

@@ -9,7 +9,7 @@ The check that the model tells the truth: the same sequence of input vectors run
 the committed model in Icarus and through the cell's extracted netlist in ngspice, and the
 output sampled at the end of every vector period must agree at every corner.
 
-    python -m etchsizer.verilog        # regenerate views/es_sc_hd.v from views/*.lib
+    python -m etchsizer.views.verilog        # regenerate views/es_sc_hd.v from views/*.lib
 """
 from __future__ import annotations
 
@@ -20,10 +20,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cells as C
-from . import liberty as Lb
-from . import sim
-from . import spec as S
+from .. import cells as C
+from ..views import liberty as Lb
+from ..sim import ngspice as sim
+from .. import spec as S
 
 BUILD = S.REPO / "build" / "views" / "verilog"
 
@@ -262,7 +262,7 @@ def main(argv=None) -> int:
     try:
         path = write(Path(argv[0]) if argv else None)
     except (VerilogError, Lb.LibertyError, OSError) as err:
-        print(f"etchsizer.verilog: {err}", file=sys.stderr)
+        print(f"etchsizer.views.verilog: {err}", file=sys.stderr)
         return 1
     print(path)
     return 0

@@ -2,11 +2,11 @@
 
   DRC   the kit's KLayout deck on a copy whose pin shapes (datatype 16) are also drawn
         (datatype 20): the flow writes top-level pins on the pin datatype only; then Magic's
-        full style. Both through etchsizer.drc's runners; both must report 0.
+        full style. Both through etchsizer.signoff.drc's runners; both must report 0.
   LVS   Magic extraction of the merged GDS (extract(): Magic must hold exactly the cells of
         that file, none from the kit's layout folders, and our cells as we drew them) against the
         routed netlist in SPICE: every instance of the final database, written with its supply
-        pins (VDD/VSS), our cells' subcircuits from etchsizer.netlist and the kit's from its
+        pins (VDD/VSS), our cells' subcircuits from etchsizer.schematic.netlist and the kit's from its
         .spice library; that netlist must be the flow's 6_final.v plus the supply-only cells
         (fill, tap, decap) it leaves out. Fill and tap cells have no devices: Magic writes no
         subcircuit for them and netgen flattens their empty schematic counterparts; decaps
@@ -21,19 +21,15 @@
 """
 from __future__ import annotations
 
-import re
 import subprocess
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import spec as S
-
-MARK = "ES>"
-
-
-class BlockError(RuntimeError):
-    """A sign-off step of the block could not be run or trusted."""
+from .. import spec as S
+from .errors import MARK, BlockError
+from .netlist import our_cells_used, powered_verilog, read_verilog, same_as_final, schematic_spice
+from .readback import flow_drift, sdc_drift, sta_drift
 
 
 # --------------------------------------------------------------------------- pins -> drawing
@@ -63,179 +59,10 @@ def pins_to_drawing(src: Path, dst: Path) -> Path:
 # --------------------------------------------------------------------------- DRC
 def drc(gds: Path, top: str, ours: list, workdir: Path) -> list:
     """[KLayout deck result, Magic full-style result] on the merged GDS (pins drawn)."""
-    from . import drc as D
+    from ..signoff import drc as D
     drawn = pins_to_drawing(gds, Path(workdir) / f"{top}.pins_drawn.gds")
     return [D.klayout_drc(drawn, top, ours, Path(workdir) / "klayout", "block"),
             D.magic_drc(drawn, top, ours, Path(workdir) / "magic", "block")]
-
-
-# --------------------------------------------------------------------------- netlist for LVS
-def powered_verilog(odb: Path, out: Path) -> Path:
-    """Every instance of the final database (fill, tap and decap too) with its supply pins."""
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    script = out.with_suffix(".tcl")
-    script.write_text(f"read_db {{{Path(odb).resolve()}}}\n"
-                      f"write_verilog -include_pwr_gnd {{{out.resolve()}}}\n")
-    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if proc.returncode != 0 or not out.is_file():
-        raise BlockError(f"openroad could not write {out}: {proc.stdout[-2000:]}{proc.stderr[-2000:]}")
-    return out
-
-
-_TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bBhHdD][0-9a-fA-FxXzZ_]+|\d+|\S")
-
-
-def _tokens(text: str) -> list:
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    return [t[1:] if t.startswith("\\") else t for t in _TOKEN.findall(text)]
-
-
-@dataclass
-class Netlist:
-    """A flat structural module: ports in order, instances as (name, master, {pin: net})."""
-    name: str
-    ports: list
-    instances: list = field(default_factory=list)
-    aliases: list = field(default_factory=list)      # (net, net) from `assign a = b;`
-
-
-def read_verilog(path: Path) -> Netlist:
-    """Parse the one flat module that OpenROAD's write_verilog produces (named connections)."""
-    toks = _tokens(Path(path).read_text())
-    if "module" not in toks:
-        raise BlockError(f"{path}: no module")
-    i = toks.index("module")
-    name = toks[i + 1]
-    j = toks.index(";", i)
-    ports = [t for t in toks[i + 2:j] if t not in {"(", ")", ","}]
-    net = Netlist(name, ports)
-    i = j + 1
-    decl = {"input", "output", "inout", "wire", "supply0", "supply1"}
-    while i < len(toks) and toks[i] != "endmodule":
-        t = toks[i]
-        if t in decl:
-            i = toks.index(";", i) + 1
-        elif t == "assign":
-            j = toks.index(";", i)
-            lhs, eq, rhs = toks[i + 1:j][0], toks[i + 1:j][1], toks[i + 1:j][2:]
-            if eq != "=" or len(rhs) != 1:
-                raise BlockError(f"{path}: unsupported assign {' '.join(toks[i:j])}")
-            net.aliases.append((lhs, rhs[0]))
-            i = j + 1
-        else:
-            master, inst = t, toks[i + 1]
-            j = toks.index(";", i)
-            body, pins = toks[i + 2:j], {}
-            k = 0
-            while k < len(body):
-                if body[k] == ".":
-                    pin, k = body[k + 1], k + 3          # . PIN (
-                    depth, conn = 1, []
-                    while depth:
-                        if body[k] == "(":
-                            depth += 1
-                        elif body[k] == ")":
-                            depth -= 1
-                        if depth:
-                            conn.append(body[k])
-                        k += 1
-                    if "{" in conn or "," in conn:
-                        raise BlockError(f"{path}: {inst}.{pin} connects to {conn}; one net expected")
-                    if conn:                      # `.PIN()` is an open pin, as if not listed
-                        pins[pin] = "".join(conn)     # a bus bit, d [ 3 ], is the net d[3]
-                else:
-                    k += 1
-            net.instances.append((inst, master, pins))
-            i = j + 1
-    return net
-
-
-def _spice_subckts(text: str) -> dict:
-    """{subckt name: [ports]} of a SPICE text (continuation lines joined)."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    out = {}
-    for line in joined:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            out[words[1]] = [w for w in words[2:] if "=" not in w]
-    return out
-
-
-def schematic_spice(netlist: Netlist, out: Path) -> Path:
-    """The routed netlist as SPICE: our cells' schematics, the kit's .spice library, the top."""
-    from . import cells, netlist as N
-    kit_spice = S.kit()["kit_spice"]
-    ours = {c.name: N.spice(c) for c in cells.all_cells()}
-    ports = _spice_subckts(kit_spice.read_text())
-    for text in ours.values():
-        ports.update(_spice_subckts(text))
-    alias = _alias_map(netlist.aliases, netlist.ports)
-    supplies = set(S.spec()["library"]["supplies"].values())
-    lines = [f"* {netlist.name}: routed netlist for LVS (etchsizer.block_signoff)",
-             f".include {kit_spice}", *ours.values(),
-             f".subckt {netlist.name} {' '.join(alias.get(p, p) for p in netlist.ports)}"]
-    for inst, master, pins in netlist.instances:
-        if master not in ports:
-            raise BlockError(f"no subcircuit for {master} (instance {inst}) in {kit_spice} or ours")
-        extra = [p for p in pins if p not in ports[master]]
-        unpowered = [p for p in ports[master] if p not in pins and p in supplies]
-        if extra or unpowered:
-            raise BlockError(f"instance {inst} of {master}: pins {extra} unknown, supply pins {unpowered} "
-                             f"unconnected (subcircuit ports {ports[master]})")
-        # a signal pin left open (a CTS dummy load's output) is a net of its own
-        nets = " ".join(alias.get(pins[p], pins[p]) if p in pins else f"{inst}__{p}__open"
-                        for p in ports[master])
-        lines.append(f"X{inst} {nets} {master}")
-    lines += [".ends", ""]
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines))
-    return out
-
-
-def _alias_map(pairs: list, ports: list) -> dict:
-    """Nets joined by assigns -> one representative; a port wins, since it labels the layout."""
-    parent = {}
-
-    def find(x):
-        while parent.get(x, x) != x:
-            x = parent[x]
-        return x
-    for a, b in pairs:
-        ra, rb = find(a), find(b)
-        if ra != rb:
-            if rb in ports and ra not in ports:
-                ra, rb = rb, ra
-            elif ra in ports and rb in ports:
-                raise BlockError(f"ports {ra} and {rb} are shorted by an assign")
-            parent[rb] = ra
-    return {n: find(n) for n in parent}
-
-
-def same_as_final(powered: Netlist, final: Netlist) -> list:
-    """Problems if the LVS netlist is not the flow's final Verilog: every final instance with its
-    master and signal nets, and beyond them only instances whose master has supply pins alone."""
-    supplies = set(S.spec()["library"]["supplies"].values())
-    ports = _spice_subckts(S.kit()["kit_spice"].read_text())
-    signal = lambda pins: {p: n for p, n in pins.items() if p not in supplies}
-    have = {inst: (master, signal(pins)) for inst, master, pins in powered.instances}
-    problems = []
-    for inst, master, pins in final.instances:
-        if have.get(inst) != (master, signal(pins)):
-            problems.append(f"final instance {inst} ({master}) differs in the LVS netlist: {have.get(inst)}")
-    final_names = {inst for inst, _, _ in final.instances}
-    for inst, master, _ in powered.instances:
-        if inst not in final_names and set(ports.get(master, ["?"])) - supplies:
-            problems.append(f"LVS netlist instance {inst} ({master}) has signal pins but is not in the final Verilog")
-    return problems
 
 
 # --------------------------------------------------------------------------- LVS
@@ -253,7 +80,7 @@ class BlockLvs:
 def extract(gds: Path, top: str, ours: list, workdir: Path) -> tuple:
     """Magic LVS extraction of the merged GDS in `workdir`; Magic must hold exactly the file's
     cells (none from the kit's layout folders) and our cells with the geometry we drew."""
-    from . import magic as M
+    from ..signoff import magic as M
     out = f"{top}.lvs.spice"
     body = (M.tcl_read(gds) + M.tcl_report(ours) +
             f"load {top}\nselect top cell\nextract do local\nextract all\n"
@@ -269,7 +96,7 @@ def extract(gds: Path, top: str, ours: list, workdir: Path) -> tuple:
 def lvs(gds: Path, odb: Path, final_v: Path, top: str, ours: list, workdir: Path) -> BlockLvs:
     """LVS of the merged GDS against the final database's netlist, which must be the flow's
     final Verilog plus device-less or supply-only (fill, tap, decap) instances."""
-    from . import lvs as L
+    from ..signoff import lvs as L
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     verilog = powered_verilog(odb, workdir / f"{top}.powered.v")
@@ -305,7 +132,7 @@ NO_PATH = 1e29          # OpenSTA reports 1e30 as the slack of a design without 
 
 def sta(run, views, corner_name: str, workdir: Path) -> CornerTiming:
     """OpenROAD: final database, the corner's Liberty, OpenRCX with the corner's rules, final SDC."""
-    from . import block as B
+    from . import config as B
     workdir = Path(workdir) / corner_name
     workdir.mkdir(parents=True, exist_ok=True)
     libs = [B.kit_liberty(corner_name), Path(views.libs[corner_name])]
@@ -378,89 +205,6 @@ def cells_as_drawn(merged: Path, ours_gds: Path, names: list) -> dict:
     return out
 
 
-# --------------------------------------------------------------------------- read-back vs spec
-def _close(text: str, want: float) -> bool:
-    """A printed number equals the spec value to the precision it was printed with."""
-    decimals = len(text.split(".")[1]) if "." in text else 0
-    return abs(float(text) - float(want)) < 0.5 * 10 ** -decimals
-
-
-def sdc_drift(sdc_text: str) -> list:
-    """Mismatches between an SDC written by the flow and spec.yaml `block` (sdc, limits, derates)."""
-    b = S.spec()["block"]
-    sdc, lim = b["sdc"], b["limits"]
-    num = r"(-?[0-9.]+(?:[eE][-+]?\d+)?)"
-    problems = []
-
-    def one(cmd_re: str, what: str, want):
-        hits = re.findall(cmd_re, sdc_text, re.M)
-        if not hits:
-            problems.append(f"{what}: not in the SDC (spec {want})")
-        for got in hits:
-            if not _close(got, want):
-                problems.append(f"{what}: SDC has {got}, spec {want}")
-
-    clocks = re.findall(r"^create_clock\s.*-period\s+" + num + r".*get_ports\s+\{?(\w+)\}?", sdc_text, re.M)
-    if len(clocks) != 1:
-        problems.append(f"clock: {len(clocks)} create_clock lines, one expected")
-    for period, port in clocks:
-        if port != sdc["clock_port"]:
-            problems.append(f"clock port: SDC has {port}, spec {sdc['clock_port']}")
-        if not _close(period, sdc["clock_period"]):
-            problems.append(f"clock period: SDC has {period}, spec {sdc['clock_period']}")
-    one(r"^set_input_delay\s+" + num, "input delay", sdc["input_delay"])
-    one(r"^set_output_delay\s+" + num, "output delay", sdc["output_delay"])
-    one(r"^set_max_transition\s+" + num + r"\s+\[current_design\]", "max_transition", lim["max_transition"])
-    one(r"^set_max_capacitance\s+" + num + r"\s+\[current_design\]", "max_capacitance", lim["max_capacitance"])
-    one(r"^set_max_fanout\s+" + num + r"\s+\[current_design\]", "max_fanout", lim["max_fanout"])
-    derates = re.findall(r"^set_timing_derate\s+-(early|late)\s+" + num, sdc_text, re.M)
-    want = {} if b["derates"] in (None, "none") else dict(b["derates"])
-    got = {k: v for k, v in derates}
-    if set(got) != set(want) or any(not _close(got[k], want[k]) for k in want):
-        problems.append(f"derates: SDC has {got or 'none'}, spec {b['derates']}")
-    return problems
-
-
-def flow_drift(run, views) -> list:
-    """Mismatches between spec.yaml and what the flow used, read from its logs: the Liberty files
-    (the flow corner's kit Liberty and ours), the OpenRCX rules of the corner's RC, no derate file."""
-    from . import block as B
-    corner = B.flow_corner()["name"]
-    report = (run.logs / "6_report.log").read_text()
-    problems = []
-    rules = re.findall(r"Reading extraction model file (\S+)", report)
-    if rules != [str(B.rc_rules(corner))]:
-        problems.append(f"RC rules: flow read {rules}, spec {corner} <-> {B.rc_rules(corner).name}")
-    libs = re.findall(r"^read_liberty (\S+)", report, re.M)
-    want_kit = B.kit_liberty(corner).name
-    if sorted(Path(p).name for p in libs) != sorted([want_kit, Path(views.libs[corner]).name]) or \
-            str(views.libs[corner]) not in libs:
-        problems.append(f"Liberty: flow read {libs}, spec {corner}: {want_kit} and {views.libs[corner]}")
-    for log in sorted(run.logs.glob("*.log")):
-        if "derate" in log.read_text():
-            problems.append(f"derates: {log.name} mentions a derate, spec {S.spec()['block']['derates']}")
-    return problems
-
-
-def sta_drift(timing: list) -> list:
-    """Mismatches between each sign-off corner's STA log and the spec's corner pairing and period."""
-    from . import block as B
-    problems = []
-    for t in timing:
-        log = Path(t.log).read_text()
-        rules = re.findall(r"Reading extraction model file (\S+)", log)
-        if rules != [str(B.rc_rules(t.corner))]:
-            problems.append(f"STA {t.corner}: RC rules {rules}, spec {B.rc_rules(t.corner).name}")
-        libs = re.findall(rf"^{MARK} lib (\S+)", log, re.M)
-        if sorted(Path(p).name for p in libs) != sorted(Path(p).name for p in t.liberty) or \
-                B.kit_liberty(t.corner).name not in [Path(p).name for p in libs]:
-            problems.append(f"STA {t.corner}: Liberty {libs}, spec {B.kit_liberty(t.corner).name} and ours")
-        period = re.findall(rf"^{MARK} period (\S+)", log, re.M)
-        if len(period) != 1 or not _close(period[0], S.spec()["block"]["sdc"]["clock_period"]):
-            problems.append(f"STA {t.corner}: clock period {period}, spec {S.spec()['block']['sdc']['clock_period']}")
-    return problems
-
-
 # --------------------------------------------------------------------------- driver
 @dataclass
 class SignoffResult:
@@ -501,10 +245,10 @@ class SignoffResult:
 
 
 def signoff(run, views, out: Path) -> SignoffResult:
-    from . import block as B
+    from . import config as B
     out = Path(out)
     gds, top = run.result("6_final.gds"), run.design
-    used = B.our_cells_used(run.result("6_final.v"))
+    used = our_cells_used(run.result("6_final.v"))
     ours = list(used)
     seconds = {}
 

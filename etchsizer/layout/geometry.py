@@ -4,12 +4,12 @@ One line per shape, sorted, in nm integers, so a diff shows exactly what moved.
 """
 from __future__ import annotations
 
-import sys
 from pathlib import Path
 
-from . import layout as L
+from .. import spec as S
+from . import stick as L
 
-CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "geometry"
+CASES = S.REPO / "tests" / "cases" / "geometry"
 
 
 def digest(cell) -> str:
@@ -25,7 +25,7 @@ def reference(cell) -> Path:
 
 
 if __name__ == "__main__":      # regenerate the references after an intended change
-    from . import cells as C
+    from .. import cells as C
     for c in C.all_cells():
         reference(c).write_text(digest(c))
         print(reference(c))

@@ -24,22 +24,22 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | path | what |
 |---|---|
 | `spec.yaml` | every process, template, device, corner, SDC, limit and RC number |
-| `etchsizer/cells/`, `cell.py` | cells as data: topology, widths, stick order; width checks |
-| `etchsizer/netlist.py` | Hdl21 schematic from the widths (the LVS reference) |
-| `etchsizer/layout.py` | stick diagram → GDS (gdstk) on the hd template; `geometry.py` its text digest |
-| `etchsizer/kitxor.py` | KLayout XOR of diff, poly and met1 against every kit cell |
-| `etchsizer/drc.py`, `lvs.py`, `extract.py`, `magic.py` | Magic full + KLayout DRC in context, netgen LVS, RC extraction |
-| `etchsizer/damage.py` | damaged copies the checks must catch |
-| `etchsizer/models.py`, `sim.py`, `bench.py` | trimmed model library, ngspice runner, FO4 bench |
-| `etchsizer/lef.py`, `liberty.py`, `verilog.py`, `sta.py` | views and their checks |
-| `etchsizer/block.py`, `block_signoff.py`, `block/` | ORFS block using every cell, its DRC, LVS and STA |
+| `etchsizer/spec.py`, `cell.py` | the spec reader and kit lookup; the cell record (topology, widths, stick) |
+| `etchsizer/cells/` | the library's cells as data (`inv.py`) |
+| `etchsizer/schematic/` | `netlist.py` Hdl21 schematic from the widths (the LVS reference); `spicefile.py` `.subckt` reader |
+| `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template; `geometry.py` its text digest |
+| `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context; `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against the kit; `damage.py` damaged copies the checks must catch |
+| `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench |
+| `etchsizer/views/` | `lef.py`, `liberty.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
+| `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA; `readback.py` what the flow used vs the spec |
 | `etchsizer/report.py` | `reports/spine.md` |
+| `block/` | the demonstration block's Verilog and its config/SDC templates |
 | `views/` | committed LEF, Liberty (tt, ss) and Verilog |
 | `tests/cases/`, `tests/fixtures/` | test inputs written here / taken from elsewhere |
 | `GAPS.md` | the one list of figures not yet met |
 
 Single steps: `make cells`, `make signoff`, `make lib`, `make block`, `make report`. After a
-deliberate layout change, `python -m etchsizer.geometry` rewrites the geometry references and
+deliberate layout change, `python -m etchsizer.layout.geometry` rewrites the geometry references and
 `make lib` the committed views; the tests fail until both are regenerated.
 
 Outputs go under `build/`; GDS, extraction, waveforms and routed results are never committed.
