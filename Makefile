@@ -1,7 +1,10 @@
 # EtchSizer: `make` sets up and runs the main job (cells -> sign-off -> views -> block -> report);
-# `make test` runs the tests. Outputs go under build/ (never committed).
+# `make test` runs the tests. Every output goes under BUILD (never committed); the committed
+# views (views/) and report (reports/spine.md) regenerate to the same text.
 PY      := .venv/bin/python
 BUILD   := build
+ES      := $(PY) -m etchsizer
+export ES_BUILD := $(abspath $(BUILD))
 export OMP_NUM_THREADS := 1
 
 .PHONY: all setup cells signoff lib block report test clean
@@ -12,26 +15,27 @@ setup: .venv/.done
 	bash scripts/setup.sh
 	touch $@
 
-cells: setup            ## draw every cell (GDS) and write its schematic
-	$(PY) -m etchsizer.layout.stick $(BUILD)/gds
-	$(PY) -m etchsizer.signoff.kitxor $(BUILD)/kitxor
+cells: setup            ## every cell's GDS and schematic, the library GDS; XOR against the kit
+	$(ES) cells $(BUILD)/cells
+	$(ES) kitxor $(BUILD)/kitxor
 
 signoff: cells          ## Magic + KLayout DRC in context, netgen LVS, RC extraction
-	$(PY) -m etchsizer.signoff.drc $(BUILD)/signoff
-	$(PY) -m etchsizer.signoff.lvs $(BUILD)/signoff
-	$(PY) -m etchsizer.signoff.extract $(BUILD)/signoff
+	$(ES) drc $(BUILD)/signoff
+	$(ES) lvs $(BUILD)/signoff
+	$(ES) extract $(BUILD)/signoff
 
-lib: signoff            ## LEF, Liberty (tt, ss) and Verilog views into views/
-	$(PY) -m etchsizer.views.lef
-	$(PY) -m etchsizer.views.liberty
-	$(PY) -m etchsizer.views.verilog
-	$(PY) -m etchsizer.views.sta
+lib: signoff            ## LEF, Liberty (every corner), SPICE and Verilog views into views/; OpenSTA reads them
+	$(ES) lef
+	$(ES) liberty
+	$(ES) spice
+	$(ES) verilog
+	$(ES) sta
 
-block: lib              ## ORFS sky130hd block using every cell, then its DRC and LVS
-	$(PY) -m etchsizer.block.flow $(BUILD)/block
+block: lib              ## ORFS sky130hd block using every cell, then its DRC, LVS and STA
+	$(ES) block $(BUILD)/block
 
-report: setup           ## reports/spine.md
-	$(PY) -m etchsizer.report
+report: setup           ## reports/spine.md; run times to $(BUILD)/report
+	$(ES) report
 
 test: setup
 	$(PY) -m pytest -q -ra

@@ -18,7 +18,7 @@ from .schematic import netlist
 from . import spec as S
 
 REPORT = S.REPO / "reports" / "spine.md"
-BUILD = S.REPO / "build" / "report"
+BUILD = S.build_dir() / "report"
 
 
 def _timed(fn, *args, **kw):
@@ -111,7 +111,3 @@ def main(argv=None) -> int:
     REPORT.write_text(text)
     print(text)
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

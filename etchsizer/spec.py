@@ -1,8 +1,10 @@
-"""The one spec file, read once; kit lookup; checks on user-given numbers."""
+"""The one spec file, read once; kit, tool and environment lookups; the build folder; the
+error types every step reports as one line."""
 from __future__ import annotations
 
 import functools
 import os
+import shutil
 from pathlib import Path
 
 import yaml
@@ -11,8 +13,16 @@ REPO = Path(__file__).resolve().parent.parent
 SPEC_FILE = REPO / "spec.yaml"
 
 
-class SpecError(ValueError):
+class EtchError(Exception):
+    """Base of every error a step reports as one line (the command line prints it, no traceback)."""
+
+
+class SpecError(EtchError, ValueError):
     """Bad input named by the user: unknown kit, illegal width, off-grid value."""
+
+
+class SetupError(EtchError):
+    """The machine lacks what a step needs: the kit, a tool on PATH, an environment variable."""
 
 
 @functools.lru_cache(maxsize=None)
@@ -29,19 +39,47 @@ def kit_name() -> str:
     return os.environ.get("ES_KIT", os.environ.get("PDK", "sky130A"))
 
 
+def env_dir(var: str) -> Path:
+    """A folder named by an environment variable; unset, empty or missing is a SetupError naming it."""
+    value = os.environ.get(var)
+    if value is None:
+        raise SetupError(f"${var} is not set")
+    if not value.strip():
+        raise SetupError(f"${var} is empty")
+    path = Path(value)
+    if not path.is_dir():
+        raise SetupError(f"${var} is {value}, which is not a folder")
+    return path
+
+
+def require_tool(name: str) -> str:
+    """Full path of a program on PATH, or a SetupError naming it."""
+    found = shutil.which(name)
+    if not found:
+        raise SetupError(f"the tool '{name}' is not installed or not on PATH")
+    return found
+
+
+def build_dir() -> Path:
+    """Where every output goes: $ES_BUILD (the Makefile's BUILD), else build/ in the repository."""
+    value = os.environ.get("ES_BUILD", "").strip()
+    return Path(value).resolve() if value else REPO / "build"
+
+
 def kit(name: str | None = None) -> dict:
     """Kit entry with every path resolved under $PDK_ROOT/<kit>; unknown kits fail loudly."""
     name = name or kit_name()
     kits = spec()["kits"]
     if name not in kits:
-        raise SpecError(f"nokit: unknown process kit '{name}'; this spec knows {sorted(kits)}")
+        raise SpecError(f"unknown process kit '{name}'; this spec knows {sorted(kits)}")
     entry = dict(kits[name])
     root_env = entry.pop("root_env")
-    if root_env not in os.environ:
-        raise SpecError(f"nokit: ${root_env} is not set, so kit '{name}' cannot be found")
-    base = Path(os.environ[root_env]) / name
+    try:
+        base = env_dir(root_env) / name
+    except SetupError as err:
+        raise SetupError(f"{err}, so kit '{name}' cannot be found") from None
     if not base.is_dir():
-        raise SpecError(f"nokit: kit '{name}' is not installed at {base}")
+        raise SetupError(f"kit '{name}' is not installed at {base}")
     resolved = {"name": name, "root": base}
     for key, val in entry.items():
         if isinstance(val, str) and "/" in val and "{" not in val:

@@ -37,7 +37,7 @@ def block_run(build_dir):
     marker = out / "started"
     marker.write_text("")
     time.sleep(0.01)
-    proc = subprocess.run([sys.executable, "-m", "etchsizer.block.flow", str(out), "--views", str(VIEWS)],
+    proc = subprocess.run([sys.executable, "-m", "etchsizer", "block", str(out), "--views", str(VIEWS)],
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     summary = json.loads((out / "summary.json").read_text()) if (out / "summary.json").is_file() else {}
     return proc, summary, out, marker
@@ -65,7 +65,7 @@ def test_cli_passes_and_prints_summary(block_run):
 
 def test_flow_writes_nothing_into_flow_home(block_run):
     marker = block_run[3]
-    flow_home = Path(os.environ["FLOW_HOME"])
+    flow_home = S.env_dir("FLOW_HOME")
     newer = [p for p in flow_home.rglob("*") if p.is_file() and p.stat().st_mtime > marker.stat().st_mtime]
     assert newer == []
 

@@ -119,8 +119,11 @@ def test_library_holds_only_the_spec_fets():
     for sec in models.sections():
         assert f".lib {sec}\n" in text and f".endl {sec}\n" in text
     assert section == S.corner("tt")["section"]
-    assert path.stat().st_size < S.kit()["models"].parent.joinpath(
-        "continuous/models_fet.spice").stat().st_size
+    # each corner's section is smaller than the kit's file of every FET's continuous models
+    every_fet = S.kit()["models"].parent.joinpath("continuous/models_fet.spice").stat().st_size
+    for sec in models.sections():
+        body = text[text.index(f".lib {sec}\n"):text.index(f".endl {sec}\n")]
+        assert len(body) < every_fet, sec
 
 
 def test_library_is_outside_the_repository_and_rebuilt_when_missing(tmp_path, monkeypatch):
@@ -146,14 +149,14 @@ def test_nokit_is_refused():
 
 def test_nokit_from_the_command_line():
     env = dict(os.environ, ES_KIT="nokit")
-    proc = subprocess.run([sys.executable, "-m", "etchsizer.sim.models"], env=env,
+    proc = subprocess.run([sys.executable, "-m", "etchsizer", "models"], env=env,
                           capture_output=True, text=True, cwd=S.REPO)
     assert proc.returncode != 0
     assert "nokit" in proc.stderr and proc.stdout == ""
 
 
 def test_command_line_prints_the_path():
-    proc = subprocess.run([sys.executable, "-m", "etchsizer.sim.models"], capture_output=True,
+    proc = subprocess.run([sys.executable, "-m", "etchsizer", "models"], capture_output=True,
                           text=True, cwd=S.REPO)
     assert proc.returncode == 0
     assert proc.stdout.strip() == str(models.build())

@@ -11,7 +11,7 @@ from .. import spec as S
 REPO = S.REPO
 SOURCE = REPO / "block"                 # Verilog, config.mk and SDC templates
 VIEWS = REPO / S.spec()["views"]["dir"]      # committed LEF and Liberty
-BUILD = REPO / "build" / "block"
+BUILD = S.build_dir() / "block"
 
 
 # --------------------------------------------------------------------------- spec lookups

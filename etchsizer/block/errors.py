@@ -1,7 +1,8 @@
 """The block's error type and the marker its Tcl scripts print results behind."""
+from .. import spec as S
 
 MARK = "ES>"
 
 
-class BlockError(RuntimeError):
+class BlockError(S.EtchError, RuntimeError):
     """A sign-off step of the block could not be run or trusted."""

@@ -66,7 +66,7 @@ def cores() -> int:
 
 
 def make_command(config: Path, run: FlowRun) -> list[str]:
-    flow_home = Path(os.environ["FLOW_HOME"])
+    flow_home = S.env_dir("FLOW_HOME")
     return ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}",
             f"FLOW_HOME={flow_home}", f"WORK_HOME={run.work}", f"NUM_CORES={cores()}",
             f"OR_SEED={block_spec()['seed']}",
@@ -132,7 +132,3 @@ def main(argv: list[str]) -> int:
     (out / "summary.json").write_text(json.dumps(report, indent=1))
     print(block_signoff.summary(run, result, total))
     return 0 if result.passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -24,8 +24,10 @@ def reference(cell) -> Path:
     return CASES / f"{cell.name}.txt"
 
 
-if __name__ == "__main__":      # regenerate the references after an intended change
+def main(argv=None) -> int:
+    """Rewrite the committed geometry references after an intended layout change."""
     from .. import cells as C
     for c in C.all_cells():
         reference(c).write_text(digest(c))
         print(reference(c))
+    return 0

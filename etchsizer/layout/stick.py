@@ -50,7 +50,7 @@ class Rect:
         return math.hypot(dx, dy)
 
 
-class StickError(ValueError):
+class StickError(S.EtchError, ValueError):
     """The stick diagram cannot be drawn legally on this template."""
 
 
@@ -431,11 +431,3 @@ def write_library(cells, path: Path) -> Path:
         lib.add(to_gdstk(draw(cell)))
     lib.write_gds(str(path))
     return path
-
-
-if __name__ == "__main__":
-    import sys
-    from .. import cells as C
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    for c in C.all_cells():
-        print(write_gds(c, out / f"{c.name}.gds"))

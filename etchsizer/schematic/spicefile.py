@@ -3,8 +3,10 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .. import spec as S
 
-class SpiceFileError(ValueError):
+
+class SpiceFileError(S.EtchError, ValueError):
     """The netlist lacks the asked-for subcircuit."""
 
 

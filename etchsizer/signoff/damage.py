@@ -21,7 +21,7 @@ from ..layout import stick as L
 from .. import spec as S
 
 
-class DamageError(ValueError):
+class DamageError(S.EtchError, ValueError):
     """The requested damage does not apply to this drawing."""
 
 

@@ -31,7 +31,7 @@ from .. import spec as S
 CONTEXTS = ("taps", "array")
 
 
-class DrcError(RuntimeError):
+class DrcError(S.EtchError, RuntimeError):
     """A DRC count above zero, or a check that could not be run or trusted."""
 
 
@@ -259,7 +259,7 @@ def signoff(cells, out: Path) -> list[DrcResult]:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
+    out = (Path(argv[0]) if argv else S.build_dir() / "signoff").resolve()   # tools run with cwd in subfolders
     from .. import cells as C
     try:
         results = signoff(C.all_cells(), out)
@@ -276,7 +276,3 @@ def main(argv=None) -> int:
         return 1
     print(f"etchsizer.signoff.drc: all {len(results)} checks report 0")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -27,7 +27,7 @@ from ..cell import logic_value
 from .. import spec as S
 
 
-class ExtractError(RuntimeError):
+class ExtractError(S.EtchError, RuntimeError):
     """Extraction failed, or its netlist does not simulate as the cell's logic says."""
 
 
@@ -208,7 +208,7 @@ def signoff(cells, out: Path) -> tuple:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
+    out = (Path(argv[0]) if argv else S.build_dir() / "signoff").resolve()   # tools run with cwd in subfolders
     from .. import cells as C
     try:
         rows, checks = signoff(C.all_cells(), out)
@@ -227,7 +227,3 @@ def main(argv=None) -> int:
         print("etchsizer.signoff.extract: FAIL: an extracted netlist does not hold its logic levels", file=sys.stderr)
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

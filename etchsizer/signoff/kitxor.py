@@ -55,7 +55,8 @@ def equal_kit_cells(our_gds: Path, cell_name: str, kit_gds: Path | None = None, 
 def main(argv=None) -> int:
     from .. import cells as C
     from ..layout import stick as L
-    out = Path((argv or sys.argv[1:] or ["build/kitxor"])[0])
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else S.build_dir() / "kitxor"
     bad = 0
     for cell in C.all_cells():
         gds = L.write_gds(cell, out / f"{cell.name}.gds")
@@ -63,7 +64,3 @@ def main(argv=None) -> int:
         print(f"{cell.name}: {'EQUAL TO ' + ', '.join(same) if same else 'differs from every kit cell'}")
         bad += bool(same)
     return 1 if bad else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

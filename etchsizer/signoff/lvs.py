@@ -41,7 +41,7 @@ FAIL_PHRASES = (
 MATCH = "Circuits match uniquely."
 
 
-class LvsError(RuntimeError):
+class LvsError(S.EtchError, RuntimeError):
     """LVS could not be run, or its verdict is not a unique match."""
 
 
@@ -218,7 +218,7 @@ def signoff(cells, out: Path) -> list:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0] if argv else "build/signoff").resolve()   # tools run with cwd in subfolders
+    out = (Path(argv[0]) if argv else S.build_dir() / "signoff").resolve()   # tools run with cwd in subfolders
     from .. import cells as C
     try:
         results = signoff(C.all_cells(), out)
@@ -233,7 +233,3 @@ def main(argv=None) -> int:
         return 1
     print(f"etchsizer.signoff.lvs: all {len(results)} cells match uniquely (kit setup and finger-exact setup)")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

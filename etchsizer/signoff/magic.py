@@ -23,7 +23,7 @@ from .. import spec as S
 MARK = "ES>"
 
 
-class MagicError(RuntimeError):
+class MagicError(S.EtchError, RuntimeError):
     """Magic failed, or what it loaded is not what we wrote."""
 
 

@@ -34,7 +34,7 @@ from ..schematic import spicefile
 from .. import spec as S
 
 REPO = S.REPO
-BUILD = REPO / "build" / "sim" / "fo4"
+BUILD = S.build_dir() / "sim" / "fo4"
 MAX_PARALLEL = 2             # ngspice runs at once: the machine is shared
 
 TIME_FIGURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall",
@@ -42,7 +42,7 @@ TIME_FIGURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall",
 CAP_FIGURES = ("cap_rise", "cap_fall", "cap")
 
 
-class BenchError(ValueError):
+class BenchError(S.EtchError, ValueError):
     """The netlist or pins given to the bench do not fit it."""
 
 
@@ -315,7 +315,7 @@ def _jobs() -> list[tuple]:
     return jobs
 
 
-def main() -> int:
+def main(argv=None) -> int:
     corners = list(S.spec()["corners"])
     tasks = [(path, name, corner) for path, name in _jobs() for corner in corners]
     start = time.perf_counter()
@@ -333,7 +333,3 @@ def main() -> int:
               f"{r['seconds']:6.2f}")
     print(f"{len(tasks)} runs, {MAX_PARALLEL} at a time, {time.perf_counter() - start:.1f} s wall")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

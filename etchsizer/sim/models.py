@@ -28,7 +28,7 @@ _ASSIGN = re.compile(r"([a-z_][\w.]*)\s*=(?!=)")
 _BIN_SUFFIX = re.compile(r"\.\d+$")
 
 
-class ModelTrimError(RuntimeError):
+class ModelTrimError(S.EtchError, RuntimeError):
     """The kit's library holds something the trimmer does not know how to keep safely."""
 
 
@@ -272,14 +272,10 @@ def library(corner_name: str, kit: str | None = None) -> tuple[Path, str]:
     return build(kit), section
 
 
-def main() -> int:
+def main(argv=None) -> int:
     try:
         print(build())
     except (S.SpecError, ModelTrimError) as err:
         print(f"etchsizer.sim.models: {err}", file=sys.stderr)
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

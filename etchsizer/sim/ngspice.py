@@ -32,7 +32,7 @@ _ERROR = re.compile(r"error|failed|timestep too small|singular matrix|aborted", 
 _BENIGN = re.compile(r"\s*(warning|note)\b", re.I)
 
 
-class SimError(RuntimeError):
+class SimError(S.EtchError, RuntimeError):
     """ngspice failed, reported an error, or a measure is missing."""
 
 

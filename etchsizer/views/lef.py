@@ -19,7 +19,7 @@ from ..layout import stick as L
 from ..signoff import magic as M
 from .. import spec as S
 
-BUILD = S.REPO / "build" / "views" / "lef"
+BUILD = S.build_dir() / "views" / "lef"
 
 # How the kit's LEF marks each pin of a cell (sky130_fd_sc_hd.lef): (DIRECTION, USE, SHAPE).
 _SUPPLY_ROLE = {
@@ -30,7 +30,7 @@ _SUPPLY_ROLE = {
 }
 
 
-class LefError(RuntimeError):
+class LefError(S.EtchError, RuntimeError):
     """Magic failed, or the LEF it wrote does not describe the layout."""
 
 
@@ -350,7 +350,3 @@ def main(argv=None) -> int:
         print(f"etchsizer.views.lef: {p}", file=sys.stderr)
     print(path)
     return 1 if problems else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

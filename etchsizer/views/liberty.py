@@ -34,7 +34,7 @@ from ..layout import stick as L
 from ..sim import ngspice as sim
 from .. import spec as S
 
-BUILD = S.REPO / "build" / "views" / "liberty"
+BUILD = S.build_dir() / "views" / "liberty"
 MAX_PARALLEL = 2                     # ngspice sessions at once: the machine is shared
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -43,7 +43,7 @@ DELAY_TEMPLATE = "delay_template"
 POWER_TEMPLATE = "power_template"
 
 
-class LibertyError(RuntimeError):
+class LibertyError(S.EtchError, RuntimeError):
     """A cell this characteriser cannot handle, or a Liberty file that does not read back."""
 
 
@@ -552,7 +552,3 @@ def main(argv=None) -> int:
         print(p)
     print(f"etchsizer.views.liberty: {time.perf_counter() - start:.1f} s wall")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

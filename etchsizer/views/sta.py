@@ -19,11 +19,11 @@ from .. import cells as C
 from ..views import liberty as Lb
 from .. import spec as S
 
-BUILD = S.REPO / "build" / "views" / "sta"
+BUILD = S.build_dir() / "views" / "sta"
 DIGITS = 6
 
 
-class StaError(RuntimeError):
+class StaError(S.EtchError, RuntimeError):
     """OpenSTA failed, or did not report the path."""
 
 
@@ -124,7 +124,7 @@ def _pin_cap(figs: dict, cell, edge: str) -> float:
     return figs[(cell.name, Lb.arc(cell).pin_in, f"{edge}_capacitance")]
 
 
-def main() -> int:
+def main(argv=None) -> int:
     status = 0
     for corner in S.spec()["corners"]:
         lib = Lb.view_path(corner)
@@ -145,7 +145,3 @@ def main() -> int:
 def tolerance() -> float:
     """OpenSTA prints DIGITS decimals; allow a few units of the last one."""
     return 5 * 10.0 ** -DIGITS
-
-
-if __name__ == "__main__":
-    sys.exit(main())

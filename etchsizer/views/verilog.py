@@ -25,10 +25,10 @@ from ..views import liberty as Lb
 from ..sim import ngspice as sim
 from .. import spec as S
 
-BUILD = S.REPO / "build" / "views" / "verilog"
+BUILD = S.build_dir() / "views" / "verilog"
 
 
-class VerilogError(RuntimeError):
+class VerilogError(S.EtchError, RuntimeError):
     """The model cannot be written, or a simulator failed."""
 
 
@@ -266,7 +266,3 @@ def main(argv=None) -> int:
         return 1
     print(path)
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
