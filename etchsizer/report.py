@@ -1,6 +1,11 @@
 """reports/spine.md: per cell the sites, FO4 figures and pin capacitance at every corner,
-schematic against extracted, beside the kit's cell of the same function on the same bench,
-and the time each step took. Regenerate with `make report` (python -m etchsizer.report).
+schematic against extracted, beside the kit's cell of the same function on the same bench.
+
+The committed report holds only figures that regenerate to the same text; the time each step
+took changes from run to run and goes to <build>/report/timings.md. `read_table` reads the
+committed report back (the tests compare every figure in it with an independent deck).
+
+    python -m etchsizer report
 """
 from __future__ import annotations
 
@@ -8,17 +13,32 @@ import sys
 import time
 from pathlib import Path
 
-from .sim import fo4 as bench
 from . import cells as C
-from .signoff import drc
-from .signoff import extract
-from .layout import stick as layout
-from .signoff import lvs
-from .schematic import netlist
 from . import spec as S
+from .layout import stick as layout
+from .schematic import netlist
+from .signoff import drc, extract, lvs
+from .sim import fo4 as bench
 
 REPORT = S.REPO / "reports" / "spine.md"
-BUILD = S.build_dir() / "report"
+PS, FF = 1e3, 1e3                 # ns -> ps, pF -> fF
+COLUMNS = (("delay rise ps", "delay_rise", PS), ("delay fall ps", "delay_fall", PS),
+           ("slew rise ps", "slew_rise", PS), ("slew fall ps", "slew_fall", PS), ("C_in fF", "cap", FF))
+DIGITS = {"delay_rise": 1, "delay_fall": 1, "slew_rise": 1, "slew_fall": 1, "cap": 3}
+
+
+def build_folder() -> Path:
+    return S.build_dir() / "report"
+
+
+class Progress:
+    """One line per finished step on stderr, with the time since the report started."""
+
+    def __init__(self):
+        self.t0 = time.monotonic()
+
+    def __call__(self, what: str) -> None:
+        print(f"[{time.monotonic() - self.t0:6.1f} s] {what}", file=sys.stderr, flush=True)
 
 
 def _timed(fn, *args, **kw):
@@ -27,7 +47,7 @@ def _timed(fn, *args, **kw):
     return out, time.perf_counter() - t0
 
 
-def _steps(cell, work: Path) -> tuple[dict, dict]:
+def _steps(cell, work: Path, progress) -> tuple[dict, dict]:
     """Run the spine on one cell; returns (netlists by view, seconds by step)."""
     t = {}
     gds, t["draw"] = _timed(layout.write_gds, cell, work / "gds" / f"{cell.name}.gds")
@@ -36,9 +56,11 @@ def _steps(cell, work: Path) -> tuple[dict, dict]:
     drc.require_clean(results)
     for r in results:
         t[f"drc {r.tool}"] = r.seconds
+    progress(f"{cell.name}: drawn, DRC clean")
     res, t["lvs"] = _timed(lvs.lvs, cell, gds, work / "lvs")
     lvs.require_match(res)
     rcx, t["rc extraction"] = _timed(extract.extract_gds, gds, cell.name, work / "rcx")
+    progress(f"{cell.name}: LVS match, RC extracted")
     return {"schematic": (sch, cell.name), "extracted": (rcx.path, rcx.subckt)}, t
 
 
@@ -56,7 +78,7 @@ def _kit_views(cell, work: Path) -> dict:
     return {"schematic": (S.kit()["kit_spice"], name), "extracted": (rcx.path, rcx.subckt)}
 
 
-def _fo4_rows(label: str, views: dict, corners, t: dict | None, work: Path) -> list:
+def _fo4_rows(label: str, views: dict, corners, t: dict | None, work: Path, progress) -> list:
     rows = []
     for corner in corners:
         for view, (path, sub) in views.items():
@@ -64,50 +86,79 @@ def _fo4_rows(label: str, views: dict, corners, t: dict | None, work: Path) -> l
             if t is not None:
                 t[f"fo4 {view} {corner}"] = fig["seconds"]
             rows.append((label, corner, view, fig))
+        progress(f"{label}: FO4 bench at {corner}")
     return rows
 
 
-def build(out: Path = BUILD) -> str:
+def build(out: Path | None = None) -> tuple[str, str]:
+    """(report text, timings text)."""
+    out = Path(out or build_folder())
+    progress = Progress()
     corners = list(S.spec()["corners"])
     site = S.spec()["template"]["site"]["width"]
     fo4, times, sites = [], {}, {}
     for cell in C.all_cells():
         work = out / cell.name
-        views, t = _steps(cell, work)
+        views, t = _steps(cell, work, progress)
+        kit = extract.kit_counterpart(cell)
         sites[cell.name] = round(layout.cell_width(cell) / site)
-        sites[extract.kit_counterpart(cell)] = kit_sites(extract.kit_counterpart(cell))
-        fo4 += _fo4_rows(cell.name, views, corners, t, work)
-        fo4 += _fo4_rows(extract.kit_counterpart(cell), _kit_views(cell, work), corners, None, work)
+        sites[kit] = kit_sites(kit)
+        fo4 += _fo4_rows(cell.name, views, corners, t, work, progress)
+        fo4 += _fo4_rows(kit, _kit_views(cell, work), corners, None, work, progress)
         times[cell.name] = t
-    return render(fo4, times, sites)
+    return render(fo4, sites), render_times(times)
 
 
-def render(fo4: list, times: dict, sites: dict) -> str:
-    ps, ff = 1e3, 1e3
+def _value(fig: dict, key: str, scale: float) -> str:
+    return f"{fig[key] * scale:.{DIGITS[key]}f}"
+
+
+def render(fo4: list, sites: dict) -> str:
     lines = ["# Spine report", "",
-             "Generated by `make report` (`python -m etchsizer.report`). FO4 bench: the cell driven through",
+             "Generated by `make report` (`python -m etchsizer report`). FO4 bench: the cell driven through",
              "an FO4 inverter chain of its own kind and loaded by four copies (which drive sixteen);",
              "delays at 50 %, slews 20-80 %, input capacitance from the charge on the pin over an edge.",
              "The kit's cell of the same function runs on the same bench, from its SPICE netlist and from",
-             "its own layout extracted the same way as ours.", "",
+             "its own layout extracted the same way as ours. Run times of each step are written beside",
+             "the build (`build/report/timings.md`), not here: they change from run to run.", "",
              "## FO4 figures", "",
-             "| cell | sites | corner | netlist | delay rise ps | delay fall ps | slew rise ps | slew fall ps | C_in fF |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| cell | sites | corner | netlist | " + " | ".join(c[0] for c in COLUMNS) + " |",
+             "|---|---|---|---|" + "---|" * len(COLUMNS)]
     for label, corner, view, f in fo4:
-        lines.append(f"| {label} | {sites.get(label, '')} | {corner} | {view} | {f['delay_rise'] * ps:.1f} | "
-                     f"{f['delay_fall'] * ps:.1f} | {f['slew_rise'] * ps:.1f} | {f['slew_fall'] * ps:.1f} | "
-                     f"{f['cap'] * ff:.3f} |")
+        values = " | ".join(_value(f, key, scale) for _, key, scale in COLUMNS)
+        lines.append(f"| {label} | {sites.get(label, '')} | {corner} | {view} | {values} |")
+    return "\n".join(lines) + "\n"
+
+
+def render_times(times: dict) -> str:
     steps = list(next(iter(times.values())))
-    lines += ["", "## Time per step (s)", "",
-              "| step | " + " | ".join(times) + " |", "|---|" + "---|" * len(times)]
+    lines = ["# Time per step (s)", "", "| step | " + " | ".join(times) + " |", "|---|" + "---|" * len(times)]
     for step in steps:
         lines.append(f"| {step} | " + " | ".join(f"{times[c].get(step, 0):.2f}" for c in times) + " |")
     return "\n".join(lines) + "\n"
 
 
+def read_table(text: str) -> dict:
+    """{(cell, corner, netlist): {figure: value in ns or pF}} from a report's FO4 table."""
+    head = "| cell | sites | corner | netlist | " + " | ".join(c[0] for c in COLUMNS) + " |"
+    if head not in text:
+        raise S.SpecError("the report has no FO4 table with the expected columns")
+    rows = {}
+    for line in text[text.index(head):].splitlines()[2:]:
+        if not line.startswith("|"):
+            break
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        label, _, corner, view, *values = cells
+        rows[(label, corner, view)] = {key: float(v) / scale for (_, key, scale), v in zip(COLUMNS, values)}
+    return rows
+
+
 def main(argv=None) -> int:
-    text = build()
+    text, times = build()
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(text)
+    timings = build_folder() / "timings.md"
+    timings.write_text(times)
     print(text)
+    print(f"{REPORT}\n{timings}")
     return 0

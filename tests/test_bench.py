@@ -18,7 +18,7 @@ from independent_deck import run_independent
 
 CASES = Path(__file__).parent / "cases" / "independent"
 CORNERS = list(S.spec()["corners"])
-TOL = S.spec()["characterisation"]["indep_match"]
+TOL = S.spec()["characterisation"]["fo4_match"]
 FIGURES = (*bench.TIME_FIGURES, *bench.CAP_FIGURES[:2])
 CELL = "es_sc_hd__inv_1"
 
@@ -255,3 +255,32 @@ def test_runner_raises_on_an_ngspice_error(tmp_path):
 def test_runner_raises_on_an_expected_but_missing_measure(tmp_path):
     with pytest.raises(sim.SimError, match="ghost"):
         sim.run(RC.format(extra=""), tmp_path / "miss", expect=("ghost",))
+
+
+def test_scaling_reaches_elements_with_an_inline_comment(tmp_path):
+    """Magic ends a floating node's capacitor with `$ **FLOATING`: the multiplier must land on the
+    element, not in the comment (it once did, and every extracted FO4 figure came out ~4 % fast)."""
+    net = tmp_path / "c.spice"
+    net.write_text(".subckt cc A Y\nC0 A Y 0.5f $ **FLOATING\nR0 A Y 10 ; note\n.ends cc\n")
+    text = bench.scaled_subckt(net, "cc", 4)
+    assert "C0 A Y 0.5f m=4" in text and "R0 A Y 10 m=4" in text
+    assert "$" not in text and ";" not in text
+
+
+@pytest.mark.parametrize("rail", ["low", "high"])
+@pytest.mark.parametrize("inside", [True, False])
+def test_settle_gate_edges(rail, inside):
+    """A node 0.1 % inside the settle margin of its rail passes, 0.1 % past it is flagged."""
+    vdd = S.corner("tt")["vdd"]
+    margin = S.spec()["characterisation"]["fo4_settle"] * vdd
+    offset = margin * (0.999 if inside else 1.001)
+    volts = offset if rail == "low" else vdd - offset
+    assert (bench.unsettled({"settle_y_dut_rise": volts}, vdd) == []) is inside
+
+
+def test_a_window_too_short_to_settle_is_refused(nets, monkeypatch):
+    """The cold ss corner with each level held 1 ns: the output has not settled when the pin's
+    charge stops being counted (C_in came out 1.7 % low that way), so the bench refuses."""
+    monkeypatch.setitem(S.spec()["characterisation"], "fo4_half_period", 1.0)
+    with pytest.raises(sim.SimError, match="not settled"):
+        bench.fo4(nets["rcx"], CELL, "ss_cold", folder=nets["root"] / "short_window")

@@ -2,12 +2,16 @@
 merged GDS (KLayout deck + Magic full DRC, Magic/netgen LVS), its timing at every spec corner,
 and a read-back of what the flow used (SDC, limits, derates, Liberty, RC rules) against spec.yaml.
 
-The flow runs once per session (`python -m etchsizer.block.flow`, about 2 minutes on 8 cores); the
-damaged-copy cases below reuse its outputs and must each fail their gate.
+The flow runs once per module (`python -m etchsizer block`, about 2 minutes on 8 cores); the
+read-back, STA and damaged-copy cases below reuse its outputs and must each fail their gate,
+just past its limit, beside a case just inside that passes.
 """
+import copy
+import dataclasses
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -48,6 +52,12 @@ def run(block_run):
     return BF.flow_run(block_run[2])
 
 
+@pytest.fixture(scope="module")
+def views(block_run, tmp_path_factory):
+    """The views the run used: LEF and Liberty from VIEWS, the library GDS drawn again."""
+    return BC.default_views(tmp_path_factory.mktemp("views"), VIEWS)
+
+
 def _explain(block_run) -> str:
     proc = block_run[0]
     return f"exit {proc.returncode}\n{proc.stdout[-3000:]}\n{proc.stderr[-3000:]}"
@@ -71,10 +81,13 @@ def test_flow_writes_nothing_into_flow_home(block_run):
 
 
 def test_every_cell_of_ours_in_final_netlist(run, block_run):
-    used = BN.our_cells_used(run.result("6_final.v"))
-    assert set(used) == {c.name for c in C.all_cells()}
-    assert all(n > 0 for n in used.values()), used
-    assert block_run[1]["cells_used"] == used
+    """Instances counted here in 6_final.v (a line `master name (`), beside the summary's counts."""
+    text = run.result("6_final.v").read_text()
+    counted = {c.name: len(re.findall(rf"^\s*{re.escape(c.name)}\s+\S+\s*\(", text, re.M)) for c in C.all_cells()}
+    stages = int(re.search(r"STAGES\s*=\s*(\d+)", (BC.SOURCE / f"{run.design}.v").read_text()).group(1))
+    assert counted == {c.name: stages for c in C.all_cells()}, counted       # one of each per stage
+    assert block_run[1]["cells_used"] == counted
+    assert BN.our_cells_used(run.result("6_final.v")) == counted
 
 
 def test_our_cells_in_merged_gds_are_as_drawn(block_run):
@@ -114,70 +127,175 @@ def test_timing_met_at_spec_period_every_corner(block_run):
         print(f"{corner}: worst setup slack {t['setup_ws']:.3f} ns, worst hold slack {t['hold_ws']:.3f} ns")
         assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0, (corner, t)
         assert t["limit_violations"] == {k: 0 for k in BS.LIMIT_CHECKS}, (corner, t)
+        assert all(slack >= 0 for slack, _ in t["limit_worst"].values()), (corner, t)
+        assert t["met"] is True
+
+
+def test_progress_line_per_stage_and_signoff_step(block_run):
+    """stderr: one line per ORFS stage, in flow order, then per sign-off step, each with its time
+    and the elapsed time, which only grows; stdout holds the summary alone."""
+    proc = block_run[0]
+    lines = [ln for ln in proc.stderr.splitlines() if ln.startswith("block: ")]
+    steps = [re.match(r"block: (.+) ([\d.]+) s \(elapsed ([\d.]+) s\)$", ln) for ln in lines]
+    assert all(steps), lines
+    names = [m.group(1) for m in steps]
+    orfs = [n for n in names if n.startswith("ORFS ")]
+    assert orfs == [f"ORFS {s}" for s in ("synth", "floorplan", "place", "cts", "route", "finish")], names
+    for step in ("DRC", "LVS", *(f"STA {c} " for c in S.spec()["corners"])):
+        assert any(n.startswith("sign-off: ") and step in n for n in names), (step, names)
+    assert names.index("ORFS finish") < min(i for i, n in enumerate(names) if n.startswith("sign-off"))
+    elapsed = [float(m.group(3)) for m in steps]
+    assert elapsed == sorted(elapsed)
+    assert proc.stdout.startswith(f"block {S.spec()['block']['design']}: ")
+    assert not [ln for ln in proc.stdout.splitlines() if re.match(r"block: .* \(elapsed ", ln)]
 
 
 # ------------------------------------------------------------------ what the flow used vs spec.yaml
+# Expected values below are computed here from spec.yaml alone, never from the block package.
+def _spec_rc_rules(corner: str) -> Path:
+    raw = S.spec()["kits"][S.kit_name()]["rc_rules"]
+    return S.kit()["root"] / raw.format(rc=S.spec()["corners"][corner]["rc"])
+
+
+def _spec_kit_liberty(corner: str) -> Path:
+    raw = S.spec()["kits"][S.kit_name()]
+    return S.kit()["root"] / raw["kit_liberty_dir"] / f"{S.spec()['corners'][corner]['kit_liberty']}.lib"
+
+
+def _spec_our_liberty(corner: str) -> Path:
+    kit_lib = S.spec()["kits"][S.kit_name()]["kit_lib"]
+    name = S.spec()["views"]["liberty"]["file"].format(
+        lib=S.spec()["library"]["name"], corner=S.spec()["corners"][corner]["kit_liberty"][len(kit_lib) + 2:])
+    return (VIEWS / name).resolve()
+
+
+def _tol() -> float:
+    return S.spec()["block"]["readback_tolerance"]
+
+
 def test_final_sdc_matches_spec(run):
-    assert BR.sdc_drift(run.result("6_final.sdc").read_text()) == []
+    """6_final.sdc read here, number by number, against spec.yaml at the spec's tolerance."""
+    b = S.spec()["block"]
+    text = run.result("6_final.sdc").read_text()
+    want = {r"create_clock .*-period (\S+)": b["sdc"]["clock_period"],
+            r"set_input_delay (\S+)": b["sdc"]["input_delay"],
+            r"set_output_delay (\S+)": b["sdc"]["output_delay"],
+            **{rf"set_{k} (\S+) \[current_design\]": v for k, v in b["limits"].items()}}
+    for pattern, value in want.items():
+        got = re.findall(rf"^{pattern}", text, re.M)
+        assert len(got) == 1 and abs(float(got[0]) - value) <= _tol(), (pattern, got, value)
+    assert b["derates"] == "none" and "set_timing_derate" not in text
+    port = b["sdc"]["clock_port"]
+    assert re.search(rf"^create_clock -name {port} .*\[get_ports \{{{port}\}}\]$", text, re.M)
+    assert BR.sdc_drift(text) == []
 
 
 def test_every_stage_sdc_matches_spec(run):
     """Each stage's SDC; ORFS's updated_clks.sdc is its own what-if period, not a constraint used."""
-    sdcs = [p for p in sorted(run.results.glob("*.sdc")) if p.name != "updated_clks.sdc"]
-    assert len(sdcs) >= 5
+    sdcs = BR.stage_sdcs(run)
+    assert len(sdcs) >= 5 and "updated_clks.sdc" not in [p.name for p in sdcs]
     for p in sdcs:
         assert BR.sdc_drift(p.read_text()) == [], p.name
 
 
-def test_flow_used_spec_liberty_rc_and_no_derate(run, block_run):
-    views = BC.default_views(block_run[2], VIEWS)
+def test_flow_used_spec_liberty_rc_and_no_derate(run, views):
+    corner = S.spec()["block"]["flow_corner"]
+    report = (run.logs / "6_report.log").read_text()
+    assert re.findall(r"Reading extraction model file (\S+)", report) == [str(_spec_rc_rules(corner))]
+    libs = re.findall(r"^read_liberty (\S+)", report, re.M)
+    assert sorted(Path(p).name for p in libs) == sorted([_spec_kit_liberty(corner).name, _spec_our_liberty(corner).name])
+    assert str(_spec_our_liberty(corner)) in libs
     assert BR.flow_drift(run, views) == []
 
 
 def test_signoff_sta_used_each_corner_pairing(block_run):
+    """Every spec corner (tt, ss, ff, ss_cold) timed with what its STA log says it read: the RC rules
+    of the corner's `rc`, the corner's kit Liberty and ours, the spec period; hold reported at each."""
     timing = block_run[1]["timing"]
+    assert sorted(timing) == sorted(S.spec()["corners"]) and len(timing) == 4
+    read_rc = set()
     for corner, t in timing.items():
-        rc = S.corner(corner)["rc"]
-        assert Path(t["rc_rules"]) == BC.rc_rules(corner)
-        assert f".{rc}." in Path(t["rc_rules"]).name
-        assert Path(t["liberty"][0]).stem == S.corner(corner)["kit_liberty"]
         log = Path(t["log"]).read_text()
-        assert f"Reading extraction model file {BC.rc_rules(corner)}" in log
+        rules = re.findall(r"Reading extraction model file (\S+)", log)
+        assert rules == [str(_spec_rc_rules(corner))], (corner, rules)
+        read_rc.add(rules[0])
+        libs = re.findall(r"^ES> lib (\S+)", log, re.M)
+        assert sorted(libs) == sorted([str(_spec_kit_liberty(corner)), str(_spec_our_liberty(corner))]), (corner, libs)
+        period = re.findall(r"^ES> period (\S+)", log, re.M)
+        assert len(period) == 1 and abs(float(period[0]) - S.spec()["block"]["sdc"]["clock_period"]) <= _tol()
+        assert "Path Type: min" in log and "Path Type: max" in log, corner     # hold and setup reported
+        held = re.findall(r"^ES> sdc (\S+)", log, re.M)
+        assert BR.sdc_drift(Path(held[0]).read_text()) == [], corner
+    assert read_rc == {str(_spec_rc_rules(c)) for c in S.spec()["corners"]}
     assert block_run[1]["drift"] == []
 
 
 # ------------------------------------------------------------------ the read-back gate itself
-def _spec_sdc(**override) -> str:
+def _block_spec(**override) -> dict:
+    """spec.yaml `block` with some values replaced (the cases the review ran)."""
+    b = copy.deepcopy(S.spec()["block"])
+    for key, value in override.items():
+        section = b["sdc"] if key in b["sdc"] else b["limits"] if key in b["limits"] else b
+        section[key] = value
+    return b
+
+
+def _spec_sdc(block: dict | None = None, **override) -> str:
     """An SDC as OpenSTA's write_sdc prints it (4 decimals), from the spec's values."""
-    b = S.spec()["block"]
+    b = block or S.spec()["block"]
     v = {"period": b["sdc"]["clock_period"], "port": b["sdc"]["clock_port"],
-         "input": b["sdc"]["input_delay"], "output": b["sdc"]["output_delay"], **b["limits"]}
+         "input": b["sdc"]["input_delay"], "output": b["sdc"]["output_delay"], **b["limits"],
+         **({} if b["derates"] == "none" else b["derates"])}
     v.update(override)
     f = lambda x: x if isinstance(x, str) else f"{x:.4f}"
-    lines = [f"create_clock -name {v['port']} -period {f(v['period'])} [get_ports {{{v['port']}}}]",
+    lines = [f"current_design {b['design']}",
+             f"create_clock -name {v['port']} -period {f(v['period'])} [get_ports {{{v['port']}}}]",
+             f"set_propagated_clock [get_clocks {{{v['port']}}}]",
              f"set_input_delay {f(v['input'])} -clock [get_clocks {{{v['port']}}}] -add_delay [get_ports {{din}}]",
              f"set_output_delay {f(v['output'])} -clock [get_clocks {{{v['port']}}}] -add_delay [get_ports {{dout}}]"]
+    lines += [f"set_timing_derate -{k} {f(v[k])}" for k in ("early", "late") if v.get(k) is not None]
     for lim in ("max_transition", "max_capacitance", "max_fanout"):
         if v[lim] is not None:
             lines.append(f"set_{lim} {f(v[lim])} [current_design]")
     return "\n".join(lines + v.get("extra", [])) + "\n"
 
 
+# a spec with derates (a test input): the derate numbers get the same gate as every other
+DERATED = {"early": 0.95, "late": 1.05}
+NUMBERS = {"period": "clock_period", "input": "input_delay", "output": "output_delay",
+           "max_transition": "max_transition", "max_capacitance": "max_capacitance",
+           "max_fanout": "max_fanout", "early": "early", "late": "late"}
+
+
 def test_sdc_gate_passes_spec_values():
     assert BR.sdc_drift(_spec_sdc()) == []
     period = S.spec()["block"]["sdc"]["clock_period"]
     assert BR.sdc_drift(_spec_sdc(period=f"{period:.6f}")) == []      # more digits, same value
+    assert BR.sdc_drift(_spec_sdc(period=f"{period:g}")) == []         # fewer digits, same value
+    derated = _block_spec(derates=DERATED)
+    assert BR.sdc_drift(_spec_sdc(derated), derated) == []
 
 
-@pytest.mark.parametrize("key", ["period", "input", "output", "max_transition", "max_capacitance", "max_fanout"])
+def test_sdc_gate_review_cases():
+    """The review's cases: `-period 5` for a spec of 5.4 and `set_max_capacitance 0` for 0.2."""
+    spec_54 = _block_spec(clock_period=5.4)
+    assert any("clock period" in p for p in BR.sdc_drift(_spec_sdc(spec_54, period="5"), spec_54))
+    spec_02 = _block_spec(max_capacitance=0.2)
+    assert any("max_capacitance" in p for p in BR.sdc_drift(_spec_sdc(spec_02, max_capacitance="0"), spec_02))
+
+
+@pytest.mark.parametrize("key", list(NUMBERS))
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_sdc_gate_fails_one_digit_off(key, sign):
-    """One unit in the last printed digit off the spec value, each side, each number."""
-    b = S.spec()["block"]
-    spec_value = {"period": b["sdc"]["clock_period"], "input": b["sdc"]["input_delay"],
-                  "output": b["sdc"]["output_delay"], **b["limits"]}[key]
-    assert BR.sdc_drift(_spec_sdc(**{key: spec_value + sign * 1e-4}))
-    assert BR.sdc_drift(_spec_sdc(**{key: f"{spec_value + sign * 1e-5:.5f}"}))     # printed finer
+def test_sdc_gate_tolerance_each_side(key, sign):
+    """Each number: 0.1 % past the spec's tolerance fails, 0.1 % inside passes, on each side;
+    printed with more digits than write_sdc uses, so the text does not set the tolerance."""
+    b = _block_spec(derates=DERATED)
+    spec_value = {**b["sdc"], **b["limits"], **b["derates"]}[NUMBERS[key]]
+    probe = b["gate_probe"]
+    past = spec_value + sign * _tol() * (1 + probe)
+    inside = spec_value + sign * _tol() * (1 - probe)
+    assert BR.sdc_drift(_spec_sdc(b, **{key: f"{past:.10f}"}), b), (key, past)
+    assert BR.sdc_drift(_spec_sdc(b, **{key: f"{inside:.10f}"}), b) == [], (key, inside)
 
 
 @pytest.mark.parametrize("missing", ["max_transition", "max_capacitance", "max_fanout"])
@@ -188,6 +306,238 @@ def test_sdc_gate_fails_missing_limit(missing):
 def test_sdc_gate_fails_derate_and_clock_port():
     assert any("derates" in p for p in BR.sdc_drift(_spec_sdc(extra=["set_timing_derate -late 1.0500"])))
     assert any("clock port" in p for p in BR.sdc_drift(_spec_sdc(port="clk2")))
+    derated = _block_spec(derates=DERATED)
+    assert any("derates" in p for p in BR.sdc_drift(_spec_sdc(derated, late=None), derated))     # one missing
+    assert any("derates" in p for p in BR.sdc_drift(_spec_sdc(), derated))                      # none at all
+    typed = _spec_sdc(derated, late=None, extra=[f"set_timing_derate -cell_delay -late {DERATED['late']:.4f}"])
+    assert BR.sdc_drift(typed, derated)          # a derate on cell delays only is not the spec's
+
+
+@pytest.mark.parametrize("extra", [
+    "set_clock_uncertainty -hold 0.1000 [get_clocks {clk}]",
+    "set_load 0.0100 [get_ports {dout}]",
+    "set_input_delay -min 0.1000 -clock [get_clocks {clk}] -add_delay [get_ports {din}]",
+    "set_max_transition 0.0500 [get_ports {dout}]",
+    "set_false_path -from [get_ports {din}]",
+])
+def test_sdc_gate_fails_constraint_spec_does_not_hold(extra):
+    assert BR.sdc_drift(_spec_sdc(extra=[extra]))
+
+
+# ------------------------------------------------------------------ flow_drift / sta_drift must fail
+def _fake_run(run, tmp: Path):
+    """A copy of the flow run's logs and stage SDCs, to be edited."""
+    fake = BF.FlowRun(work=tmp / "flow", design=run.design, platform=run.platform)
+    shutil.copytree(run.logs, fake.logs)
+    fake.results.mkdir(parents=True)
+    for p in BR.stage_sdcs(run):
+        shutil.copy(p, fake.results / p.name)
+    return fake
+
+
+def _other_corner(key: str, corner: str) -> str:
+    """A spec corner whose `key` (rc or kit_liberty) differs from `corner`'s."""
+    corners = S.spec()["corners"]
+    return next(c for c in corners if corners[c][key] != corners[corner][key])
+
+
+def _sub(path: Path, old: str, new: str, regex: bool = False) -> None:
+    """Replace text in a copied file; the text must be there."""
+    text = path.read_text()
+    text, n = re.subn(old if regex else re.escape(old), new.replace("\\", "\\\\"), text, flags=re.M)
+    assert n >= 1, (path, old)
+    path.write_text(text)
+
+
+def test_flow_drift_fails_each_case(run, views, tmp_path):
+    corner = S.spec()["block"]["flow_corner"]
+    period = S.spec()["block"]["sdc"]["clock_period"]
+    cases = [
+        ("RC rules", lambda f: _sub(f.logs / "6_report.log", str(_spec_rc_rules(corner)),
+                                    str(_spec_rc_rules(_other_corner("rc", corner))))),
+        ("Liberty", lambda f: _sub(f.logs / "6_report.log", _spec_kit_liberty(corner).name,
+                                   _spec_kit_liberty(_other_corner("kit_liberty", corner)).name)),
+        ("Liberty", lambda f: _sub(f.logs / "6_report.log", str(_spec_our_liberty(corner)),
+                                   str(_spec_our_liberty(_other_corner("kit_liberty", corner))))),
+        ("3_place.sdc: clock period", lambda f: _sub(f.results / "3_place.sdc", r"-period \S+",
+                                                     f"-period {period + 2 * _tol():.4f}", regex=True)),
+        ("derates", lambda f: (f.logs / "4_1_cts.log").write_text(
+            (f.logs / "4_1_cts.log").read_text() + "set_timing_derate -late 1.05\n")),
+    ]
+    assert BR.flow_drift(_fake_run(run, tmp_path / "same"), views) == []
+    for i, (what, edit) in enumerate(cases):
+        fake = _fake_run(run, tmp_path / str(i))
+        edit(fake)
+        problems = BR.flow_drift(fake, views)
+        assert any(p.startswith(what) for p in problems), (what, problems)
+
+
+def _timing(corner: str, t: dict, log: Path) -> BS.CornerTiming:
+    return BS.CornerTiming(corner, [Path(p) for p in t["liberty"]], Path(t["rc_rules"]), t["setup_ws"],
+                           t["hold_ws"], t["limit_violations"], t["limit_worst"], t["seconds"], log)
+
+
+def test_sta_drift_fails_each_case(block_run, views, tmp_path):
+    """Each corner's STA log copied and edited: other RC rules, another kit Liberty, another of
+    ours, another period, a derate or a limit in the SDC the timer held: each must be reported."""
+    period = S.spec()["block"]["sdc"]["clock_period"]
+    timing = block_run[1]["timing"]
+    for corner, t in timing.items():
+        cases = [
+            ("RC rules", lambda log, sdc: _sub(log, str(_spec_rc_rules(corner)),
+                                               str(_spec_rc_rules(_other_corner("rc", corner))))),
+            ("Liberty", lambda log, sdc: _sub(log, str(_spec_kit_liberty(corner)),
+                                              str(_spec_kit_liberty(_other_corner("kit_liberty", corner))))),
+            ("Liberty", lambda log, sdc: _sub(log, str(_spec_our_liberty(corner)),
+                                              str(_spec_our_liberty(_other_corner("kit_liberty", corner))))),
+            ("clock period", lambda log, sdc: _sub(log, r"^ES> period \S+", f"ES> period {period + 2 * _tol()}",
+                                                   regex=True)),
+            ("derates", lambda log, sdc: sdc.write_text(sdc.read_text() + "set_timing_derate -late 1.0500\n")),
+            ("max_capacitance", lambda log, sdc: _sub(sdc, r"^set_max_capacitance \S+", "set_max_capacitance 0",
+                                                      regex=True)),
+        ]
+        real = _timing(corner, t, Path(t["log"]))
+        assert BR.sta_drift([real], views) == [], corner
+        held = Path(re.findall(r"^ES> sdc (\S+)", Path(t["log"]).read_text(), re.M)[0])
+        for i, (what, edit) in enumerate(cases):
+            folder = tmp_path / corner / str(i)
+            folder.mkdir(parents=True)
+            sdc = folder / "held.sdc"
+            shutil.copy(held, sdc)
+            log = folder / "sta.log"
+            log.write_text(Path(t["log"]).read_text().replace(f"ES> sdc {held}", f"ES> sdc {sdc}"))
+            edit(log, sdc)
+            problems = BR.sta_drift([_timing(corner, t, log)], views)
+            assert any(p.startswith(f"STA {corner}: {what}") for p in problems), (corner, what, problems)
+
+
+# ------------------------------------------------------------------ the STA gate on the routed block
+def _sdc_copy(run, folder: Path, subs: dict | None = None, extra: str = "") -> Path:
+    """The flow's final SDC with commands replaced ({command: new value}) and lines added."""
+    text = run.result("6_final.sdc").read_text().rstrip("\n") + "\n"
+    for cmd, value in (subs or {}).items():
+        pattern = r"^(create_clock .*-period )\S+" if cmd == "period" else rf"^(set_{cmd} )\S+"
+        text, n = re.subn(pattern, rf"\g<1>{value:.9g}", text, flags=re.M)
+        assert n == 1, cmd
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "constraint.sdc"
+    path.write_text(text + extra)
+    return path
+
+
+def _probe() -> float:
+    return S.spec()["block"]["gate_probe"]
+
+
+def _min_period(t: dict) -> float:
+    """The shortest period the corner meets: every path is one cycle, so slack moves with the period."""
+    return S.spec()["block"]["sdc"]["clock_period"] - t["setup_ws"]
+
+
+@pytest.mark.parametrize("corner", list(S.spec()["corners"]))
+def test_sta_gate_setup_period_just_inside_and_past(run, views, block_run, corner, tmp_path):
+    """Period 0.1 % under the corner's shortest met period fails (negative setup slack, not met);
+    0.1 % over it passes."""
+    p_min = _min_period(block_run[1]["timing"][corner])
+    past = BS.sta(run, views, corner, tmp_path / "past", _sdc_copy(run, tmp_path / "past", {"period": p_min * (1 - _probe())}))
+    inside = BS.sta(run, views, corner, tmp_path / "in", _sdc_copy(run, tmp_path / "in", {"period": p_min * (1 + _probe())}))
+    print(f"{corner}: shortest period {p_min:.4f} ns; setup slack past {past.setup_ws:.5f}, inside {inside.setup_ws:.5f}")
+    assert past.setup_ws < 0 and past.met is False
+    assert inside.setup_ws >= 0 and inside.met is True
+
+
+@pytest.mark.parametrize("corner", list(S.spec()["corners"]))
+def test_sta_gate_hold_just_inside_and_past(run, views, block_run, corner, tmp_path):
+    """A hold uncertainty 0.1 % over the corner's worst hold slack fails (at ff, the fast corner,
+    too); 0.1 % under it passes."""
+    hold = block_run[1]["timing"][corner]["hold_ws"]
+    clock = S.spec()["block"]["sdc"]["clock_port"]
+    line = lambda x: f"set_clock_uncertainty -hold {x:.9g} [get_clocks {{{clock}}}]\n"
+    past = BS.sta(run, views, corner, tmp_path / "past", _sdc_copy(run, tmp_path / "past", extra=line(hold * (1 + _probe()))))
+    inside = BS.sta(run, views, corner, tmp_path / "in", _sdc_copy(run, tmp_path / "in", extra=line(hold * (1 - _probe()))))
+    assert past.hold_ws < 0 and past.met is False
+    assert inside.hold_ws >= 0 and inside.met is True
+
+
+SDC_LIMIT = {"max_slew": "max_transition", "max_capacitance": "max_capacitance", "max_fanout": "max_fanout"}
+
+
+@pytest.fixture(scope="module")
+def zero_limits(run, views, tmp_path_factory):
+    """STA at the flow corner with every limit 0 (the review's `set_max_capacitance 0`): each check's
+    worst slack is then minus the largest figure (slew, capacitance, fanout) on the routed nets."""
+    folder = tmp_path_factory.mktemp("zero_limits")
+    sdc = _sdc_copy(run, folder, {lim: 0 for lim in SDC_LIMIT.values()})
+    return BS.sta(run, views, S.spec()["block"]["flow_corner"], folder, sdc)
+
+
+def test_sta_gate_fails_limits_at_zero(zero_limits):
+    assert zero_limits.met is False
+    assert all(n > 0 for n in zero_limits.limit_violations.values()), zero_limits.limit_violations
+
+
+@pytest.mark.parametrize("check", BS.LIMIT_CHECKS)
+def test_sta_gate_limit_just_inside_and_past(run, views, zero_limits, check, tmp_path):
+    """Each limit 0.1 % under the largest figure on the routed nets fails; 0.1 % over it passes."""
+    largest = -zero_limits.limit_worst[check][0]
+    corner = zero_limits.corner
+    past = BS.sta(run, views, corner, tmp_path / "past",
+                  _sdc_copy(run, tmp_path / "past", {SDC_LIMIT[check]: largest * (1 - _probe())}))
+    inside = BS.sta(run, views, corner, tmp_path / "in",
+                    _sdc_copy(run, tmp_path / "in", {SDC_LIMIT[check]: largest * (1 + _probe())}))
+    print(f"{check}: largest {largest:.6g}; past {past.limit_worst[check]}, inside {inside.limit_worst[check]}")
+    assert past.met is False and past.limit_worst[check][0] < 0
+    assert inside.met is True and inside.limit_violations[check] == 0
+
+
+@pytest.fixture(scope="module")
+def unmet_signoff(run, views, block_run, tmp_path_factory):
+    """The whole sign-off with a copy of the final SDC whose period no corner meets."""
+    folder = tmp_path_factory.mktemp("unmet")
+    period = min(_min_period(t) for t in block_run[1]["timing"].values()) * (1 - _probe())
+    result = BS.signoff(run, views, folder / "signoff", sdc=_sdc_copy(run, folder, {"period": period}))
+    return result, folder
+
+
+def test_signoff_fails_on_negative_slack(run, views, unmet_signoff):
+    result, _ = unmet_signoff
+    assert [t.met for t in result.timing] == [False] * len(S.spec()["corners"])
+    assert all(t.setup_ws < 0 for t in result.timing)
+    assert result.passed is False
+    text = BS.summary(run, result, 0.0)
+    assert text.startswith(f"block {run.design}: FAIL")
+    assert all(f"STA {c} FAIL" in text for c in S.spec()["corners"]), text
+    assert any("clock period" in p for p in result.drift)       # the STA held another period: drift too
+    # the timing alone fails the sign-off; the same parts with the spec SDC's timing pass
+    assert dataclasses.replace(result, drift=[]).passed is False
+    good = [BS.sta(run, views, c, unmet_signoff[1] / "good") for c in S.spec()["corners"]]
+    assert dataclasses.replace(result, drift=[], timing=good).passed is True
+
+
+def test_signoff_fails_on_limit_violation(run, unmet_signoff, zero_limits):
+    result, _ = unmet_signoff
+    bad = dataclasses.replace(result, drift=[], timing=[zero_limits])
+    assert bad.passed is False
+    text = BS.summary(run, bad, 0.0)
+    assert text.startswith(f"block {run.design}: FAIL") and f"STA {zero_limits.corner} FAIL" in text
+
+
+# ------------------------------------------------------------------ $FLOW_HOME
+def test_unset_flow_home_is_one_line(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "FLOW_HOME"}
+    proc = subprocess.run([sys.executable, "-m", "etchsizer", "block", str(tmp_path / "out")],
+                          capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    assert proc.returncode == 1
+    assert proc.stderr.strip().splitlines() == ["etchsizer block: $FLOW_HOME is not set"], proc.stderr
+    assert proc.stdout == ""
+
+
+def test_block_reads_flow_home_only_through_env_dir(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(S.SetupError, match=r"\$FLOW_HOME is not set"):
+        BF.make_command(tmp_path / "config.mk", BF.flow_run(tmp_path))
+    sources = Path(BF.__file__).parent.glob("*.py")
+    assert [p.name for p in sources if re.search(r"environ|getenv", p.read_text())] == []
 
 
 # ------------------------------------------------------------------ damaged copies must fail
@@ -335,9 +685,10 @@ def test_inputs_written_from_spec(tmp_path):
                     gds=tmp_path / "x.gds")
     config = BC.config_text(views, tmp_path / "c.sdc")
     assert "@" not in config
-    assert f"ADDITIONAL_LIBS  = {views.libs[BC.flow_corner()['name']]}" in config
+    corner = S.spec()["block"]["flow_corner"]
+    assert f"ADDITIONAL_LIBS  = {tmp_path / f'{corner}.lib'}" in config
     cmd = BF.make_command(tmp_path / "config.mk", BF.flow_run(tmp_path))
-    assert f"RCX_RULES={BC.rc_rules(BC.flow_corner()['name'])}" in cmd
+    assert f"RCX_RULES={_spec_rc_rules(corner)}" in cmd
     assert f"OR_SEED={S.spec()['block']['seed']}" in cmd
     assert f"NUM_CORES={len(os.sched_getaffinity(0))}" in cmd
 

@@ -1,4 +1,6 @@
 """DRC sign-off: both tools report 0 for every cell in every context; damaged copies are caught."""
+from dataclasses import dataclass
+
 import pytest
 
 from etchsizer import cells as C
@@ -142,3 +144,135 @@ def test_error_inside_subcell_of_array_is_counted(drc_dir):
     gds = D.write(D.squeeze_spacing(cell, "li1", gap), drc_dir / "dmg" / "array" / f"{cell.name}.gds")
     res = drc.check({cell.name: gds}, drc_dir / "dmg" / "array", contexts=("array",), tools=("magic",))
     assert res[0].count > 0, res[0].line()
+
+
+# ------------------------------------------------------------------ planted errors, one per rule family drawn to
+# Each case damages a real cell so that one rule sits exactly at its value (both tools must pass)
+# or one grid step past it (every tool that checks the rule must fail, naming it). The copies sit
+# between kit tap cells. Where the tool set lacks a rule, `unchecked` says which tool and why: the
+# kit's KLayout deck here (sky130A_mr.drc) checks widths and spacings only, no enclosures or
+# end-caps; Magic reads nsdm/psdm only to type the diffusion and has no implant spacing rule.
+def _rule(key):
+    return S.spec()["rules"][key]
+
+
+def _tap_boxes(layer):
+    tap = drc.kit_cells()[S.kit()["tap_cell"]]
+    lay, dt = S.layer(layer)
+    return tap, [p.bounding_box() for p in tap.polygons if (p.layer, p.datatype) == (lay, dt)]
+
+
+def _tap_diff_margin():
+    """How far inside its right edge the kit tap cell keeps its tap diffusion (read from the kit)."""
+    tap, boxes = _tap_boxes("tap")
+    return S.snap(drc._width(tap) - max(b[1][0] for b in boxes))
+
+
+def _tap_n_implant_bottom():
+    """Bottom of the kit tap cell's n-tap implant, the nearest n implant above our nsdm's top edge."""
+    top = S.spec()["template"]["nsdm"]["y"][1]
+    return S.snap(min(b[0][1] for b in _tap_boxes("nsdm")[1] if b[0][1] > top))
+
+
+MR_DECK = "the kit's KLayout deck (sky130A_mr.drc) has no enclosure, end-cap or contact-to-gate rules"
+
+
+@dataclass(frozen=True)
+class Planted:
+    key: str              # rules key of the value in spec.yaml
+    damage: object        # damage(cell, value) -> Drawing
+    reasons: dict         # tool -> text its report names the rule by
+    unchecked: str = ""   # why a tool is not asked (it has no such rule)
+    companions: tuple = ()   # other reasons the same flaw raises in a tool (stated, not ignored)
+
+
+PLANTED = {
+    "poly.8": Planted("poly_endcap",                            # gate end-cap below the n diffusion
+                      lambda c, v: D.set_enclosure(c, "poly", "diff", "bottom", v, row="n"),
+                      {"magic": "(poly.8)"}, MR_DECK),
+    "difftap.3": Planted("diff_space",                          # n diffusion toward the left tap's p-tap
+                         lambda c, v: D.extend_to_edge(c, "diff", "left", v - _tap_diff_margin(), row="n"),
+                         {"magic": "(diff/tap.3)", "klayout": "difftap.3"}),
+    "licon.5a": Planted("licon_diff_enclosure",                 # diffusion around the n row's contacts
+                        lambda c, v: D.set_enclosure(c, "diff", "licon", "left", v, row="n"),
+                        {"magic": "(licon.5a)"}, MR_DECK),
+    "licon.11": Planted("licon_gate_space_sc",                  # VGND contact column toward its gate
+                        lambda c, v: D.shift_contact_to_gate(c, "VGND", "n", v),
+                        {"magic": "(licon.11)"}, MR_DECK),
+    "ct.2": Planted("mcon_space",                               # two rail mcons
+                    lambda c, v: D.shift_closer(c, "mcon", v),
+                    {"magic": "(mcon.2)", "klayout": "ct.2"}),
+    "m1.1": Planted("met1_width",                               # planted met1 bar, its width
+                    lambda c, v: D.plant_bar(c, "met1", v, _rule("met1_space")),
+                    {"magic": "(met1.1)", "klayout": "m1.1"}),
+    "m1.2": Planted("met1_space",                               # planted met1 bar, its gap to the rail
+                    lambda c, v: D.plant_bar(c, "met1", _rule("met1_width"), v),
+                    {"magic": "(met1.2)", "klayout": "m1.2"}),
+    "difftap.8": Planted("nwell_pdiff_enclosure",               # p diffusion grown toward the nwell's bottom
+                         lambda c, v: D.set_inset(c, "diff", "nwell", "bottom", v, row="p"),
+                         {"magic": "(diff/tap.8)"}, MR_DECK,
+                         companions=("(nwell.1)",)),            # Magic also calls the missing well strip too narrow
+    "nsdm.1": Planted("implant_space",                          # our nsdm top toward the tap's n-tap implant
+                      lambda c, v: D.move_edge(c, "nsdm", "top", _tap_n_implant_bottom() - v),
+                      {"klayout": "nsdm.1"}, "Magic has no implant spacing rule: nsdm/psdm only type the diffusion"),
+}
+PLANTED_CELL = "inv_1"
+
+
+def _planted(rule, step, drc_dir, tools):
+    case = PLANTED[rule]
+    value = round(_rule(case.key) - step * S.spec()["grid"], 6)      # every rule here is a minimum
+    cell = C.get(PLANTED_CELL)
+    work = drc_dir / "planted" / rule / f"step{step}"
+    gds = D.write(case.damage(cell, value), work / f"{cell.name}.gds")
+    return {r.tool: r for r in drc.check({cell.name: gds}, work, contexts=("taps",), tools=tools)}
+
+
+@pytest.mark.parametrize("rule", list(PLANTED))
+def test_planted_at_rule_passes(rule, drc_dir):
+    """Exactly at the rule value: both tools report 0, so the damage is otherwise clean."""
+    res = _planted(rule, 0, drc_dir, tuple(drc.TOOLS))
+    assert [r.count for r in res.values()] == [0, 0], [r.line() for r in res.values()]
+
+
+@pytest.mark.parametrize("rule", list(PLANTED))
+def test_planted_past_rule_fails(rule, drc_dir):
+    """One grid step past the rule: every tool that checks it fails, naming it (and nothing unstated)."""
+    case = PLANTED[rule]
+    assert set(case.reasons) == set(drc.TOOLS) or case.unchecked, f"{rule}: say why a tool is not asked"
+    res = _planted(rule, 1, drc_dir, tuple(case.reasons))
+    for tool, text in case.reasons.items():
+        r = res[tool]
+        assert r.count > 0 and any(text in why for why in r.reasons), r.line()
+        assert all(any(t in why for t in (text, *case.companions)) for why in r.reasons), r.line()
+        with pytest.raises(drc.DrcError):
+            drc.gate(r.count)
+
+
+def test_planted_damage_lands_where_meant():
+    """Each damage moves the shape it names to the value asked (geometry, no tool run)."""
+    cell = C.get(PLANTED_CELL)
+    ru, st = S.spec()["rules"], S.spec()["stick"]
+    d = D.set_enclosure(cell, "poly", "diff", "bottom", 0.125, row="n")
+    assert min(r.y0 for r in d.on("poly")) == pytest.approx(st["ndiff_top"] - cell.device("MN").w - 0.125)
+    d = D.set_inset(cell, "diff", "nwell", "bottom", 0.175, row="p")
+    assert min(r.y0 for r in d.on("diff") if r.y0 > st["ndiff_top"]) == \
+        pytest.approx(S.spec()["template"]["nwell"]["y"][0] + 0.175)
+    d = D.shift_closer(cell, "mcon", 0.185)
+    gaps = sorted(round(b.x0 - a.x1, 6) for a in d.on("mcon") for b in d.on("mcon")
+                  if b.x0 > a.x1 and a.y0 == b.y0)
+    assert gaps[0] == pytest.approx(0.185)
+    d = D.plant_bar(cell, "met1", 0.135, 0.14)
+    bar = [r for r in d.on("met1") if r.net is None]
+    assert len(bar) == 1 and bar[0].y1 - bar[0].y0 == pytest.approx(0.135)
+    assert bar[0].y0 == pytest.approx(S.spec()["template"]["rail_met1"]["VGND"][1] + 0.14)
+    d = D.extend_to_edge(cell, "diff", "left", 0.12, row="n")
+    assert min(r.x0 for r in d.on("diff") if r.y1 < st["pdiff_bottom"]) == pytest.approx(0.12)
+    d = D.shift_contact_to_gate(cell, "VGND", "n", 0.05)
+    licon = [r for r in d.on("licon") if r.net == "VGND"][0]
+    gate = min(r.x0 for r in d.on("poly") if r.y0 < st["ndiff_top"])
+    assert gate - licon.x1 == pytest.approx(0.05)
+    with pytest.raises(D.DamageError):
+        D.shift_contact_to_gate(cell, "VGND", "n", ru["licon_gate_space"] + 0.1)
+    with pytest.raises(D.DamageError):
+        D.set_enclosure(cell, "poly", "diff", "sideways", 0.1)

@@ -108,47 +108,78 @@ def _tol(cell, kind, prop):
     return lvs.kit_tolerances()[model_name(kind, dev.w, cell.pfet)][prop], dev
 
 
-EDGES = [(sign, inside) for sign in (+1, -1) for inside in (True, False)]
+# netgen compares a layout value a with a schematic value b as 2|a-b|/(a+b) <= tolerance (netcmp.c,
+# PropertyMatch; the tolerance is the kit setup's {w 0.01} {l 0.01}). The limit is therefore not
+# symmetric: b = a(2+t)/(2-t) wider, a(2-t)/(2+t) narrower. Each case puts that measure 0.1 % of t
+# inside or past the tolerance. Such values are off the 5 nm grid, so a Cell cannot carry them
+# (netlisting refuses them): they are written into the schematic text directly.
+MARGIN = 0.001
+EDGES = [(side, inside) for side in (+1, -1) for inside in (True, False)]
+EDGE_IDS = [f"{'wider' if s > 0 else 'narrower'}-{'inside' if i else 'past'}" for s, i in EDGES]
 
 
-@pytest.mark.parametrize("sign,inside", EDGES)
+def _netgen_measure(a, b):
+    return 2 * abs(a - b) / (a + b)
+
+
+def _edge_value(a, tol, side, inside):
+    """Schematic value whose netgen measure against a is tol*(1 -/+ MARGIN), wider (+1) or narrower (-1)."""
+    m = tol * (1 - MARGIN if inside else 1 + MARGIN)
+    b = float(f"{a * (2 + side * m) / (2 - side * m):.9f}")
+    assert (_netgen_measure(a, b) <= tol) == inside and (b > a) == (side > 0), (a, b)   # the written text, not the formula
+    return b
+
+
+def _set_param(text, device, key, value):
+    """Set parameter `key` of instance x<device> in Hdl21's SPICE text."""
+    block = re.search(rf"^x{device}\n(?:\+.*\n)+", text, re.M)
+    assert block, f"no instance x{device} in the schematic text"
+    changed, n = re.subn(rf"(?<!\w){key}='[^']*'", f"{key}='{value}'", block.group(0))
+    assert n == 1, f"x{device} has {n} '{key}=' parameters"
+    return text[:block.start()] + changed + text[block.end():]
+
+
+def _problems_say_property(r):
+    return any("Property errors" in p for p in r.problems)
+
+
+@pytest.mark.parametrize("side,inside", EDGES, ids=EDGE_IDS)
 @pytest.mark.parametrize("kind", ["n", "p"])
 @pytest.mark.parametrize("func", CELLS)
-def test_width_tolerance_edges(real, func, kind, sign, inside):
-    """Schematic finger width off by tol*w - 1 nm (passes) or tol*w + 5 nm (fails), each side.
-
-    tol is read from the kit's netgen setup (1 % for these FETs); netgen's relative difference
-    |a-b| / mean(a, b) is below tol for the first and above it for the second.
-    """
+def test_width_tolerance_edges(real, func, kind, side, inside):
+    """Schematic finger width 0.1 % of the tolerance inside (matches) or past (property error) netgen's limit."""
     cell = C.get(func)
     tol, dev = _tol(cell, kind, "w")
-    grid = S.spec()["grid"]
-    step = tol * dev.w - 0.001 if inside else tol * dev.w + grid
-    w = round(dev.w + sign * step, 6)
-    r = _run_variant(real, func, f"w_{kind}_{sign}_{inside}", netlist.spice(_variant(cell, kind, w=w)))
+    w = _edge_value(dev.w, tol, side, inside)
+    text = _set_param(netlist.spice(cell), dev.name, "w", w)
+    r = _run_variant(real, func, f"w_{kind}_{side}_{inside}", text)
     assert r.ok == inside, (w, r.problems)
-    if not inside:
-        assert any("Property errors" in p for p in r.problems), r.problems
+    assert _problems_say_property(r) != inside, r.problems
+    assert all(v.ok == inside for v in r.verdicts), r.problems      # both setups, kit and finger-exact
 
 
-@pytest.mark.parametrize("sign,inside", EDGES)
+@pytest.mark.parametrize("side,inside", EDGES, ids=EDGE_IDS)
+@pytest.mark.parametrize("kind", ["n", "p"])
 @pytest.mark.parametrize("func", CELLS)
-def test_length_tolerance_edges(real, func, sign, inside):
+def test_length_tolerance_edges(real, func, kind, side, inside):
+    """Schematic gate length of one device kind 0.1 % of the tolerance inside or past netgen's limit."""
     cell = C.get(func)
-    tol, _ = _tol(cell, "n", "l")
-    length = S.spec()["devices"]["length"]
-    step = tol * length - 0.001 if inside else tol * length + S.spec()["grid"]
-    text = re.sub(r"\bl='[0-9.]+'", f"l='{round(length + sign * step, 6)}'", netlist.spice(cell))
-    r = _run_variant(real, func, f"l_{sign}_{inside}", text)
-    assert r.ok == inside, r.problems
+    tol, dev = _tol(cell, kind, "l")
+    length = _edge_value(S.spec()["devices"]["length"], tol, side, inside)
+    text = _set_param(netlist.spice(cell), dev.name, "l", length)
+    r = _run_variant(real, func, f"l_{kind}_{side}_{inside}", text)
+    assert r.ok == inside, (length, r.problems)
+    assert _problems_say_property(r) != inside, r.problems
+    assert all(v.ok == inside for v in r.verdicts), r.problems
 
 
 @pytest.mark.parametrize("delta", [+1, -1])
 @pytest.mark.parametrize("func", CELLS)
 def test_finger_count_off_by_one_fails(real, func, delta):
+    """m one more or one fewer than the drawn fingers (m=0 for inv_1, which no Cell may hold)."""
     cell = C.get(func)
     dev = next(d for d in cell.devices if d.kind == "n")
-    r = _run_variant(real, func, f"m_{delta}", netlist.spice(_variant(cell, "n", nf=dev.nf + delta)))
+    r = _run_variant(real, func, f"m_{delta}", _set_param(netlist.spice(cell), dev.name, "m", dev.nf + delta))
     assert not r.ok, r.problems
 
 
@@ -222,3 +253,48 @@ def test_kit_tolerances_read_from_setup():
     for kind in ("nfet", "pfet"):
         model = S.spec()["devices"][kind]["model"]
         assert set(tol[model]) == {"w", "l"} and all(0 < v < 1 for v in tol[model].values())
+
+
+# ------------------------------------------------------------------ widths validated before netlisting and LVS
+OFF_GRID_WN = 0.552        # the review's case: a drawer that snapped it would draw 0.55
+ON_GRID_WN = 0.555
+REFUSED = r"es_sc_hd__inv_1: device MN \(nfet\) width 0.552 um is off the 0.005 um grid"
+
+
+@pytest.mark.parametrize("step", ["module", "spice", "write"])
+def test_netlist_refuses_off_grid_width(step, tmp_path):
+    cell = inv(drive=1, wn=OFF_GRID_WN)
+    out = tmp_path / "off_grid.spice"
+    run = {"module": lambda: netlist.module(cell), "spice": lambda: netlist.spice(cell),
+           "write": lambda: netlist.write(cell, out)}[step]
+    with pytest.raises(S.SpecError, match=REFUSED):
+        run()
+    assert not out.exists()
+
+
+def test_netlist_refuses_width_below_minimum():
+    nfet = S.spec()["devices"]["nfet"]
+    cell = inv(drive=1, wn=round(nfet["w_min"] - S.spec()["devices"]["width_grid"], 6))
+    with pytest.raises(S.SpecError, match=r"device MN \(nfet\).*below the minimum"):
+        netlist.spice(cell)
+
+
+def test_lvs_refuses_off_grid_width(real, lvs_dir):
+    """Even with a schematic file given, LVS of a cell whose widths the grid would change is refused
+    before any tool runs."""
+    r0 = real["inv_1"]
+    work = lvs_dir / "off_grid"
+    with pytest.raises(S.SpecError, match=REFUSED):
+        lvs.lvs(inv(drive=1, wn=OFF_GRID_WN), r0.layout_spice.parent / "es_sc_hd__inv_1.gds", work,
+                schematic=r0.schematic, layout=r0.layout_spice)
+    assert not work.exists()                               # refused before any folder or tool
+
+
+def test_on_grid_width_matches(lvs_dir):
+    """A width off the unit sizes but on the 5 nm grid is drawn as asked and matches."""
+    cell = inv(drive=1, wn=ON_GRID_WN)
+    work = lvs_dir / "on_grid"
+    r = lvs.lvs(cell, layout.write_gds(cell, work / f"{cell.name}.gds"), work)
+    assert r.ok, r.line()
+    widths = {float(m) for m in re.findall(r"\bw=([0-9.]+)", r.layout_spice.read_text())}
+    assert ON_GRID_WN in widths, widths                    # Magic extracted the width asked for

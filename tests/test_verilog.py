@@ -37,6 +37,33 @@ def test_specify_delays_equal_liberty(committed, liberty_text):
     assert V.specify_mismatches(committed, liberty_text, C.all_cells()) == []
 
 
+def test_delays_at_the_same_index_position_for_every_drive(committed, liberty_text):
+    """Each cell's specify delays are its own table's cell_rise / cell_fall at the spec's index
+    position, so inv_4 is read at its own (4x) load; the comment above each module states the
+    slew and load, read back here from the Liberty file's index."""
+    d = S.spec()["views"]["verilog"]["delay"]
+    i, j = d["slew_index"], d["load_index"]
+    tables = Lb.tables(liberty_text)
+    written = V.read_specify(committed)
+    loads = {}
+    for cell in C.all_cells():
+        rise, fall = (tables[(cell.name, cell.outputs[0], t)] for t in ("cell_rise", "cell_fall"))
+        assert written[cell.name] == pytest.approx((rise.values[i][j], fall.values[i][j]), abs=HALF_PS + 1e-9)
+        m = re.search(rf"// {cell.name}: input slew ([\d.]+) ns, load ([\d.]+) pF", committed)
+        assert m and float(m.group(1)) == rise.index_1[i] and float(m.group(2)) == rise.index_2[j], cell.name
+        loads[cell.func] = rise.index_2[j]
+    assert loads["inv_4"] == pytest.approx(4 * loads["inv_1"])
+
+
+def test_delay_position_must_lie_in_the_index(monkeypatch):
+    d = dict(S.spec()["views"]["verilog"]["delay"])
+    for bad in ({**d, "load_index": len(S.spec()["characterisation"]["index_load"])}, {**d, "slew_index": -1},
+                {"corner": d["corner"], "slew": 0.05, "load": 0.005}):
+        monkeypatch.setitem(S.spec()["views"]["verilog"], "delay", bad)
+        with pytest.raises(V.VerilogError, match="position"):
+            V.delay_point()
+
+
 def _set_delay(text: str, cell: str, which: int, value: float) -> str:
     start = text.index(f"module {cell} ")
     m = re.compile(r"=\s*\(([-\d.]+),\s*([-\d.]+)\)").search(text, start)

@@ -30,28 +30,40 @@ library ("es_sc_hd__ss_100C_1v60") {
     voltage_map ("VPB", 1.6);
     voltage_map ("VGND", 0);
     voltage_map ("VNB", 0);
-    lu_table_template ("delay_template") {
+    lu_table_template ("delay_drive1") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1("0.01, 0.05, 0.2, 0.5, 1.5");
         index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
     }
-    power_lut_template ("power_template") {
+    power_lut_template ("power_drive1") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1("0.01, 0.05, 0.2, 0.5, 1.5");
         index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
     }
+    lu_table_template ("delay_drive4") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.01, 0.05, 0.2, 0.5, 1.5");
+        index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+    }
+    power_lut_template ("power_drive4") {
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.01, 0.05, 0.2, 0.5, 1.5");
+        index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+    }
     cell ("es_sc_hd__inv_1") {
         area : 3.7536;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.00511718;
+        cell_leakage_power : 0.005114617;
         leakage_power () {
-            value : 0.003808859;
+            value : 0.00380629;
             when : "A";
         }
         leakage_power () {
-            value : 0.006425501;
+            value : 0.006422944;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -76,9 +88,9 @@ library ("es_sc_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002386162;
+            capacitance : 0.002386284;
             rise_capacitance : 0.002386331;
-            fall_capacitance : 0.002385994;
+            fall_capacitance : 0.002386237;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,62 +105,62 @@ library ("es_sc_hd__ss_100C_1v60") {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-            cell_rise ("delay_template") {
+            cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03698617, 0.05409009, 0.0870401, 0.1629166, 0.3572599, 0.7888005", \
-                    "0.05491612, 0.07213991, 0.1055513, 0.1819955, 0.3767892, 0.8085427", \
-                    "0.1161211, 0.1421868, 0.178887, 0.2553172, 0.4506283, 0.8828759", \
-                    "0.1947091, 0.2411304, 0.3052773, 0.4040305, 0.5995525, 1.031981", \
-                    "0.3611017, 0.4527779, 0.5808676, 0.7762147, 1.082104, 1.531237");
+                values("0.03698523, 0.05409079, 0.08703887, 0.1629162, 0.3572573, 0.7888014", \
+                    "0.05492164, 0.07214285, 0.1055419, 0.1819956, 0.376787, 0.8085415", \
+                    "0.1160768, 0.1421305, 0.1788889, 0.2553279, 0.4506318, 0.8828788", \
+                    "0.1947476, 0.2411305, 0.3052959, 0.4040522, 0.5995585, 1.031982", \
+                    "0.3611119, 0.4528002, 0.5808733, 0.7762036, 1.08211, 1.531236");
             }
-            cell_fall ("delay_template") {
+            cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02502471, 0.03521926, 0.05493691, 0.1004324, 0.2170444, 0.4760058", \
-                    "0.04070931, 0.0512774, 0.0713815, 0.1171975, 0.2340037, 0.4930599", \
-                    "0.07581438, 0.09797747, 0.1297335, 0.1809574, 0.2979777, 0.557203", \
-                    "0.1097191, 0.1476625, 0.2015406, 0.2866086, 0.4269865, 0.6859275", \
-                    "0.146656, 0.2203339, 0.3240596, 0.485538, 0.746259, 1.108894");
+                values("0.02502471, 0.03521926, 0.05493691, 0.1004324, 0.2170432, 0.476007", \
+                    "0.04070931, 0.0512774, 0.0713815, 0.1171975, 0.2340027, 0.4930596", \
+                    "0.0758014, 0.09798172, 0.1297393, 0.1809576, 0.2979792, 0.5572026", \
+                    "0.109731, 0.1476645, 0.2015431, 0.2866058, 0.4269869, 0.6859256", \
+                    "0.146644, 0.2203254, 0.3240641, 0.4855211, 0.7462471, 1.108897");
             }
-            rise_transition ("delay_template") {
+            rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03133231, 0.05417653, 0.100081, 0.2069729, 0.4818001, 1.092636", \
-                    "0.03154674, 0.05434901, 0.1000021, 0.206897, 0.4818134, 1.092628", \
-                    "0.05901657, 0.07490154, 0.1087311, 0.2071136, 0.481789, 1.09263", \
-                    "0.107132, 0.1321789, 0.1692054, 0.2413991, 0.4838927, 1.092632", \
-                    "0.2204965, 0.2715475, 0.3399333, 0.4451805, 0.6315161, 1.124351");
+                values("0.03132868, 0.0541649, 0.1000685, 0.2069631, 0.4818084, 1.092627", \
+                    "0.03146732, 0.05432311, 0.09999957, 0.2068996, 0.4817958, 1.092629", \
+                    "0.05940043, 0.0748854, 0.1087656, 0.2070521, 0.4818043, 1.092625", \
+                    "0.1069714, 0.1323819, 0.1692037, 0.2414735, 0.4839358, 1.092619", \
+                    "0.2205013, 0.2716085, 0.3399404, 0.4451705, 0.6315079, 1.124344");
             }
-            fall_transition ("delay_template") {
+            fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.018001, 0.03109811, 0.05746446, 0.119101, 0.2775093, 0.6295644", \
-                    "0.02046182, 0.03186199, 0.0575187, 0.1191323, 0.2774954, 0.6295638", \
-                    "0.04681539, 0.06034553, 0.08095444, 0.1278032, 0.2775338, 0.6295696", \
-                    "0.08649022, 0.1074848, 0.1384304, 0.190777, 0.3066059, 0.6300416", \
-                    "0.1855036, 0.2255356, 0.2806954, 0.3683101, 0.5203259, 0.7688947");
+                values("0.018001, 0.03109811, 0.05746446, 0.119101, 0.2775116, 0.6295667", \
+                    "0.02046184, 0.03186198, 0.0575187, 0.119117, 0.2774916, 0.6295708", \
+                    "0.04694757, 0.06031213, 0.08095899, 0.1278327, 0.2775349, 0.629592", \
+                    "0.08646133, 0.1075047, 0.1384653, 0.1907583, 0.3065782, 0.6300567", \
+                    "0.1855484, 0.2255716, 0.2806724, 0.3682834, 0.5203202, 0.7689194");
             }
             }
             internal_power () {
                 related_pin : "A";
-            rise_power ("power_template") {
+            rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.00634032, 0.008356432, 0.01225456, 0.0212496, 0.04430704, 0.0955152", \
-                    "0.00605928, 0.008097056, 0.01206288, 0.02114048, 0.04425552, 0.0954912", \
-                    "0.0059412, 0.007905616, 0.0118248, 0.02091248, 0.04410816, 0.0954112", \
-                    "0.005994624, 0.00791592, 0.01177856, 0.02079296, 0.04396112, 0.0953024", \
-                    "0.006462704, 0.008299024, 0.01205264, 0.02093136, 0.04393312, 0.0951792");
+                values("0.006340608, 0.008356688, 0.01225504, 0.02124976, 0.04430736, 0.0955152", \
+                    "0.006059296, 0.008097184, 0.01206384, 0.02113968, 0.04425552, 0.0954912", \
+                    "0.005935968, 0.007904608, 0.011824, 0.02091328, 0.0441088, 0.0954128", \
+                    "0.005995264, 0.007913856, 0.01177872, 0.02079264, 0.0439608, 0.0953008", \
+                    "0.006462736, 0.008299056, 0.01205264, 0.02093136, 0.04393296, 0.0951792");
             }
-            fall_power ("power_template") {
+            fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
                 values("-0.0009917696, -0.002841659, -0.006642299, -0.01558083, -0.03861026, -0.089806", \
                     "-0.001313933, -0.003086133, -0.006795786, -0.01566088, -0.0386464, -0.08982289", \
-                    "-0.001561821, -0.003387333, -0.007084944, -0.01586786, -0.03875688, -0.08987636", \
-                    "-0.001543755, -0.003441312, -0.007219824, -0.01604756, -0.03890081, -0.08996016", \
-                    "-0.001059027, -0.003065037, -0.0069858, -0.01599802, -0.03900289, -0.09008402");
+                    "-0.001561843, -0.00338735, -0.00708496, -0.01586789, -0.0387569, -0.08987639", \
+                    "-0.001543798, -0.003441336, -0.007219853, -0.01604756, -0.03890086, -0.08996018", \
+                    "-0.001059261, -0.003065002, -0.00698585, -0.01599808, -0.03900297, -0.09008407");
             }
             }
         }
@@ -156,13 +168,13 @@ library ("es_sc_hd__ss_100C_1v60") {
     cell ("es_sc_hd__inv_4") {
         area : 6.256;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.01370125;
+        cell_leakage_power : 0.01369026;
         leakage_power () {
-            value : 0.006382227;
+            value : 0.006372002;
             when : "A";
         }
         leakage_power () {
-            value : 0.02102027;
+            value : 0.02100851;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -187,9 +199,9 @@ library ("es_sc_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.008939156;
-            rise_capacitance : 0.008939437;
-            fall_capacitance : 0.008938875;
+            capacitance : 0.008939344;
+            rise_capacitance : 0.0089395;
+            fall_capacitance : 0.008939187;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -197,69 +209,69 @@ library ("es_sc_hd__ss_100C_1v60") {
         pin ("Y") {
             direction : output;
             function : "(!A)";
-            max_capacitance : 0.07;
+            max_capacitance : 0.28;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-            cell_rise ("delay_template") {
+            cell_rise ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02915755, 0.03413635, 0.04336047, 0.06361572, 0.114072, 0.2251101", \
-                    "0.04722989, 0.05190945, 0.06098275, 0.08149659, 0.1325692, 0.2441351", \
-                    "0.09877819, 0.1087766, 0.1249577, 0.1530508, 0.2054924, 0.3173445", \
-                    "0.16221, 0.1800002, 0.2088689, 0.258643, 0.3434059, 0.4658355", \
-                    "0.2969482, 0.3307231, 0.3867326, 0.4851255, 0.6536698, 0.8870903");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.0341273, 0.05217324, 0.08615545, 0.1641057, 0.363641, 0.8066787", \
+                    "0.05190896, 0.06986258, 0.1043622, 0.1829056, 0.3828816, 0.8261257", \
+                    "0.1087391, 0.138137, 0.17736, 0.2559342, 0.4564588, 0.9001883", \
+                    "0.1800132, 0.2323842, 0.3010468, 0.4039074, 0.6048335, 1.048789", \
+                    "0.3307437, 0.4329696, 0.569626, 0.7725559, 1.085979, 1.546226");
             }
-            cell_fall ("delay_template") {
+            cell_fall ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02086076, 0.02382484, 0.02935467, 0.04152557, 0.07191679, 0.138843", \
-                    "0.03519613, 0.0389442, 0.04503234, 0.05750844, 0.08831893, 0.1555041", \
-                    "0.06193142, 0.07018225, 0.0837189, 0.1077593, 0.1503456, 0.2190993", \
-                    "0.08443079, 0.09866672, 0.1219917, 0.1630077, 0.2348469, 0.3388262", \
-                    "0.09563917, 0.1230445, 0.1682608, 0.247619, 0.3852274, 0.5807497");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.02382765, 0.03463111, 0.05509314, 0.1020663, 0.2223439, 0.4894041", \
+                    "0.03893951, 0.0504459, 0.0713199, 0.1186351, 0.2391041, 0.5062506", \
+                    "0.07012944, 0.09494913, 0.1288483, 0.1821251, 0.30285, 0.5701705", \
+                    "0.0986349, 0.1412134, 0.1987099, 0.2871616, 0.4313758, 0.6984799", \
+                    "0.1230553, 0.205497, 0.3162672, 0.4840809, 0.7513356, 1.121212");
             }
-            rise_transition ("delay_template") {
+            rise_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02002426, 0.02594839, 0.0377459, 0.06542307, 0.1365484, 0.2946255", \
-                    "0.02130505, 0.02633334, 0.03784617, 0.06547671, 0.1365684, 0.2946035", \
-                    "0.04860253, 0.05403667, 0.0639041, 0.08237764, 0.140491, 0.2946299", \
-                    "0.08918621, 0.09858282, 0.1142485, 0.1421213, 0.1932237, 0.3130176", \
-                    "0.1819931, 0.2022603, 0.234749, 0.2891007, 0.3795322, 0.5111774");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.02594317, 0.04959454, 0.09706481, 0.2077479, 0.492174, 1.124329", \
+                    "0.0264088, 0.04964366, 0.09703761, 0.2076767, 0.492166, 1.124336", \
+                    "0.05424013, 0.07220001, 0.1064152, 0.2078493, 0.4921567, 1.124333", \
+                    "0.0985729, 0.1271833, 0.1670711, 0.2426399, 0.4941511, 1.124325", \
+                    "0.2023156, 0.2605805, 0.3344277, 0.4450079, 0.6402708, 1.154449");
             }
-            fall_transition ("delay_template") {
+            fall_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01149787, 0.01490537, 0.0218689, 0.03800343, 0.07946919, 0.1714628", \
-                    "0.01575153, 0.01811306, 0.02364395, 0.03828548, 0.07948852, 0.1714892", \
-                    "0.03823269, 0.04292456, 0.05104989, 0.06615687, 0.09636334, 0.1747897", \
-                    "0.07224715, 0.08006598, 0.09307116, 0.1161449, 0.15874, 0.2273038", \
-                    "0.1572836, 0.1730369, 0.1981265, 0.2407623, 0.314257, 0.4238078");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.01494922, 0.02879738, 0.05644217, 0.1208858, 0.2864411, 0.654362", \
+                    "0.01811579, 0.02970061, 0.05645437, 0.1208725, 0.2864432, 0.654363", \
+                    "0.04309508, 0.0580195, 0.08030978, 0.1295872, 0.2864679, 0.6543603", \
+                    "0.08022222, 0.10378, 0.1368535, 0.192108, 0.3146935, 0.6546806", \
+                    "0.1730403, 0.2182658, 0.2773033, 0.3686429, 0.5267278, 0.7897792");
             }
             }
             internal_power () {
                 related_pin : "A";
-            rise_power ("power_template") {
+            rise_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02007408, 0.02231984, 0.02652496, 0.03582416, 0.05909632, 0.1104016", \
-                    "0.01919952, 0.0213144, 0.02546608, 0.03491168, 0.05851616, 0.1100928", \
-                    "0.01897776, 0.02095392, 0.02490384, 0.03409296, 0.05757296, 0.1093584", \
-                    "0.01938528, 0.02127136, 0.02508192, 0.0340784, 0.05726768, 0.1088032", \
-                    "0.02155184, 0.0232952, 0.0268928, 0.03551472, 0.05815696, 0.1090832");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.02232016, 0.03055792, 0.04620992, 0.08220528, 0.17444, 0.3792736", \
+                    "0.02131376, 0.02954672, 0.04547216, 0.08179072, 0.174248, 0.3791856", \
+                    "0.020976, 0.02885056, 0.04455232, 0.08092528, 0.1737024, 0.3788976", \
+                    "0.0212872, 0.02892544, 0.04438704, 0.08045392, 0.173136, 0.3784864", \
+                    "0.02329776, 0.03056208, 0.04553088, 0.08102336, 0.1730304, 0.3780128");
             }
-            fall_power ("power_template") {
+            fall_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("-0.00442904, -0.00607928, -0.009629216, -0.01833917, -0.04122101, -0.0923501", \
-                    "-0.00573752, -0.007378704, -0.01079069, -0.01917464, -0.04167653, -0.09257566", \
-                    "-0.006382768, -0.008196336, -0.01182878, -0.02036384, -0.0426852, -0.09320813", \
-                    "-0.006078896, -0.008005808, -0.01182158, -0.02065906, -0.04331941, -0.09388066", \
-                    "-0.00380792, -0.005897552, -0.009982992, -0.01928214, -0.0426683, -0.09396198");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("-0.00607856, -0.01332406, -0.02847784, -0.0642151, -0.1563266, -0.3611075", \
+                    "-0.007378976, -0.01433032, -0.0290905, -0.06452666, -0.1564674, -0.3611755", \
+                    "-0.008196528, -0.01547541, -0.03022723, -0.06533038, -0.1568878, -0.3613761", \
+                    "-0.0080068, -0.01561563, -0.03072978, -0.06602832, -0.1574375, -0.3616894", \
+                    "-0.005894624, -0.0139969, -0.02973026, -0.06580216, -0.1578206, -0.3621464");
             }
             }
         }

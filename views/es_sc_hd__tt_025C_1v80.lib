@@ -30,28 +30,40 @@ library ("es_sc_hd__tt_025C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VGND", 0);
     voltage_map ("VNB", 0);
-    lu_table_template ("delay_template") {
+    lu_table_template ("delay_drive1") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1("0.01, 0.05, 0.2, 0.5, 1.5");
         index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
     }
-    power_lut_template ("power_template") {
+    power_lut_template ("power_drive1") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1("0.01, 0.05, 0.2, 0.5, 1.5");
         index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
     }
+    lu_table_template ("delay_drive4") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.01, 0.05, 0.2, 0.5, 1.5");
+        index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+    }
+    power_lut_template ("power_drive4") {
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.01, 0.05, 0.2, 0.5, 1.5");
+        index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+    }
     cell ("es_sc_hd__inv_1") {
         area : 3.7536;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.001424382;
+        cell_leakage_power : 0.001421167;
         leakage_power () {
-            value : 0.002711012;
+            value : 0.002707783;
             when : "A";
         }
         leakage_power () {
-            value : 0.0001377507;
+            value : 0.0001345502;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -76,9 +88,9 @@ library ("es_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002433256;
+            capacitance : 0.002433253;
             rise_capacitance : 0.0024333;
-            fall_capacitance : 0.002433211;
+            fall_capacitance : 0.002433206;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,62 +105,62 @@ library ("es_sc_hd__tt_025C_1v80") {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-            cell_rise ("delay_template") {
+            cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02691529, 0.03964657, 0.06393947, 0.1195283, 0.2616001, 0.5768676", \
-                    "0.04424672, 0.05665268, 0.08107205, 0.1370922, 0.279629, 0.5951705", \
-                    "0.09126551, 0.1149099, 0.148376, 0.2057398, 0.3483172, 0.6642322", \
-                    "0.1509366, 0.1904457, 0.2466524, 0.3351943, 0.4877129, 0.803207", \
-                    "0.2900897, 0.3585315, 0.4602521, 0.624655, 0.8936467, 1.270416");
+                values("0.02692314, 0.03964701, 0.06393943, 0.1195293, 0.2615916, 0.5768691", \
+                    "0.044245, 0.05665154, 0.08107414, 0.1370958, 0.2796283, 0.5951702", \
+                    "0.0913288, 0.114884, 0.1483762, 0.2057438, 0.348323, 0.6642282", \
+                    "0.1509422, 0.190446, 0.2466452, 0.3352089, 0.4877127, 0.8032076", \
+                    "0.290088, 0.3585293, 0.460251, 0.6246557, 0.8936469, 1.270417");
             }
-            cell_fall ("delay_template") {
+            cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01726185, 0.02415363, 0.03734248, 0.06764205, 0.1452227, 0.3174787", \
-                    "0.02929605, 0.0383563, 0.05203029, 0.0825492, 0.1602908, 0.3326137", \
-                    "0.04525331, 0.06451768, 0.09222875, 0.1367563, 0.2173575, 0.389648", \
-                    "0.04913749, 0.08094775, 0.1268312, 0.2001618, 0.3222336, 0.504642", \
-                    "0.01030841, 0.06718653, 0.1501405, 0.2839813, 0.5060824, 0.8197126");
+                values("0.01726185, 0.02415363, 0.03734248, 0.06764205, 0.1452227, 0.3174788", \
+                    "0.02929606, 0.03835632, 0.05203029, 0.08254921, 0.1602919, 0.332614", \
+                    "0.04525535, 0.06451663, 0.09222869, 0.1367563, 0.2173565, 0.3896488", \
+                    "0.04920111, 0.08098261, 0.1268296, 0.200163, 0.3222345, 0.5046414", \
+                    "0.01032186, 0.06717363, 0.1501492, 0.2839732, 0.5060744, 0.8197164");
             }
-            rise_transition ("delay_template") {
+            rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02227335, 0.03924665, 0.07329733, 0.1527474, 0.3570129, 0.810936", \
-                    "0.02476175, 0.03975925, 0.07334169, 0.1528056, 0.35703, 0.8109245", \
-                    "0.05259739, 0.06781614, 0.09178215, 0.1574728, 0.3570454, 0.8109416", \
-                    "0.09139856, 0.1160998, 0.1514078, 0.2104054, 0.372628, 0.8109402", \
-                    "0.1757702, 0.2226982, 0.2897112, 0.3929821, 0.5650907, 0.8979355");
+                values("0.02227392, 0.03924729, 0.07332227, 0.1527521, 0.3570394, 0.8109333", \
+                    "0.0247703, 0.03970838, 0.07332059, 0.152836, 0.3570563, 0.8109235", \
+                    "0.05282155, 0.06794639, 0.09174423, 0.1574656, 0.3570583, 0.8109444", \
+                    "0.09132804, 0.1162234, 0.1512316, 0.2104041, 0.3726618, 0.8109413", \
+                    "0.1757763, 0.2226937, 0.2897076, 0.3929765, 0.5650924, 0.8979406");
             }
-            fall_transition ("delay_template") {
+            fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01148087, 0.02010327, 0.03744439, 0.07803223, 0.1824002, 0.4143251", \
-                    "0.01750937, 0.02385489, 0.03858434, 0.07801859, 0.1823837, 0.4143329", \
-                    "0.04062904, 0.05235838, 0.06988723, 0.10017, 0.1869132, 0.414369", \
-                    "0.07342252, 0.09266865, 0.1201599, 0.1650113, 0.2454594, 0.4312467", \
-                    "0.1531361, 0.188245, 0.2381898, 0.3175564, 0.4504635, 0.6492461");
+                values("0.01148087, 0.02010327, 0.03744437, 0.0780322, 0.182397, 0.4143257", \
+                    "0.01750946, 0.02385495, 0.03858435, 0.07801856, 0.1823878, 0.4143259", \
+                    "0.04062992, 0.05238539, 0.06988135, 0.1001663, 0.186969, 0.4143341", \
+                    "0.07343851, 0.09259512, 0.1200894, 0.1650576, 0.2454681, 0.4312884", \
+                    "0.1531469, 0.1882121, 0.2382121, 0.3175261, 0.4504468, 0.6492743");
             }
             }
             internal_power () {
                 related_pin : "A";
-            rise_power ("power_template") {
+            rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.007796484, 0.01040164, 0.01538478, 0.02680146, 0.0560034, 0.1208214", \
-                    "0.007451406, 0.01000966, 0.0150399, 0.02657412, 0.05588712, 0.1207674", \
-                    "0.007445376, 0.009888516, 0.0147987, 0.02625426, 0.0556227, 0.1206054", \
-                    "0.007782624, 0.0101367, 0.01493712, 0.02625714, 0.05548032, 0.1204362", \
+                values("0.007796772, 0.01040193, 0.01538496, 0.02680164, 0.05600322, 0.1208214", \
+                    "0.00745128, 0.01000957, 0.01504008, 0.02657394, 0.05588694, 0.1207674", \
+                    "0.007448112, 0.00988902, 0.01479924, 0.0262548, 0.05562252, 0.1206054", \
+                    "0.007782048, 0.01013531, 0.01494, 0.0262593, 0.05548086, 0.1204362", \
                     "0.00940905, 0.01155627, 0.01611234, 0.02710908, 0.05593302, 0.1205442");
             }
-            fall_power ("power_template") {
+            fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
                 values("-0.001501423, -0.003812881, -0.008601937, -0.01990217, -0.04904237, -0.1138343", \
                     "-0.001946743, -0.004188899, -0.008858133, -0.0200429, -0.04910755, -0.113865", \
-                    "-0.002132156, -0.004492876, -0.009217901, -0.02034601, -0.04928702, -0.1139561", \
-                    "-0.001865905, -0.004349342, -0.009220718, -0.02048824, -0.04945981, -0.1140742", \
-                    "-0.0002476224, -0.002997839, -0.008198834, -0.01987034, -0.0492529, -0.1140764");
+                    "-0.002132141, -0.004492879, -0.009217922, -0.020346, -0.04928705, -0.1139561", \
+                    "-0.001864589, -0.00434918, -0.009220522, -0.0204881, -0.04945967, -0.1140741", \
+                    "-0.000248157, -0.002997812, -0.008198792, -0.01987044, -0.04925278, -0.1140764");
             }
             }
         }
@@ -156,13 +168,13 @@ library ("es_sc_hd__tt_025C_1v80") {
     cell ("es_sc_hd__inv_4") {
         area : 6.256;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.005695424;
+        cell_leakage_power : 0.005685673;
         leakage_power () {
-            value : 0.01084422;
+            value : 0.01083123;
             when : "A";
         }
         leakage_power () {
-            value : 0.0005466276;
+            value : 0.0005401114;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -187,9 +199,9 @@ library ("es_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.009127194;
-            rise_capacitance : 0.009127222;
-            fall_capacitance : 0.009127167;
+            capacitance : 0.009127361;
+            rise_capacitance : 0.009127444;
+            fall_capacitance : 0.009127278;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -197,69 +209,69 @@ library ("es_sc_hd__tt_025C_1v80") {
         pin ("Y") {
             direction : output;
             function : "(!A)";
-            max_capacitance : 0.07;
+            max_capacitance : 0.28;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-            cell_rise ("delay_template") {
+            cell_rise ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02188447, 0.02558579, 0.03250223, 0.04761486, 0.08492087, 0.1666731", \
-                    "0.0387142, 0.04279217, 0.04943749, 0.06439448, 0.102025, 0.1842461", \
-                    "0.07711111, 0.08586268, 0.1003077, 0.1256474, 0.1705946, 0.25256", \
-                    "0.1266253, 0.1408885, 0.1646461, 0.2071007, 0.2818, 0.390287", \
-                    "0.2489111, 0.2722317, 0.3121999, 0.3863971, 0.522869, 0.7232629");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.02557427, 0.03909066, 0.06431221, 0.1217717, 0.2685458, 0.5942537", \
+                    "0.04279348, 0.05588278, 0.0812364, 0.1391398, 0.2863642, 0.6123058", \
+                    "0.08587331, 0.1121834, 0.1478641, 0.207495, 0.3548244, 0.6811397", \
+                    "0.1409132, 0.1844923, 0.2442095, 0.3362695, 0.4936512, 0.8196526", \
+                    "0.2722358, 0.3464503, 0.4535927, 0.6237659, 0.8994935, 1.284916");
             }
-            cell_fall ("delay_template") {
+            cell_fall ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01520228, 0.01723695, 0.02100638, 0.02926327, 0.04974053, 0.0947226", \
-                    "0.02507868, 0.02838715, 0.03386627, 0.04361325, 0.06432178, 0.1094932", \
-                    "0.03464138, 0.04164986, 0.05329518, 0.07407547, 0.1112536, 0.1663517", \
-                    "0.03051881, 0.04197453, 0.0611406, 0.09554827, 0.1569599, 0.2471255", \
-                    "-0.02398883, -0.003864242, 0.03002919, 0.09152695, 0.2028985, 0.3673008");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.01723558, 0.0245954, 0.03841748, 0.07001075, 0.1508056, 0.3301505", \
+                    "0.02838956, 0.03842935, 0.05289141, 0.08470397, 0.1656534, 0.3450647", \
+                    "0.04163979, 0.06298065, 0.09244309, 0.1387951, 0.2224721, 0.4018728", \
+                    "0.04200777, 0.07718479, 0.1259182, 0.2022018, 0.3278011, 0.5163926", \
+                    "-0.003855621, 0.05860917, 0.1464628, 0.2853957, 0.5135726, 0.8344954");
             }
-            rise_transition ("delay_template") {
+            rise_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01435938, 0.01881567, 0.02767015, 0.04843474, 0.1018584, 0.2204445", \
-                    "0.01881238, 0.02198551, 0.02927252, 0.04855235, 0.1018359, 0.2204314", \
-                    "0.04283044, 0.04829438, 0.05751463, 0.07492062, 0.1137649, 0.2212322", \
-                    "0.07433151, 0.0837461, 0.09903233, 0.1261657, 0.1745854, 0.2596745", \
-                    "0.1460756, 0.1620886, 0.1899003, 0.2406196, 0.3296937, 0.4566589");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.01880227, 0.03656236, 0.07221048, 0.1552114, 0.3686511, 0.8429684", \
+                    "0.02196525, 0.03723324, 0.0722324, 0.1552746, 0.3686711, 0.842972", \
+                    "0.04851613, 0.06548233, 0.09112765, 0.1598841, 0.3687048, 0.842965", \
+                    "0.08384757, 0.1117457, 0.1496991, 0.2125434, 0.3836374, 0.842952", \
+                    "0.1620901, 0.2135504, 0.2850924, 0.3934376, 0.5736185, 0.926621");
             }
-            fall_transition ("delay_template") {
+            fall_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.007425959, 0.009709823, 0.01437217, 0.02521003, 0.05300933, 0.1146717", \
-                    "0.01369488, 0.01584474, 0.01965857, 0.02794563, 0.05322985, 0.1147128", \
-                    "0.03329887, 0.03759746, 0.04471677, 0.05769693, 0.08235266, 0.1284865", \
-                    "0.06139274, 0.06846845, 0.08017367, 0.1008973, 0.1381868, 0.1961117", \
-                    "0.131639, 0.1442554, 0.1652971, 0.2029595, 0.2697554, 0.3677635");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.009718367, 0.01904535, 0.03758192, 0.08077715, 0.1917191, 0.4382275", \
+                    "0.01590803, 0.02300868, 0.0387094, 0.08076158, 0.1917387, 0.4382309", \
+                    "0.03763554, 0.05070648, 0.06960763, 0.10242, 0.1958183, 0.4382559", \
+                    "0.06849729, 0.08982211, 0.1192743, 0.166641, 0.252745, 0.4536778", \
+                    "0.1442416, 0.1829005, 0.2360861, 0.3188408, 0.4569963, 0.666792");
             }
             }
             internal_power () {
                 related_pin : "A";
-            rise_power ("power_template") {
+            rise_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02466252, 0.0275337, 0.03296124, 0.04491468, 0.0745479, 0.139581", \
-                    "0.02382102, 0.02642652, 0.03159522, 0.0434934, 0.07347258, 0.1389492", \
-                    "0.02413728, 0.02655612, 0.03143088, 0.04287366, 0.07236522, 0.1378098", \
-                    "0.02580084, 0.0280602, 0.03269808, 0.04374882, 0.07272612, 0.1375308", \
-                    "0.03304854, 0.03491658, 0.0389727, 0.04917564, 0.07688574, 0.1403064");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("0.02753388, 0.03815892, 0.05816844, 0.10386, 0.220662, 0.4799358", \
+                    "0.02642616, 0.03671838, 0.05689746, 0.1030374, 0.2202516, 0.4797432", \
+                    "0.02655648, 0.03632994, 0.05598702, 0.1018381, 0.2193048, 0.479187", \
+                    "0.02808666, 0.03740472, 0.0565974, 0.1018544, 0.2187666, 0.4785894", \
+                    "0.03492, 0.0432621, 0.0613485, 0.1052676, 0.2205576, 0.4790412");
             }
-            fall_power ("power_template") {
+            fall_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("-0.006468138, -0.00851769, -0.01293557, -0.02386228, -0.05274542, -0.1174176", \
-                    "-0.008043516, -0.01018084, -0.0145507, -0.02514355, -0.05350154, -0.1178059", \
-                    "-0.008287452, -0.01067459, -0.01541126, -0.02641374, -0.05483131, -0.1187544", \
-                    "-0.006844752, -0.009431784, -0.0144833, -0.02599285, -0.05509132, -0.119399", \
-                    "0.0003842658, -0.002613188, -0.008333411, -0.02094869, -0.05166238, -0.1176409");
+                index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
+                values("-0.008516016, -0.01755893, -0.0366457, -0.08182246, -0.1983745, -0.4575395", \
+                    "-0.01018022, -0.01903385, -0.03763291, -0.08235268, -0.1986193, -0.4576577", \
+                    "-0.01067438, -0.02012839, -0.03900919, -0.08350058, -0.199281, -0.4579847", \
+                    "-0.009431478, -0.0194459, -0.03896662, -0.0840334, -0.1999185, -0.458403", \
+                    "-0.002611438, -0.01382895, -0.03477785, -0.08153685, -0.1990676, -0.4583429");
             }
             }
         }

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec as S
+from .errors import BlockError
 
 REPO = S.REPO
 SOURCE = REPO / "block"                 # Verilog, config.mk and SDC templates
@@ -25,7 +26,7 @@ def flow_corner() -> dict:
 
 
 def rc_rules(corner_name: str) -> Path:
-    """The kit's OpenRCX rules file paired with a corner in the spec (tt <-> nom, ss <-> max)."""
+    """The kit's OpenRCX rules file paired with a corner in the spec (its `rc`: nom, min or max)."""
     return Path(S.kit()["rc_rules"].format(rc=S.corner(corner_name)["rc"]))
 
 
@@ -45,8 +46,7 @@ class Views:
     def check(self) -> "Views":
         missing = [p for p in (self.lef, self.gds, *self.libs.values()) if not Path(p).is_file()]
         if missing:
-            raise FileNotFoundError(f"block: missing views {[str(p) for p in missing]} "
-                                    "(run `make lib` first)")
+            raise BlockError(f"missing views {[str(p) for p in missing]} (run `make lib` first)")
         return self
 
 
@@ -79,7 +79,7 @@ def _fill(template: Path, fields: dict) -> str:
         text = text.replace(f"@{key}@", str(val))
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
-        raise KeyError(f"{template.name}: fields not filled: {sorted(set(left))}")
+        raise BlockError(f"{template.name}: fields not filled: {sorted(set(left))}")
     return text
 
 

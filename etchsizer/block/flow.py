@@ -5,7 +5,8 @@ synthesis keeps them. Its SDC and ORFS config are written here from spec.yaml `b
 flow's RC extraction rules come from the spec's corner <-> RC pairing. The run folder
 (WORK_HOME) is build/block/flow: ORFS writes nothing into $FLOW_HOME.
 
-    python -m etchsizer.block.flow [OUT]      flow + sign-off, prints a summary with run times
+    python -m etchsizer block [OUT] [--views DIR]    flow + sign-off: progress lines on stderr,
+                                                     a summary with run times on stdout
 """
 from __future__ import annotations
 
@@ -13,13 +14,13 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spec as S
 from .config import BUILD, VIEWS, Views, block_spec, default_views, flow_corner, rc_rules, write_inputs
+from .errors import BlockError, Progress
 
 
 # --------------------------------------------------------------------------- the flow
@@ -74,26 +75,38 @@ def make_command(config: Path, run: FlowRun) -> list[str]:
             f"RCX_RULES={rc_rules(flow_corner()['name'])}"]
 
 
-def run_flow(views: Views, out: Path = BUILD) -> FlowRun:
-    """A fresh ORFS run in OUT/flow; raises with the log tail if make fails."""
+# ORFS's own make targets, run one at a time so each stage reports as it ends
+ORFS_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+
+
+def run_flow(views: Views, out: Path = BUILD, progress: Progress | None = None) -> FlowRun:
+    """A fresh ORFS run in OUT/flow, one make target per stage; raises with the log tail if make fails."""
     views.check()
+    progress = progress or Progress()
     out = Path(out).resolve()          # make runs inside the run folder
     config, _ = write_inputs(views, out)
     run = flow_run(out)
     if run.work.exists():
         shutil.rmtree(run.work)
     run.work.mkdir(parents=True)
-    log = Path(out) / "flow.log"
+    log = out / "flow.log"
+    log.write_text("")
+    command = make_command(config, run)
     t0 = time.monotonic()
-    with open(log, "w") as f:
-        proc = subprocess.run(make_command(config, run), cwd=run.work, stdout=f,
-                              stderr=subprocess.STDOUT)
+    for stage in ORFS_STAGES:
+        progress.step(f"ORFS {stage}", _make, command + [stage], run, log)
     run.seconds = time.monotonic() - t0
-    if proc.returncode != 0:
-        tail = "\n".join(log.read_text().splitlines()[-30:])
-        raise RuntimeError(f"ORFS flow failed (exit {proc.returncode}), see {log}:\n{tail}")
     run.stages = stage_times(run)
     return run
+
+
+def _make(command: list, run: FlowRun, log: Path) -> None:
+    with open(log, "a") as f:
+        proc = subprocess.run(command, cwd=run.work, stdout=f, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    if proc.returncode != 0:
+        tail = "\n".join(log.read_text().splitlines()[-30:])
+        raise BlockError(f"ORFS `make {command[-1]}` failed (exit {proc.returncode}), see {log}:\n{tail}")
 
 
 def stage_times(run: FlowRun) -> dict:
@@ -112,21 +125,18 @@ def main(argv: list[str]) -> int:
     import argparse
     import json
     from . import signoff as block_signoff
-    ap = argparse.ArgumentParser(prog="python -m etchsizer.block.flow", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m etchsizer block", description=__doc__.splitlines()[0])
     ap.add_argument("out", nargs="?", default=str(BUILD), help="run folder (default build/block)")
     ap.add_argument("--views", default=str(VIEWS), help="folder holding our LEF and Liberty files")
     args = ap.parse_args(argv)
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    t0 = time.monotonic()
-    try:
-        views = default_views(out, Path(args.views))
-        run = run_flow(views, out)
-        result = block_signoff.signoff(run, views, out / "signoff")
-    except (OSError, RuntimeError, S.SpecError) as err:      # flow, Magic, netgen, STA failures
-        print(f"etchsizer.block.flow: FAIL: {err}", file=sys.stderr)
-        return 1
-    total = time.monotonic() - t0
+    progress = Progress()
+    # a failing tool, a missing $FLOW_HOME or view raises; the command line prints it as one line
+    views = progress.step("library GDS", default_views, out, Path(args.views))
+    run = run_flow(views, out, progress)
+    result = block_signoff.signoff(run, views, out / "signoff", progress=progress)
+    total = time.monotonic() - progress.start
     report = {"design": run.design, "work": str(run.work), "flow_seconds": round(run.seconds, 2),
               "flow_stages": run.stages, "total_seconds": round(total, 2), **result.as_dict()}
     (out / "summary.json").write_text(json.dumps(report, indent=1))

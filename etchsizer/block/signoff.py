@@ -13,11 +13,13 @@
         compare as devices. The kit's netgen setup as installed; pass only on "Circuits match
         uniquely." (etchsizer.lvs.parse_report).
   SAME  our cells in the merged GDS are the cells we drew (KLayout XOR per layer is empty).
-  SPEC  what the flow used, read back from its outputs and logs (final SDC, Liberty files,
-        OpenRCX rules, derates), equals spec.yaml: sdc_drift(), flow_drift(), sta_drift().
-  STA   every spec corner: the corner's kit and our Liberty, the SPEF of the corner's RC rules
-        (tt <-> nom, ss <-> max), the flow's final SDC; worst setup and hold slack and the
-        max transition / capacitance / fanout checks.
+  SPEC  what the flow and the STA used, read back from their outputs and logs (every stage's
+        SDC, the SDC the timer held, Liberty files, OpenRCX rules, period, derates), equals
+        spec.yaml within its readback_tolerance: sdc_drift(), flow_drift(), sta_drift().
+  STA   every spec corner: the corner's kit and our Liberty, the SPEF of the corner's paired RC
+        rules (spec.yaml `corners`: tt nom, ss max, ff min, ss_cold max), the flow's final SDC;
+        worst setup and hold slack at each (hold at the fast ff too) and the max transition /
+        capacitance / fanout checks. A corner is met only with both slacks >= 0 and no violation.
 """
 from __future__ import annotations
 
@@ -27,7 +29,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec as S
-from .errors import MARK, BlockError
+from .errors import MARK, BlockError, Progress
 from .netlist import our_cells_used, powered_verilog, read_verilog, same_as_final, schematic_spice
 from .readback import flow_drift, sdc_drift, sta_drift
 
@@ -118,32 +120,35 @@ class CornerTiming:
     setup_ws: float
     hold_ws: float
     limit_violations: dict            # check -> number of violating pins/nets
+    limit_worst: dict                 # check -> (slack, limit) at its worst pin or net
     seconds: float
     log: Path
 
     @property
     def met(self) -> bool:
-        return self.setup_ws >= 0 and self.hold_ws >= 0 and not any(self.limit_violations.values())
+        # OpenSTA's violation count takes an overshoot under 1e-15 of its SI unit (1 fF) as none,
+        # so each check's worst slack must be >= 0 as well
+        return (self.setup_ws >= 0 and self.hold_ws >= 0 and not any(self.limit_violations.values())
+                and all(slack >= 0 for slack, _ in self.limit_worst.values()))
 
 
 LIMIT_CHECKS = ("max_slew", "max_capacitance", "max_fanout")
 NO_PATH = 1e29          # OpenSTA reports 1e30 as the slack of a design without constrained paths
 
 
-def sta(run, views, corner_name: str, workdir: Path) -> CornerTiming:
-    """OpenROAD: final database, the corner's Liberty, OpenRCX with the corner's rules, final SDC."""
-    from . import config as B
-    workdir = Path(workdir) / corner_name
-    workdir.mkdir(parents=True, exist_ok=True)
-    libs = [B.kit_liberty(corner_name), Path(views.libs[corner_name])]
-    rules = B.rc_rules(corner_name)
-    spef = workdir / f"{run.design}.{corner_name}.spef"
+def sta_script(run, libs: list, rules: Path, sdc: Path, workdir: Path) -> str:
+    """OpenROAD Tcl: the corner's Liberty, the final database, OpenRCX with the corner's rules, the
+    SDC; reports, then the figures behind MARK, and the SDC as the timer holds it (for read-back)."""
     clock = S.spec()["block"]["sdc"]["clock_port"]
-    script = workdir / "sta.tcl"
-    script.write_text(
+    spef = workdir / f"{run.design}.spef"
+    held = workdir / "held.sdc"
+    marks = "".join(
+        f"puts \"{MARK} violations:{c} [sta::{c}_violation_count]\"\n"
+        f"puts \"{MARK} worst:{c} [sta::{c}_check_slack] [sta::{c}_check_limit]\"\n" for c in LIMIT_CHECKS)
+    return (
         "".join(f"read_liberty {{{p}}}\n" for p in libs) +
         f"read_db {{{run.result('6_final.odb')}}}\n"
-        f"read_sdc {{{run.result('6_final.sdc')}}}\n"
+        f"read_sdc {{{sdc}}}\n"
         "set_propagated_clock [all_clocks]\n"
         "define_process_corner -ext_model_index 0 X\n"
         f"extract_parasitics -ext_model_file {{{rules}}}\n"
@@ -151,35 +156,54 @@ def sta(run, views, corner_name: str, workdir: Path) -> CornerTiming:
         f"read_spef {{{spef}}}\n"
         "report_checks -path_delay max -format full_clock_expanded\n"
         "report_checks -path_delay min\n"
-        # the limit checks are set up by report_check_types; the counts after it only read them
+        # the limit checks are set up by report_check_types; the figures after it only read them
         "report_check_types -max_slew -max_capacitance -max_fanout -violators\n"
+        f"write_sdc {{{held}}}\n"
+        f"puts \"{MARK} sdc {held}\"\n"
         f"foreach lib [get_libs *] {{ puts \"{MARK} lib [get_property $lib filename]\" }}\n"
         f"puts \"{MARK} period [get_property [get_clocks {clock}] period]\"\n"
         f"puts \"{MARK} setup [sta::time_sta_ui [sta::worst_slack_cmd max]]\"\n"
-        f"puts \"{MARK} hold [sta::time_sta_ui [sta::worst_slack_cmd min]]\"\n"
-        f"puts \"{MARK} limit max_slew [sta::max_slew_violation_count]\"\n"
-        f"puts \"{MARK} limit max_capacitance [sta::max_capacitance_violation_count]\"\n"
-        f"puts \"{MARK} limit max_fanout [sta::max_fanout_violation_count]\"\n")
+        f"puts \"{MARK} hold [sta::time_sta_ui [sta::worst_slack_cmd min]]\"\n" + marks)
+
+
+def marks(text: str) -> dict:
+    """{key: [words after it]} of the MARK lines a script printed (the last line of each key)."""
+    out = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[0] == MARK:
+            out[parts[1]] = parts[2:]
+    return out
+
+
+def sta(run, views, corner_name: str, workdir: Path, sdc: Path | None = None) -> CornerTiming:
+    """OpenROAD: final database, the corner's Liberty, OpenRCX with the corner's rules, the final
+    SDC (or `sdc`, a test's copy of it); worst setup and hold slack and the limit checks."""
+    from . import config as B
+    workdir = Path(workdir).resolve() / corner_name
+    workdir.mkdir(parents=True, exist_ok=True)
+    libs = [B.kit_liberty(corner_name), Path(views.libs[corner_name])]
+    rules = B.rc_rules(corner_name)
+    sdc = Path(sdc or run.result("6_final.sdc")).resolve()
+    script = workdir / "sta.tcl"
+    script.write_text(sta_script(run, libs, rules, sdc, workdir))
     t0 = time.monotonic()
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", script.name], cwd=workdir,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     seconds = time.monotonic() - t0
     log = workdir / "sta.log"
     log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    vals = {}
-    for line in proc.stdout.splitlines():
-        parts = line.split()
-        if len(parts) >= 3 and parts[0] == MARK:
-            vals[tuple(parts[1:-1])] = parts[-1]
+    vals = marks(proc.stdout)
     try:
-        setup = float(vals[("setup",)])
-        hold = float(vals[("hold",)])
-        limits = {c: int(vals[("limit", c)]) for c in LIMIT_CHECKS}
-    except (KeyError, ValueError):
+        setup = float(vals["setup"][0])
+        hold = float(vals["hold"][0])
+        limits = {c: int(vals[f"violations:{c}"][0]) for c in LIMIT_CHECKS}
+        worst = {c: tuple(float(v) for v in vals[f"worst:{c}"][:2]) for c in LIMIT_CHECKS}
+    except (KeyError, IndexError, ValueError):
         raise BlockError(f"STA at {corner_name} gave no slack or limit figures (log {log})") from None
     if max(abs(setup), abs(hold)) >= NO_PATH:
         raise BlockError(f"STA at {corner_name} found no constrained path (log {log})")
-    return CornerTiming(corner_name, libs, rules, setup, hold, limits, seconds, log)
+    return CornerTiming(corner_name, libs, rules, setup, hold, limits, worst, seconds, log)
 
 
 # --------------------------------------------------------------------------- our cells as drawn
@@ -236,7 +260,8 @@ class SignoffResult:
                     "seconds_extract": round(self.lvs.seconds_extract, 2),
                     "seconds_netgen": round(self.lvs.seconds_netgen, 2)},
             "timing": {t.corner: {"setup_ws": t.setup_ws, "hold_ws": t.hold_ws,
-                                  "limit_violations": t.limit_violations, "met": t.met,
+                                  "limit_violations": t.limit_violations,
+                                  "limit_worst": {k: list(v) for k, v in t.limit_worst.items()}, "met": t.met,
                                   "rc_rules": str(t.rc_rules), "liberty": [str(p) for p in t.liberty],
                                   "log": str(t.log), "seconds": round(t.seconds, 2)} for t in self.timing},
             "drift": self.drift,
@@ -244,24 +269,30 @@ class SignoffResult:
         }
 
 
-def signoff(run, views, out: Path) -> SignoffResult:
-    from . import config as B
+def signoff(run, views, out: Path, sdc: Path | None = None, progress: Progress | None = None) -> SignoffResult:
+    """Every sign-off step of the routed block; `sdc` replaces the final SDC in the STA only (a
+    test's copy: the read-back of what the STA held then reports it as drift)."""
     out = Path(out)
+    progress = progress or Progress()
     gds, top = run.result("6_final.gds"), run.design
     used = our_cells_used(run.result("6_final.v"))
     ours = list(used)
     seconds = {}
 
-    def timed(key, fn, *args):
+    def timed(key, what, fn, *args):
         t0 = time.monotonic()
-        value = fn(*args)
+        value = progress.step(what, fn, *args)
         seconds[key] = time.monotonic() - t0
         return value
-    changed = timed("same", cells_as_drawn, gds, views.gds, ours)
-    drc_results = timed("drc", drc, gds, top, ours, out / "drc")
-    lvs_result = timed("lvs", lvs, gds, run.result("6_final.odb"), run.result("6_final.v"), top, ours, out / "lvs")
-    timing = timed("sta", lambda: [sta(run, views, c, out / "sta") for c in S.spec()["corners"]])
-    drift = (sdc_drift(run.result("6_final.sdc").read_text()) + flow_drift(run, views) + sta_drift(timing))
+    changed = timed("same", "sign-off: our cells as drawn", cells_as_drawn, gds, views.gds, ours)
+    drc_results = timed("drc", "sign-off: DRC (KLayout deck, Magic)", drc, gds, top, ours, out / "drc")
+    lvs_result = timed("lvs", "sign-off: LVS (Magic extraction, netgen)", lvs, gds, run.result("6_final.odb"),
+                       run.result("6_final.v"), top, ours, out / "lvs")
+    timing = timed("sta", "sign-off: STA, every corner", lambda: [
+        progress.step(f"sign-off: STA {c} (RC {S.corner(c)['rc']})", sta, run, views, c, out / "sta", sdc)
+        for c in S.spec()["corners"]])
+    drift = (sdc_drift(run.result("6_final.sdc").read_text()) + flow_drift(run, views) +
+             sta_drift(timing, views))
     return SignoffResult(used, changed, drc_results, lvs_result, timing, drift, seconds)
 
 
@@ -277,9 +308,9 @@ def summary(run, result: SignoffResult, total: float) -> str:
                  f"  (extract {lv.seconds_extract:.1f} s, netgen {lv.seconds_netgen:.1f} s)")
     for t in result.timing:
         lim = ", ".join(f"{k} {v}" for k, v in t.limit_violations.items())
-        lines.append(f"STA {t.corner} ({Path(t.liberty[0]).stem}, RC {t.rc_rules.name}): worst setup slack "
-                     f"{t.setup_ws:.3f} ns, worst hold slack {t.hold_ws:.3f} ns; limit violations: {lim}  "
-                     f"{t.seconds:.1f} s")
+        lines.append(f"STA {t.corner} {'met' if t.met else 'FAIL'} ({Path(t.liberty[0]).stem}, "
+                     f"RC {t.rc_rules.name}): worst setup slack {t.setup_ws:.3f} ns, worst hold slack "
+                     f"{t.hold_ws:.3f} ns; limit violations: {lim}  {t.seconds:.1f} s")
     lines.append("spec read-back: " + ("SDC, limits, derates, Liberty and RC rules as in spec.yaml"
                                        if not result.drift else "DRIFT: " + "; ".join(result.drift)))
     lines.append("times: flow {:.1f} s [{}]".format(

@@ -163,6 +163,7 @@ def check_stick(cell: Cell) -> None:
 
 # --------------------------------------------------------------------------- drawing
 def draw(cell: Cell) -> Drawing:
+    cell.validate()          # a width the grid would change is refused, not silently snapped
     check_stick(cell)
     d = Drawing(cell=cell, width=cell_width(cell))
     _template(d)

@@ -29,7 +29,11 @@ def _model_module(model: str):
 
 
 def module(cell: Cell) -> h.Module:
-    """Hdl21 module of the cell; ports in the cell's port order, devices with m = fingers."""
+    """Hdl21 module of the cell; ports in the cell's port order, devices with m = fingers.
+
+    Widths are checked first (spice and write come through here): the schematic must state
+    the widths the layout can draw, or LVS compares against a device that cannot exist."""
+    cell.validate()
     m = h.Module(name=cell.name)
     nets = {}
     for port in cell.ports:

@@ -1,66 +1,259 @@
-"""Proof that no cell of ours is a kit cell: KLayout XOR of diff, poly and met1 against every kit cell.
+"""Proof that no cell of ours is a kit cell, near copies included: a KLayout XOR of the compared
+layers (spec `signoff.kit_copy.layers`: diff, poly, met1) against every kit cell at its best alignment.
 
-A cell passes when, for every kit cell, the XOR on at least one of the compared layers is
-non-empty (both cells placed with their origins together, as they would abut in a row).
+Fraction of a layer: area(ours XOR kit) / (area(ours) + area(kit)); 0 when the layer is empty in
+both. The layer matches when its fraction is at most f (`signoff.kit_copy.fraction`).
+
+Alignment: the kit cell in each of four orientations (N as drawn; FN mirrored about the vertical
+axis; FS flipped about the horizontal axis; S rotated 180), moved by each candidate translation:
+one that brings a corner or the centre of a bounding box (each compared layer's, and their
+union's) of the kit cell onto the same point of ours, snapped to the manufacturing grid. One shape
+added or removed changes one layer only, so the other layers' boxes still give the true shift.
+
+Copy: at one alignment, either every compared layer matches, or all but one match and a matching
+layer holds shapes of the kit cell's own. Own shapes are those beyond the template: any diff or
+poly, met1 outside its rails. The rails are in every cell and an empty layer is in many, so they
+are no evidence on their own: without that clause any cell with one layer would "copy" a fill cell.
+As one number, the score of an alignment is min(worst fraction, max(second-worst fraction, best
+fraction among own layers)); a kit cell is copied when its best score is at most f. The best
+alignment minimises the score, and the nearest kit cell has the least best score.
+
+Pruning: a layer's XOR area is at least |A - B| whatever the alignment, so |A - B| / (A + B) is a
+lower bound of its fraction, and the score of these bounds a lower bound of the kit cell's score
+(the score never falls when a fraction rises). Kit cells are visited in order of that bound and the
+search stops once the bound exceeds both f and the best score found: a kit cell not visited can be
+neither a copy nor nearer.
 """
 from __future__ import annotations
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import spec as S
 
-COMPARED = ("diff", "poly", "met1")
+ORIENTATIONS = {"N": kdb.Trans.R0, "FN": kdb.Trans.M90, "FS": kdb.Trans.M0, "S": kdb.Trans.R180}
+TEMPLATE_LAYER = "met1"            # the one compared layer the template draws on (its rails)
+
+
+def _rule() -> dict:
+    return S.spec()["signoff"]["kit_copy"]
+
+
+def compared_layers() -> tuple:
+    return tuple(_rule()["layers"])
+
+
+def copy_fraction() -> float:
+    return float(_rule()["fraction"])
+
+
+@dataclass(frozen=True)
+class Match:
+    """One kit cell at its best alignment against our cell."""
+    kit_cell: str
+    orientation: str
+    shift: tuple                   # um, applied to the kit cell after its orientation
+    fractions: dict                # layer -> XOR fraction
+    score: float
+
+    @property
+    def is_copy(self) -> bool:
+        return self.score <= copy_fraction()
+
+    def describe(self) -> str:
+        parts = " ".join(f"{n} {v:.3f}" for n, v in self.fractions.items())
+        dx, dy = self.shift
+        return f"{self.kit_cell} ({self.orientation}, shift {dx:+.3f} {dy:+.3f} um): {parts}"
+
+
+def score(fractions: dict, own: frozenset) -> float:
+    """At most f exactly when the copy criterion of the module docstring holds."""
+    ranked = sorted(fractions.values())
+    second_worst = ranked[-2] if len(ranked) > 1 else 0.0
+    best_own = min((fractions[n] for n in own), default=1.0)
+    return min(ranked[-1], max(second_worst, best_own))
+
+
+def fraction(ours: kdb.Region, theirs: kdb.Region, area_ours: int, area_theirs: int) -> float:
+    total = area_ours + area_theirs
+    return (ours ^ theirs).area() / total if total else 0.0
 
 
 def _regions(layout: kdb.Layout, cell: kdb.Cell) -> dict:
     out = {}
-    for name in COMPARED:
-        lay, dt = S.layer(name)
-        idx = layout.find_layer(lay, dt)
+    for name in compared_layers():
+        idx = layout.find_layer(*S.layer(name))
         region = kdb.Region() if idx is None else kdb.Region(cell.begin_shapes_rec(idx))
         out[name] = region.merged()
     return out
 
 
-def _kit_regions(kit_gds: Path) -> dict:
-    layout = kdb.Layout()
-    layout.read(str(kit_gds))
-    dbu_scale = layout.dbu
-    return {c.name: (_regions(layout, c), dbu_scale) for c in layout.each_cell()}
+def _template(bbox: kdb.Box, dbu: float) -> kdb.Region:
+    """The template's met1 rails across the cell's width."""
+    rails = kdb.Region()
+    for net in (S.spec()["library"]["supplies"][k] for k in ("ground", "power")):
+        y0, y1 = S.spec()["template"]["rail_met1"][net]
+        rails.insert(kdb.Box(bbox.left, round(y0 / dbu), bbox.right, round(y1 / dbu)))
+    return rails
 
 
-def equal_kit_cells(our_gds: Path, cell_name: str, kit_gds: Path | None = None, _cache={}) -> list:
-    """Names of kit cells whose diff, poly and met1 all XOR to nothing against our cell."""
+@dataclass
+class KitCell:
+    name: str
+    regions: dict
+    areas: dict
+    own: frozenset                 # layers holding shapes beyond the template
+    _oriented: dict
+
+    def oriented(self, orientation: str) -> dict:
+        if orientation not in self._oriented:
+            trans = ORIENTATIONS[orientation]
+            self._oriented[orientation] = {n: r.transformed(trans) for n, r in self.regions.items()}
+        return self._oriented[orientation]
+
+
+def _kit_cell(layout: kdb.Layout, cell: kdb.Cell) -> KitCell:
+    regions = _regions(layout, cell)
+    template = _template(cell.bbox(), layout.dbu)
+    own = frozenset(n for n, r in regions.items()
+                    if not (r - template if n == TEMPLATE_LAYER else r).is_empty())
+    areas = {n: r.area() for n, r in regions.items()}
+    return KitCell(cell.name, regions, areas, own, {})
+
+
+_KIT_CACHE: dict = {}
+
+
+def kit_cells(kit_gds: Path | None = None) -> tuple:
+    """Every kit cell's compared layers, read once per process; and the kit's database unit."""
     kit_gds = Path(kit_gds or S.kit()["kit_gds"])
-    if kit_gds not in _cache:
-        _cache[kit_gds] = _kit_regions(kit_gds)
-    ours_layout = kdb.Layout()
-    ours_layout.read(str(our_gds))
-    cell = ours_layout.cell(cell_name)
+    if kit_gds not in _KIT_CACHE:
+        layout = kdb.Layout()
+        layout.read(str(kit_gds))
+        _KIT_CACHE[kit_gds] = ([_kit_cell(layout, c) for c in layout.each_cell()], layout.dbu)
+    return _KIT_CACHE[kit_gds]
+
+
+def lower_bound(ours_areas: dict, kit: KitCell) -> float:
+    bounds = {}
+    for n, a in ours_areas.items():
+        total = a + kit.areas[n]
+        bounds[n] = abs(a - kit.areas[n]) / total if total else 0.0
+    return score(bounds, kit.own)
+
+
+def _anchors(box: kdb.Box) -> list:
+    """Corners and centre, in doubled coordinates so a centre stays an integer."""
+    corners = [(box.left, box.bottom), (box.right, box.bottom), (box.left, box.top), (box.right, box.top)]
+    return [(2 * x, 2 * y) for x, y in corners] + [(box.left + box.right, box.bottom + box.top)]
+
+
+def _boxes(regions: dict) -> list:
+    boxes = [r.bbox() for r in regions.values() if not r.is_empty()]
+    union = kdb.Box()
+    for b in boxes:
+        union += b
+    return boxes + [union] if boxes else []
+
+
+def translations(ours: dict, theirs: dict, grid: int) -> set:
+    """Shifts (dbu, on the grid) that put an anchor of a kit box onto the same anchor of ours."""
+    shifts = set()
+    for b_ours, b_kit in zip(_boxes(ours), _boxes(theirs)):
+        for (xo, yo), (xk, yk) in zip(_anchors(b_ours), _anchors(b_kit)):
+            shifts.add((grid * round((xo - xk) / (2 * grid)), grid * round((yo - yk) / (2 * grid))))
+    return shifts
+
+
+def _paired(ours: dict, theirs: dict) -> tuple:
+    """The same layers kept in both (a layer empty on one side gives no box to align)."""
+    keep = [n for n in ours if not ours[n].is_empty() and not theirs[n].is_empty()]
+    return {n: ours[n] for n in keep}, {n: theirs[n] for n in keep}
+
+
+def best_alignment(ours: dict, areas: dict, kit: KitCell, dbu: float) -> Match:
+    grid = round(S.spec()["grid"] / dbu)
+    best = None
+    for orientation in ORIENTATIONS:
+        theirs = kit.oriented(orientation)
+        for dx, dy in sorted(translations(*_paired(ours, theirs), grid)):
+            fr = {n: fraction(ours[n], theirs[n].moved(dx, dy), areas[n], kit.areas[n]) for n in ours}
+            key = (score(fr, kit.own), sum(fr.values()))
+            if best is None or key < best[0]:
+                best = (key, Match(kit.name, orientation, (dx * dbu, dy * dbu), fr, key[0]))
+            if key[1] == 0.0:
+                return best[1]
+    if best is None:               # nothing to align: no compared layer is drawn on both sides
+        fr = {n: fraction(ours[n], kit.oriented("N")[n], areas[n], kit.areas[n]) for n in ours}
+        return Match(kit.name, "N", (0.0, 0.0), fr, score(fr, kit.own))
+    return best[1]
+
+
+def our_regions(our_gds: Path, cell_name: str, kit_dbu: float) -> tuple:
+    """Our cell's compared layers and their areas, in the kit's database unit."""
+    layout = kdb.Layout()
+    layout.read(str(our_gds))
+    cell = layout.cell(cell_name)
     if cell is None:
-        raise ValueError(f"{our_gds} has no cell {cell_name}")
-    ours = _regions(ours_layout, cell)
-    equal = []
-    for kit_name, (theirs, dbu) in _cache[kit_gds].items():
-        if abs(dbu - ours_layout.dbu) > 1e-12:
-            raise ValueError(f"database units differ: ours {ours_layout.dbu}, kit {dbu}")
-        if all((ours[n] ^ theirs[n]).is_empty() for n in COMPARED):
-            equal.append(kit_name)
-    return equal
+        raise S.SpecError(f"{our_gds} has no cell {cell_name}")
+    if abs(layout.dbu - kit_dbu) > 1e-12:
+        raise S.SpecError(f"{our_gds}: database unit {layout.dbu} um, the kit's is {kit_dbu} um")
+    ours = _regions(layout, cell)
+    return ours, {n: r.area() for n, r in ours.items()}
+
+
+def compare(our_gds: Path, cell_name: str, kit_gds: Path | None = None) -> list:
+    """Every kit cell that could be a copy or the nearest, at its best alignment, nearest first."""
+    kit, dbu = kit_cells(kit_gds)
+    ours, areas = our_regions(our_gds, cell_name, dbu)
+    limit = copy_fraction()
+    visited = []
+    for bound, kc in sorted(((lower_bound(areas, kc), kc) for kc in kit), key=lambda p: p[0]):
+        if visited and bound > max(limit, visited[0].score):
+            break
+        visited.append(best_alignment(ours, areas, kc, dbu))
+        visited.sort(key=lambda m: (m.score, sum(m.fractions.values())))
+    return visited
+
+
+def copied_kit_cells(our_gds: Path, cell_name: str, kit_gds: Path | None = None) -> list:
+    """Names of kit cells our cell is a copy or near copy of (empty for a cell of our own)."""
+    return [m.kit_cell for m in compare(our_gds, cell_name, kit_gds) if m.is_copy]
+
+
+def _top_cells(gds: Path) -> list:
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return [c.name for c in layout.top_cells()]
+
+
+def check(gds: Path, cell_name: str) -> bool:
+    """Print the nearest kit cell and any copies; True when the cell is a copy."""
+    matches = compare(gds, cell_name)
+    copies = [m for m in matches if m.is_copy]
+    print(f"{cell_name}: nearest {matches[0].describe()}")
+    for m in copies:
+        print(f"{cell_name}: COPY OF {m.describe()} (every layer, or all but one with the kit's "
+              f"own shapes, within {copy_fraction():g})")
+    if not copies:
+        print(f"{cell_name}: differs from every kit cell")
+    return bool(copies)
 
 
 def main(argv=None) -> int:
+    """kitxor [OUT [GDS ...]]: every library cell (drawn into OUT), then every top cell of each GDS given."""
     from .. import cells as C
     from ..layout import stick as L
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0]) if argv else S.build_dir() / "kitxor"
-    bad = 0
-    for cell in C.all_cells():
-        gds = L.write_gds(cell, out / f"{cell.name}.gds")
-        same = equal_kit_cells(gds, cell.name)
-        print(f"{cell.name}: {'EQUAL TO ' + ', '.join(same) if same else 'differs from every kit cell'}")
-        bad += bool(same)
-    return 1 if bad else 0
+    given = [Path(a) for a in argv[1:]]
+    for gds in given:
+        if not gds.is_file():
+            raise S.SpecError(f"no GDS file {gds}")
+    targets = [(L.write_gds(cell, out / f"{cell.name}.gds"), cell.name) for cell in C.all_cells()]
+    targets += [(gds, name) for gds in given for name in _top_cells(gds)]
+    copies = [check(gds, name) for gds, name in targets]
+    return 1 if any(copies) else 0

@@ -181,6 +181,7 @@ def lvs(cell, gds: Path, workdir: Path, schematic: Path | None = None, layout: P
     `layout` reuses an already extracted netlist (schematic variants against one extraction).
     """
     from ..schematic import netlist
+    cell.validate()          # also when a schematic file is given: the cell names the devices checked
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     schematic = Path(schematic) if schematic else netlist.write(cell, workdir / f"{cell.name}.schematic.spice")

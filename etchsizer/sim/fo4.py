@@ -57,10 +57,12 @@ def ports(netlist: Path, subckt: str) -> list[str]:
 
 
 def _logical_lines(lines):
-    """Join '+' continuations and drop comments."""
+    """Join '+' continuations and drop comments, inline ones too: Magic ends floating-node
+    capacitors with `$ **FLOATING`, and an `m=` appended after it would be commented out."""
+    from .models import _strip_comment
     out: list[str] = []
     for line in lines:
-        stripped = line.strip()
+        stripped = _strip_comment(line).strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+") and out:
@@ -235,7 +237,24 @@ def _measures(vdd: float, stages: int, inverting: bool, t: dict) -> list[str]:
                      f"targ v({pin}) val={hi} rise=1")
         lines.append(f".meas tran {prefix}_fall trig v({pin}) val={hi} fall=1 "
                      f"targ v({pin}) val={lo} fall=1")
+    for edge_in, (_, end) in windows.items():       # the pin's charge is counted to the window's end
+        for node in SETTLE_NODES:
+            lines.append(f".meas tran settle_{node}_{edge_in} find v({node}) at={end}n")
     return lines
+
+
+SETTLE_NODES = ("a_dut", "y_dut")
+
+
+def unsettled(measures: dict, vdd: float) -> list[str]:
+    """Nodes not within the spec's settle margin of a rail at the end of an edge's window: the
+    charge into the pin (and so C_in) would be cut short."""
+    margin = S.spec()["characterisation"]["fo4_settle"] * vdd
+    out = []
+    for key, volts in sorted(measures.items()):
+        if key.startswith("settle_") and min(abs(volts), abs(vdd - volts)) > margin:
+            out.append(f"{key[len('settle_'):]} at {volts:.4g} V")
+    return out
 
 
 def _edge_windows(t: dict, dut_in_rises_first: bool) -> dict:
@@ -278,6 +297,10 @@ def fo4(netlist: Path, subckt: str, corner: str, folder: Path | None = None,
     result = sim.run(deck, folder, name="fo4")
     out = figures(result.measures, sim.supply(corner))
     _sanity(out, subckt, corner, folder)
+    late = unsettled(result.measures, sim.supply(corner))
+    if late:
+        raise sim.SimError(f"{folder}: FO4 bench of {subckt} at {corner} has not settled at the end of a "
+                           f"window ({', '.join(late)}): characterisation.fo4_half_period is too short")
     return {**out, "seconds": result.seconds, "folder": str(folder)}
 
 

@@ -1,29 +1,38 @@
 """Liberty view: NLDM characterisation of each cell at the spec's corners, and the .lib writer.
 
 One ngspice session per cell and corner holds every vector: one copy of the cell per
-(input slew, output load) point of the spec's index, each with its own supply source (so its
+(input slew, output load) point of the cell's index, each with its own supply source (so its
 supply energy is its own), its own ideal ramp on the input pin and a capacitor on the output
 pin, plus one copy held at each input state for leakage (read at t = 0, the DC operating
 point). Ramps are linear and full swing: a 20-80 % slew s takes s / (upper - lower) from rail
 to rail. Step control: spec `liberty` (max_step, chgtol, trtol), KLU solver.
 
+The load index is the spec's `index_load` (per unit drive) times the cell's drive, read from its
+kit-style name (lib__func_drive: es_sc_hd__inv_4 -> 4), so a strong cell is characterised, and
+limited by max_capacitance, over its own range; each drive has its own table templates.
+
 Figures, at the cell's pins, with the kit's thresholds (spec `characterisation`):
   cell_rise / cell_fall            50 % input to 50 % output, named by the output edge
   rise_transition / fall_transition 20-80 % of the output edge (divided by slew_derate)
   rise_capacitance / fall_capacitance  charge into the input pin over its whole edge window /
-                                   VDD, at the spec's pin_cap point (Miller charge of the switching
+                                   VDD, at the spec's pin_cap index position (Miller charge of the switching
                                    output included; the two are equal by charge conservation);
                                    capacitance is their mean
   leakage_power per input state    VDD x current drawn from VPWR (VPB tied to it)
   rise_power / fall_power          energy from VPWR over the output edge minus C V^2 / 2 (the
                                    switching energy a tool adds per toggle), as the kit's tables
 
-    python -m etchsizer.views.liberty             # characterise, write views/*.lib
+The committed-vs-regenerated comparison (`compare`) reads every attribute of both files: the
+characterised figures within `characterisation.liberty_match`, everything else (units,
+thresholds, conditions, limits, functions, pins, arcs, templates, indexes) exactly.
+
+    python -m etchsizer liberty             # characterise, write views/*.lib
 """
 from __future__ import annotations
 
 import math
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -39,8 +48,7 @@ MAX_PARALLEL = 2                     # ngspice sessions at once: the machine is 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
-DELAY_TEMPLATE = "delay_template"
-POWER_TEMPLATE = "power_template"
+PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 class LibertyError(S.EtchError, RuntimeError):
@@ -123,9 +131,36 @@ def edge_times() -> dict:
     return {"rise": settle, "fall": settle + w, "stop": settle + 2 * w}
 
 
-def _points():
-    ch = _ch()
-    return [(i, j, s, c) for i, s in enumerate(ch["index_slew"]) for j, c in enumerate(ch["index_load"])]
+def drive(cell) -> int:
+    """The drive of a kit-style cell name lib__func_drive (es_sc_hd__inv_4 -> 4)."""
+    name = getattr(cell, "name", cell)
+    tail = name.rsplit("__", 1)[-1].rsplit("_", 1)
+    if len(tail) != 2 or not tail[1].isdigit() or int(tail[1]) < 1:
+        raise LibertyError(f"{name}: no drive in the name (lib__func_drive, e.g. inv_4)")
+    return int(tail[1])
+
+
+def index_slew() -> list:
+    return list(_ch()["index_slew"])
+
+
+def index_load(cell) -> list:
+    """Output loads (pF) of the cell's tables: the spec's unit-drive index times its drive."""
+    return [round(c * drive(cell), 12) for c in _ch()["index_load"]]
+
+
+def max_capacitance(cell) -> float:
+    return max(index_load(cell))
+
+
+def template_names(cell) -> tuple:
+    """(delay, power) template names of the cell's index, named by its drive."""
+    d = drive(cell)
+    return f"delay_drive{d}", f"power_drive{d}"
+
+
+def _points(cell):
+    return [(i, j, s, c) for i, s in enumerate(index_slew()) for j, c in enumerate(index_load(cell))]
 
 
 def _connect(dut: Dut, nets: dict) -> str:
@@ -143,7 +178,6 @@ def _nets(dut: Dut, a: str, pin_in: str, y: str, pin_out: str, vdd: str) -> dict
 
 
 def deck(cell, corner: str, dut: Dut) -> str:
-    ch = _ch()
     a = arc(cell)
     vdd = sim.supply(corner)
     t = edge_times()
@@ -152,7 +186,7 @@ def deck(cell, corner: str, dut: Dut) -> str:
              sim.corner_header(corner),
              f".include {Path(dut.netlist).resolve()}",
              f".option klu gmin={n(_lib()['gmin'])} chgtol={n(_lib()['chgtol'])} trtol={n(_lib()['trtol'])}"]
-    for i, j, slew, load in _points():
+    for i, j, slew, load in _points(cell):
         k = f"{i}_{j}"
         ramp = full_ramp(slew)
         pwl = (f"0 0 {n(t['rise'])}n 0 {n(t['rise'] + ramp)}n {n(vdd)} "
@@ -218,8 +252,8 @@ def figures(cell, corner: str, measures: dict, source: str) -> CellFigures:
     """Measures (SI, ngspice signs) -> Liberty units: ns, pF, nW, pJ."""
     ch = _ch()
     vdd = sim.supply(corner)
-    nslew, nload = len(ch["index_slew"]), len(ch["index_load"])
-    grid = lambda f: [[f(i, j, ch["index_load"][j]) for j in range(nload)] for i in range(nslew)]
+    loads = index_load(cell)
+    grid = lambda f: [[f(i, j, c) for j, c in enumerate(loads)] for i in range(len(index_slew()))]
     m = lambda key, i, j: measures[f"{key}_{i}_{j}"]
     half_cv2 = lambda c: 0.5 * c * vdd * vdd                      # pF V^2 = pJ
     tables = {
@@ -231,7 +265,7 @@ def figures(cell, corner: str, measures: dict, source: str) -> CellFigures:
         "rise_power": grid(lambda i, j, c: -m("er", i, j) * vdd * 1e12 - half_cv2(c)),
         "fall_power": grid(lambda i, j, c: -m("ef", i, j) * vdd * 1e12 - half_cv2(c)),
     }
-    ci, cj = _pin_cap_point()
+    ci, cj = pin_cap_point()
     a = arc(cell)
     return CellFigures(
         cell=cell.name, corner=corner, source=source,
@@ -242,13 +276,20 @@ def figures(cell, corner: str, measures: dict, source: str) -> CellFigures:
         leakage={0: -measures["il_0"] * vdd * 1e9, 1: -measures["il_1"] * vdd * 1e9})
 
 
-def _pin_cap_point() -> tuple:
-    ch = _ch()
-    pc = _lib()["pin_cap"]
-    try:
-        return ch["index_slew"].index(pc["slew"]), ch["index_load"].index(pc["load"])
-    except ValueError:
-        raise LibertyError(f"liberty.pin_cap {pc} must be a point of the index") from None
+def pin_cap_point() -> tuple:
+    """(slew, load) index position where the input capacitance is read: the same position for
+    every drive, so the output edge whose Miller charge it includes is alike."""
+    return index_position(_lib()["pin_cap"], "liberty.pin_cap")
+
+
+def index_position(point: dict, what: str) -> tuple:
+    """{slew_index, load_index} of the spec, checked against the index (every drive's index
+    has the same length)."""
+    i, j = point.get("slew_index"), point.get("load_index")
+    if not (isinstance(i, int) and isinstance(j, int)
+            and 0 <= i < len(index_slew()) and 0 <= j < len(_ch()["index_load"])):
+        raise LibertyError(f"{what} {point} must be a position (slew_index, load_index) of the index")
+    return i, j
 
 
 def _sanity(f: CellFigures) -> None:
@@ -278,15 +319,34 @@ def characterise_all(cells=None, corners=None, source: str = "extracted",
     cells = list(cells or C.all_cells())
     corners = list(corners or S.spec()["corners"])
     folder = Path(folder)
+    start = time.perf_counter()
     duts = {c.name: dut(c, folder / "netlists" / c.name, source) for c in cells}
     jobs = [(c, k) for k in corners for c in cells]
-    run = lambda job: characterise(job[0], job[1], duts[job[0].name], folder / job[1] / job[0].name)
+    progress = _Progress(len(jobs), start)
+    run = lambda job: progress.done(characterise(job[0], job[1], duts[job[0].name],
+                                                 folder / job[1] / job[0].name))
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
         done = list(pool.map(run, jobs))
     out = {k: [] for k in corners}
     for (c, k), f in zip(jobs, done):
         out[k].append(f)
     return out
+
+
+class _Progress:
+    """One line on stderr per cell and corner as it finishes, with the elapsed time."""
+
+    def __init__(self, total: int, start: float):
+        self.total, self.start, self.count = total, start, 0
+        self.lock = threading.Lock()
+
+    def done(self, f: CellFigures) -> CellFigures:
+        with self.lock:
+            self.count += 1
+            print(f"liberty: {f.cell} at {f.corner} done ({self.count}/{self.total}), "
+                  f"ngspice {f.seconds:.1f} s, {time.perf_counter() - self.start:.1f} s elapsed",
+                  file=sys.stderr, flush=True)
+        return f
 
 
 # --------------------------------------------------------------------------- writing
@@ -314,17 +374,17 @@ def _row(values) -> str:
     return "\"" + ", ".join(fmt(v) for v in values) + "\""
 
 
-def _table(name: str, template: str, rows: list, indent: str) -> list[str]:
-    ch = _ch()
+def _table(name: str, template: str, rows: list, loads: list, indent: str) -> list[str]:
     body = f", \\\n{indent}        ".join(_row(r) for r in rows)
     return [f"{indent}{name} (\"{template}\") {{",
-            f"{indent}    index_1({_row(ch['index_slew'])});",
-            f"{indent}    index_2({_row(ch['index_load'])});",
+            f"{indent}    index_1({_row(index_slew())});",
+            f"{indent}    index_2({_row(loads)});",
             f"{indent}    values({body});",
             f"{indent}}}"]
 
 
-def header(corner: str) -> list[str]:
+def header(corner: str, cells=()) -> list[str]:
+    """The library's attributes and one pair of templates per drive among `cells`."""
     ch = _ch()
     c = S.corner(corner)
     sup = S.spec()["library"]["supplies"]
@@ -362,21 +422,32 @@ def header(corner: str) -> list[str]:
         lines.append(f"    voltage_map (\"{sup[role]}\", {fmt(c['vdd'])});")
     for role in ("ground", "pwell"):
         lines.append(f"    voltage_map (\"{sup[role]}\", 0);")
+    by_drive = {drive(c): c for c in cells}
+    for d in sorted(by_drive):
+        lines += templates(by_drive[d])
+    return lines
+
+
+def templates(cell) -> list[str]:
     # Delay tables index the input pin's net transition; power tables (OpenSTA refuses the other
     # name there) the input transition time.
-    for name, kind, slew_axis in ((DELAY_TEMPLATE, "lu_table_template", "input_net_transition"),
-                                  (POWER_TEMPLATE, "power_lut_template", "input_transition_time")):
+    delay, power = template_names(cell)
+    lines = []
+    for name, kind, slew_axis in ((delay, "lu_table_template", "input_net_transition"),
+                                  (power, "power_lut_template", "input_transition_time")):
         lines += [f"    {kind} (\"{name}\") {{",
                   f"        variable_1 : {slew_axis};",
                   "        variable_2 : total_output_net_capacitance;",
-                  f"        index_1({_row(ch['index_slew'])});",
-                  f"        index_2({_row(ch['index_load'])});",
+                  f"        index_1({_row(index_slew())});",
+                  f"        index_2({_row(index_load(cell))});",
                   "    }"]
     return lines
 
 
 def cell_group(f: CellFigures) -> list[str]:
     ch = _ch()
+    loads = index_load(f.cell)
+    delay_template, power_template = template_names(f.cell)
     sup = S.spec()["library"]["supplies"]
     a = f.arc
     i = "    "
@@ -407,22 +478,22 @@ def cell_group(f: CellFigures) -> list[str]:
               f"{i}        max_transition : {fmt(max(ch['index_slew']))};", *related, f"{i}    }}"]
     lines += [f"{i}    pin (\"{a.pin_out}\") {{", f"{i}        direction : output;",
               f"{i}        function : \"{f.function}\";",
-              f"{i}        max_capacitance : {fmt(max(ch['index_load']))};", *related,
+              f"{i}        max_capacitance : {fmt(max_capacitance(f.cell))};", *related,
               f"{i}        timing () {{", f"{i}            related_pin : \"{a.pin_in}\";",
               f"{i}            timing_sense : {'negative_unate' if a.inverting else 'positive_unate'};",
               f"{i}            timing_type : combinational;"]
     for name in TABLES:
-        lines += _table(name, DELAY_TEMPLATE, f.tables[name], i * 3)
+        lines += _table(name, delay_template, f.tables[name], loads, i * 3)
     lines += [f"{i}        }}", f"{i}        internal_power () {{",
               f"{i}            related_pin : \"{a.pin_in}\";"]
     for name in POWER_TABLES:
-        lines += _table(name, POWER_TEMPLATE, f.tables[name], i * 3)
+        lines += _table(name, power_template, f.tables[name], loads, i * 3)
     lines += [f"{i}        }}", f"{i}    }}", f"{i}}}"]
     return lines
 
 
 def render(corner: str, figs: list) -> str:
-    lines = header(corner)
+    lines = header(corner, [f.cell for f in figs])
     for f in figs:
         if f.source != "extracted":
             lines.append(f"    /* {f.cell}: characterised from the {f.source} netlist */")
@@ -442,20 +513,31 @@ def write_all(figs_by_corner: dict, folder: Path | None = None) -> list[Path]:
 
 
 # --------------------------------------------------------------------------- reading back
+def _parse(text: str):
+    from liberty.parser import parse_liberty
+    try:
+        return parse_liberty(text)
+    except Exception as err:          # the parser raises its grammar library's own errors
+        raise LibertyError(f"Liberty text does not parse: {str(err).splitlines()[0][:200]}") from None
+
+
+def _name(arg) -> str:
+    return str(getattr(arg, "value", arg))
+
+
 def read(text: str) -> dict:
     """Every figure of a Liberty file as {key tuple: float}: (cell, entry[, when][, i, j])."""
-    from liberty.parser import parse_liberty
-    lib = parse_liberty(text)
+    lib = _parse(text)
     out = {}
     for cell in lib.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
+        name = _name(cell.args[0])
         for key in ("area", "cell_leakage_power"):
             out[(name, key)] = float(cell[key])
         for lk in cell.get_groups("leakage_power"):
-            out[(name, "leakage_power", str(lk["when"]).strip('"'))] = float(lk["value"])
+            out[(name, "leakage_power", _name(lk["when"]))] = float(lk["value"])
         for pin in cell.get_groups("pin"):
-            pname = str(pin.args[0]).strip('"')
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            pname = _name(pin.args[0])
+            for key in PIN_CAPS:
                 if pin[key] is not None:
                     out[(name, pname, key)] = float(pin[key])
             for group in (*pin.get_groups("timing"), *pin.get_groups("internal_power")):
@@ -469,51 +551,164 @@ def read(text: str) -> dict:
     return out
 
 
-def is_time(key: tuple) -> bool:
-    return any(part in TABLES for part in key)
+@dataclass(frozen=True)
+class Table:
+    index_1: tuple               # input transitions, ns
+    index_2: tuple               # output loads, pF
+    values: tuple                # one row per index_1 entry
 
 
-def is_energy(key: tuple) -> bool:
-    return any(part in POWER_TABLES for part in key)
+def tables(text: str) -> dict:
+    """(cell, pin, table name) -> Table, over the index the file states for it: the table's
+    own index_1 / index_2, else its template's (as a timer reads them)."""
+    lib = _parse(text)
+    templates_ = {_name(t.args[0]): t for kind in ("lu_table_template", "power_lut_template")
+                  for t in lib.get_groups(kind)}
+    out = {}
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for group in (*pin.get_groups("timing"), *pin.get_groups("internal_power")):
+                for t in group.groups:
+                    key = (_name(cell.args[0]), _name(pin.args[0]), t.group_name)
+                    template = templates_.get(_name(t.args[0])) if t.args else None
+                    axes = [_axis(t, template, ax, key) for ax in ("index_1", "index_2")]
+                    values = tuple(tuple(float(v) for v in row) for row in t.get_array("values"))
+                    if (len(values), len(values[0])) != tuple(len(ax) for ax in axes):
+                        raise LibertyError(f"{key}: values are not {len(axes[0])} x {len(axes[1])}")
+                    out[key] = Table(*axes, values)
+    return out
 
 
-def abs_floor(key: tuple, tol: dict) -> float:
-    """The absolute part of a tolerance for this figure: ns for delays and transitions, pJ for
-    internal energies; none for capacitance and leakage (relative only)."""
-    if is_time(key):
-        return tol["abs"]
-    return tol["abs_energy"] if is_energy(key) else 0.0
+def _axis(table, template, name: str, key: tuple) -> tuple:
+    for source in (table, template):
+        if source is not None and source[name] is not None:
+            return tuple(float(v) for v in source.get_array(name).ravel())
+    raise LibertyError(f"{key}: no {name} in the table or its template")
+
+
+def entries(text: str) -> dict:
+    """Every attribute of a Liberty text as {path: value}. A path names each group on the way
+    (its name and arguments, or for an unnamed group the attributes that tell it apart), then
+    the attribute; a repeated attribute (voltage_map) is told apart by its first item. Tables
+    are split into numbers (path ends "values", i, j); indexes are tuples of numbers."""
+    lib = _parse(text)
+    out = {("library",): tuple(_name(a) for a in lib.args)}
+    _walk(lib, (), out)
+    if len(out) == 1:
+        raise LibertyError("Liberty text holds no attributes")
+    return out
+
+
+_TELLS_APART = ("when", "related_pin", "timing_type")
+
+
+def _label(group) -> str:
+    if group.args:
+        return f"{group.group_name}({', '.join(_name(a) for a in group.args)})"
+    tells = [f"{k}={_name(group[k])}" for k in _TELLS_APART if group[k] is not None]
+    return f"{group.group_name}({', '.join(tells)})"
+
+
+def _plain(value):
+    if isinstance(value, (list, tuple)):
+        return tuple(_plain(v) for v in value)
+    if isinstance(value, (int, float)):
+        return float(value)
+    return _name(value)
+
+
+def _unique(out: dict, key: tuple) -> tuple:
+    n = 1
+    while key in out:
+        n += 1
+        key = (*key[:-1], f"{key[-1]}#{n}")
+    return key
+
+
+def _walk(group, here: tuple, out: dict) -> None:
+    repeated = {a.name for a in group.attributes
+                if sum(b.name == a.name for b in group.attributes) > 1}
+    for a in group.attributes:
+        value = a.value
+        name = a.name
+        if name in repeated and isinstance(value, list) and len(value) > 1:
+            name, value = f"{name}({_name(value[0])})", value[1:] if len(value) > 2 else value[1]
+        key = _unique(out, (*here, name))
+        if name == "values":
+            for i, row in enumerate(group.get_array("values")):
+                for j, v in enumerate(row):
+                    out[(*key, i, j)] = float(v)
+        elif name.startswith("index_"):
+            out[key] = tuple(float(v) for v in group.get_array(name).ravel())
+        else:
+            out[key] = _plain(value)
+    seen = set()
+    for sub in group.groups:
+        label = _label(sub)
+        n = 1
+        while (*here, label if n == 1 else f"{label}#{n}") in seen:
+            n += 1
+        path = (*here, label if n == 1 else f"{label}#{n}")
+        seen.add(path)
+        _walk(sub, path, out)
+
+
+def figure_kind(key: tuple) -> str | None:
+    """'time', 'energy', 'cap' or 'leakage' for a characterised figure of `entries`; None for
+    every other attribute, which a regeneration must reproduce exactly."""
+    if len(key) >= 4 and key[-3] == "values":
+        table = key[-4].split("(")[0]
+        return "time" if table in TABLES else "energy" if table in POWER_TABLES else None
+    if key[-1] in PIN_CAPS:
+        return "cap"
+    if key[-1] == "cell_leakage_power" or (key[-1] == "value" and key[-2].startswith("leakage_power(")):
+        return "leakage"
+    return None
+
+
+def abs_floor(kind: str, tol: dict) -> float:
+    """The absolute part of a tolerance for a figure kind: ns for delays and transitions, pJ
+    for internal energies (which cross zero); none for capacitance and leakage."""
+    return {"time": tol["abs"], "energy": tol["abs_energy"]}.get(kind, 0.0)
 
 
 def compare(committed: str, regenerated: str, tol: dict | None = None) -> list[str]:
-    """Figures of `committed` outside tolerance of `regenerated`: relative for every figure,
-    or its absolute floor (`abs_floor`), whichever is larger."""
-    return compare_figures(read(committed), read(regenerated), tol)
+    """Differences of `committed` from `regenerated`: a figure outside its tolerance (relative,
+    or its absolute floor when larger), any other attribute not equal, or one in only one file."""
+    return compare_entries(entries(committed), entries(regenerated), tol)
 
 
-def compare_figures(a: dict, b: dict, tol: dict | None = None) -> list[str]:
+def show(key: tuple) -> str:
+    return " / ".join(str(p) for p in key)
+
+
+def compare_entries(a: dict, b: dict, tol: dict | None = None) -> list[str]:
     tol = tol or _ch()["liberty_match"]
-    problems = [f"{k}: only in one file" for k in sorted(set(a) ^ set(b), key=str)]
+    problems = [f"{show(k)}: only in the {'committed' if k in a else 'regenerated'} file"
+                for k in sorted(set(a) ^ set(b), key=str)]
     for key in sorted(set(a) & set(b), key=str):
-        if not sim.within(a[key], b[key], tol["rel"], abs_floor(key, tol)):
-            problems.append(f"{key}: committed {a[key]:.7g}, regenerated {b[key]:.7g}")
+        kind = figure_kind(key)
+        if kind is None:
+            if a[key] != b[key]:
+                problems.append(f"{show(key)}: committed {a[key]!r}, regenerated {b[key]!r}")
+        elif not sim.within(a[key], b[key], tol["rel"], abs_floor(kind, tol)):
+            problems.append(f"{show(key)}: committed {a[key]:.7g}, regenerated {b[key]:.7g}")
     return problems
 
 
-def interpolate(table: list, slew: float, load: float) -> float:
-    """Bilinear interpolation (extrapolation at the edges) of a table over the spec index,
-    as a timer does."""
-    ch = _ch()
-    xs, ys = ch["index_slew"], ch["index_load"]
+def interpolate(table: Table, slew: float, load: float) -> float:
+    """Bilinear interpolation (extrapolation at the edges) of a table over its own index, as a
+    timer does."""
+    xs, ys, t = table.index_1, table.index_2, table.values
     i = _segment(xs, slew)
     j = _segment(ys, load)
     u = (slew - xs[i]) / (xs[i + 1] - xs[i])
     v = (load - ys[j]) / (ys[j + 1] - ys[j])
-    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
-            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+    return ((1 - u) * (1 - v) * t[i][j] + u * (1 - v) * t[i + 1][j]
+            + (1 - u) * v * t[i][j + 1] + u * v * t[i + 1][j + 1])
 
 
-def _segment(axis: list, x: float) -> int:
+def _segment(axis, x: float) -> int:
     for k in range(len(axis) - 2, -1, -1):
         if x >= axis[k]:
             return k
@@ -526,9 +721,13 @@ def table_of(text: str, cell: str, pin: str, name: str) -> list:
 
 
 def table_of_figs(figs: dict, cell: str, pin: str, name: str) -> list:
-    ch = _ch()
-    return [[figs[(cell, pin, name, i, j)] for j in range(len(ch["index_load"]))]
-            for i in range(len(ch["index_slew"]))]
+    rows = {}
+    for key, v in figs.items():
+        if len(key) == 5 and key[:3] == (cell, pin, name):
+            rows.setdefault(key[3], {})[key[4]] = v
+    if not rows:
+        raise LibertyError(f"no {name} table for {cell} pin {pin}")
+    return [[rows[i][j] for j in sorted(rows[i])] for i in sorted(rows)]
 
 
 # --------------------------------------------------------------------------- command line
@@ -541,12 +740,13 @@ def main(argv=None) -> int:
         paths = write_all(figs)
         for p in paths:
             read(p.read_text())
+            tables(p.read_text())
     except (LibertyError, sim.SimError, S.SpecError) as err:
         print(f"etchsizer.views.liberty: {err}", file=sys.stderr)
         return 1
     for corner, fl in figs.items():
         for f in fl:
-            print(f"{f.cell:18} {corner:3} {f.source:9} C={f.capacitance * 1e3:.3f} fF "
+            print(f"{f.cell:18} {corner:7} {f.source:9} C={f.capacitance * 1e3:.3f} fF "
                   f"leak={f.cell_leakage_power:.4g} nW  ngspice {f.seconds:.1f} s")
     for p in paths:
         print(p)

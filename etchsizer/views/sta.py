@@ -2,11 +2,12 @@
 
 The path is a gate-level chain, input port -> each cell in catalogue order -> output port,
 with the spec's input transition and output load (`views.sta`), both off the table index so
-the timer must interpolate. `expected` walks the same chain with the Liberty tables
-(bilinear interpolation, the receiving pin's edge capacitance as load) and the arrival
-OpenSTA reports must agree with it to within its printed digits.
+the timer must interpolate. `expected` walks the same chain with the Liberty tables over the
+index each table states in the file (each drive has its own: bilinear interpolation, the
+receiving pin's edge capacitance as load) and the arrival OpenSTA reports must agree with it
+to within its printed digits.
 
-    python -m etchsizer.views.sta            # report both corners
+    python -m etchsizer sta            # report every corner
 """
 from __future__ import annotations
 
@@ -96,6 +97,7 @@ def expected(liberty_text: str, cells=None) -> dict:
     """Arrival at `out` per output edge, walked through the Liberty tables by hand."""
     cells = list(cells or C.all_cells())
     figs = Lb.read(liberty_text)
+    tables = Lb.tables(liberty_text)
     cfg = _cfg()
     out = {}
     for edge_out in ("rise", "fall"):
@@ -109,7 +111,7 @@ def expected(liberty_text: str, cells=None) -> dict:
             a = Lb.arc(cell)
             edge = edges[k + 1]
             load = cfg["load"] if k + 1 == len(cells) else _pin_cap(figs, cells[k + 1], edge)
-            table = lambda name: Lb.table_of_figs(figs, cell.name, a.pin_out, name)
+            table = lambda name: tables[(cell.name, a.pin_out, name)]
             arrival += Lb.interpolate(table(f"cell_{edge}"), slew, load)
             slew = Lb.interpolate(table(f"{edge}_transition"), slew, load)
         out[edge_out] = arrival

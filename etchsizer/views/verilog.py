@@ -1,15 +1,15 @@
 """Verilog view: a behavioural model per cell whose specify delays come from the Liberty file.
 
 Each cell is a continuous assignment of its logic with a specify path per arc; the rise and
-fall delays are the Liberty table values (cell_rise, cell_fall) at the spec's stated corner,
-input slew and output load (`views.verilog.delay`), a point of the table index, so no
-interpolation stands between the two views.
+fall delays are the Liberty table values (cell_rise, cell_fall) at the spec's stated corner
+and index position (`views.verilog.delay`), the same position for every drive (its load scales
+with the drive), so no interpolation stands between the two views.
 
 The check that the model tells the truth: the same sequence of input vectors runs through
 the committed model in Icarus and through the cell's extracted netlist in ngspice, and the
 output sampled at the end of every vector period must agree at every corner.
 
-    python -m etchsizer.views.verilog        # regenerate views/es_sc_hd.v from views/*.lib
+    python -m etchsizer verilog        # regenerate views/es_sc_hd.v from views/*.lib
 """
 from __future__ import annotations
 
@@ -42,13 +42,23 @@ def view_path() -> Path:
 
 # --------------------------------------------------------------------------- delays
 def delay_point() -> tuple:
-    """(corner, slew index, load index) of the stated delay point."""
+    """(corner, slew index, load index) of the stated delay position."""
     d = _v()["delay"]
-    ch = S.spec()["characterisation"]
     try:
-        return d["corner"], ch["index_slew"].index(d["slew"]), ch["index_load"].index(d["load"])
-    except ValueError:
-        raise VerilogError(f"views.verilog.delay {d} must be a point of the Liberty index") from None
+        return (d["corner"], *Lb.index_position(d, "views.verilog.delay"))
+    except Lb.LibertyError as err:
+        raise VerilogError(str(err)) from None
+
+
+def delay_conditions(liberty_text: str, cells) -> dict:
+    """cell -> (input slew ns, load pF) at the delay position, as the Liberty file indexes it."""
+    _, i, j = delay_point()
+    tables = Lb.tables(liberty_text)
+    out = {}
+    for cell in cells:
+        t = tables[(cell.name, Lb.arc(cell).pin_out, "cell_rise")]
+        out[cell.name] = (t.index_1[i], t.index_2[j])
+    return out
 
 
 def liberty_delays(liberty_text: str, cells) -> dict:
@@ -113,15 +123,17 @@ def module(cell, rise: float, fall: float) -> str:
 
 def render(cells, liberty_text: str) -> str:
     corner, i, j = delay_point()
-    ch = S.spec()["characterisation"]
     delays = liberty_delays(liberty_text, cells)
+    at = delay_conditions(liberty_text, cells)
     head = [f"// {S.spec()['library']['name']}: behavioural models. Specify delays (rise, fall) are",
-            f"// the Liberty cell_rise / cell_fall at corner {corner}, input slew "
-            f"{ch['index_slew'][i]} ns, load {ch['index_load'][j]} pF.",
+            f"// the Liberty cell_rise / cell_fall at corner {corner}, index position [{i}][{j}] of each",
+            "// cell's tables (its load scales with the drive).",
             f"`timescale {_v()['timescale']}", ""]
     body = []
     for cell in cells:
-        body += ["`celldefine", module(cell, *delays[cell.name]), "`endcelldefine", ""]
+        slew, load = at[cell.name]
+        body += [f"// {cell.name}: input slew {Lb.fmt(slew)} ns, load {Lb.fmt(load)} pF",
+                 "`celldefine", module(cell, *delays[cell.name]), "`endcelldefine", ""]
     return "\n".join(head + body)
 
 
@@ -217,7 +229,7 @@ def spice(cell, corner: str, dut: "Lb.Dut", vecs: list[dict], folder: Path) -> l
     period = _v()["vector_period"]
     _, i, j = delay_point()
     ch = S.spec()["characterisation"]
-    ramp = Lb.full_ramp(ch["index_slew"][i])
+    ramp = Lb.full_ramp(Lb.index_slew()[i])
     vdd = sim.supply(corner)
     n = sim.num
     sup = S.spec()["library"]["supplies"]
@@ -230,7 +242,7 @@ def spice(cell, corner: str, dut: "Lb.Dut", vecs: list[dict], folder: Path) -> l
              f"vdd vdd 0 {n(vdd)}",
              f"x1 {' '.join(nets[p.upper()] for p in dut.ports)} {dut.subckt}"]
     for p in cell.outputs:
-        lines.append(f"cl_{p} out_{p} 0 {n(ch['index_load'][j])}p")
+        lines.append(f"cl_{p} out_{p} 0 {n(Lb.index_load(cell)[j])}p")
     for p in cell.inputs:
         pts, level = [f"0 {n(vecs[0][p] * vdd)}"], vecs[0][p]
         for k, v in enumerate(vecs[1:], start=1):

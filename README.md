@@ -1,10 +1,13 @@
 # EtchSizer
 
-A Python tool that sizes SKY130 latches and clock gates from their extracted layout, and the
-cell library it produces (`es_sc_hd`, abutting `sky130_fd_sc_hd` rows). This first spine carries
-the FO4 reference inverter (`es_sc_hd__inv_1`, `es_sc_hd__inv_4`) from width parameters through
-every sign-off step: Hdl21 netlist → stick diagram → GDS → Magic/KLayout DRC → netgen LVS → RC
-extraction → ngspice → LEF/Liberty/Verilog → an OpenROAD block → block DRC/LVS.
+EtchSizer is meant to size SKY130 latches and clock gates from their extracted layout and to
+produce a cell library (`es_sc_hd`) whose cells abut `sky130_fd_sc_hd` rows. It does not size
+latches yet. What it holds today is the spine: the FO4 reference inverter
+(`es_sc_hd__inv_1`, `es_sc_hd__inv_4`) taken from width parameters through every sign-off step,
+each of which can fail: Hdl21 netlist → stick diagram → GDS → Magic/KLayout DRC → netgen LVS →
+RC extraction → ngspice → LEF, Liberty (tt, ss, ff, cold ss), SPICE and Verilog → an OpenROAD
+block → block DRC, LVS and four-corner STA. The latch, clock-gate and logical-effort work is
+in the issues; what is not met yet is listed in `GAPS.md`.
 
 ## Two commands on a fresh machine
 
@@ -24,22 +27,38 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | path | what |
 |---|---|
 | `spec.yaml` | every process, template, device, corner, SDC, limit and RC number |
-| `etchsizer/spec.py`, `cell.py` | the spec reader and kit lookup; the cell record (topology, widths, stick) |
+| `etchsizer/__main__.py` | the command line, `python -m etchsizer STEP` (one step of the pipeline each) |
+| `etchsizer/spec.py`, `cell.py` | the spec reader, kit, tool and build-folder lookups; the cell record (topology, widths, stick) |
 | `etchsizer/cells/` | the library's cells as data (`inv.py`) |
 | `etchsizer/schematic/` | `netlist.py` Hdl21 schematic from the widths (the LVS reference); `spicefile.py` `.subckt` reader |
-| `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template; `geometry.py` its text digest |
+| `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template; `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare |
 | `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context; `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against the kit; `damage.py` damaged copies the checks must catch |
 | `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench |
-| `etchsizer/views/` | `lef.py`, `liberty.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
+| `etchsizer/views/` | `lef.py`, `liberty.py`, `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
 | `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA; `readback.py` what the flow used vs the spec |
-| `etchsizer/report.py` | `reports/spine.md` |
+| `etchsizer/report.py` | `reports/spine.md` (run times go to `build/report/timings.md`) |
 | `block/` | the demonstration block's Verilog and its config/SDC templates |
-| `views/` | committed LEF, Liberty (tt, ss) and Verilog |
-| `tests/cases/`, `tests/fixtures/` | test inputs written here / taken from elsewhere |
+| `views/` | committed LEF, Liberty (one file per corner), SPICE (the schematics) and Verilog |
+| `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
 | `GAPS.md` | the one list of figures not yet met |
 
-Single steps: `make cells`, `make signoff`, `make lib`, `make block`, `make report`. After a
-deliberate layout change, `python -m etchsizer.layout.geometry` rewrites the geometry references and
-`make lib` the committed views; the tests fail until both are regenerated.
+## Steps
 
-Outputs go under `build/`; GDS, extraction, waveforms and routed results are never committed.
+`make` runs these in order; each is also a command of its own (`python -m etchsizer` lists them):
+
+| make | command | what |
+|---|---|---|
+| `make cells` | `python -m etchsizer cells`, `kitxor` | every cell's GDS with its schematic beside it (`build/cells/<cell>/`), the library GDS; XOR against every kit cell |
+| `make signoff` | `drc`, `lvs`, `extract` | Magic + KLayout DRC in context, netgen LVS, RC extraction and a DC check |
+| `make lib` | `lef`, `liberty`, `spice`, `verilog`, `sta` | the committed views, regenerated; OpenSTA reads every Liberty file |
+| `make block` | `block` | the ORFS sky130hd block using every cell, its DRC, LVS and STA at every corner |
+| `make report` | `report` | `reports/spine.md`; run times to `build/report/timings.md` |
+
+Every output goes under `BUILD` (`make BUILD=/some/where`; the commands read it as `$ES_BUILD`,
+default `build/`). GDS, extraction, waveforms and routed results are never committed; the committed
+views and report regenerate to the same text, so `make` leaves `git status` clean. After a deliberate
+layout change, `python -m etchsizer geometry` rewrites the geometry references and `make lib` the
+committed views; the tests fail until both are regenerated.
+
+A step that cannot run says why in one line and exits 1: an unknown kit (`ES_KIT`), `$PDK_ROOT`
+unset or empty, a tool missing from `PATH`, `$FLOW_HOME` unset.
