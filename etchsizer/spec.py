@@ -66,6 +66,12 @@ def build_dir() -> Path:
     return Path(value).resolve() if value else REPO / "build"
 
 
+def out_dir(argv: list, default: str) -> Path:
+    """A step's output folder: its first argument, else <build>/<default>; absolute, because the
+    tools run with their working directory in subfolders."""
+    return (Path(argv[0]) if argv else build_dir() / default).resolve()
+
+
 def kit(name: str | None = None) -> dict:
     """Kit entry with every path resolved under $PDK_ROOT/<kit>; unknown kits fail loudly."""
     name = name or kit_name()

@@ -10,7 +10,7 @@ A lone sky130 cell shows tap faults in Magic's full style, hence the contexts. M
 context flattened: its hierarchical check keeps each subcell's own lone-cell errors (tap rules)
 regardless of the taps placed around it, so only the flat check answers "is this placement clean".
 
-    python -m etchsizer.signoff.drc build/signoff     # every cell, every context, both tools; exit 1 on a miss
+    python -m etchsizer drc build/signoff     # every cell, every context, both tools; exit 1 on a miss
 """
 from __future__ import annotations
 
@@ -258,14 +258,9 @@ def signoff(cells, out: Path) -> list[DrcResult]:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    out = (Path(argv[0]) if argv else S.build_dir() / "signoff").resolve()   # tools run with cwd in subfolders
     from .. import cells as C
-    try:
-        results = signoff(C.all_cells(), out)
-    except (DrcError, M.MagicError, S.SpecError) as err:
-        print(f"etchsizer.signoff.drc: {err}", file=sys.stderr)
-        return 1
+    argv = sys.argv[1:] if argv is None else argv
+    results = signoff(C.all_cells(), S.out_dir(argv, "signoff"))
     print(f"{'tool':8s} {'ctx':6s} {'cell':28s} {'errs':>4s}  {'time':>7s}")
     for r in results:
         print(r.line())

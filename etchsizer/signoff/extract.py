@@ -6,7 +6,7 @@ nothing is ever extracted inside $PDK_ROOT and both sides of the same-bench comp
 through the same script. The port order is read back from the netlist's .subckt line (Magic
 orders ports its own way, not as the schematic does).
 
-    python -m etchsizer.signoff.extract build/signoff    # our cells and their kit counterparts + DC check
+    python -m etchsizer extract build/signoff    # our cells and their kit counterparts + DC check
 """
 from __future__ import annotations
 
@@ -207,14 +207,9 @@ def signoff(cells, out: Path) -> tuple:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    out = (Path(argv[0]) if argv else S.build_dir() / "signoff").resolve()   # tools run with cwd in subfolders
     from .. import cells as C
-    try:
-        rows, checks = signoff(C.all_cells(), out)
-    except (ExtractError, M.MagicError, S.SpecError) as err:
-        print(f"etchsizer.signoff.extract: {err}", file=sys.stderr)
-        return 1
+    argv = sys.argv[1:] if argv is None else argv
+    rows, checks = signoff(C.all_cells(), S.out_dir(argv, "signoff"))
     for who, rcx, sec in rows:
         if rcx:
             print(f"{who:5s} {rcx.subckt:28s} {sec:5.2f} s  {rcx.path}  ports {' '.join(rcx.ports)}")

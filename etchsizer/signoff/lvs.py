@@ -10,7 +10,7 @@ layout's ports equal to the cell's ports. Two netgen runs, both must pass:
            tolerance) and the finger count (M, exact) are compared too. Without it one 2.2 um
            device in the schematic would pass against four 0.55 um fingers in the layout.
 
-    python -m etchsizer.signoff.lvs build/signoff      # every cell; exit 1 on a miss
+    python -m etchsizer lvs build/signoff      # every cell; exit 1 on a miss
 """
 from __future__ import annotations
 
@@ -218,14 +218,9 @@ def signoff(cells, out: Path) -> list:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    out = (Path(argv[0]) if argv else S.build_dir() / "signoff").resolve()   # tools run with cwd in subfolders
     from .. import cells as C
-    try:
-        results = signoff(C.all_cells(), out)
-    except (LvsError, M.MagicError, S.SpecError) as err:
-        print(f"etchsizer.signoff.lvs: {err}", file=sys.stderr)
-        return 1
+    argv = sys.argv[1:] if argv is None else argv
+    results = signoff(C.all_cells(), S.out_dir(argv, "signoff"))
     for r in results:
         print(r.line())
     bad = [r for r in results if not r.ok]

@@ -20,7 +20,7 @@ the pin over a whole input transition (read through a 0 V source in series with 
 at the FO4 slope and with the real load switching, so Miller charge is included. The same
 bench runs any netlist file and subckt: the port order is read from its .subckt line.
 
-    python -m etchsizer.sim.fo4      # FO4 figures of our inv_1/inv_4 and the kit's, tt and ss
+    python -m etchsizer fo4           # FO4 figures of our inv_1/inv_4 and the kit's at every corner
 """
 from __future__ import annotations
 

@@ -7,7 +7,7 @@ and `.include` files, keeps the options, the FET subcircuits named in the spec a
 repository, as a library with one section per corner of the spec. tests/test_models.py proves
 that a deck gives the same numbers against it as against the kit's own file.
 
-    python -m etchsizer.sim.models      # build if missing, print the path
+    python -m etchsizer models     # build if missing, print the path
 """
 from __future__ import annotations
 

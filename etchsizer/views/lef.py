@@ -5,7 +5,7 @@ and shape from the layout; this module sets them in a Magic Tcl script, writes o
 cell, and merges them into the library's one LEF file. The checks below read that LEF back:
 SIZE against the boundary layer, every pin rectangle against the layout's pin shapes.
 
-    python -m etchsizer.views.lef            # regenerate views/es_sc_hd.lef
+    python -m etchsizer lef        # regenerate views/es_sc_hd.lef
 """
 from __future__ import annotations
 

@@ -66,6 +66,8 @@ xccell cpin cout vp 0 vp 0 ${cell}
 xcl1 cout cl1 vp 0 g4
 xcl2 cl1 cl2 vp 0 g16
 
+* KLU: the same figures as the default solver, in half the time on the extracted inv_4 (90 copies)
+.option klu
 .tran ${step}n {2*half+edge}
 
 * the cell's input falls first (three inversions of a rising source)
