@@ -9,12 +9,12 @@ committed report back (the tests compare every figure in it with an independent 
 """
 from __future__ import annotations
 
-import sys
 import time
 from pathlib import Path
 
 from . import cells as C
 from . import spec as S
+from .progress import Progress
 from .layout import stick as layout
 from .schematic import netlist
 from .signoff import drc, extract, lvs
@@ -31,16 +31,6 @@ def build_folder() -> Path:
     return S.build_dir() / "report"
 
 
-class Progress:
-    """One line per finished step on stderr, with the time since the report started."""
-
-    def __init__(self):
-        self.t0 = time.monotonic()
-
-    def __call__(self, what: str) -> None:
-        print(f"[{time.monotonic() - self.t0:6.1f} s] {what}", file=sys.stderr, flush=True)
-
-
 def _timed(fn, *args, **kw):
     t0 = time.perf_counter()
     out = fn(*args, **kw)
@@ -52,15 +42,15 @@ def _steps(cell, work: Path, progress) -> tuple[dict, dict]:
     t = {}
     gds, t["draw"] = _timed(layout.write_gds, cell, work / "gds" / f"{cell.name}.gds")
     sch, t["schematic"] = _timed(netlist.write, cell, work / "sch" / f"{cell.name}.spice")
-    results, _ = _timed(drc.check, {cell.name: gds}, work / "drc", contexts=("taps",), jobs=1)
+    results, wall = _timed(drc.check, {cell.name: gds}, work / "drc", contexts=("taps",), jobs=1)
     drc.require_clean(results)
     for r in results:
         t[f"drc {r.tool}"] = r.seconds
-    progress(f"{cell.name}: drawn, DRC clean")
+    progress.done(f"{cell.name} drawn, DRC clean", t["draw"] + wall)
     res, t["lvs"] = _timed(lvs.lvs, cell, gds, work / "lvs")
     lvs.require_match(res)
     rcx, t["rc extraction"] = _timed(extract.extract_gds, gds, cell.name, work / "rcx")
-    progress(f"{cell.name}: LVS match, RC extracted")
+    progress.done(f"{cell.name} LVS match, RC extracted", t["lvs"] + t["rc extraction"])
     return {"schematic": (sch, cell.name), "extracted": (rcx.path, rcx.subckt)}, t
 
 
@@ -81,19 +71,21 @@ def _kit_views(cell, work: Path) -> dict:
 def _fo4_rows(label: str, views: dict, corners, t: dict | None, work: Path, progress) -> list:
     rows = []
     for corner in corners:
+        seconds = 0.0
         for view, (path, sub) in views.items():
             fig = bench.fo4(Path(path), sub, corner, folder=work / "fo4" / label / view / corner)
             if t is not None:
                 t[f"fo4 {view} {corner}"] = fig["seconds"]
             rows.append((label, corner, view, fig))
-        progress(f"{label}: FO4 bench at {corner}")
+            seconds += fig["seconds"]
+        progress.done(f"{label} FO4 bench at {corner}", seconds)
     return rows
 
 
 def build(out: Path | None = None) -> tuple[str, str]:
     """(report text, timings text)."""
     out = Path(out or build_folder())
-    progress = Progress()
+    progress = Progress("report")
     corners = list(S.spec()["corners"])
     site = S.spec()["template"]["site"]["width"]
     fo4, times, sites = [], {}, {}

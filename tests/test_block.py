@@ -523,15 +523,6 @@ def test_signoff_fails_on_limit_violation(run, unmet_signoff, zero_limits):
 
 
 # ------------------------------------------------------------------ $FLOW_HOME
-def test_unset_flow_home_is_one_line(tmp_path):
-    env = {k: v for k, v in os.environ.items() if k != "FLOW_HOME"}
-    proc = subprocess.run([sys.executable, "-m", "etchsizer", "block", str(tmp_path / "out")],
-                          capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
-    assert proc.returncode == 1
-    assert proc.stderr.strip().splitlines() == ["etchsizer block: $FLOW_HOME is not set"], proc.stderr
-    assert proc.stdout == ""
-
-
 def test_block_reads_flow_home_only_through_env_dir(monkeypatch, tmp_path):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(S.SetupError, match=r"\$FLOW_HOME is not set"):

@@ -76,27 +76,23 @@ def test_unknown_kit_says_nokit(monkeypatch):
         S.kit()
 
 
-def test_width_below_minimum_names_device():
+@pytest.mark.parametrize("device,width,message", [
+    (0, 0.355, r"device MN \(nfet\).*below the minimum 0.36"),
+    (1, 0.415, r"device MP \(pfet\).*below the minimum 0.42"),
+    (0, 0.552, r"device MN \(nfet\).*off the 0.005 um grid"),
+])
+def test_bad_width_names_device(device, width, message):
     base = C.get("inv_1")
-    small = dataclasses.replace(base, devices=(dataclasses.replace(base.devices[0], w=0.355), base.devices[1]))
-    with pytest.raises(S.SpecError, match=r"device MN \(nfet\).*below the minimum 0.36"):
-        small.validate()
+    devices = list(base.devices)
+    devices[device] = dataclasses.replace(devices[device], w=width)
+    with pytest.raises(S.SpecError, match=message):
+        dataclasses.replace(base, devices=tuple(devices)).validate()
+
+
+def test_minimum_width_passes():
+    base = C.get("inv_1")
     ok = dataclasses.replace(base, devices=(dataclasses.replace(base.devices[0], w=0.36), base.devices[1]))
     ok.validate()
-
-
-def test_pfet_minimum_names_device():
-    base = C.get("inv_1")
-    small = dataclasses.replace(base, devices=(base.devices[0], dataclasses.replace(base.devices[1], w=0.415)))
-    with pytest.raises(S.SpecError, match=r"device MP \(pfet\).*below the minimum 0.42"):
-        small.validate()
-
-
-def test_width_off_grid_names_device():
-    base = C.get("inv_1")
-    odd = dataclasses.replace(base, devices=(dataclasses.replace(base.devices[0], w=0.552), base.devices[1]))
-    with pytest.raises(S.SpecError, match=r"device MN \(nfet\).*off the 0.005 um grid"):
-        odd.validate()
 
 
 def test_finger_too_wide_for_row():

@@ -143,32 +143,24 @@ def _problems_say_property(r):
     return any("Property errors" in p for p in r.problems)
 
 
-@pytest.mark.parametrize("side,inside", EDGES, ids=EDGE_IDS)
-@pytest.mark.parametrize("kind", ["n", "p"])
-@pytest.mark.parametrize("func", CELLS)
-def test_width_tolerance_edges(real, func, kind, side, inside):
-    """Schematic finger width 0.1 % of the tolerance inside (matches) or past (property error) netgen's limit."""
-    cell = C.get(func)
-    tol, dev = _tol(cell, kind, "w")
-    w = _edge_value(dev.w, tol, side, inside)
-    text = _set_param(netlist.spice(cell), dev.name, "w", w)
-    r = _run_variant(real, func, f"w_{kind}_{side}_{inside}", text)
-    assert r.ok == inside, (w, r.problems)
-    assert _problems_say_property(r) != inside, r.problems
-    assert all(v.ok == inside for v in r.verdicts), r.problems      # both setups, kit and finger-exact
+def _drawn(dev, prop):
+    """The value a device is drawn with: its finger width, or the spec's gate length."""
+    return dev.w if prop == "w" else S.spec()["devices"]["length"]
 
 
 @pytest.mark.parametrize("side,inside", EDGES, ids=EDGE_IDS)
 @pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("prop", ["w", "l"])
 @pytest.mark.parametrize("func", CELLS)
-def test_length_tolerance_edges(real, func, kind, side, inside):
-    """Schematic gate length of one device kind 0.1 % of the tolerance inside or past netgen's limit."""
+def test_property_tolerance_edges(real, func, prop, kind, side, inside):
+    """Schematic finger width or gate length of one device kind 0.1 % of the tolerance inside
+    (matches) or past (property error) netgen's limit, in both setups (kit and finger-exact)."""
     cell = C.get(func)
-    tol, dev = _tol(cell, kind, "l")
-    length = _edge_value(S.spec()["devices"]["length"], tol, side, inside)
-    text = _set_param(netlist.spice(cell), dev.name, "l", length)
-    r = _run_variant(real, func, f"l_{kind}_{side}_{inside}", text)
-    assert r.ok == inside, (length, r.problems)
+    tol, dev = _tol(cell, kind, prop)
+    value = _edge_value(_drawn(dev, prop), tol, side, inside)
+    text = _set_param(netlist.spice(cell), dev.name, prop, value)
+    r = _run_variant(real, func, f"{prop}_{kind}_{side}_{inside}", text)
+    assert r.ok == inside, (value, r.problems)
     assert _problems_say_property(r) != inside, r.problems
     assert all(v.ok == inside for v in r.verdicts), r.problems
 

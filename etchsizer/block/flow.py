@@ -19,8 +19,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spec as S
+from ..progress import Progress
 from .config import BUILD, VIEWS, Views, block_spec, default_views, flow_corner, rc_rules, write_inputs
-from .errors import BlockError, Progress
+from .errors import BlockError
 
 
 # --------------------------------------------------------------------------- the flow
@@ -42,14 +43,6 @@ class FlowRun:
     @property
     def logs(self) -> Path:
         return self._dir("logs")
-
-    @property
-    def reports(self) -> Path:
-        return self._dir("reports")
-
-    @property
-    def objects(self) -> Path:
-        return self._dir("objects")
 
     def result(self, name: str) -> Path:
         return self.results / name
@@ -82,7 +75,7 @@ ORFS_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 def run_flow(views: Views, out: Path = BUILD, progress: Progress | None = None) -> FlowRun:
     """A fresh ORFS run in OUT/flow, one make target per stage; raises with the log tail if make fails."""
     views.check()
-    progress = progress or Progress()
+    progress = progress or Progress("block")
     out = Path(out).resolve()          # make runs inside the run folder
     config, _ = write_inputs(views, out)
     run = flow_run(out)
@@ -131,7 +124,7 @@ def main(argv: list[str]) -> int:
     args = ap.parse_args(argv)
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    progress = Progress()
+    progress = Progress("block")
     # a failing tool, a missing $FLOW_HOME or view raises; the command line prints it as one line
     views = progress.step("library GDS", default_views, out, Path(args.views))
     run = run_flow(views, out, progress)

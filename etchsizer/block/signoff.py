@@ -29,7 +29,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec as S
-from .errors import MARK, BlockError, Progress
+from ..progress import Progress
+from .errors import MARK, BlockError
 from .netlist import our_cells_used, powered_verilog, read_verilog, same_as_final, schematic_spice
 from .readback import flow_drift, sdc_drift, sta_drift
 
@@ -273,7 +274,7 @@ def signoff(run, views, out: Path, sdc: Path | None = None, progress: Progress |
     """Every sign-off step of the routed block; `sdc` replaces the final SDC in the STA only (a
     test's copy: the read-back of what the STA held then reports it as drift)."""
     out = Path(out)
-    progress = progress or Progress()
+    progress = progress or Progress("block")
     gds, top = run.result("6_final.gds"), run.design
     used = our_cells_used(run.result("6_final.v"))
     ours = list(used)

@@ -24,7 +24,6 @@ bench runs any netlist file and subckt: the port order is read from its .subckt 
 """
 from __future__ import annotations
 
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

@@ -15,7 +15,6 @@ import functools
 import hashlib
 import os
 import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -273,9 +272,5 @@ def library(corner_name: str, kit: str | None = None) -> tuple[Path, str]:
 
 
 def main(argv=None) -> int:
-    try:
-        print(build())
-    except (S.SpecError, ModelTrimError) as err:
-        print(f"etchsizer.sim.models: {err}", file=sys.stderr)
-        return 1
+    print(build())
     return 0

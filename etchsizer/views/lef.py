@@ -339,13 +339,8 @@ def _um(ly, region) -> str:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        path = write(Path(argv[0]) if argv else None)
-        gds = BUILD / f"{S.spec()['library']['name']}.gds"
-        problems = check(path.read_text(), gds)
-    except (LefError, M.MagicError, S.SpecError) as err:
-        print(f"etchsizer.views.lef: {err}", file=sys.stderr)
-        return 1
+    path = write(Path(argv[0]) if argv else None)
+    problems = check(path.read_text(), BUILD / f"{S.spec()['library']['name']}.gds")
     for p in problems:
         print(f"etchsizer.views.lef: {p}", file=sys.stderr)
     print(path)

@@ -32,7 +32,6 @@ from __future__ import annotations
 
 import math
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -42,6 +41,7 @@ from .. import cells as C
 from ..layout import stick as L
 from ..sim import ngspice as sim
 from .. import spec as S
+from ..progress import Progress
 
 BUILD = S.build_dir() / "views" / "liberty"
 MAX_PARALLEL = 2                     # ngspice sessions at once: the machine is shared
@@ -319,34 +319,17 @@ def characterise_all(cells=None, corners=None, source: str = "extracted",
     cells = list(cells or C.all_cells())
     corners = list(corners or S.spec()["corners"])
     folder = Path(folder)
-    start = time.perf_counter()
+    progress = Progress("liberty")
     duts = {c.name: dut(c, folder / "netlists" / c.name, source) for c in cells}
     jobs = [(c, k) for k in corners for c in cells]
-    progress = _Progress(len(jobs), start)
-    run = lambda job: progress.done(characterise(job[0], job[1], duts[job[0].name],
-                                                 folder / job[1] / job[0].name))
+    run = lambda job: progress.step(f"{job[0].name} at {job[1]}", characterise, job[0], job[1],
+                                    duts[job[0].name], folder / job[1] / job[0].name)
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
         done = list(pool.map(run, jobs))
     out = {k: [] for k in corners}
     for (c, k), f in zip(jobs, done):
         out[k].append(f)
     return out
-
-
-class _Progress:
-    """One line on stderr per cell and corner as it finishes, with the elapsed time."""
-
-    def __init__(self, total: int, start: float):
-        self.total, self.start, self.count = total, start, 0
-        self.lock = threading.Lock()
-
-    def done(self, f: CellFigures) -> CellFigures:
-        with self.lock:
-            self.count += 1
-            print(f"liberty: {f.cell} at {f.corner} done ({self.count}/{self.total}), "
-                  f"ngspice {f.seconds:.1f} s, {time.perf_counter() - self.start:.1f} s elapsed",
-                  file=sys.stderr, flush=True)
-        return f
 
 
 # --------------------------------------------------------------------------- writing
@@ -536,16 +519,13 @@ def read(text: str) -> dict:
         for lk in cell.get_groups("leakage_power"):
             out[(name, "leakage_power", _name(lk["when"]))] = float(lk["value"])
         for pin in cell.get_groups("pin"):
-            pname = _name(pin.args[0])
             for key in PIN_CAPS:
                 if pin[key] is not None:
-                    out[(name, pname, key)] = float(pin[key])
-            for group in (*pin.get_groups("timing"), *pin.get_groups("internal_power")):
-                for table in group.groups:
-                    values = table.get_array("values")
-                    for i, row in enumerate(values):
-                        for j, v in enumerate(row):
-                            out[(name, pname, table.group_name, i, j)] = float(v)
+                    out[(name, _name(pin.args[0]), key)] = float(pin[key])
+    for key, table in _tables(lib).items():
+        for i, row in enumerate(table.values):
+            for j, v in enumerate(row):
+                out[(*key, i, j)] = v
     if not out:
         raise LibertyError("Liberty text holds no cell figures")
     return out
@@ -561,7 +541,10 @@ class Table:
 def tables(text: str) -> dict:
     """(cell, pin, table name) -> Table, over the index the file states for it: the table's
     own index_1 / index_2, else its template's (as a timer reads them)."""
-    lib = _parse(text)
+    return _tables(_parse(text))
+
+
+def _tables(lib) -> dict:
     templates_ = {_name(t.args[0]): t for kind in ("lu_table_template", "power_lut_template")
                   for t in lib.get_groups(kind)}
     out = {}
@@ -735,15 +718,11 @@ def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     source = "schematic" if "--schematic" in argv else "extracted"
     start = time.perf_counter()
-    try:
-        figs = characterise_all(source=source)
-        paths = write_all(figs)
-        for p in paths:
-            read(p.read_text())
-            tables(p.read_text())
-    except (LibertyError, sim.SimError, S.SpecError) as err:
-        print(f"etchsizer.views.liberty: {err}", file=sys.stderr)
-        return 1
+    figs = characterise_all(source=source)
+    paths = write_all(figs)
+    for p in paths:                      # every file written must read back
+        read(p.read_text())
+        tables(p.read_text())
     for corner, fl in figs.items():
         for f in fl:
             print(f"{f.cell:18} {corner:7} {f.source:9} C={f.capacitance * 1e3:.3f} fF "

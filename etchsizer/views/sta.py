@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from .. import cells as C
@@ -130,11 +129,7 @@ def main(argv=None) -> int:
     status = 0
     for corner in S.spec()["corners"]:
         lib = Lb.view_path(corner)
-        try:
-            got = run(lib)
-        except StaError as err:
-            print(f"etchsizer.views.sta: {err}", file=sys.stderr)
-            return 1
+        got = run(lib)
         want = expected(lib.read_text())
         for edge in ("rise", "fall"):
             ok = abs(got[edge] - want[edge]) <= tolerance()

@@ -271,10 +271,5 @@ def agree(cell, corner: str, dut: "Lb.Dut", model: Path, folder: Path) -> list[s
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        path = write(Path(argv[0]) if argv else None)
-    except (VerilogError, Lb.LibertyError, OSError) as err:
-        print(f"etchsizer.views.verilog: {err}", file=sys.stderr)
-        return 1
-    print(path)
+    print(write(Path(argv[0]) if argv else None))
     return 0
