@@ -1,4 +1,4 @@
-# EtchSizer: `make` sets up and runs the main job (cells -> sign-off -> views -> block -> report);
+# EtchSizer: `make` sets up and runs the main job (logical effort -> cells -> sign-off -> views -> block -> report);
 # `make test` runs the tests. Every output goes under BUILD (never committed); the committed
 # views (views/) and report (reports/spine.md) regenerate to the same text.
 PY      := .venv/bin/python
@@ -7,13 +7,16 @@ ES      := $(PY) -m etchsizer
 export ES_BUILD := $(abspath $(BUILD))
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup cells signoff lib block report test clean
-all: setup cells signoff lib block report
+.PHONY: all setup le cells signoff lib block report test clean
+all: setup le cells signoff lib block report
 
 setup: .venv/.done
 .venv/.done: requirements.txt scripts/setup.sh pyproject.toml
 	bash scripts/setup.sh
 	touch $@
+
+le: setup               ## g and p of every stage from the chain bench, the seeded inverter: data/le_fit.yaml, reports/le.md
+	$(ES) le $(BUILD)/le
 
 cells: setup            ## every cell's GDS and schematic, the library GDS; XOR against the kit
 	$(ES) cells $(BUILD)/cells

@@ -24,6 +24,8 @@ class Step:
 
 
 STEPS = {
+    "le": Step("le.characterise", "fit g and p of every stage on the chain bench, seed the inverter: "
+               "data/le_fit.yaml, reports/le.md", ("magic", "ngspice")),
     "cells": Step("layout.library", "draw every cell: GDS and schematic per cell, the library GDS", kit=False),
     "geometry": Step("layout.geometry", "rewrite the committed geometry references", kit=False),
     "kitxor": Step("signoff.kitxor", "XOR every cell against every kit cell"),

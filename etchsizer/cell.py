@@ -87,8 +87,30 @@ def check_width(cell: str, dev: Device) -> None:
     if not S.on_grid(dev.w, devs["width_grid"]):
         raise S.SpecError(f"{cell}: device {dev.name} ({kind}) width {dev.w} um is off the "
                           f"{devs['width_grid']} um grid")
+    if _in_model_gap(dev.kind, dev.w):
+        nfet = devs["nfet"]
+        raise S.SpecError(f"{cell}: device {dev.name} (nfet) width {dev.w} um has no model: Magic extracts it as "
+                          f"{nfet['model']}, whose bins start at {nfet['model_w_min']} um")
     if dev.nf < 1 or int(dev.nf) != dev.nf:
         raise S.SpecError(f"{cell}: device {dev.name} has nf={dev.nf}; fingers must be a whole number >= 1")
+
+
+def _in_model_gap(kind: str, w: float) -> bool:
+    nfet = S.spec()["devices"]["nfet"]
+    return kind == "n" and nfet["special_below"] - 1e-9 <= w < nfet["model_w_min"] - 1e-9
+
+
+def legal_width(kind: str, w: float) -> tuple[float, str | None]:
+    """(width, why it was changed or None): w raised to the device minimum, or past the nfet
+    model gap to the smallest width a model covers."""
+    devs = S.spec()["devices"]
+    w_min = devs["nfet" if kind == "n" else "pfet"]["w_min"]
+    if w < w_min - 1e-9:
+        return w_min, f"{w:.3f} um raised to the {kind} minimum {w_min} um"
+    if _in_model_gap(kind, w):
+        w_model = devs["nfet"]["model_w_min"]
+        return w_model, f"{w:.3f} um raised to {w_model} um: no nfet model covers it"
+    return w, None
 
 
 def model_name(kind: str, w: float, pfet_option: str = "pfet") -> str:

@@ -8,6 +8,7 @@ from etchsizer.layout import geometry
 from etchsizer.layout import stick as L
 from etchsizer import spec as S
 from etchsizer.cell import Device
+from variants import inv_at
 
 
 @pytest.fixture(params=sorted(C.CATALOGUE))
@@ -118,8 +119,7 @@ def test_stick_must_realise_topology():
 # ------------------------------------------------------------------ widths validated where a cell is drawn
 def test_draw_refuses_off_grid_width(tmp_path):
     """inv(wn=0.552) must not be drawn at 0.55 while its schematic says 0.552."""
-    from etchsizer.cells.inv import inv
-    cell = inv(drive=1, wn=0.552)
+    cell = inv_at(wn=0.552)
     with pytest.raises(S.SpecError, match=r"es_sc_hd__inv_1: device MN \(nfet\) width 0.552 um is off the 0.005 um grid"):
         L.draw(cell)
     with pytest.raises(S.SpecError, match=r"device MN"):
@@ -128,14 +128,12 @@ def test_draw_refuses_off_grid_width(tmp_path):
 
 
 def test_draw_refuses_width_below_minimum():
-    from etchsizer.cells.inv import inv
     with pytest.raises(S.SpecError, match=r"es_sc_hd__inv_1: device MP \(pfet\).*below the minimum"):
-        L.draw(inv(drive=1, wp=round(S.spec()["devices"]["pfet"]["w_min"] - S.spec()["devices"]["width_grid"], 6)))
+        L.draw(inv_at(wp=round(S.spec()["devices"]["pfet"]["w_min"] - S.spec()["devices"]["width_grid"], 6)))
 
 
 def test_draw_keeps_on_grid_width():
     """0.555 is on the grid: drawn, with the n diffusion exactly that tall."""
-    from etchsizer.cells.inv import inv
-    d = L.draw(inv(drive=1, wn=0.555))
+    d = L.draw(inv_at(wn=0.555))
     n_diff = [r for r in d.on("diff") if r.y1 <= S.spec()["stick"]["ndiff_top"]]
     assert [round(r.y1 - r.y0, 6) for r in n_diff] == [0.555]

@@ -433,10 +433,11 @@ def wrong_values(f: dict, cell, entry: str, point) -> dict:
     return wrong
 
 
-# Leakage below the tolerance floor (indep_match.leakage.abs), where a factor of 2 moves the
-# figure by less than the solvers' disagreement: inv_1's input-low leakage at ss_cold, 1.3e-7 nW
-# (a current of 0.08 fA).
-BELOW_FLOOR = {("ss_cold", "inv_1", "leakage_power(!A)")}
+def below_floor(entry: str, ref: float) -> bool:
+    """A figure whose double still lies within the tolerance's absolute floor (indep_match.leakage.abs:
+    what the solvers cannot resolve, e.g. the input-low leakage at ss_cold, a few fA): a factor of 2
+    cannot be told from solver noise there, so only the closeness is checked."""
+    return entry in LEAKS and abs(ref) <= S.spec()["characterisation"]["indep_match"]["leakage"]["abs"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -452,7 +453,7 @@ def test_entry_against_independent_deck(figs, independent, corner, func, entry):
         ref = liberty_value(figs[corner], cell, entry, point)
         assert close(entry, got[(entry, point)], ref), (point, got[(entry, point)], ref)
         for what, value in wrong_values(figs[corner], cell, entry, point).items():
-            if what.startswith("x") and (corner, func, entry) in BELOW_FLOOR:
+            if what.startswith("x") and below_floor(entry, ref):
                 continue
             assert not close(entry, got[(entry, point)], value), f"{what} ({value}) passes at {point}"
 
@@ -461,8 +462,11 @@ PAIRS = [("ss", "tt"), ("ff", "tt"), ("ss_cold", "ss")]
 # At 1.6 V the internal energies of the heaviest loads barely move from 100 C to -40 C (they are
 # mostly C V^2): ss_cold's figure lies within indep_match.energy of ss's there (0.02-0.9 %).
 HEAVIEST, MIDDLE = (check_points()[1], check_points()[3]), check_points()[4]
+# At the slowest input slew and the lightest load, inv_4's output rise follows the 1.5 ns input ramp
+# (its own drive is four fingers): ff's rise_transition lies 0.17 % from tt's there.
+SLOWEST_LIGHTEST = check_points()[2]
 CLOSE_PAIRS = {("ss_cold", "ss", f, e, p) for f in FUNCS for e in Lb.POWER_TABLES for p in HEAVIEST} | \
-    {("ss_cold", "ss", "inv_1", "fall_power", MIDDLE)}
+    {("ss_cold", "ss", "inv_1", "fall_power", MIDDLE), ("ff", "tt", "inv_4", "rise_transition", SLOWEST_LIGHTEST)}
 
 
 @pytest.mark.parametrize("pair", PAIRS, ids=[f"{a}_in_{b}" for a, b in PAIRS])

@@ -11,7 +11,7 @@ from etchsizer.signoff import lvs
 from etchsizer.schematic import netlist
 from etchsizer import spec as S
 from etchsizer.cell import model_name
-from etchsizer.cells.inv import inv
+from variants import inv_at
 
 CELLS = list(C.CATALOGUE)
 
@@ -64,15 +64,15 @@ def _model_of(kind, r):
 def _narrow_widths():
     devs = S.spec()["devices"]
     limit, grid = devs["nfet"]["special_below"], devs["width_grid"]
-    return {"min": devs["nfet"]["w_min"], "just_below": round(limit - grid, 6), "at": limit}
+    return {"min": devs["nfet"]["w_min"], "just_below": round(limit - grid, 6), "model_min": devs["nfet"]["model_w_min"]}
 
 
-@pytest.mark.parametrize("which", ["min", "just_below", "at"])
+@pytest.mark.parametrize("which", ["min", "just_below", "model_min"])
 def test_special_nfet_threshold(lvs_dir, which):
     """Magic names nfets under areaid.sc below a width special_nfet_01v8: model_name must agree on
     both sides of the threshold, or the schematic and the extraction disagree."""
     w = _narrow_widths()[which]
-    cell = inv(drive=1, wn=w).validate()
+    cell = inv_at(wn=w).validate()
     gds = layout.write_gds(cell, lvs_dir / f"narrow_{which}" / f"{cell.name}.gds")
     r = lvs.lvs(cell, gds, lvs_dir / f"narrow_{which}")
     assert _model_of("n", r) == [model_name("n", w)], f"w={w}: Magic extracts {_model_of('n', r)}"
@@ -81,7 +81,7 @@ def test_special_nfet_threshold(lvs_dir, which):
 
 def test_special_nfet_named_plainly_fails(lvs_dir):
     nfet = S.spec()["devices"]["nfet"]
-    cell = inv(drive=1, wn=_narrow_widths()["min"]).validate()
+    cell = inv_at(wn=_narrow_widths()["min"]).validate()
     work = lvs_dir / "narrow_wrong"
     gds = layout.write_gds(cell, work / f"{cell.name}.gds")
     wrong = work / "wrong.spice"
@@ -176,12 +176,13 @@ def test_finger_count_off_by_one_fails(real, func, delta):
 
 
 def test_fingers_merged_into_one_wide_device_fails(real):
-    """inv_4's four 0.55 um fingers against one 2.2 um device: equal total width, so the kit setup
-    alone matches; the finger-exact run must not."""
+    """inv_4's four p fingers against one device of their total width: equal total width, so the kit
+    setup alone matches; the finger-exact run must not. (The pfet: its model is the same at every
+    width, while a narrow nfet finger is the special model and a merged one is not.)"""
     func = "inv_4"
     cell = C.get(func)
-    dev = next(d for d in cell.devices if d.kind == "n")
-    merged = _variant(cell, "n", w=dev.total_w, nf=1)
+    dev = next(d for d in cell.devices if d.kind == "p")
+    merged = _variant(cell, "p", w=dev.total_w, nf=1)
     r = _run_variant(real, func, "merged", netlist.spice(merged))
     kit, fingers = r.verdicts
     assert kit.ok and not fingers.ok and not r.ok, r.problems
@@ -255,7 +256,7 @@ REFUSED = r"es_sc_hd__inv_1: device MN \(nfet\) width 0.552 um is off the 0.005 
 
 @pytest.mark.parametrize("step", ["module", "spice", "write"])
 def test_netlist_refuses_off_grid_width(step, tmp_path):
-    cell = inv(drive=1, wn=OFF_GRID_WN)
+    cell = inv_at(wn=OFF_GRID_WN)
     out = tmp_path / "off_grid.spice"
     run = {"module": lambda: netlist.module(cell), "spice": lambda: netlist.spice(cell),
            "write": lambda: netlist.write(cell, out)}[step]
@@ -266,7 +267,7 @@ def test_netlist_refuses_off_grid_width(step, tmp_path):
 
 def test_netlist_refuses_width_below_minimum():
     nfet = S.spec()["devices"]["nfet"]
-    cell = inv(drive=1, wn=round(nfet["w_min"] - S.spec()["devices"]["width_grid"], 6))
+    cell = inv_at(wn=round(nfet["w_min"] - S.spec()["devices"]["width_grid"], 6))
     with pytest.raises(S.SpecError, match=r"device MN \(nfet\).*below the minimum"):
         netlist.spice(cell)
 
@@ -277,14 +278,14 @@ def test_lvs_refuses_off_grid_width(real, lvs_dir):
     r0 = real["inv_1"]
     work = lvs_dir / "off_grid"
     with pytest.raises(S.SpecError, match=REFUSED):
-        lvs.lvs(inv(drive=1, wn=OFF_GRID_WN), r0.layout_spice.parent / "es_sc_hd__inv_1.gds", work,
+        lvs.lvs(inv_at(wn=OFF_GRID_WN), r0.layout_spice.parent / "es_sc_hd__inv_1.gds", work,
                 schematic=r0.schematic, layout=r0.layout_spice)
     assert not work.exists()                               # refused before any folder or tool
 
 
 def test_on_grid_width_matches(lvs_dir):
     """A width off the unit sizes but on the 5 nm grid is drawn as asked and matches."""
-    cell = inv(drive=1, wn=ON_GRID_WN)
+    cell = inv_at(wn=ON_GRID_WN)
     work = lvs_dir / "on_grid"
     r = lvs.lvs(cell, layout.write_gds(cell, work / f"{cell.name}.gds"), work)
     assert r.ok, r.line()

@@ -77,10 +77,14 @@ def test_trimmed_library_gives_identical_numbers(runs, corner):
 
 def test_a_damaged_library_is_noticed(runs, tmp_path):
     """The identity check can fail: shift one kept parameter by 10 mV and the numbers move;
-    drop it and ngspice stops."""
+    drop it and ngspice stops. The parameter is the threshold of the model the cell's pfet uses
+    (its nfet may be the narrow special model, which has no such switch)."""
+    from etchsizer import cells as C
+    from etchsizer.cell import model_name
     path, section = models.library("tt")
     text = path.read_text()
-    key = ".param sw_vth0_sky130_fd_pr__nfet_01v8 = "
+    mp = C.get("inv_1").device("MP")
+    key = f".param sw_vth0_{model_name(mp.kind, mp.w)} = "
     assert key in text
     shifted = tmp_path / "shifted.lib.spice"
     assert text[text.index(key) + len(key)] == "{"

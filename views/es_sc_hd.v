@@ -17,7 +17,7 @@ module es_sc_hd__inv_1 (Y, A
 `endif
     assign Y = ~A;
     specify
-        (A => Y) = (0.081, 0.052);
+        (A => Y) = (0.079, 0.056);
     endspecify
 endmodule
 `endcelldefine
@@ -36,7 +36,7 @@ module es_sc_hd__inv_4 (Y, A
 `endif
     assign Y = ~A;
     specify
-        (A => Y) = (0.081, 0.053);
+        (A => Y) = (0.079, 0.057);
     endspecify
 endmodule
 `endcelldefine

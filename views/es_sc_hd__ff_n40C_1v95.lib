@@ -57,13 +57,13 @@ library ("es_sc_hd__ff_n40C_1v95") {
     cell ("es_sc_hd__inv_1") {
         area : 3.7536;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.004723189;
+        cell_leakage_power : 0.004739745;
         leakage_power () {
-            value : 0.009443838;
+            value : 0.009443803;
             when : "A";
         }
         leakage_power () {
-            value : 2.540415e-06;
+            value : 3.568592e-05;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -88,9 +88,9 @@ library ("es_sc_hd__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002469059;
-            rise_capacitance : 0.002469041;
-            fall_capacitance : 0.002469077;
+            capacitance : 0.002245951;
+            rise_capacitance : 0.002245949;
+            fall_capacitance : 0.002245954;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,38 +108,38 @@ library ("es_sc_hd__ff_n40C_1v95") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02282551, 0.03431605, 0.05617785, 0.1059832, 0.2329547, 0.5145697", \
-                    "0.03801913, 0.04947298, 0.07108739, 0.1211113, 0.2485613, 0.5305034", \
-                    "0.07323547, 0.09531959, 0.127739, 0.1821767, 0.3089354, 0.5909436", \
-                    "0.1214589, 0.1539229, 0.2038, 0.2873081, 0.4332022, 0.7136377", \
-                    "0.2524646, 0.3002341, 0.3768183, 0.5133885, 0.7589734, 1.124677");
+                values("0.02128144, 0.0326438, 0.05443642, 0.1042071, 0.2311779, 0.512773", \
+                    "0.03662365, 0.04820401, 0.06963447, 0.1194852, 0.2468273, 0.5287311", \
+                    "0.0740299, 0.0953136, 0.1272459, 0.181353, 0.3076712, 0.5893934", \
+                    "0.132479, 0.1619218, 0.2083952, 0.2891955, 0.4334163, 0.7130132", \
+                    "0.3034816, 0.3464149, 0.4147167, 0.5381665, 0.7709438, 1.129654");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01251051, 0.0174155, 0.02676775, 0.04820204, 0.1030395, 0.2247697", \
-                    "0.01954211, 0.02761861, 0.03936823, 0.06097238, 0.1158566, 0.2376204", \
-                    "0.0196185, 0.03569123, 0.05945741, 0.09839057, 0.1651344, 0.2863527", \
-                    "0.00116226, 0.0259132, 0.06280984, 0.1243196, 0.2301129, 0.3849004", \
-                    "-0.09185226, -0.05097802, 0.01051216, 0.1139895, 0.2957066, 0.5640958");
+                values("0.01266365, 0.01831324, 0.02913406, 0.05399051, 0.1176178, 0.2588838", \
+                    "0.01724055, 0.02638871, 0.0397257, 0.06470423, 0.1283911, 0.2696939", \
+                    "0.008055408, 0.02531961, 0.05134954, 0.09480468, 0.1701047, 0.3108212", \
+                    "-0.02664795, -0.001272009, 0.03723, 0.1034704, 0.2207347, 0.3949508", \
+                    "-0.1686441, -0.1288523, -0.06775405, 0.03748841, 0.2291674, 0.5236342");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0189753, 0.03412472, 0.06462896, 0.1356984, 0.3184683, 0.7245759", \
-                    "0.023862, 0.03609064, 0.06466137, 0.1357625, 0.3184528, 0.7245674", \
-                    "0.04929278, 0.06538947, 0.09006645, 0.1456087, 0.3184908, 0.7245725", \
-                    "0.08131986, 0.1064312, 0.1439135, 0.2059628, 0.3468547, 0.7251514", \
-                    "0.1652042, 0.2000051, 0.2598815, 0.3656832, 0.547841, 0.8528657");
+                values("0.017867, 0.03305827, 0.06356207, 0.1346587, 0.3174493, 0.7235189", \
+                    "0.02331702, 0.03536712, 0.06362636, 0.134713, 0.3174596, 0.7235127", \
+                    "0.04605808, 0.06298268, 0.08857036, 0.144627, 0.3174178, 0.7235365", \
+                    "0.07582679, 0.09946831, 0.1374591, 0.2022621, 0.345231, 0.7240877", \
+                    "0.162747, 0.1920339, 0.2446825, 0.3465603, 0.5344391, 0.8473644");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.007798551, 0.01399433, 0.02633382, 0.05520554, 0.1294732, 0.2944605", \
-                    "0.01547524, 0.02116826, 0.0304538, 0.05594714, 0.1294659, 0.2944806", \
-                    "0.03566978, 0.04636341, 0.06229877, 0.08897467, 0.1449289, 0.2951849", \
-                    "0.06456035, 0.08072204, 0.1054712, 0.1465684, 0.2184025, 0.3406864", \
-                    "0.1460668, 0.1704436, 0.209051, 0.2766857, 0.3979002, 0.5778967");
+                values("0.008182644, 0.0151097, 0.02899135, 0.06140762, 0.1447787, 0.3300579", \
+                    "0.01638609, 0.02273873, 0.03316445, 0.06197316, 0.1447846, 0.3300593", \
+                    "0.03662246, 0.04889235, 0.0670665, 0.09704956, 0.159966, 0.3304566", \
+                    "0.06697964, 0.08420066, 0.1111475, 0.1577246, 0.2386745, 0.3758257", \
+                    "0.1551193, 0.1797797, 0.2198105, 0.2913353, 0.4261638, 0.6305015");
             }
             }
             internal_power () {
@@ -147,20 +147,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.00885495, 0.01195165, 0.01785654, 0.03130413, 0.06560502, 0.1416909", \
-                    "0.008553675, 0.01151028, 0.0173862, 0.03094045, 0.06539969, 0.1415895", \
-                    "0.008914113, 0.01169025, 0.01735168, 0.03068325, 0.06507325, 0.1413457", \
-                    "0.01017801, 0.01273555, 0.01815977, 0.03119571, 0.06521541, 0.1412677", \
-                    "0.01560688, 0.0175541, 0.02226081, 0.03445318, 0.0674661, 0.1425431");
+                values("0.00821769, 0.01128346, 0.01717189, 0.03061519, 0.06491336, 0.1410006", \
+                    "0.008047299, 0.01096128, 0.01678852, 0.03029345, 0.06472362, 0.1409031", \
+                    "0.008820065, 0.01151194, 0.0170705, 0.03027726, 0.06454208, 0.1407276", \
+                    "0.01106919, 0.01343997, 0.01864278, 0.03142288, 0.06513429, 0.1409265", \
+                    "0.01998653, 0.02159255, 0.02580103, 0.03734484, 0.06954304, 0.1437774");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("-0.002005946, -0.004701405, -0.01030515, -0.02355563, -0.05774854, -0.1337865", \
-                    "-0.002508365, -0.005162777, -0.01064251, -0.02375065, -0.05784134, -0.1338306", \
-                    "-0.002461799, -0.005327102, -0.01095654, -0.02407687, -0.05805769, -0.1339459", \
-                    "-0.001333866, -0.004539559, -0.01051815, -0.02396526, -0.05812938, -0.1340306", \
-                    "0.00415114, 0.000214734, -0.006819637, -0.02155249, -0.0568733, -0.1334598");
+                values("-0.001983279, -0.004688637, -0.01029884, -0.02355295, -0.05774766, -0.1337863", \
+                    "-0.002394077, -0.005081924, -0.01059287, -0.02372562, -0.05783078, -0.1338262", \
+                    "-0.001974613, -0.004954562, -0.01068604, -0.02390448, -0.05796723, -0.1339017", \
+                    "0.0001546486, -0.003319848, -0.009602153, -0.02333807, -0.05775391, -0.1338239", \
+                    "0.009140294, 0.00484889, -0.002801233, -0.0185197, -0.05489398, -0.1322286");
             }
             }
         }
@@ -168,13 +168,13 @@ library ("es_sc_hd__ff_n40C_1v95") {
     cell ("es_sc_hd__inv_4") {
         area : 6.256;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.01889984;
+        cell_leakage_power : 0.01896803;
         leakage_power () {
-            value : 0.03778363;
+            value : 0.03778375;
             when : "A";
         }
         leakage_power () {
-            value : 1.605464e-05;
+            value : 0.0001523072;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -199,9 +199,9 @@ library ("es_sc_hd__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00927041;
-            rise_capacitance : 0.009270564;
-            fall_capacitance : 0.009270256;
+            capacitance : 0.008359103;
+            rise_capacitance : 0.008359282;
+            fall_capacitance : 0.008358923;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,38 +219,38 @@ library ("es_sc_hd__ff_n40C_1v95") {
             cell_rise ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.0220284, 0.03415128, 0.05683989, 0.1083101, 0.2394721, 0.5304028", \
-                    "0.03675491, 0.04926418, 0.07166037, 0.1233653, 0.2549789, 0.5461838", \
-                    "0.06946818, 0.09348047, 0.1277577, 0.1842596, 0.3152655, 0.6065885", \
-                    "0.115535, 0.1503425, 0.2026753, 0.2891629, 0.4391494, 0.729046", \
-                    "0.2435903, 0.2942661, 0.3739504, 0.51457, 0.7661325, 1.139916");
+                values("0.02057052, 0.03251535, 0.05510656, 0.1065289, 0.2376748, 0.5285935", \
+                    "0.03541816, 0.04804253, 0.07023557, 0.1217702, 0.253283, 0.5444586", \
+                    "0.07092487, 0.09380088, 0.127385, 0.1834674, 0.3140564, 0.6051115", \
+                    "0.127918, 0.1592567, 0.2076763, 0.2911549, 0.4394061, 0.7284979", \
+                    "0.2961936, 0.3418587, 0.4129173, 0.5398494, 0.7781885, 1.144905");
             }
             cell_fall ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.01315045, 0.01846126, 0.02839525, 0.05105296, 0.1089417, 0.2374077", \
-                    "0.01949377, 0.02835393, 0.04081894, 0.06362407, 0.1215561, 0.2500541", \
-                    "0.01805606, 0.03566068, 0.06085711, 0.101461, 0.1705758, 0.298562", \
-                    "-0.00216162, 0.02486046, 0.0639496, 0.1280826, 0.2374493, 0.3971513", \
-                    "-0.09824169, -0.05388413, 0.01105668, 0.1186831, 0.3063892, 0.5827676");
+                values("0.01302918, 0.01904434, 0.03038247, 0.05631645, 0.1226524, 0.2699123", \
+                    "0.01688931, 0.02680918, 0.04083593, 0.06688763, 0.1332771, 0.2805679", \
+                    "0.006244663, 0.02491339, 0.05231317, 0.09733564, 0.1748379, 0.3215882", \
+                    "-0.02993668, -0.002520794, 0.03795526, 0.1065866, 0.2271611, 0.4057224", \
+                    "-0.1742833, -0.1315028, -0.06735188, 0.04157019, 0.2386518, 0.5403701");
             }
             rise_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.01607832, 0.03198926, 0.06390003, 0.1382385, 0.329359, 0.7539362", \
-                    "0.02177139, 0.03425606, 0.06398694, 0.1382861, 0.329354, 0.7539312", \
-                    "0.04512032, 0.06304304, 0.08951617, 0.147965, 0.329379, 0.7539329", \
-                    "0.07512119, 0.1022928, 0.1422016, 0.2078138, 0.3567776, 0.7542686", \
-                    "0.1579079, 0.1941775, 0.2563992, 0.3663372, 0.5557843, 0.8780769");
+                values("0.01516257, 0.03113908, 0.06305492, 0.1374121, 0.3285351, 0.7531188", \
+                    "0.02138491, 0.03368649, 0.06320208, 0.1374317, 0.3285189, 0.7531177", \
+                    "0.0422046, 0.06063193, 0.08823284, 0.1472578, 0.3285381, 0.7530991", \
+                    "0.07098319, 0.09588741, 0.1362844, 0.2042468, 0.3553849, 0.7534583", \
+                    "0.1574059, 0.1879584, 0.2424334, 0.3477324, 0.5427111, 0.8728791");
             }
             fall_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.006959628, 0.01365189, 0.0271044, 0.05849095, 0.1390809, 0.3181427", \
-                    "0.01426216, 0.02063102, 0.03104985, 0.05905811, 0.1390863, 0.3181207", \
-                    "0.03332213, 0.04519236, 0.06228199, 0.09111059, 0.1533855, 0.3185693", \
-                    "0.06136306, 0.0790062, 0.1052225, 0.1485059, 0.2250805, 0.361194", \
-                    "0.1418991, 0.1679731, 0.2086053, 0.2791395, 0.4052115, 0.5944983");
+                values("0.007134602, 0.01446743, 0.0292029, 0.06357208, 0.1518997, 0.3481631", \
+                    "0.0149213, 0.02195765, 0.03325642, 0.06404612, 0.1519065, 0.3481663", \
+                    "0.03406657, 0.04736269, 0.06663783, 0.09835037, 0.1661149, 0.348381", \
+                    "0.06362098, 0.08215538, 0.1104293, 0.1589563, 0.2436099, 0.3913234", \
+                    "0.1510636, 0.177156, 0.2189928, 0.2930506, 0.4321615, 0.643717");
             }
             }
             internal_power () {
@@ -258,20 +258,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
             rise_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.03145799, 0.04402476, 0.06771141, 0.1215064, 0.258689, 0.5630196", \
-                    "0.03062728, 0.04248348, 0.06603714, 0.1202565, 0.2580143, 0.5626939", \
-                    "0.03227796, 0.04331847, 0.06594666, 0.1193147, 0.256891, 0.5619237", \
-                    "0.03767712, 0.04764006, 0.06921232, 0.1213134, 0.2574565, 0.5617345", \
-                    "0.05993325, 0.06719934, 0.08564595, 0.1342166, 0.2662569, 0.5667168");
+                values("0.02944012, 0.04184505, 0.06544843, 0.1192094, 0.2563821, 0.5607127", \
+                    "0.02908522, 0.04074584, 0.06408987, 0.1181173, 0.2557756, 0.5604202", \
+                    "0.03244975, 0.04306575, 0.06524485, 0.1181134, 0.2552082, 0.5599347", \
+                    "0.04176686, 0.05087628, 0.07153712, 0.1225926, 0.2575229, 0.5608239", \
+                    "0.07764295, 0.08359747, 0.1000139, 0.1459341, 0.2747101, 0.5718941");
             }
             fall_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("-0.01070152, -0.02127692, -0.04361666, -0.09659346, -0.2333568, -0.537506", \
-                    "-0.01248731, -0.02302423, -0.04488021, -0.09730711, -0.233693, -0.5376673", \
-                    "-0.01194231, -0.02350945, -0.04604022, -0.09850766, -0.2344558, -0.5380508", \
-                    "-0.007048021, -0.02016179, -0.04422385, -0.09803311, -0.23467, -0.5382928", \
-                    "0.01522757, -0.000901953, -0.02936203, -0.08846801, -0.2297143, -0.5359528");
+                values("-0.01054028, -0.02118854, -0.04357, -0.09656878, -0.2333426, -0.5374959", \
+                    "-0.01195344, -0.02265689, -0.04465728, -0.09719091, -0.2336358, -0.5376347", \
+                    "-0.009855807, -0.02196531, -0.04493746, -0.09780494, -0.2340742, -0.537844", \
+                    "-0.0009769305, -0.01521397, -0.04055674, -0.09554316, -0.2331655, -0.5374302", \
+                    "0.03493386, 0.01742169, -0.01348737, -0.07654245, -0.2219511, -0.5310787");
             }
             }
         }

@@ -57,13 +57,13 @@ library ("es_sc_hd__ss_100C_1v60") {
     cell ("es_sc_hd__inv_1") {
         area : 3.7536;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.005114617;
+        cell_leakage_power : 0.002894585;
         leakage_power () {
-            value : 0.00380629;
+            value : 0.003806286;
             when : "A";
         }
         leakage_power () {
-            value : 0.006422944;
+            value : 0.001982883;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -88,9 +88,9 @@ library ("es_sc_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002386284;
-            rise_capacitance : 0.002386331;
-            fall_capacitance : 0.002386237;
+            capacitance : 0.002124953;
+            rise_capacitance : 0.002125006;
+            fall_capacitance : 0.0021249;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,38 +108,38 @@ library ("es_sc_hd__ss_100C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03698523, 0.05409079, 0.08703887, 0.1629162, 0.3572573, 0.7888014", \
-                    "0.05492164, 0.07214285, 0.1055419, 0.1819956, 0.376787, 0.8085415", \
-                    "0.1160768, 0.1421305, 0.1788889, 0.2553279, 0.4506318, 0.8828788", \
-                    "0.1947476, 0.2411305, 0.3052959, 0.4040522, 0.5995585, 1.031982", \
-                    "0.3611119, 0.4528002, 0.5808733, 0.7762036, 1.08211, 1.531236");
+                values("0.03398145, 0.05076192, 0.08348216, 0.1592041, 0.3534718, 0.7849791", \
+                    "0.0525274, 0.0695529, 0.1026611, 0.1787054, 0.3732051, 0.8048135", \
+                    "0.1117975, 0.1390412, 0.1764881, 0.2527113, 0.4475759, 0.8794572", \
+                    "0.1858296, 0.2350587, 0.3012378, 0.4013581, 0.5968927, 1.028941", \
+                    "0.3316368, 0.4330169, 0.5685259, 0.7692149, 1.078354, 1.52836");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02502471, 0.03521926, 0.05493691, 0.1004324, 0.2170432, 0.476007", \
-                    "0.04070931, 0.0512774, 0.0713815, 0.1171975, 0.2340027, 0.4930596", \
-                    "0.0758014, 0.09798172, 0.1297393, 0.1809576, 0.2979792, 0.5572026", \
-                    "0.109731, 0.1476645, 0.2015431, 0.2866058, 0.4269869, 0.6859256", \
-                    "0.146644, 0.2203254, 0.3240641, 0.4855211, 0.7462471, 1.108897");
+                values("0.03255035, 0.04759764, 0.07678432, 0.1442399, 0.3172562, 0.7015447", \
+                    "0.04915775, 0.06472646, 0.09452743, 0.1624717, 0.3357845, 0.7202038", \
+                    "0.1006107, 0.1267509, 0.1633166, 0.231737, 0.405601, 0.7903592", \
+                    "0.1627276, 0.2080471, 0.2708641, 0.3684839, 0.5460791, 0.9309682", \
+                    "0.2797717, 0.3699303, 0.493349, 0.6815321, 0.9806843, 1.40213");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03132868, 0.0541649, 0.1000685, 0.2069631, 0.4818084, 1.092627", \
-                    "0.03146732, 0.05432311, 0.09999957, 0.2068996, 0.4817958, 1.092629", \
-                    "0.05940043, 0.0748854, 0.1087656, 0.2070521, 0.4818043, 1.092625", \
-                    "0.1069714, 0.1323819, 0.1692037, 0.2414735, 0.4839358, 1.092619", \
-                    "0.2205013, 0.2716085, 0.3399404, 0.4451705, 0.6315079, 1.124344");
+                values("0.0290003, 0.05184548, 0.09771308, 0.2046773, 0.4795299, 1.090357", \
+                    "0.0294456, 0.05187426, 0.09772531, 0.204611, 0.479532, 1.090346", \
+                    "0.05761139, 0.07373141, 0.1071401, 0.2049264, 0.4795109, 1.090347", \
+                    "0.1063959, 0.131398, 0.1684043, 0.2401735, 0.4818321, 1.09035", \
+                    "0.2287828, 0.2783167, 0.3439942, 0.4466201, 0.6312322, 1.122603");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.018001, 0.03109811, 0.05746446, 0.119101, 0.2775116, 0.6295667", \
-                    "0.02046184, 0.03186198, 0.0575187, 0.119117, 0.2774916, 0.6295708", \
-                    "0.04694757, 0.06031213, 0.08095899, 0.1278327, 0.2775349, 0.629592", \
-                    "0.08646133, 0.1075047, 0.1384653, 0.1907583, 0.3065782, 0.6300567", \
-                    "0.1855484, 0.2255716, 0.2806724, 0.3682834, 0.5203202, 0.7689194");
+                values("0.02385742, 0.04286908, 0.08113501, 0.1704287, 0.4000894, 0.9104053", \
+                    "0.02444922, 0.04289043, 0.08114483, 0.1704362, 0.4000838, 0.9104031", \
+                    "0.0503849, 0.06609938, 0.09282017, 0.171577, 0.4000891, 0.9103987", \
+                    "0.09282506, 0.1176621, 0.153427, 0.2145476, 0.4065111, 0.9104035", \
+                    "0.200166, 0.2470514, 0.3104889, 0.4103863, 0.5822914, 0.964948");
             }
             }
             internal_power () {
@@ -147,20 +147,20 @@ library ("es_sc_hd__ss_100C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.006340608, 0.008356688, 0.01225504, 0.02124976, 0.04430736, 0.0955152", \
-                    "0.006059296, 0.008097184, 0.01206384, 0.02113968, 0.04425552, 0.0954912", \
-                    "0.005935968, 0.007904608, 0.011824, 0.02091328, 0.0441088, 0.0954128", \
-                    "0.005995264, 0.007913856, 0.01177872, 0.02079264, 0.0439608, 0.0953008", \
-                    "0.006462736, 0.008299056, 0.01205264, 0.02093136, 0.04393296, 0.0951792");
+                values("0.005787696, 0.007766688, 0.0116384, 0.02061632, 0.04366496, 0.0948688", \
+                    "0.005591568, 0.007607568, 0.0115328, 0.02056048, 0.04364, 0.0948576", \
+                    "0.00547024, 0.007443408, 0.01135888, 0.0204208, 0.0435608, 0.0948176", \
+                    "0.005478576, 0.007413936, 0.01129168, 0.0203144, 0.0434632, 0.0947552", \
+                    "0.005716976, 0.007590896, 0.01138976, 0.0203256, 0.04338496, 0.0946544");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("-0.0009917696, -0.002841659, -0.006642299, -0.01558083, -0.03861026, -0.089806", \
-                    "-0.001313933, -0.003086133, -0.006795786, -0.01566088, -0.0386464, -0.08982289", \
-                    "-0.001561843, -0.00338735, -0.00708496, -0.01586789, -0.0387569, -0.08987639", \
-                    "-0.001543798, -0.003441336, -0.007219853, -0.01604756, -0.03890086, -0.08996018", \
-                    "-0.001059261, -0.003065002, -0.00698585, -0.01599808, -0.03900297, -0.09008407");
+                values("-0.0009853104, -0.002836554, -0.00663948, -0.01557963, -0.03860993, -0.08980601", \
+                    "-0.001303014, -0.003073642, -0.00678607, -0.0156554, -0.038644, -0.08982196", \
+                    "-0.00156365, -0.003381024, -0.007074395, -0.01585817, -0.038751, -0.08987348", \
+                    "-0.00160657, -0.003484773, -0.007242837, -0.0160562, -0.03890164, -0.08995972", \
+                    "-0.001405184, -0.003359512, -0.007217547, -0.01615637, -0.03909311, -0.090132");
             }
             }
         }
@@ -168,13 +168,13 @@ library ("es_sc_hd__ss_100C_1v60") {
     cell ("es_sc_hd__inv_4") {
         area : 6.256;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.01369026;
+        cell_leakage_power : 0.005337859;
         leakage_power () {
             value : 0.006372002;
             when : "A";
         }
         leakage_power () {
-            value : 0.02100851;
+            value : 0.004303717;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -199,9 +199,9 @@ library ("es_sc_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.008939344;
-            rise_capacitance : 0.0089395;
-            fall_capacitance : 0.008939187;
+            capacitance : 0.007875156;
+            rise_capacitance : 0.00787525;
+            fall_capacitance : 0.007875063;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,38 +219,38 @@ library ("es_sc_hd__ss_100C_1v60") {
             cell_rise ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.0341273, 0.05217324, 0.08615545, 0.1641057, 0.363641, 0.8066787", \
-                    "0.05190896, 0.06986258, 0.1043622, 0.1829056, 0.3828816, 0.8261257", \
-                    "0.1087391, 0.138137, 0.17736, 0.2559342, 0.4564588, 0.9001883", \
-                    "0.1800132, 0.2323842, 0.3010468, 0.4039074, 0.6048335, 1.048789", \
-                    "0.3307437, 0.4329696, 0.569626, 0.7725559, 1.085979, 1.546226");
+                values("0.03147313, 0.04908922, 0.08277841, 0.160554, 0.3600045, 0.8030059", \
+                    "0.04981603, 0.06756073, 0.1016881, 0.179814, 0.3795007, 0.8226068", \
+                    "0.1045668, 0.1352565, 0.175167, 0.2535031, 0.4535799, 0.8969598", \
+                    "0.1711094, 0.2266758, 0.2973447, 0.4014193, 0.6023379, 1.045915", \
+                    "0.2994067, 0.4132399, 0.5578478, 0.7660405, 1.082492, 1.543501");
             }
             cell_fall ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.02382765, 0.03463111, 0.05509314, 0.1020663, 0.2223439, 0.4894041", \
-                    "0.03893951, 0.0504459, 0.0713199, 0.1186351, 0.2391041, 0.5062506", \
-                    "0.07012944, 0.09494913, 0.1288483, 0.1821251, 0.30285, 0.5701705", \
-                    "0.0986349, 0.1412134, 0.1987099, 0.2871616, 0.4313758, 0.6984799", \
-                    "0.1230553, 0.205497, 0.3162672, 0.4840809, 0.7513356, 1.121212");
+                values("0.03013796, 0.04584386, 0.07580086, 0.1448593, 0.321924, 0.7151908", \
+                    "0.04644993, 0.0626837, 0.09333313, 0.1629048, 0.3402659, 0.7336554", \
+                    "0.0936853, 0.1228257, 0.1617166, 0.2319608, 0.4098926, 0.8036271", \
+                    "0.1493509, 0.2000777, 0.2669256, 0.3680871, 0.5500291, 0.943914", \
+                    "0.250994, 0.352066, 0.4835478, 0.6785637, 0.9842664, 1.413926");
             }
             rise_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.02594317, 0.04959454, 0.09706481, 0.2077479, 0.492174, 1.124329", \
-                    "0.0264088, 0.04964366, 0.09703761, 0.2076767, 0.492166, 1.124336", \
-                    "0.05424013, 0.07220001, 0.1064152, 0.2078493, 0.4921567, 1.124333", \
-                    "0.0985729, 0.1271833, 0.1670711, 0.2426399, 0.4941511, 1.124325", \
-                    "0.2023156, 0.2605805, 0.3344277, 0.4450079, 0.6402708, 1.154449");
+                values("0.023997, 0.04770112, 0.0952072, 0.2059025, 0.4903505, 1.122524", \
+                    "0.02484397, 0.04777214, 0.09522631, 0.2058435, 0.4903744, 1.122514", \
+                    "0.05315539, 0.07140118, 0.1051311, 0.2061657, 0.4903517, 1.12251", \
+                    "0.09847542, 0.1269733, 0.1665651, 0.2417021, 0.4925026, 1.122516", \
+                    "0.2118902, 0.2687148, 0.3392971, 0.4468556, 0.6403086, 1.153123");
             }
             fall_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.01494922, 0.02879738, 0.05644217, 0.1208858, 0.2864411, 0.654362", \
-                    "0.01811579, 0.02970061, 0.05645437, 0.1208725, 0.2864432, 0.654363", \
-                    "0.04309508, 0.0580195, 0.08030978, 0.1295872, 0.2864679, 0.6543603", \
-                    "0.08022222, 0.10378, 0.1368535, 0.192108, 0.3146935, 0.6546806", \
-                    "0.1730403, 0.2182658, 0.2773033, 0.3686429, 0.5267278, 0.7897792");
+                values("0.01962118, 0.03930324, 0.07879259, 0.1708675, 0.407726, 0.9339661", \
+                    "0.02051824, 0.03933082, 0.07885755, 0.170876, 0.4077325, 0.933978", \
+                    "0.04604029, 0.0633859, 0.09113442, 0.1720614, 0.4077337, 0.9339595", \
+                    "0.08575091, 0.1134374, 0.1513538, 0.215349, 0.4138796, 0.9339738", \
+                    "0.1860187, 0.2389371, 0.3063748, 0.410201, 0.5882414, 0.9866152");
             }
             }
             internal_power () {
@@ -258,20 +258,20 @@ library ("es_sc_hd__ss_100C_1v60") {
             rise_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.02232016, 0.03055792, 0.04620992, 0.08220528, 0.17444, 0.3792736", \
-                    "0.02131376, 0.02954672, 0.04547216, 0.08179072, 0.174248, 0.3791856", \
-                    "0.020976, 0.02885056, 0.04455232, 0.08092528, 0.1737024, 0.3788976", \
-                    "0.0212872, 0.02892544, 0.04438704, 0.08045392, 0.173136, 0.3784864", \
-                    "0.02329776, 0.03056208, 0.04553088, 0.08102336, 0.1730304, 0.3780128");
+                values("0.02061792, 0.02865472, 0.04417776, 0.08009728, 0.1722944, 0.3771136", \
+                    "0.0198648, 0.0280112, 0.0437632, 0.07987888, 0.1722, 0.3770704", \
+                    "0.01947648, 0.02739312, 0.04308176, 0.07934528, 0.1719024, 0.3769248", \
+                    "0.01958368, 0.02729472, 0.04282032, 0.07892256, 0.1715248, 0.3766848", \
+                    "0.0206208, 0.02807216, 0.04324416, 0.07897776, 0.1712192, 0.3762896");
             }
             fall_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("-0.00607856, -0.01332406, -0.02847784, -0.0642151, -0.1563266, -0.3611075", \
-                    "-0.007378976, -0.01433032, -0.0290905, -0.06452666, -0.1564674, -0.3611755", \
-                    "-0.008196528, -0.01547541, -0.03022723, -0.06533038, -0.1568878, -0.3613761", \
-                    "-0.0080068, -0.01561563, -0.03072978, -0.06602832, -0.1574375, -0.3616894", \
-                    "-0.005894624, -0.0139969, -0.02973026, -0.06580216, -0.1578206, -0.3621464");
+                values("-0.006024688, -0.01328755, -0.02845762, -0.06420438, -0.1563206, -0.3611033", \
+                    "-0.007310576, -0.0142595, -0.0290396, -0.06449858, -0.1564539, -0.3611685", \
+                    "-0.008209264, -0.01544494, -0.03017773, -0.06528715, -0.1568624, -0.3613634", \
+                    "-0.008284896, -0.01580096, -0.03082579, -0.06606083, -0.1574411, -0.3616891", \
+                    "-0.007362752, -0.01522552, -0.03068176, -0.06644384, -0.1581851, -0.3623448");
             }
             }
         }

@@ -57,13 +57,13 @@ library ("es_sc_hd__ss_n40C_1v60") {
     cell ("es_sc_hd__inv_1") {
         area : 3.7536;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.0001975551;
+        cell_leakage_power : 0.0001975115;
         leakage_power () {
-            value : 0.0003949757;
+            value : 0.0003949827;
             when : "A";
         }
         leakage_power () {
-            value : 1.346145e-07;
+            value : 4.024558e-08;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -88,9 +88,9 @@ library ("es_sc_hd__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002259909;
-            rise_capacitance : 0.002259744;
-            fall_capacitance : 0.002260075;
+            capacitance : 0.002003819;
+            rise_capacitance : 0.002003719;
+            fall_capacitance : 0.002003919;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,38 +108,38 @@ library ("es_sc_hd__ss_n40C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0476284, 0.0709673, 0.1161627, 0.2203061, 0.4871385, 1.079633", \
-                    "0.06935777, 0.09266151, 0.1383213, 0.243189, 0.5106055, 1.103411", \
-                    "0.1579595, 0.1817805, 0.2268608, 0.3316296, 0.599632, 1.193099", \
-                    "0.3092169, 0.3502329, 0.4073447, 0.5118968, 0.7794589, 1.373154", \
-                    "0.720186, 0.8057652, 0.9211643, 1.095463, 1.383253, 1.975845");
+                values("0.04361579, 0.0665847, 0.1114817, 0.2154224, 0.4821413, 1.074586", \
+                    "0.06610915, 0.0891809, 0.1344793, 0.2388796, 0.5059112, 1.098511", \
+                    "0.154275, 0.1786876, 0.2236512, 0.3281463, 0.5956477, 1.18863", \
+                    "0.302958, 0.3456713, 0.4040336, 0.5087094, 0.7760104, 1.369226", \
+                    "0.7077277, 0.797039, 0.9151337, 1.091409, 1.380105, 1.972506");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02136552, 0.02986424, 0.04645067, 0.08483433, 0.1833313, 0.4021038", \
-                    "0.03917211, 0.04809679, 0.06486118, 0.1033793, 0.2019449, 0.4207508", \
-                    "0.08215972, 0.1015986, 0.1292233, 0.1735439, 0.2720502, 0.4908518", \
-                    "0.1350971, 0.1690183, 0.2164506, 0.2907613, 0.4131822, 0.6314954", \
-                    "0.235089, 0.3060625, 0.4012035, 0.5449129, 0.7737329, 1.090683");
+                values("0.02700687, 0.03932651, 0.06345853, 0.1194368, 0.2631614, 0.5824432", \
+                    "0.04626511, 0.05891938, 0.0833551, 0.1395409, 0.2833788, 0.6027123", \
+                    "0.1049882, 0.1273505, 0.1586985, 0.2154087, 0.3594229, 0.6788621", \
+                    "0.1863851, 0.2254902, 0.2794092, 0.3632416, 0.512134, 0.8314216", \
+                    "0.3746395, 0.4558524, 0.5637438, 0.7260401, 0.9832993, 1.34216");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03987579, 0.07019929, 0.1305679, 0.2716487, 0.634477, 1.440825", \
-                    "0.03996761, 0.07018479, 0.1306216, 0.271642, 0.6344803, 1.440829", \
-                    "0.05037637, 0.07428165, 0.1306451, 0.2716492, 0.6345004, 1.440819", \
-                    "0.09057891, 0.1141563, 0.1540771, 0.2750691, 0.6345033, 1.440826", \
-                    "0.1988755, 0.2393087, 0.2971791, 0.391767, 0.665822, 1.440828");
+                values("0.03690632, 0.06708265, 0.1275828, 0.2686834, 0.6315127, 1.437867", \
+                    "0.0371154, 0.06712108, 0.127649, 0.268655, 0.631521, 1.437859", \
+                    "0.04864749, 0.07200724, 0.1278217, 0.268714, 0.6315392, 1.437866", \
+                    "0.08880333, 0.1127823, 0.1523765, 0.2724163, 0.6315387, 1.437865", \
+                    "0.1953554, 0.2368884, 0.2955497, 0.3907101, 0.6635323, 1.437865");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01456129, 0.02534634, 0.04698228, 0.09748524, 0.227368, 0.516022", \
-                    "0.01722399, 0.02632642, 0.04696809, 0.09755298, 0.2273635, 0.516038", \
-                    "0.04036213, 0.05188518, 0.06938623, 0.1068029, 0.2274398, 0.5160549", \
-                    "0.07579804, 0.09394035, 0.1204402, 0.1645698, 0.2570612, 0.517286", \
-                    "0.1764669, 0.2069215, 0.2510864, 0.3241099, 0.4518573, 0.6527321");
+                values("0.01911487, 0.0345616, 0.0655488, 0.1379531, 0.3241425, 0.7378638", \
+                    "0.01987624, 0.03454015, 0.06556468, 0.1379815, 0.3241445, 0.7378798", \
+                    "0.04232734, 0.05574076, 0.07732639, 0.1397515, 0.3241195, 0.7378802", \
+                    "0.07873543, 0.1000517, 0.1303895, 0.1805582, 0.3320407, 0.7378777", \
+                    "0.1781364, 0.2153321, 0.2676848, 0.3517555, 0.4952425, 0.7949992");
             }
             }
             internal_power () {
@@ -147,20 +147,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.00600032, 0.008006288, 0.01190128, 0.02089808, 0.04395728, 0.0951648", \
-                    "0.005768576, 0.007776816, 0.01172176, 0.02078688, 0.04390336, 0.0951408", \
-                    "0.005646608, 0.007611248, 0.01151296, 0.02058048, 0.04375456, 0.0950544", \
-                    "0.005595456, 0.007546816, 0.01142768, 0.02046016, 0.0436136, 0.0949424", \
-                    "0.005549024, 0.007494512, 0.01136624, 0.02036944, 0.0434784, 0.0947664");
+                values("0.005462752, 0.007435872, 0.01130544, 0.02028496, 0.0433352, 0.0945392", \
+                    "0.005303024, 0.007293088, 0.01120752, 0.02022768, 0.04330864, 0.094528", \
+                    "0.005200336, 0.007160704, 0.01105424, 0.02009936, 0.04322576, 0.0944816", \
+                    "0.005163392, 0.007109168, 0.01098496, 0.0200056, 0.04313536, 0.0944208", \
+                    "0.00512208, 0.007064992, 0.01093248, 0.01992928, 0.04302832, 0.0942992");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("-0.0009139664, -0.002798901, -0.006621165, -0.01557181, -0.03860726, -0.08980542", \
-                    "-0.001107848, -0.002928483, -0.006696026, -0.01560937, -0.03862426, -0.08981368", \
-                    "-0.001333778, -0.003154286, -0.006877149, -0.01572174, -0.03867915, -0.08983937", \
-                    "-0.001438189, -0.003291014, -0.007035861, -0.01586412, -0.03876863, -0.08988592", \
-                    "-0.001523424, -0.003400904, -0.007181154, -0.01604775, -0.03894533, -0.09000612");
+                values("-0.0009112176, -0.002796859, -0.006620021, -0.01557134, -0.03860718, -0.08980549", \
+                    "-0.00109895, -0.002921392, -0.006691482, -0.01560708, -0.03862338, -0.08981342", \
+                    "-0.001311755, -0.003135931, -0.006863616, -0.01571359, -0.03867534, -0.08983768", \
+                    "-0.001408026, -0.00326379, -0.007013774, -0.01584806, -0.03875965, -0.08988162", \
+                    "-0.001490011, -0.003368078, -0.007149834, -0.01602137, -0.03892679, -0.0899952");
             }
             }
         }
@@ -168,13 +168,13 @@ library ("es_sc_hd__ss_n40C_1v60") {
     cell ("es_sc_hd__inv_4") {
         area : 6.256;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.0007953498;
+        cell_leakage_power : 0.0007924078;
         leakage_power () {
             value : 0.001582306;
             when : "A";
         }
         leakage_power () {
-            value : 8.393682e-06;
+            value : 2.509629e-06;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -199,9 +199,9 @@ library ("es_sc_hd__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00843325;
-            rise_capacitance : 0.008433062;
-            fall_capacitance : 0.008433437;
+            capacitance : 0.00739;
+            rise_capacitance : 0.007390062;
+            fall_capacitance : 0.007389937;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,38 +219,38 @@ library ("es_sc_hd__ss_n40C_1v60") {
             cell_rise ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.04358042, 0.06795196, 0.1144316, 0.2212588, 0.4948605, 1.102384", \
-                    "0.06515253, 0.08936547, 0.1363412, 0.243894, 0.5180697, 1.125872", \
-                    "0.1521269, 0.1782652, 0.2246296, 0.3321347, 0.6069351, 1.215388", \
-                    "0.2970913, 0.3432485, 0.4043448, 0.5119981, 0.7864315, 1.395164", \
-                    "0.6915901, 0.7887, 0.9123342, 1.093569, 1.389012, 1.996738");
+                values("0.04004617, 0.06392115, 0.110057, 0.2166633, 0.4901577, 1.097634", \
+                    "0.06230432, 0.08626443, 0.1328212, 0.2399043, 0.5137038, 1.121323", \
+                    "0.1486177, 0.1755308, 0.2217376, 0.3289532, 0.6032297, 1.211227", \
+                    "0.291307, 0.3391754, 0.4013405, 0.5091309, 0.7832591, 1.391508", \
+                    "0.6800438, 0.7810444, 0.9071033, 1.090007, 1.386176, 1.993685");
             }
             cell_fall ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.02075484, 0.02974379, 0.04704616, 0.08695787, 0.1892752, 0.4164928", \
-                    "0.03795849, 0.04781902, 0.06531299, 0.1053676, 0.207761, 0.4350071", \
-                    "0.07771591, 0.09950172, 0.1290481, 0.1752997, 0.2776552, 0.5049087", \
-                    "0.1257312, 0.1640425, 0.2147822, 0.292291, 0.4183769, 0.6451352", \
-                    "0.2118511, 0.2929678, 0.3953108, 0.5452103, 0.7804798, 1.104791");
+                values("0.02547609, 0.03832234, 0.06322847, 0.1209103, 0.2689692, 0.5978627", \
+                    "0.04449302, 0.05773564, 0.08299957, 0.1409051, 0.2890757, 0.61802", \
+                    "0.09965773, 0.124587, 0.1579542, 0.2165838, 0.364946, 0.6939996", \
+                    "0.1755468, 0.219435, 0.2769287, 0.3639974, 0.5173067, 0.8462236", \
+                    "0.349013, 0.4411893, 0.5565881, 0.7251441, 0.9887714, 1.355777");
             }
             rise_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.03288772, 0.06384332, 0.1260229, 0.2710542, 0.6440351, 1.472941", \
-                    "0.03276435, 0.06396118, 0.1261327, 0.2710626, 0.6440427, 1.472937", \
-                    "0.04556775, 0.06898396, 0.1262078, 0.2710555, 0.6440573, 1.472932", \
-                    "0.08372446, 0.1097248, 0.1509116, 0.2746366, 0.6440614, 1.47294", \
-                    "0.1861383, 0.2312623, 0.2930738, 0.3921482, 0.6747141, 1.472932");
+                values("0.03035306, 0.06136538, 0.123569, 0.268656, 0.6416453, 1.470547", \
+                    "0.03048349, 0.06144901, 0.1236662, 0.2686545, 0.6416683, 1.470557", \
+                    "0.04460314, 0.06723227, 0.1239344, 0.2687113, 0.641653, 1.470558", \
+                    "0.08183905, 0.1086341, 0.1496325, 0.2725577, 0.6416544, 1.47055", \
+                    "0.1828631, 0.2292371, 0.2918254, 0.3913678, 0.672919, 1.470559");
             }
             fall_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.01224903, 0.02371032, 0.04658858, 0.09971727, 0.2362254, 0.5395205", \
-                    "0.01557541, 0.02493818, 0.04655414, 0.09972662, 0.2362161, 0.5395424", \
-                    "0.03738191, 0.05021502, 0.0692373, 0.1088833, 0.2363073, 0.5395438", \
-                    "0.07129907, 0.09129575, 0.1196501, 0.166309, 0.2648282, 0.540423", \
-                    "0.1687089, 0.2025471, 0.2494426, 0.3256121, 0.4585178, 0.6716793");
+                values("0.01597455, 0.03203951, 0.06417806, 0.1392091, 0.3321173, 0.7607336", \
+                    "0.01708072, 0.03202254, 0.06421704, 0.1392038, 0.3321095, 0.7607251", \
+                    "0.03889838, 0.0539075, 0.07636651, 0.1409603, 0.3320965, 0.7607344", \
+                    "0.07310567, 0.09690058, 0.1293132, 0.1818645, 0.3396171, 0.7607381", \
+                    "0.1684947, 0.2097509, 0.2652445, 0.3526145, 0.5012346, 0.8153552");
             }
             }
             internal_power () {
@@ -258,20 +258,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
             rise_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.02107088, 0.02922272, 0.04485056, 0.08084144, 0.17308, 0.377912", \
-                    "0.020264, 0.02835808, 0.04418112, 0.08043936, 0.172888, 0.3778224", \
-                    "0.01983312, 0.02773536, 0.04337792, 0.07966016, 0.1723536, 0.3775264", \
-                    "0.01967456, 0.02749344, 0.04303488, 0.07917408, 0.1718016, 0.377104", \
-                    "0.01949216, 0.0272904, 0.04278784, 0.07880992, 0.1712544, 0.3763824");
+                values("0.01939296, 0.02737424, 0.04288512, 0.07880608, 0.1710048, 0.3758224", \
+                    "0.01880448, 0.0268216, 0.04249712, 0.07859104, 0.1709088, 0.3757792", \
+                    "0.0184728, 0.02633568, 0.04192704, 0.07811328, 0.170616, 0.3756256", \
+                    "0.01831248, 0.02612, 0.04163472, 0.0777288, 0.1702544, 0.3753824", \
+                    "0.0181608, 0.02594832, 0.04142736, 0.0774208, 0.169824, 0.37488");
             }
             fall_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("-0.005572592, -0.01301744, -0.02827926, -0.06407178, -0.1562096, -0.3610008", \
-                    "-0.006403568, -0.01355939, -0.02857957, -0.06422006, -0.1562785, -0.3610369", \
-                    "-0.007234768, -0.01445598, -0.02930106, -0.0646583, -0.1564893, -0.3611352", \
-                    "-0.007603744, -0.01497336, -0.02992488, -0.06521642, -0.1568334, -0.3613122", \
-                    "-0.007900848, -0.01538736, -0.03049032, -0.06594322, -0.1575244, -0.361774");
+                values("-0.005541248, -0.0130001, -0.02826963, -0.06406637, -0.1562063, -0.3609983", \
+                    "-0.006339792, -0.01351576, -0.02855389, -0.06420678, -0.156272, -0.3610332", \
+                    "-0.007125664, -0.01436709, -0.02923758, -0.0646209, -0.1564711, -0.3611261", \
+                    "-0.007470224, -0.01485298, -0.0298271, -0.0651475, -0.1567953, -0.3612929", \
+                    "-0.007762336, -0.01524554, -0.03035918, -0.06583338, -0.1574475, -0.3617285");
             }
             }
         }

@@ -57,13 +57,13 @@ library ("es_sc_hd__tt_025C_1v80") {
     cell ("es_sc_hd__inv_1") {
         area : 3.7536;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.001421167;
+        cell_leakage_power : 0.001402206;
         leakage_power () {
-            value : 0.002707783;
+            value : 0.002707771;
             when : "A";
         }
         leakage_power () {
-            value : 0.0001345502;
+            value : 9.664144e-05;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -88,9 +88,9 @@ library ("es_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002433253;
-            rise_capacitance : 0.0024333;
-            fall_capacitance : 0.002433206;
+            capacitance : 0.002190789;
+            rise_capacitance : 0.0021908;
+            fall_capacitance : 0.002190778;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,38 +108,38 @@ library ("es_sc_hd__tt_025C_1v80") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02692314, 0.03964701, 0.06393943, 0.1195293, 0.2615916, 0.5768691", \
-                    "0.044245, 0.05665154, 0.08107414, 0.1370958, 0.2796283, 0.5951702", \
-                    "0.0913288, 0.114884, 0.1483762, 0.2057438, 0.348323, 0.6642282", \
-                    "0.1509422, 0.190446, 0.2466452, 0.3352089, 0.4877127, 0.8032076", \
-                    "0.290088, 0.3585293, 0.460251, 0.6246557, 0.8936469, 1.270417");
+                values("0.02492657, 0.03750889, 0.06168504, 0.1171914, 0.2592032, 0.5744647", \
+                    "0.04256728, 0.0548687, 0.07913057, 0.1349789, 0.2773626, 0.592824", \
+                    "0.08797515, 0.1123525, 0.1464124, 0.2039507, 0.3463184, 0.6620499", \
+                    "0.1465481, 0.1869807, 0.2439585, 0.3331686, 0.4859497, 0.8012504", \
+                    "0.2866902, 0.3557329, 0.4577075, 0.6223881, 0.8917736, 1.268859");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01726185, 0.02415363, 0.03734248, 0.06764205, 0.1452227, 0.3174788", \
-                    "0.02929606, 0.03835632, 0.05203029, 0.08254921, 0.1602919, 0.332614", \
-                    "0.04525535, 0.06451663, 0.09222869, 0.1367563, 0.2173565, 0.3896488", \
-                    "0.04920111, 0.08098261, 0.1268296, 0.200163, 0.3222345, 0.5046414", \
-                    "0.01032186, 0.06717363, 0.1501492, 0.2839732, 0.5060744, 0.8197164");
+                values("0.01833167, 0.02654408, 0.04230499, 0.07859008, 0.17155, 0.3779726", \
+                    "0.02980875, 0.04006248, 0.05616016, 0.09271036, 0.1858597, 0.3923707", \
+                    "0.04421031, 0.06552289, 0.09617377, 0.145649, 0.2400951, 0.4466119", \
+                    "0.04505191, 0.07952927, 0.1293486, 0.2095549, 0.3443555, 0.5560225", \
+                    "-0.001876198, 0.05810497, 0.1458281, 0.2887475, 0.5292121, 0.8733361");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02227392, 0.03924729, 0.07332227, 0.1527521, 0.3570394, 0.8109333", \
-                    "0.0247703, 0.03970838, 0.07332059, 0.152836, 0.3570563, 0.8109235", \
-                    "0.05282155, 0.06794639, 0.09174423, 0.1574656, 0.3570583, 0.8109444", \
-                    "0.09132804, 0.1162234, 0.1512316, 0.2104041, 0.3726618, 0.8109413", \
-                    "0.1757763, 0.2226937, 0.2897076, 0.3929765, 0.5650924, 0.8979406");
+                values("0.02082474, 0.03778902, 0.07187345, 0.1513182, 0.3556269, 0.809492", \
+                    "0.02392244, 0.03857188, 0.07191766, 0.1514307, 0.3556223, 0.8095063", \
+                    "0.05177298, 0.06720231, 0.09110149, 0.1563788, 0.3556135, 0.8095108", \
+                    "0.08864593, 0.114597, 0.150314, 0.2098251, 0.3716291, 0.8095156", \
+                    "0.1705704, 0.2180907, 0.2861704, 0.3907895, 0.5640298, 0.896933");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01148087, 0.02010327, 0.03744437, 0.0780322, 0.182397, 0.4143257", \
-                    "0.01750946, 0.02385495, 0.03858435, 0.07801856, 0.1823878, 0.4143259", \
-                    "0.04062992, 0.05238539, 0.06988135, 0.1001663, 0.186969, 0.4143341", \
-                    "0.07343851, 0.09259512, 0.1200894, 0.1650576, 0.2454681, 0.4312884", \
-                    "0.1531469, 0.1882121, 0.2382121, 0.3175261, 0.4504468, 0.6492743");
+                values("0.01235918, 0.02247151, 0.0428204, 0.0902552, 0.212321, 0.4835781", \
+                    "0.0182879, 0.02575223, 0.04355103, 0.09023923, 0.2123085, 0.4835988", \
+                    "0.0419116, 0.05525507, 0.07485282, 0.1094684, 0.2148523, 0.4835929", \
+                    "0.0743185, 0.0961493, 0.1270833, 0.1773383, 0.267828, 0.4945093", \
+                    "0.1528566, 0.1914498, 0.2467034, 0.3350988, 0.4835462, 0.7043244");
             }
             }
             internal_power () {
@@ -147,20 +147,20 @@ library ("es_sc_hd__tt_025C_1v80") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.007796772, 0.01040193, 0.01538496, 0.02680164, 0.05600322, 0.1208214", \
-                    "0.00745128, 0.01000957, 0.01504008, 0.02657394, 0.05588694, 0.1207674", \
-                    "0.007448112, 0.00988902, 0.01479924, 0.0262548, 0.05562252, 0.1206054", \
-                    "0.007782048, 0.01013531, 0.01494, 0.0262593, 0.05548086, 0.1204362", \
-                    "0.00940905, 0.01155627, 0.01611234, 0.02710908, 0.05593302, 0.1205442");
+                values("0.007170876, 0.009747648, 0.01470816, 0.02611026, 0.05530356, 0.1201194", \
+                    "0.00689913, 0.00943641, 0.01443618, 0.0259317, 0.05521302, 0.1200762", \
+                    "0.006936678, 0.009367848, 0.0142596, 0.02568654, 0.0550098, 0.119952", \
+                    "0.0073278, 0.009662418, 0.01445022, 0.0257391, 0.0549234, 0.1198332", \
+                    "0.00913419, 0.01123985, 0.0157554, 0.02670642, 0.055476, 0.120033");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("-0.001501423, -0.003812881, -0.008601937, -0.01990217, -0.04904237, -0.1138343", \
-                    "-0.001946743, -0.004188899, -0.008858133, -0.0200429, -0.04910755, -0.113865", \
-                    "-0.002132141, -0.004492879, -0.009217922, -0.020346, -0.04928705, -0.1139561", \
-                    "-0.001864589, -0.00434918, -0.009220522, -0.0204881, -0.04945967, -0.1140741", \
-                    "-0.000248157, -0.002997812, -0.008198792, -0.01987044, -0.04925278, -0.1140764");
+                values("-0.001490747, -0.003805151, -0.008597668, -0.01990031, -0.04904183, -0.1138344", \
+                    "-0.001913371, -0.004163207, -0.008840866, -0.02003348, -0.04910343, -0.1138634", \
+                    "-0.002061367, -0.00443327, -0.009171565, -0.02031536, -0.04927085, -0.1139485", \
+                    "-0.00174724, -0.004249327, -0.009138191, -0.02042668, -0.04942235, -0.114054", \
+                    "2.75508e-05, -0.002761315, -0.00800183, -0.01971652, -0.04914517, -0.114009");
             }
             }
         }
@@ -168,13 +168,13 @@ library ("es_sc_hd__tt_025C_1v80") {
     cell ("es_sc_hd__inv_4") {
         area : 6.256;
         cell_footprint : "es_sc_hd__inv";
-        cell_leakage_power : 0.005685673;
+        cell_leakage_power : 0.005609556;
         leakage_power () {
-            value : 0.01083123;
+            value : 0.01083125;
             when : "A";
         }
         leakage_power () {
-            value : 0.0005401114;
+            value : 0.0003878615;
             when : "!A";
         }
         pg_pin ("VPWR") {
@@ -199,9 +199,9 @@ library ("es_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.009127361;
-            rise_capacitance : 0.009127444;
-            fall_capacitance : 0.009127278;
+            capacitance : 0.008138444;
+            rise_capacitance : 0.008138556;
+            fall_capacitance : 0.008138333;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -219,38 +219,38 @@ library ("es_sc_hd__tt_025C_1v80") {
             cell_rise ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.02557427, 0.03909066, 0.06431221, 0.1217717, 0.2685458, 0.5942537", \
-                    "0.04279348, 0.05588278, 0.0812364, 0.1391398, 0.2863642, 0.6123058", \
-                    "0.08587331, 0.1121834, 0.1478641, 0.207495, 0.3548244, 0.6811397", \
-                    "0.1409132, 0.1844923, 0.2442095, 0.3362695, 0.4936512, 0.8196526", \
-                    "0.2722358, 0.3464503, 0.4535927, 0.6237659, 0.8994935, 1.284916");
+                values("0.0237102, 0.0370118, 0.06209365, 0.119466, 0.2661858, 0.5918717", \
+                    "0.04102288, 0.0541983, 0.07935328, 0.1370809, 0.28416, 0.6100338", \
+                    "0.08278729, 0.1098132, 0.1460005, 0.205765, 0.3528846, 0.6790232", \
+                    "0.1370175, 0.1814257, 0.2417881, 0.3343799, 0.491953, 0.8177479", \
+                    "0.2700776, 0.3447311, 0.4517991, 0.6219142, 0.8978084, 1.283419");
             }
             cell_fall ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.01723558, 0.0245954, 0.03841748, 0.07001075, 0.1508056, 0.3301505", \
-                    "0.02838956, 0.03842935, 0.05289141, 0.08470397, 0.1656534, 0.3450647", \
-                    "0.04163979, 0.06298065, 0.09244309, 0.1387951, 0.2224721, 0.4018728", \
-                    "0.04200777, 0.07718479, 0.1259182, 0.2022018, 0.3278011, 0.5163926", \
-                    "-0.003855621, 0.05860917, 0.1464628, 0.2853957, 0.5135726, 0.8344954");
+                values("0.01789022, 0.02657129, 0.04293561, 0.08045113, 0.1764998, 0.3897606", \
+                    "0.028522, 0.03981096, 0.05661231, 0.09439612, 0.1906236, 0.4039662", \
+                    "0.04013409, 0.06357497, 0.0959817, 0.147228, 0.2447177, 0.4580718", \
+                    "0.0375444, 0.07538758, 0.1280229, 0.2110908, 0.3492653, 0.5672136", \
+                    "-0.01605064, 0.04942111, 0.1418707, 0.289737, 0.5360177, 0.8870065");
             }
             rise_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.01880227, 0.03656236, 0.07221048, 0.1552114, 0.3686511, 0.8429684", \
-                    "0.02196525, 0.03723324, 0.0722324, 0.1552746, 0.3686711, 0.842972", \
-                    "0.04851613, 0.06548233, 0.09112765, 0.1598841, 0.3687048, 0.842965", \
-                    "0.08384757, 0.1117457, 0.1496991, 0.2125434, 0.3836374, 0.842952", \
-                    "0.1620901, 0.2135504, 0.2850924, 0.3934376, 0.5736185, 0.926621");
+                values("0.01758071, 0.03537656, 0.0710469, 0.1540607, 0.3675219, 0.8418319", \
+                    "0.02145478, 0.03633604, 0.07107079, 0.1541025, 0.3675303, 0.8418363", \
+                    "0.04745833, 0.06496552, 0.09065918, 0.1591282, 0.3675588, 0.8418303", \
+                    "0.08164553, 0.1102432, 0.148947, 0.2121123, 0.3828143, 0.8418225", \
+                    "0.1578723, 0.209609, 0.2819339, 0.3914836, 0.572752, 0.9258547");
             }
             fall_transition ("delay_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.009718367, 0.01904535, 0.03758192, 0.08077715, 0.1917191, 0.4382275", \
-                    "0.01590803, 0.02300868, 0.0387094, 0.08076158, 0.1917387, 0.4382309", \
-                    "0.03763554, 0.05070648, 0.06960763, 0.10242, 0.1958183, 0.4382559", \
-                    "0.06849729, 0.08982211, 0.1192743, 0.166641, 0.252745, 0.4536778", \
-                    "0.1442416, 0.1829005, 0.2360861, 0.3188408, 0.4569963, 0.666792");
+                values("0.01042801, 0.02110652, 0.04243486, 0.09217635, 0.220046, 0.5041764", \
+                    "0.01654243, 0.02460364, 0.04318106, 0.09216512, 0.2200357, 0.5042079", \
+                    "0.03845296, 0.05328244, 0.07429183, 0.1111225, 0.2223003, 0.5041844", \
+                    "0.06883656, 0.09296019, 0.1258452, 0.1784293, 0.2741613, 0.5140544", \
+                    "0.1435031, 0.1856958, 0.2440908, 0.335874, 0.4891035, 0.7195342");
             }
             }
             internal_power () {
@@ -258,20 +258,20 @@ library ("es_sc_hd__tt_025C_1v80") {
             rise_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("0.02753388, 0.03815892, 0.05816844, 0.10386, 0.220662, 0.4799358", \
-                    "0.02642616, 0.03671838, 0.05689746, 0.1030374, 0.2202516, 0.4797432", \
-                    "0.02655648, 0.03632994, 0.05598702, 0.1018381, 0.2193048, 0.479187", \
-                    "0.02808666, 0.03740472, 0.0565974, 0.1018544, 0.2187666, 0.4785894", \
-                    "0.03492, 0.0432621, 0.0613485, 0.1052676, 0.2205576, 0.4790412");
+                values("0.02556576, 0.03603924, 0.05594076, 0.1015661, 0.2183364, 0.4775958", \
+                    "0.0246906, 0.03488616, 0.0549306, 0.1009163, 0.218016, 0.4774464", \
+                    "0.02498022, 0.03469338, 0.0542691, 0.09999828, 0.217287, 0.4770198", \
+                    "0.02669814, 0.03595212, 0.0550575, 0.1002103, 0.2169666, 0.4766058", \
+                    "0.03424752, 0.04241718, 0.06034104, 0.1040796, 0.2191554, 0.4774212");
             }
             fall_power ("power_drive4") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.002, 0.008, 0.02, 0.048, 0.12, 0.28");
-                values("-0.008516016, -0.01755893, -0.0366457, -0.08182246, -0.1983745, -0.4575395", \
-                    "-0.01018022, -0.01903385, -0.03763291, -0.08235268, -0.1986193, -0.4576577", \
-                    "-0.01067438, -0.02012839, -0.03900919, -0.08350058, -0.199281, -0.4579847", \
-                    "-0.009431478, -0.0194459, -0.03896662, -0.0840334, -0.1999185, -0.458403", \
-                    "-0.002611438, -0.01382895, -0.03477785, -0.08153685, -0.1990676, -0.4583429");
+                values("-0.008424558, -0.01750289, -0.03661463, -0.08180577, -0.198365, -0.4575329", \
+                    "-0.01000287, -0.01890214, -0.03754775, -0.08230628, -0.1985968, -0.4576457", \
+                    "-0.01036703, -0.01987124, -0.03881041, -0.08337015, -0.1992117, -0.4579494", \
+                    "-0.008946144, -0.01903547, -0.03862913, -0.08378248, -0.1997646, -0.4583186", \
+                    "-0.001499144, -0.01288196, -0.03399208, -0.08092183, -0.1986363, -0.4580714");
             }
             }
         }

@@ -4,11 +4,16 @@ Geometry model, left to right: diffusion-contact columns and gate columns altern
 spec's column pitch. n diffusion hangs down from `ndiff_top`, p diffusion rises from
 `pdiff_bottom`; between them runs the channel (npc band) that holds the poly gate contacts
 and the li1 tracks joining columns. Rail nets strap straight to the li1 rails; a column whose
-n and p nets are the same non-rail net straps through the channel.
+n and p nets are the same non-rail net straps through the channel; a track column whose net sits
+on one row only drops that row's strap into the channel to the track. The inner node of a series
+stack (one column, used by its two fingers only) is shared diffusion: no contact, no li1. A gate
+contact pad sits in the channel of a free column (a rail column or an empty one, both gate
+neighbours its own net or empty); its poly bar runs in the channel to the gate's fingers.
 """
 from __future__ import annotations
 
 import math
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -135,6 +140,26 @@ def cell_width(cell: Cell) -> float:
     return row_width(len(cell.stick.n_row))
 
 
+def stack_nodes(cell: Cell) -> set:
+    """Inner nodes of series stacks: a non-port net drawn in one diffusion column between two fingers
+    and used by nothing but those two devices. Their shared diffusion joins them: no contact, no li1."""
+    st = cell.stick
+    drawn = Counter(net for row in (st.n_row, st.p_row) for net in row[0::2] if net is not None)
+    wired = {net for net, *_ in st.channel_tracks} | set(st.gate_contacts)
+    nodes = set()
+    for row in (st.n_row, st.p_row):
+        for i in range(2, len(row) - 1, 2):
+            net, left, right = row[i], row[i - 1], row[i + 1]
+            if net is None or left is None or right is None or drawn[net] != 1:
+                continue
+            if net in cell.ports or net in wired:
+                continue
+            users = {dev.name for dev in cell.devices if net in (dev.d, dev.s, dev.g)}
+            if users == {left, right} and len(users) == 2:
+                nodes.add(net)
+    return nodes
+
+
 # --------------------------------------------------------------------------- checks on the stick
 def check_stick(cell: Cell) -> None:
     st = cell.stick
@@ -168,6 +193,7 @@ def draw(cell: Cell) -> Drawing:
     d = Drawing(cell=cell, width=cell_width(cell))
     _template(d)
     _rows(d)
+    _track_drops(d)
     _gates(d)
     _channel_tracks(d)
     _pins(d)
@@ -244,6 +270,7 @@ def _rows(d: Drawing) -> None:
     half = ru["licon_size"] / 2
     li_enc = ru["li_licon_enclosure_dir"]
     rail_li = tpl["rail_li1"]
+    inner = stack_nodes(cell)
     for kind, row in (("n", cell.stick.n_row), ("p", cell.stick.p_row)):
         # diffusion: one rectangle per finger, reaching over both contact columns
         for gi in range(1, len(row), 2):
@@ -257,7 +284,7 @@ def _rows(d: Drawing) -> None:
         # contacts and li1 straps
         for col in range(0, len(row), 2):
             span = _column_span(cell, row, kind, col // 2)
-            if span is None:
+            if span is None or row[col] in inner:
                 continue
             net, x = row[col], _x(cell, col)
             lo, hi = span[0] + enc_dir, span[1] - enc_dir
@@ -285,6 +312,37 @@ def _rows(d: Drawing) -> None:
             d.add("li1", x - ru["li_width"] / 2, y0, x + ru["li_width"] / 2, y1, n_net)
 
 
+def _column_strap(d: Drawing, net: str, col: int, kind: str):
+    """The li1 strap of `net` over diffusion column `col` of the `kind` row, or None."""
+    _, st, _ = _t()
+    x, mid = _x(d.cell, 2 * col), sum(st["channel_li_y"]) / 2
+    straps = [r for r in d.on("li1") if r.net == net and r.x0 < x < r.x1
+              and (r.y1 < mid if kind == "n" else r.y0 > mid)]
+    if not straps:
+        return None
+    return max(straps, key=lambda r: r.y1) if kind == "n" else min(straps, key=lambda r: r.y0)
+
+
+def _track_drops(d: Drawing) -> None:
+    """A track column whose net sits on one row only: that row's strap reaches into the channel to the track."""
+    cell = d.cell
+    _, st, _ = _t()
+    y0, y1 = st["channel_li_y"]
+    for net, c0, c1 in cell.stick.channel_tracks:
+        for col in range(c0, c1 + 1):
+            rows = {"n": cell.stick.n_row[2 * col], "p": cell.stick.p_row[2 * col]}
+            on = [kind for kind, row_net in rows.items() if row_net == net]
+            if len(on) != 1:
+                continue
+            strap = _column_strap(d, net, col, on[0])
+            if strap is None:
+                raise StickError(f"{cell.name}: track {net} meets column {2 * col}, where {net} has no li1 to reach it")
+            if on[0] == "n":
+                strap.y1 = max(strap.y1, y1)
+            else:
+                strap.y0 = min(strap.y0, y0)
+
+
 def _gate_net(cell: Cell, gi: int) -> dict:
     """Gate nets at gate column gi, per row kind."""
     nets = {}
@@ -300,6 +358,8 @@ def _gates(d: Drawing) -> None:
     pw = ru["poly_width"] / 2
     for gi in range(1, len(cell.stick.n_row), 2):
         nets = _gate_net(cell, gi)
+        if not nets:                              # an empty gate column
+            continue
         x = _x(cell, gi)
         spans = {k: diff_span(k, cell.device((cell.stick.n_row if k == "n" else cell.stick.p_row)[gi]).w)
                  for k in nets}
@@ -311,6 +371,8 @@ def _gates(d: Drawing) -> None:
             raise StickError(f"{cell.name}: split gates at column {gi} ({nets}) are not drawable yet")
     cy0, cy1 = st["gate_contact_y"]
     half = ru["licon_size"] / 2
+    pe, pe_dir = ru["licon_poly_enclosure"], ru["licon_poly_enclosure_dir"]
+    bars = _gate_bars(cell)
     for net, col in cell.stick.gate_contacts.items():
         x = _x(cell, 2 * col)
         for gi in (2 * col - 1, 2 * col + 1):       # neighbouring poly must be this net
@@ -318,14 +380,42 @@ def _gates(d: Drawing) -> None:
                 raise StickError(f"{cell.name}: contact of {net} at column {2 * col} sits beside another gate")
         if any(r.layer == "li1" and r.x0 < x < r.x1 and r.y0 < cy1 and r.y1 > cy0 for r in d.rects):
             raise StickError(f"{cell.name}: contact of {net} at column {2 * col} lands on a channel strap")
+    _check_bars_clear(cell, bars)
+    for net, col in cell.stick.gate_contacts.items():
+        x = _x(cell, 2 * col)
         d.add("licon", x - half, cy0, x + half, cy1, net)
-        pe, pe_dir = ru["licon_poly_enclosure"], ru["licon_poly_enclosure_dir"]
         pad = d.add("poly", x - half - pe, cy0 - pe_dir, x + half + pe, cy1 + pe_dir, net)
         le = ru["li_licon_enclosure_dir"]      # along x: the channel is too low for it along y
         d.add("li1", x - half - le, cy0, x + half + le, cy1, net)
-        gate_xs = [_x(cell, gi) for gi in range(1, len(cell.stick.n_row), 2) if net in _gate_net(cell, gi).values()]
-        x0, x1 = min(gate_xs + [pad.x0 + pw]) - pw, max(gate_xs + [pad.x1 - pw]) + pw
+        x0, x1 = bars[net]
         d.add("poly", x0, pad.y0, x1, pad.y1, net)         # bar joining every finger of this gate
+
+
+def _gate_bars(cell: Cell) -> dict:
+    """net -> (x0, x1) of the channel poly bar from its contact pad over all its fingers."""
+    _, _, ru = _t()
+    pw = ru["poly_width"] / 2
+    pad_half = ru["licon_size"] / 2 + ru["licon_poly_enclosure"]
+    bars = {}
+    for net, col in cell.stick.gate_contacts.items():
+        x = _x(cell, 2 * col)
+        gate_xs = [_x(cell, gi) for gi in range(1, len(cell.stick.n_row), 2) if net in _gate_net(cell, gi).values()]
+        bars[net] = (_r(min(gate_xs + [x - pad_half + pw]) - pw), _r(max(gate_xs + [x + pad_half - pw]) + pw))
+    return bars
+
+
+def _check_bars_clear(cell: Cell, bars: dict) -> None:
+    """No channel poly bar may cross, or come within poly.2 of, another net's gate or bar."""
+    _, _, ru = _t()
+    pw = ru["poly_width"] / 2
+    others = [(nets, _x(cell, gi) - pw, _x(cell, gi) + pw, f"gate column {gi}")
+              for gi in range(1, len(cell.stick.n_row), 2) for nets in [set(_gate_net(cell, gi).values())] if nets]
+    others += [({net}, x0, x1, f"the bar of {net}") for net, (x0, x1) in bars.items()]
+    for net, (x0, x1) in bars.items():
+        for nets, o0, o1, what in others:
+            if nets - {net} and max(o0 - x1, x0 - o1) < ru["poly_space"] - 1e-9:
+                raise StickError(f"{cell.name}: poly bar of {net} (x {x0}..{x1}) crosses or nears {what} "
+                                 f"({'/'.join(sorted(nets))})")
 
 
 def _channel_tracks(d: Drawing) -> None:
@@ -376,19 +466,23 @@ def _pins(d: Drawing) -> None:
 
 
 def _pin_tab(d: Drawing, net: str, shapes: list, xs: list, ys: list):
-    """Extend the net's li1 sideways in the channel to the nearest clear routing-grid point."""
+    """Extend the net's li1 sideways to the nearest clear routing-grid point: on the channel's grid row
+    first, then on the rows nearest it that the net's li1 crosses."""
     _, st, ru = _t()
     hw = ru["li_width"] / 2
-    yc = min(ys, key=lambda y: abs(y - sum(st["channel_li_y"]) / 2))
-    reach = [r for r in shapes if r.y0 < yc + hw and r.y1 > yc - hw]
+    mid = sum(st["channel_li_y"]) / 2
     others = [r for r in d.on("li1") if r.net != net]
-    for x in sorted(xs, key=lambda x: min(abs(x - (r.x0 + r.x1) / 2) for r in reach)):
-        for r in reach:
-            tab = Rect("li1", min(x - hw, r.x0), yc - hw, max(x + hw, r.x1), yc + hw, net)
-            if tab.x0 >= ru["li_edge_margin"] - 1e-9 and tab.x1 <= d.width - ru["li_edge_margin"] + 1e-9 \
-                    and all(tab.gap(o) >= ru["li_space"] - 1e-9 for o in others):
-                d.rects.append(tab)
-                return x, yc
+    for yc in sorted(ys, key=lambda y: (round(abs(y - mid), 6), y)):
+        reach = [r for r in shapes if r.y0 < yc + hw and r.y1 > yc - hw]
+        if not reach:
+            continue
+        for x in sorted(xs, key=lambda x: min(abs(x - (r.x0 + r.x1) / 2) for r in reach)):
+            for r in reach:
+                tab = Rect("li1", min(x - hw, r.x0), yc - hw, max(x + hw, r.x1), yc + hw, net)
+                if tab.x0 >= ru["li_edge_margin"] - 1e-9 and tab.x1 <= d.width - ru["li_edge_margin"] + 1e-9 \
+                        and all(tab.gap(o) >= ru["li_space"] - 1e-9 for o in others):
+                    d.rects.append(tab)
+                    return x, yc
     raise StickError(f"{d.cell.name}: pin {net} cannot reach a routing-grid point")
 
 

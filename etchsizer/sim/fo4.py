@@ -147,23 +147,31 @@ def scaled_subckt(netlist: Path, subckt: str, n: int) -> str:
 class Deck:
     """Collects instance lines of one subckt with ports connected by pin name."""
 
-    def __init__(self, subckt: str, port_order: list[str], pin_in: str, pin_out: str):
+    def __init__(self, subckt: str, port_order: list[str], pin_in: str, pin_out: str,
+                 ties: dict | None = None):
+        """`ties`: other input pins held at a fixed net ("vdd" or "0"), e.g. a NAND2's B."""
         sup = S.spec()["library"]["supplies"]
         self.subckt = subckt
         self.order = port_order
-        self.fixed = {sup["power"]: "vdd", sup["nwell"]: "vdd", sup["ground"]: "0", sup["pwell"]: "0"}
+        self.power_pin = sup["power"].upper()
+        self.fixed = {sup["power"]: "vdd", sup["nwell"]: "vdd", sup["ground"]: "0", sup["pwell"]: "0",
+                      **(ties or {})}
         self.pin_in, self.pin_out = pin_in, pin_out
         expected = set(self.fixed) | {pin_in, pin_out}
         have = {p.upper() for p in port_order}
         if have != {p.upper() for p in expected}:
-            raise BenchError(f"{subckt} has ports {port_order}; the FO4 bench needs exactly "
-                             f"{sorted(expected)} (one input, one output, four supplies)")
+            raise BenchError(f"{subckt} has ports {port_order}; the bench needs exactly "
+                             f"{sorted(expected)} (one input, one output, four supplies"
+                             f"{', the tied inputs' if ties else ''})")
         self.lines: list[str] = []
         self.scales: set[int] = set()
 
-    def cell(self, net_in: str, net_out: str, copies: int = 1, tag: str = "x") -> None:
-        """`copies` cells in parallel: one instance of the scaled subckt."""
+    def cell(self, net_in: str, net_out: str, copies: int = 1, tag: str = "x",
+             power: str = "vdd") -> None:
+        """`copies` cells in parallel: one instance of the scaled subckt. `power`: the net on
+        the cell's power pin (a supply of its own, so its energy can be read apart)."""
         nets = {**{k.upper(): v for k, v in self.fixed.items()},
+                self.power_pin: power,
                 self.pin_in.upper(): net_in, self.pin_out.upper(): net_out}
         conn = " ".join(nets[p.upper()] for p in self.order)
         name = self.subckt if copies == 1 else f"{self.subckt}__x{copies}"
@@ -208,11 +216,13 @@ def fo4_deck(netlist: Path, subckt: str, corner: str, pin_in: str = "A", pin_out
     ])
 
 
-def _times() -> dict:
+def _times(edge: float | None = None, half: float | None = None) -> dict:
     """Source edges (ns): rise after one edge time (the DC point is exact, no settling
-    needed), fall one half period later, stop one half period after that."""
+    needed), fall one half period later, stop one half period after that. Edge and half
+    period default to the FO4 bench's."""
     ch = S.spec()["characterisation"]
-    half, edge = ch["fo4_half_period"], ch["fo4_source_edge"]
+    edge = ch["fo4_source_edge"] if edge is None else edge
+    half = ch["fo4_half_period"] if half is None else half
     t = {"r0": edge, "r1": 2 * edge, "f0": edge + half, "f1": 2 * edge + half,
          "stop": edge + 2 * half}
     return {k: sim.num(v) for k, v in t.items()}

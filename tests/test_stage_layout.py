@@ -1,0 +1,311 @@
+"""NAND2 and NOR2 stages of the logical-effort engine, drawn by the stick drawer: DRC-, LVS- and
+extraction-clean at the device minimum widths, at the row's largest fingers, between them and at
+the unit widths the engine fits them at (data/le_fit.yaml);
+sticks the drawer must refuse, and damaged copies LVS must catch."""
+import dataclasses
+
+import pytest
+
+from etchsizer import spec as S
+from etchsizer.cell import model_name
+from etchsizer.cells.nand2 import nand2
+from etchsizer.cells.nor2 import nor2
+from etchsizer.layout import stick as L
+from etchsizer.le import stages, table as T
+from etchsizer.schematic import netlist
+from etchsizer.signoff import damage as D
+from etchsizer.signoff import drc, lvs
+from etchsizer.signoff import extract as X
+
+STAGES = {"nand2": nand2, "nor2": nor2}
+WIDTH_SETS = ("min", "mid", "max", "unit")
+CASES = [(s, w) for s in STAGES for w in WIDTH_SETS]
+CASE_IDS = [f"{s}-{w}" for s, w in CASES]
+KINDS = {"n": "nfet", "p": "pfet"}
+
+
+def _grid():
+    return S.spec()["devices"]["width_grid"]
+
+
+def widths(which: str) -> dict:
+    """{row kind: finger width}: the device minimum, the row's largest finger, or the grid point between."""
+    low = {k: S.spec()["devices"][dev]["w_min"] for k, dev in KINDS.items()}
+    high = L.finger_limits()
+    return {"min": low, "max": high,
+            "mid": {k: S.snap((low[k] + high[k]) / 2, _grid()) for k in KINDS}}[which]
+
+
+def stage(name: str, which: str):
+    """The stage at one width set, named apart per set so that one deck can hold them all."""
+    if which == "unit":
+        seed = T.load()["seed"]
+        units = stages.unit_widths(name, seed["wn"], seed["wp"])[0]
+        return STAGES[name](units["MNA"], units["MPA"], func=f"le_{name}_{which}").validate()
+    w = widths(which)
+    return STAGES[name](w["n"], w["p"], func=f"le_{name}_{which}").validate()
+
+
+def test_width_sets_are_distinct():
+    for k in KINDS:
+        assert widths("min")[k] < widths("mid")[k] < widths("max")[k]
+
+
+# ------------------------------------------------------------------ the records
+@pytest.mark.parametrize("name,expr", [("nand2", "~(A&B)"), ("nor2", "~(A|B)")])
+def test_stage_record(name, expr):
+    w = widths("mid")
+    cell = STAGES[name](w["n"], w["p"])      # every device takes its row's width, one finger
+    assert cell.func == f"le_{name}" and cell.inputs == ("A", "B") and cell.outputs == ("Y",)
+    assert cell.logic == {"Y": expr}
+    assert sorted((d.kind, d.w, d.nf) for d in cell.devices) == [("n", w["n"], 1)] * 2 + [("p", w["p"], 1)] * 2
+
+
+# ------------------------------------------------------------------ drawn rules (geometry, no tool)
+@pytest.mark.parametrize("name", STAGES)
+def test_inner_node_has_no_contact_or_li(name):
+    cell = stage(name, "mid")
+    inner = L.stack_nodes(cell)
+    assert len(inner) == 1 and not inner & set(cell.ports)
+    d = L.draw(cell)
+    assert not [r for r in d.rects if r.net in inner]
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_track_columns_reach_the_track(name):
+    """Each end column of Y's track has Y on one row only; that row's strap overlaps the track."""
+    cell = stage(name, "mid")
+    d = L.draw(cell)
+    y0, y1 = S.spec()["stick"]["channel_li_y"]
+    net, c0, c1 = cell.stick.channel_tracks[0]
+    for col in (c0, c1):
+        x = L.column_x(2 * col, len(cell.stick.n_row))
+        on = [row[2 * col] == net for row in (cell.stick.n_row, cell.stick.p_row)]
+        assert sum(on) == 1
+        assert any(r.net == net and r.x0 < x < r.x1 and r.y0 <= y0 and r.y1 >= y1 for r in d.on("li1"))
+
+
+# ------------------------------------------------------------------ sticks the drawer refuses
+def _with_stick(cell, **changes):
+    return dataclasses.replace(cell, stick=dataclasses.replace(cell.stick, **changes))
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_pad_beside_another_gate_refused(name):
+    cell = stage(name, "mid")
+    with pytest.raises(L.StickError, match="contact of B at column 2 sits beside another gate"):
+        L.draw(_with_stick(cell, gate_contacts={"A": 0, "B": 1}))
+
+
+def _wide(cell, contacts):
+    """The stage's stick with two more empty columns on the right, pads where asked."""
+    return _with_stick(cell, n_row=cell.stick.n_row + (None, None), p_row=cell.stick.p_row + (None, None),
+                       gate_contacts=contacts)
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_bar_crossing_another_gate_refused(name):
+    """A's pad in the last column: its bar would run over B's gate and B's pad."""
+    cell = stage(name, "mid")
+    with pytest.raises(L.StickError, match="poly bar of A .* crosses or nears gate column 3"):
+        L.draw(_wide(cell, {"A": 4, "B": 3}))
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_bar_over_empty_columns_draws(name):
+    """The same wide stick with B's pad in the last column: its bar passes only empty columns."""
+    cell = stage(name, "mid")
+    d = L.draw(_wide(cell, {"A": 0, "B": 4}))
+    bar = max((r for r in d.on("poly") if r.net == "B"), key=lambda r: r.x1 - r.x0)
+    assert bar.x1 > L.column_x(8, len(cell.stick.n_row) + 2)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("name", STAGES)
+def test_finger_limit_edges(name, kind):
+    """A finger one grid step past the row's limit is refused; exactly at the limit it draws."""
+    low, limit = widths("min"), L.finger_limits()[kind]
+    at = {**low, kind: limit}
+    past = {**low, kind: round(limit + _grid(), 6)}
+    L.draw(STAGES[name](at["n"], at["p"]))
+    with pytest.raises(L.StickError, match=f"exceeds the {limit} um a {kind} row holds"):
+        L.draw(STAGES[name](past["n"], past["p"]))
+
+
+# ------------------------------------------------------------------ sign-off of each width set
+@pytest.fixture(scope="module")
+def stage_dir(build_dir):
+    return build_dir / "stages"
+
+
+@pytest.fixture(scope="module")
+def stage_gds(stage_dir):
+    return {case: drc.cell_gds(stage(*case), stage_dir / "gds") for case in CASES}
+
+
+@pytest.fixture(scope="module")
+def drc_results(stage_gds, stage_dir):
+    """Each stage alone in the library cells' contexts, both tools."""
+    out = {}
+    for case, path in stage_gds.items():
+        name = stage(*case).name
+        for r in drc.check({name: path}, stage_dir / "drc" / name):
+            out[(*case, r.context, r.tool)] = r
+    return out
+
+
+@pytest.mark.parametrize("tool", list(drc.TOOLS))
+@pytest.mark.parametrize("context", drc.CONTEXTS)
+@pytest.mark.parametrize("name,which", CASES, ids=CASE_IDS)
+def test_stage_drc_clean(drc_results, name, which, context, tool):
+    r = drc_results[(name, which, context, tool)]
+    assert r.count == 0 and r.reasons == {}, r.line()
+    drc.gate(r.count)
+
+
+@pytest.fixture(scope="module")
+def lvs_results(stage_gds, stage_dir):
+    return {case: lvs.lvs(stage(*case), path, stage_dir / "lvs" / stage(*case).name)
+            for case, path in stage_gds.items()}
+
+
+@pytest.mark.parametrize("name,which", CASES, ids=CASE_IDS)
+def test_stage_lvs_matches(lvs_results, name, which):
+    cell = stage(name, which)
+    r = lvs_results[(name, which)]
+    assert r.ok, r.line()
+    assert [v.tag for v in r.verdicts] == ["kit", "fingers"] and all(v.ok for v in r.verdicts)
+    want = {}
+    for dev in cell.devices:
+        m = model_name(dev.kind, dev.w, cell.pfet)
+        want[m] = want.get(m, 0) + dev.nf
+    assert r.layout_models == want
+    lvs.require_match(r)
+
+
+def _stack_gates_swapped(cell):
+    """The cell with the gates of its series stack's two devices exchanged (A at Y's end, B at the rail's)."""
+    inner = L.stack_nodes(cell)
+    stack = [d for d in cell.devices if {d.d, d.s} & inner]
+    assert len(stack) == 2 and {d.g for d in stack} == {"A", "B"}
+    swap = {stack[0].name: stack[1].g, stack[1].name: stack[0].g}
+    return dataclasses.replace(cell, devices=tuple(
+        dataclasses.replace(d, g=swap[d.name]) if d.name in swap else d for d in cell.devices))
+
+
+@pytest.mark.parametrize("name,which", CASES, ids=CASE_IDS)
+def test_lvs_against_swapped_stack_fails(lvs_results, name, which):
+    cell = stage(name, which)
+    r0 = lvs_results[(name, which)]
+    work = r0.layout_spice.parent / "swapped"
+    work.mkdir(parents=True, exist_ok=True)
+    sch = work / "swapped.spice"
+    sch.write_text(netlist.spice(_stack_gates_swapped(cell)))
+    r = lvs.lvs(cell, None, work, schematic=sch, layout=r0.layout_spice)
+    assert not r.ok and all(not v.ok for v in r.verdicts), r.problems
+    with pytest.raises(lvs.LvsError):
+        lvs.require_match(r)
+
+
+# ------------------------------------------------------------------ damaged copies LVS must catch
+def _row_diff(d, kind):
+    st = S.spec()["stick"]
+    return [r for r in d.on("diff") if (r.y1 <= st["ndiff_top"] if kind == "n" else r.y0 >= st["pdiff_bottom"])]
+
+
+def cut_inner_node(cell):
+    """The series stack's shared diffusion split at its inner node by a diff_space gap (two nodes)."""
+    d = D.drawing(cell)
+    (node,) = L.stack_nodes(cell)
+    kind = "n" if node in cell.stick.n_row else "p"
+    row = cell.stick.n_row if kind == "n" else cell.stick.p_row
+    x = L.column_x(row.index(node), len(row))
+    lo, hi = (S.snap(x + side * S.spec()["rules"]["diff_space"] / 2) for side in (-1, 1))
+    over = [r for r in _row_diff(d, kind) if r.x0 < x < r.x1]
+    assert len(over) == 2, over
+    for r in over:
+        if (r.x0 + r.x1) / 2 < x:
+            r.x1 = lo
+        else:
+            r.x0 = hi
+    assert not [r for r in _row_diff(d, kind) if r.x0 < hi - 1e-9 and r.x1 > lo + 1e-9]
+    return d
+
+
+def cut_track(cell):
+    """Y's channel track (li1 and its pin copy) cut by an li.3 gap midway between its end columns."""
+    d = D.drawing(cell)
+    y0, y1 = S.spec()["stick"]["channel_li_y"]
+    net, c0, c1 = cell.stick.channel_tracks[0]
+    entries = len(cell.stick.n_row)
+    x = S.snap((L.column_x(2 * c0, entries) + L.column_x(2 * c1, entries)) / 2)
+    lo, hi = (S.snap(x + side * S.spec()["rules"]["li_space"] / 2) for side in (-1, 1))
+    cut = 0
+    for layer in ("li1", "li1_pin"):
+        for r in [r for r in d.on(layer) if r.net == net and r.y0 <= y0 and r.y1 >= y1 and r.x0 < x < r.x1]:
+            d.rects.remove(r)
+            d.add(layer, r.x0, r.y0, lo, r.y1, net)
+            d.add(layer, hi, r.y0, r.x1, r.y1, net)
+            cut += layer == "li1"
+    assert cut == 1
+    assert not [r for r in d.on("li1") if r.net == net and r.x0 < hi - 1e-9 and r.x1 > lo + 1e-9]
+    return d
+
+
+DAMAGE = {"inner_node_cut": cut_inner_node, "track_cut": cut_track}
+DAMAGE_WIDTHS = "mid"
+
+
+@pytest.fixture(scope="module")
+def damaged(stage_dir):
+    out = {}
+    for name in STAGES:
+        cell = stage(name, DAMAGE_WIDTHS)
+        for what, damage in DAMAGE.items():
+            work = stage_dir / "damage" / f"{name}_{what}"
+            gds = D.write(damage(cell), work / f"{cell.name}.gds")
+            out[(name, what)] = (gds, lvs.lvs(cell, gds, work))
+    return out
+
+
+@pytest.mark.parametrize("what", DAMAGE)
+@pytest.mark.parametrize("name", STAGES)
+def test_damaged_stage_fails_lvs(damaged, name, what):
+    _, r = damaged[(name, what)]
+    assert not r.ok and all(not v.ok for v in r.verdicts), r.problems
+    with pytest.raises(lvs.LvsError):
+        lvs.require_match(r)
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_track_cut_is_drc_clean(damaged, stage_dir, name):
+    """The track cut is drawn legally: only LVS can catch it, and does (above)."""
+    gds, _ = damaged[(name, "track_cut")]
+    cell = stage(name, DAMAGE_WIDTHS)
+    res = drc.check({cell.name: gds}, stage_dir / "damage" / f"{name}_track_cut_drc", contexts=("taps",),
+                    tools=("magic",))
+    assert res[0].count == 0, res[0].line()
+
+
+# ------------------------------------------------------------------ RC extraction and DC levels
+@pytest.fixture(scope="module")
+def extracted(stage_dir):
+    return {case: X.extract_cell(stage(*case), stage_dir / "rcx") for case in CASES}
+
+
+@pytest.mark.parametrize("name,which", CASES, ids=CASE_IDS)
+def test_stage_extracts(extracted, name, which):
+    cell = stage(name, which)
+    rcx = extracted[(name, which)]
+    assert rcx.subckt == cell.name and sorted(rcx.ports) == sorted(cell.ports)
+    lines = rcx.path.read_text().splitlines()
+    assert len([l for l in lines if l.startswith("X")]) == sum(d.nf for d in cell.devices)
+    assert any(l.startswith("R") for l in lines) and any(l.startswith("C") for l in lines)
+
+
+def test_stage_dc_levels(extracted, stage_dir):
+    """One ngspice run: every extracted stage's Y at its rail with both inputs low, then both high."""
+    items = [(rcx, stage(*case)) for case, rcx in extracted.items()]
+    checks = X.dc_op_check(items, stage_dir / "rcx" / "dc_op")
+    assert len(checks) == 2 * len(items)
+    assert all(c.ok for c in checks), [c for c in checks if not c.ok]

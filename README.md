@@ -2,17 +2,24 @@
 
 EtchSizer is meant to size SKY130 latches and clock gates from their extracted layout and to
 produce a cell library (`es_sc_hd`) whose cells abut `sky130_fd_sc_hd` rows. It does not size
-latches yet. What it holds today is the spine: the FO4 reference inverter
-(`es_sc_hd__inv_1`, `es_sc_hd__inv_4`) taken from width parameters through every sign-off step,
-each of which can fail: Hdl21 netlist → stick diagram → GDS → Magic/KLayout DRC → netgen LVS →
-RC extraction → ngspice → LEF, Liberty (tt, ss, ff, cold ss), SPICE and Verilog → an OpenROAD
-block → block DRC, LVS and four-corner STA. The latch, clock-gate and logical-effort work is
-in the issues; what is not met yet is listed in `GAPS.md`.
+latches yet. What it holds today:
+
+- the **logical-effort engine** (`etchsizer/le/`): g and p of the inverter, NAND2, NOR2, a clocked
+  inverter and an inverter driving a transmission gate, fitted from ngspice runs of the stages on
+  the chapter's chain bench, on their RC extraction where the stick drawer draws them; path sizing
+  with branching, extra buffering and keepers; capacitances to finger widths. It seeds every
+  library width (`data/le_fit.yaml`, `reports/le.md`);
+- the spine: the FO4 reference inverter (`es_sc_hd__inv_1`, `es_sc_hd__inv_4`, widths from the
+  engine) through every sign-off step, each of which can fail: Hdl21 netlist → stick diagram → GDS →
+  Magic/KLayout DRC → netgen LVS → RC extraction → ngspice → LEF, Liberty (tt, ss, ff, cold ss), SPICE
+  and Verilog → an OpenROAD block → block DRC, LVS and four-corner STA.
+
+The latch and clock-gate work is in the issues; what is not met yet is listed in `GAPS.md`.
 
 ## Two commands on a fresh machine
 
 ```sh
-make            # set up (.venv, trimmed models) and run the main job: cells, sign-off, views, block, report
+make            # set up (.venv, trimmed models) and run the main job: logical effort, cells, sign-off, views, block, report
 make test       # run the tests (what .ci/run calls)
 ```
 
@@ -29,7 +36,9 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `spec.yaml` | every process, template, device, corner, SDC, limit and RC number |
 | `etchsizer/__main__.py` | the command line, `python -m etchsizer STEP` (one step of the pipeline each) |
 | `etchsizer/spec.py`, `cell.py` | the spec reader, kit, tool and build-folder lookups; the cell record (topology, widths, stick) |
-| `etchsizer/cells/` | the library's cells as data (`inv.py`) |
+| `etchsizer/cells/` | cells as data, each a function of its widths: `inv.py` (library inverters take theirs from the engine), and the logical-effort stages `nand2.py`, `nor2.py`, `tinv.py`, `inv_tg.py` |
+| `etchsizer/le/` | the logical-effort engine: `stages.py` which stages and their unit widths; `bench.py` the chain bench; `fit.py` d = tau (g h + p); `characterise.py` the `le` step; `table.py` `data/le_fit.yaml`; `engine.py` path sizing (pure algebra); `seed.py` the reference inverter and `size_cell`, every cell's widths; `pathcheck.py` an engine-sized path simulated; `report.py` `reports/le.md` |
+| `data/le_fit.yaml` | the fitted table the engine sizes with (committed; `python -m etchsizer le` regenerates it) |
 | `etchsizer/schematic/` | `netlist.py` Hdl21 schematic from the widths (the LVS reference); `spicefile.py` `.subckt` reader |
 | `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template; `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare |
 | `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context; `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against the kit; `damage.py` damaged copies the checks must catch |
@@ -37,6 +46,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `etchsizer/views/` | `lef.py`, `liberty.py`, `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
 | `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA; `readback.py` what the flow used vs the spec |
 | `etchsizer/report.py` | `reports/spine.md` (run times go to `build/report/timings.md`) |
+| `reports/` | `spine.md`; `le.md` with `le_delay.png` (delay against h, fitted lines) and `le_seed.png` (the inverter's n-width scan) |
 | `block/` | the demonstration block's Verilog and its config/SDC templates |
 | `views/` | committed LEF, Liberty (one file per corner), SPICE (the schematics) and Verilog |
 | `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
@@ -48,6 +58,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 
 | make | command | what |
 |---|---|---|
+| `make le` | `python -m etchsizer le` | seed the reference inverter (FO4 scan of its n width on the extraction), fit g and p of every stage at every corner on its schematic and extraction, write `data/le_fit.yaml`, then `reports/le.md` with the path check |
 | `make cells` | `python -m etchsizer cells`, `kitxor` | every cell's GDS with its schematic beside it (`build/cells/<cell>/`), the library GDS; XOR against every kit cell |
 | `make signoff` | `drc`, `lvs`, `extract` | Magic + KLayout DRC in context, netgen LVS, RC extraction and a DC check |
 | `make lib` | `lef`, `liberty`, `spice`, `verilog`, `sta` | the committed views, regenerated; OpenSTA reads every Liberty file |
@@ -57,8 +68,8 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 Every output goes under `BUILD` (`make BUILD=/some/where`; the commands read it as `$ES_BUILD`,
 default `build/`). GDS, extraction, waveforms and routed results are never committed; the committed
 views and report regenerate to the same text, so `make` leaves `git status` clean. After a deliberate
-layout change, `python -m etchsizer geometry` rewrites the geometry references and `make lib` the
-committed views; the tests fail until both are regenerated.
+layout change (a new seed in `data/le_fit.yaml` is one), `python -m etchsizer geometry` rewrites the
+geometry references and `make lib` the committed views; the tests fail until both are regenerated.
 
 A step that cannot run says why in one line and exits 1: an unknown kit (`ES_KIT`), `$PDK_ROOT`
 unset or empty, a tool missing from `PATH`, `$FLOW_HOME` unset.

@@ -11,14 +11,14 @@ the build (`build/report/timings.md`), not here: they change from run to run.
 
 | cell | sites | corner | netlist | delay rise ps | delay fall ps | slew rise ps | slew fall ps | C_in fF |
 |---|---|---|---|---|---|---|---|---|
-| es_sc_hd__inv_1 | 3 | tt | schematic | 104.5 | 71.8 | 96.7 | 59.3 | 1.905 |
-| es_sc_hd__inv_1 | 3 | tt | extracted | 136.8 | 96.6 | 127.5 | 81.0 | 2.433 |
-| es_sc_hd__inv_1 | 3 | ss | schematic | 148.7 | 111.8 | 128.4 | 84.7 | 1.859 |
-| es_sc_hd__inv_1 | 3 | ss | extracted | 196.5 | 149.6 | 170.4 | 116.4 | 2.386 |
-| es_sc_hd__inv_1 | 3 | ff | schematic | 88.6 | 50.0 | 89.8 | 48.3 | 1.938 |
-| es_sc_hd__inv_1 | 3 | ff | extracted | 112.8 | 66.8 | 115.3 | 64.1 | 2.469 |
-| es_sc_hd__inv_1 | 3 | ss_cold | schematic | 175.9 | 111.4 | 147.5 | 71.3 | 1.733 |
-| es_sc_hd__inv_1 | 3 | ss_cold | extracted | 235.1 | 152.9 | 200.1 | 100.1 | 2.260 |
+| es_sc_hd__inv_1 | 3 | tt | schematic | 94.6 | 65.0 | 84.8 | 55.3 | 1.667 |
+| es_sc_hd__inv_1 | 3 | tt | extracted | 129.1 | 93.0 | 115.5 | 80.6 | 2.191 |
+| es_sc_hd__inv_1 | 3 | ss | schematic | 144.7 | 124.1 | 112.9 | 93.8 | 1.601 |
+| es_sc_hd__inv_1 | 3 | ss | extracted | 198.2 | 175.6 | 155.8 | 135.6 | 2.125 |
+| es_sc_hd__inv_1 | 3 | ff | schematic | 81.0 | 40.2 | 80.1 | 44.4 | 1.720 |
+| es_sc_hd__inv_1 | 3 | ff | extracted | 106.8 | 58.8 | 105.3 | 63.3 | 2.246 |
+| es_sc_hd__inv_1 | 3 | ss_cold | schematic | 166.1 | 117.4 | 124.2 | 74.4 | 1.481 |
+| es_sc_hd__inv_1 | 3 | ss_cold | extracted | 231.3 | 171.8 | 176.2 | 111.1 | 2.004 |
 | sky130_fd_sc_hd__inv_1 | 3 | tt | schematic | 93.4 | 61.2 | 91.6 | 49.7 | 2.056 |
 | sky130_fd_sc_hd__inv_1 | 3 | tt | extracted | 138.0 | 91.8 | 136.8 | 75.7 | 2.609 |
 | sky130_fd_sc_hd__inv_1 | 3 | ss | schematic | 133.5 | 95.8 | 121.3 | 70.9 | 2.005 |
@@ -27,14 +27,14 @@ the build (`build/report/timings.md`), not here: they change from run to run.
 | sky130_fd_sc_hd__inv_1 | 3 | ff | extracted | 115.4 | 64.1 | 124.7 | 61.1 | 2.649 |
 | sky130_fd_sc_hd__inv_1 | 3 | ss_cold | schematic | 158.6 | 96.8 | 142.7 | 60.9 | 1.876 |
 | sky130_fd_sc_hd__inv_1 | 3 | ss_cold | extracted | 238.3 | 149.2 | 218.5 | 95.1 | 2.429 |
-| es_sc_hd__inv_4 | 5 | tt | schematic | 104.5 | 71.8 | 96.7 | 59.3 | 7.621 |
-| es_sc_hd__inv_4 | 5 | tt | extracted | 132.2 | 92.2 | 124.4 | 78.7 | 9.127 |
-| es_sc_hd__inv_4 | 5 | ss | schematic | 148.7 | 111.8 | 128.4 | 84.7 | 7.434 |
-| es_sc_hd__inv_4 | 5 | ss | extracted | 186.6 | 140.5 | 162.5 | 110.7 | 8.939 |
-| es_sc_hd__inv_4 | 5 | ff | schematic | 88.6 | 50.0 | 89.8 | 48.3 | 7.751 |
-| es_sc_hd__inv_4 | 5 | ff | extracted | 109.9 | 64.6 | 113.3 | 63.1 | 9.270 |
-| es_sc_hd__inv_4 | 5 | ss_cold | schematic | 175.9 | 111.4 | 147.5 | 71.3 | 6.932 |
-| es_sc_hd__inv_4 | 5 | ss_cold | extracted | 223.5 | 142.5 | 187.3 | 94.6 | 8.433 |
+| es_sc_hd__inv_4 | 5 | tt | schematic | 94.6 | 65.0 | 84.8 | 55.3 | 6.670 |
+| es_sc_hd__inv_4 | 5 | tt | extracted | 123.4 | 87.3 | 111.5 | 76.6 | 8.138 |
+| es_sc_hd__inv_4 | 5 | ss | schematic | 144.7 | 124.1 | 112.9 | 93.8 | 6.404 |
+| es_sc_hd__inv_4 | 5 | ss | extracted | 185.3 | 162.2 | 146.4 | 125.9 | 7.875 |
+| es_sc_hd__inv_4 | 5 | ff | schematic | 81.0 | 40.2 | 80.1 | 44.4 | 6.881 |
+| es_sc_hd__inv_4 | 5 | ff | extracted | 103.2 | 55.7 | 102.5 | 60.8 | 8.359 |
+| es_sc_hd__inv_4 | 5 | ss_cold | schematic | 166.1 | 117.4 | 124.2 | 74.4 | 5.922 |
+| es_sc_hd__inv_4 | 5 | ss_cold | extracted | 217.0 | 157.3 | 162.4 | 102.8 | 7.391 |
 | sky130_fd_sc_hd__inv_4 | 5 | tt | schematic | 93.4 | 61.2 | 91.6 | 49.7 | 8.226 |
 | sky130_fd_sc_hd__inv_4 | 5 | tt | extracted | 143.5 | 94.2 | 144.6 | 79.4 | 10.299 |
 | sky130_fd_sc_hd__inv_4 | 5 | ss | schematic | 133.5 | 95.8 | 121.3 | 70.9 | 8.020 |
