@@ -64,8 +64,8 @@ def run_chains(nets: dict, work: Path, progress: Progress) -> dict:
 def fit_table(points: dict) -> tuple[dict, dict]:
     """(tau by view and corner, fits by stage/view/corner/pin) from the chain points."""
     taus, fits = {}, {}
-    for (name, pin, view, corner), pts in sorted(points.items(), key=lambda kv: kv[0][0] != "inv"):
-        if name == "inv":
+    for (name, pin, view, corner), pts in points.items():
+        if name == "inv":                       # g_inv = 1: tau and p_inv come from the inverter alone
             t, p_inv = fit.tau_from_inverter(pts)
             taus.setdefault(view, {})[corner] = {"tau": t, "p_inv": p_inv}
     for (name, pin, view, corner), pts in points.items():
