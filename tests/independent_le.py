@@ -25,18 +25,17 @@ the path of spec le.path.
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+import plain_ngspice
+
 from etchsizer import spec as S
 from etchsizer.sim import models
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 LE = S.spec()["le"]
 SUP = S.spec()["library"]["supplies"]
 
@@ -69,23 +68,6 @@ def _header(corner: str) -> list:
     lib, section = models.library(corner)
     c = S.corner(corner)
     return [f".lib {lib} {section}", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
-
-
-def run_plain(deck: str, folder: Path, name: str) -> dict:
-    """Run a deck with plain ngspice in `folder`; every .meas must give a number."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    got = {m.group(1).lower(): float(m.group(2))
-           for m in re.finditer(r"^(\w+)\s+=\s+([-+\d.eE]+)", proc.stdout, re.M)}
-    wanted = [w.lower() for w in re.findall(r"^\.meas \w+ (\w+)", deck, re.M)]
-    lost = [w for w in wanted if w not in got]
-    assert proc.returncode == 0 and not lost, f"{folder}/{name}.log: exit {proc.returncode}, missing {lost}"
-    return got
 
 
 def _steps() -> list:
@@ -149,7 +131,7 @@ def chain_deck(net: Net, pin: str, ties: dict, corner: str, h: int) -> str:
 def chain_point(net: Net, pin: str, ties: dict, corner: str, h: int, folder: Path) -> dict:
     """{rise, fall} (ns, named by the stage's output edge) at fanout h; at le.cin_fanout also
     c_in_rise, c_in_fall and c_in (pF, named by the input's edge)."""
-    m = run_plain(chain_deck(net, pin, ties, corner, h), folder, "chain")
+    m = plain_ngspice.run(chain_deck(net, pin, ties, corner, h), folder, "chain")
     out = {"rise": m["tlh"] * 1e9, "fall": m["thl"] * 1e9}
     if h == LE["cin_fanout"]:
         vdd = S.corner(corner)["vdd"]
@@ -240,7 +222,7 @@ def path_deck(nets: dict, copies: list, corner: str) -> str:
 def path(nets: dict, copies: list, corner: str, folder: Path) -> dict:
     """{rise, fall}: path delays (ns) named by the path output's edge, each from the input edge
     that causes it (the earlier of the input's two edges causes the earlier output edge)."""
-    m = run_plain(path_deck(nets, copies, corner), folder, "path")
+    m = plain_ngspice.run(path_deck(nets, copies, corner), folder, "path")
     ins = sorted([("up", m["in_up"]), ("dn", m["in_dn"])], key=lambda t: t[1])
     outs = sorted([("rise", m["out_up"]), ("fall", m["out_dn"])], key=lambda t: t[1])
     return {edge: (t_out - t_in) * 1e9 for (_, t_in), (edge, t_out) in zip(ins, outs)}

@@ -2,7 +2,6 @@
 records, and every library width taken from it (no cell module types a width)."""
 import copy
 import re
-from pathlib import Path
 
 import pytest
 
@@ -96,7 +95,8 @@ def test_no_cell_module_types_a_width():
     """Every width comes from the engine or an argument: no decimal literal in a cell module."""
     for path in sorted((S.REPO / "etchsizer" / "cells").glob("*.py")):
         code = re.sub(r'""".*?"""|#.*', "", path.read_text(), flags=re.S)
-        assert not re.search(r"\b\d+\.\d+", code), f"{path.name} types a number: {re.search(r'\b\d+\.\d+', code)[0]}"
+        typed = re.search(r"\b\d+\.\d+", code)
+        assert not typed, f"{path.name} types a number: {typed and typed[0]}"
 
 
 # ------------------------------------------------------------------ sizing through the table

@@ -3,12 +3,12 @@ the index and limits per drive, and every entry type against an independent plai
 written here (not the characteriser's deck), tightly enough to catch a factor of 2, a swapped
 edge or state, the table's min or max in place of a value, and another corner's figure.
 """
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
+
+import plain_ngspice
 
 from etchsizer import cells as C
 from etchsizer.views import liberty as Lb
@@ -236,7 +236,6 @@ def test_load_index_and_max_capacitance_scale_with_drive(committed, corner):
 # are 8 ns), crossing times by WHEN with differences taken in the deck, the default solver (the
 # characteriser uses KLU) and a 1 ps step ceiling. Leakage and output levels from a DC sweep.
 T_UP, T_DOWN, T_END = 1.0, 11.0, 21.0          # ns
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 TABLES = (*Lb.TABLES, *Lb.POWER_TABLES)
 CAPS = ("rise_capacitance", "fall_capacitance", "capacitance")
 LEAKS = ("leakage_power(!A)", "leakage_power(A)", "cell_leakage_power")
@@ -263,21 +262,6 @@ def points(entry: str) -> list:
         pc = S.spec()["liberty"]["pin_cap"]
         return [(pc["slew_index"], pc["load_index"])]
     return [None]
-
-
-def _plain_ngspice(deck: str, folder, name: str) -> dict:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    got = {m.group(1).lower(): float(m.group(2))
-           for m in re.finditer(r"^(\w+)\s+=\s+([-+\d.eE]+)", proc.stdout, re.M)}
-    wanted = [w.lower() for w in re.findall(r"^\.meas \w+ (\w+)", deck, re.M)]
-    assert proc.returncode == 0 and all(w in got for w in wanted), \
-        f"{folder}/{name}.log: exit {proc.returncode}, missing {[w for w in wanted if w not in got]}"
-    return got
 
 
 def _header(corner: str) -> str:
@@ -307,7 +291,7 @@ def independent_dc(dut, cell, corner: str, folder) -> dict:
                   f".meas dc i_{state} find i(vp{state}) at=0",
                   f".meas dc v_{state} find v(out{state}) at=0"]
     lines += [".dc vdummy 0 1 1", ".end", ""]
-    m = _plain_ngspice("\n".join(lines), folder, "leak")
+    m = plain_ngspice.run("\n".join(lines), folder, "leak")
     return {"leak": {s: -m[f"i_{s}"] * vdd * 1e9 for s in (0, 1)},
             "level": {s: m[f"v_{s}"] / vdd for s in (0, 1)}}
 
@@ -345,7 +329,7 @@ def independent_tran(dut, cell, corner: str, conditions: dict, inverting: bool, 
                   f".meas tran e_up_{k} integ i(vp{k}) from={T_UP}n to={T_DOWN}n",
                   f".meas tran e_down_{k} integ i(vp{k}) from={T_DOWN}n to={T_END}n"]
     lines += [f".tran 1p {T_END}n", ".end", ""]
-    m = _plain_ngspice("\n".join(lines), folder, "indep")
+    m = plain_ngspice.run("\n".join(lines), folder, "indep")
     out = {}
     for k, (slew, load) in conditions.items():
         g = lambda name: m[f"{name}_{k}"]
