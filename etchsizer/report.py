@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import cells as C
 from . import spec as S
+from .markdown import table_rows
 from .progress import Progress
 from .layout import stick as layout
 from .schematic import netlist
@@ -133,14 +134,8 @@ def render_times(times: dict) -> str:
 def read_table(text: str) -> dict:
     """{(cell, corner, netlist): {figure: value in ns or pF}} from a report's FO4 table."""
     head = "| cell | sites | corner | netlist | " + " | ".join(c[0] for c in COLUMNS) + " |"
-    if head not in text:
-        raise S.SpecError("the report has no FO4 table with the expected columns")
     rows = {}
-    for line in text[text.index(head):].splitlines()[2:]:
-        if not line.startswith("|"):
-            break
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        label, _, corner, view, *values = cells
+    for label, _, corner, view, *values in table_rows(text, head):
         rows[(label, corner, view)] = {key: float(v) / scale for (_, key, scale), v in zip(COLUMNS, values)}
     return rows
 

@@ -16,7 +16,8 @@ TOL = S.spec()["le"]["fit_match"]
 @pytest.fixture(scope="module")
 def regenerated(tmp_path_factory):
     """The whole table from scratch: seed scan, stage extractions, every chain session, the fit."""
-    return characterise.characterise(tmp_path_factory.mktemp("le"))
+    table, _ = characterise.characterise(tmp_path_factory.mktemp("le"))
+    return table
 
 
 @pytest.fixture(scope="module")

@@ -208,51 +208,7 @@ def test_lvs_against_swapped_stack_fails(lvs_results, name, which):
 
 
 # ------------------------------------------------------------------ damaged copies LVS must catch
-def _row_diff(d, kind):
-    st = S.spec()["stick"]
-    return [r for r in d.on("diff") if (r.y1 <= st["ndiff_top"] if kind == "n" else r.y0 >= st["pdiff_bottom"])]
-
-
-def cut_inner_node(cell):
-    """The series stack's shared diffusion split at its inner node by a diff_space gap (two nodes)."""
-    d = D.drawing(cell)
-    (node,) = L.stack_nodes(cell)
-    kind = "n" if node in cell.stick.n_row else "p"
-    row = cell.stick.n_row if kind == "n" else cell.stick.p_row
-    x = L.column_x(row.index(node), len(row))
-    lo, hi = (S.snap(x + side * S.spec()["rules"]["diff_space"] / 2) for side in (-1, 1))
-    over = [r for r in _row_diff(d, kind) if r.x0 < x < r.x1]
-    assert len(over) == 2, over
-    for r in over:
-        if (r.x0 + r.x1) / 2 < x:
-            r.x1 = lo
-        else:
-            r.x0 = hi
-    assert not [r for r in _row_diff(d, kind) if r.x0 < hi - 1e-9 and r.x1 > lo + 1e-9]
-    return d
-
-
-def cut_track(cell):
-    """Y's channel track (li1 and its pin copy) cut by an li.3 gap midway between its end columns."""
-    d = D.drawing(cell)
-    y0, y1 = S.spec()["stick"]["channel_li_y"]
-    net, c0, c1 = cell.stick.channel_tracks[0]
-    entries = len(cell.stick.n_row)
-    x = S.snap((L.column_x(2 * c0, entries) + L.column_x(2 * c1, entries)) / 2)
-    lo, hi = (S.snap(x + side * S.spec()["rules"]["li_space"] / 2) for side in (-1, 1))
-    cut = 0
-    for layer in ("li1", "li1_pin"):
-        for r in [r for r in d.on(layer) if r.net == net and r.y0 <= y0 and r.y1 >= y1 and r.x0 < x < r.x1]:
-            d.rects.remove(r)
-            d.add(layer, r.x0, r.y0, lo, r.y1, net)
-            d.add(layer, hi, r.y0, r.x1, r.y1, net)
-            cut += layer == "li1"
-    assert cut == 1
-    assert not [r for r in d.on("li1") if r.net == net and r.x0 < hi - 1e-9 and r.x1 > lo + 1e-9]
-    return d
-
-
-DAMAGE = {"inner_node_cut": cut_inner_node, "track_cut": cut_track}
+DAMAGE = {"inner_node_cut": D.cut_stack_node, "track_cut": D.cut_track}
 DAMAGE_WIDTHS = "mid"
 
 
@@ -309,3 +265,12 @@ def test_stage_dc_levels(extracted, stage_dir):
     checks = X.dc_op_check(items, stage_dir / "rcx" / "dc_op")
     assert len(checks) == 2 * len(items)
     assert all(c.ok for c in checks), [c for c in checks if not c.ok]
+
+
+def test_damage_that_does_not_apply_is_one_clear_error():
+    """An inverter has no series stack and no channel track: the damage says so instead of drawing anything."""
+    from etchsizer import cells as C
+    with pytest.raises(D.DamageError, match="has 0 series-stack nodes"):
+        D.cut_stack_node(C.get("inv_4"))
+    with pytest.raises(D.DamageError, match="has 0 channel tracks"):
+        D.cut_track(C.get("inv_1"))

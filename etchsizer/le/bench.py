@@ -100,7 +100,7 @@ def _sources(h: int, vdd: float) -> list[str]:
 
 def times() -> dict:
     """Source edges and stop time (ns, deck-ready strings) from spec le."""
-    return fo4._times(edge=_le()["source_edge"], half=_le()["half_period"])
+    return fo4.source_times(edge=_le()["source_edge"], half=_le()["half_period"])
 
 
 def _step_lines(stop: str) -> list[str]:
@@ -132,8 +132,7 @@ def chain_deck(netlist: Path, subckt: str, corner: str, pin_in: str, ties: dict,
         f".include {Path(netlist).resolve()}",
         *(fo4.scaled_subckt(netlist, subckt, n) for n in sorted(deck.scales) if n > 1),
         f"vdd vdd 0 {sim.num(vdd)}",
-        f"vsrc n0 0 pwl(0 0 {t['r0']}n 0 {t['r1']}n {sim.num(vdd)} "
-        f"{t['f0']}n {sim.num(vdd)} {t['f1']}n 0)",
+        fo4.source_line("n0", vdd, t),
         *(line for h in le["fanouts"] for line in _sources(h, vdd)),
         *deck.lines,
         *_step_lines(t["stop"]),
@@ -151,7 +150,7 @@ def _measures(h: int, vdd: float, t: dict) -> list[str]:
     with an even number of drivers the measured input rises first."""
     p = _prefix(h)
     mid = sim.num(S.spec()["characterisation"]["delay_threshold"] * vdd)
-    windows = fo4._edge_windows(t, dut_in_rises_first=_le()["chain_drivers"] % 2 == 0)
+    windows = fo4.edge_windows(t, dut_in_rises_first=_le()["chain_drivers"] % 2 == 0)
     lines = []
     for edge_in, edge_out in OUT_EDGE.items():
         begin, end = windows[edge_in]

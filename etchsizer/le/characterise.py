@@ -76,8 +76,8 @@ def fit_table(points: dict) -> tuple[dict, dict]:
     return taus, fits
 
 
-def characterise(work: Path, progress: Progress | None = None) -> dict:
-    """The whole table, from scratch under `work`."""
+def characterise(work: Path, progress: Progress | None = None) -> tuple[dict, dict]:
+    """(the whole table, {stage: (extracted netlist, subckt)} of the drawn stages), from scratch under `work`."""
     progress = progress or Progress("le")
     work = Path(work)
     seeded = progress.step("seed: the reference inverter", seed.choose_inverter, work / "seed", progress)
@@ -90,16 +90,16 @@ def characterise(work: Path, progress: Progress | None = None) -> dict:
         units, notes = stages.unit_widths(name, seeded["wn"], seeded["wp"])
         table["stages"][name] = {"units": units, "notes": notes, "drawable": stages.kind(name).drawable,
                                  "fits": fits[name]}
-    return table
+    return table, {name: views["extracted"] for name, views in nets.items() if "extracted" in views}
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     work = S.out_dir(argv, "le")
     progress = Progress("le")
-    table = characterise(work, progress)
+    table, extracted = characterise(work, progress)
     print(f"wrote {T.write(table)}")
     from . import report
-    for written in report.write(table, work / "report", progress):
+    for written in report.write(table, work / "report", progress, extracted):
         print(f"wrote {written}")
     return 0

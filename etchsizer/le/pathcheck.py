@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import spec as S
 from ..sim import fo4, ngspice as sim
-from . import engine, stages, table as T
+from . import bench, engine, stages, table as T
 
 
 def _cfg() -> dict:
@@ -66,52 +66,46 @@ def predicted(table: dict, n: list, corner: str, out_edge: str) -> float:
     return tau * total
 
 
-def _instance(tag: str, net_in: str, net_out: str, stage: str, netlist: tuple, k: int) -> str:
-    path, subckt = netlist
-    sup = S.spec()["library"]["supplies"]
-    nets = {sup["power"]: "vdd", sup["nwell"]: "vdd", sup["ground"]: "0", sup["pwell"]: "0",
-            "A": net_in, "Y": net_out, **stages.kind(stage).measured["A"]}
-    name = subckt if k == 1 else f"{subckt}__x{k}"
-    return f"x{tag} " + " ".join(nets[p] for p in fo4.ports(path, subckt)) + f" {name}"
+def _decks(nets: dict) -> dict:
+    """One bench deck per stage kind, every side input at its non-controlling tie (a NAND2's B high)."""
+    return {name: fo4.Deck(subckt, fo4.ports(path, subckt), "A", "Y", ties=stages.kind(name).measured["A"])
+            for name, (path, subckt) in nets.items()}
 
 
-def deck(table: dict, nets: dict, n: list, corner: str) -> str:
+def deck(nets: dict, n: list, corner: str) -> str:
+    """The path of n[i] copies per stage, its FO4 driver and its load, at `corner`."""
     cfg, ch = _cfg(), S.spec()["characterisation"]
-    names, fan = cfg["stages"], ch["fo4_fanout"]
+    names, fan, drv = cfg["stages"], ch["fo4_fanout"], cfg["driver_fanout"]
     vdd = sim.supply(corner)
-    inv = nets["inv"]
-    lines, scaled = [], set()
-
-    def add(tag, a, y, stage, k):
-        lines.append(_instance(tag, a, y, stage, nets[stage], k))
-        if k > 1:
-            scaled.add((stage, k))
-
-    drv = cfg["driver_fanout"]
-    add("drv1", "src", "d1", "inv", 1)
-    add("drv1_dummy", "d1", "d1x", "inv", drv - 1)
-    add("drv2", "d1", "a", "inv", 1)
-    add("drv2_dummy", "a", "ax", "inv", drv - 1)
+    decks = _decks(nets)
+    decks["inv"].cell("src", "d1", tag="drv1")
+    decks["inv"].cell("d1", "d1x", copies=drv - 1, tag="drv1_dummy")
+    decks["inv"].cell("d1", "a", tag="drv2")
+    decks["inv"].cell("a", "ax", copies=drv - 1, tag="drv2_dummy")
     nodes = ["a"] + [f"s{i + 1}" for i in range(len(names))]
     for i, (stage, k) in enumerate(zip(names, n)):
-        add(f"stage{i + 1}", nodes[i], nodes[i + 1], stage, k)
-    add("load", nodes[-1], "l1", "inv", cfg["load"])
-    add("load_load", "l1", "l2", "inv", cfg["load"] * fan)
-    half, edge = S.spec()["le"]["half_period"], S.spec()["le"]["source_edge"]
+        decks[stage].cell(nodes[i], nodes[i + 1], copies=k, tag=f"stage{i + 1}")
+    decks["inv"].cell(nodes[-1], "l1", copies=cfg["load"], tag="load")
+    decks["inv"].cell("l1", "l2", copies=cfg["load"] * fan, tag="load_load")
+    t = bench.times()
     mid = sim.num(ch["delay_threshold"] * vdd)
     # the source rises first; two inverting drivers: the path input rises first too
     meas = []
     for out_edge, in_edge in (("fall", "rise"), ("rise", "fall")) if len(names) % 2 else (("rise", "rise"), ("fall", "fall")):
         meas.append(f".meas tran delay_{out_edge} trig v(a) val={mid} {in_edge}=1 targ v({nodes[-1]}) val={mid} {out_edge}=1")
-    subckts = [fo4.scaled_subckt(nets[s][0], nets[s][1], k) for s, k in sorted(scaled)]
+    subckts = [fo4.scaled_subckt(*nets[s], k) for s, d in decks.items() for k in sorted(d.scales) if k > 1]
     includes = sorted({str(Path(p).resolve()) for p, _ in nets.values()})
     return "\n".join([
         f"* path check: {' -> '.join(names)} x {n}, load {cfg['load']}, corner {corner}",
         sim.corner_header(corner), *(f".include {p}" for p in includes), *subckts,
-        f"vdd vdd 0 {sim.num(vdd)}",
-        f"vsrc src 0 pwl(0 0 {sim.num(edge)}n {sim.num(vdd)} {sim.num(edge + half)}n {sim.num(vdd)} "
-        f"{sim.num(2 * edge + half)}n 0)",
-        *lines, f".tran {sim.num(ch['tran_step'])}n {sim.num(2 * half + 2 * edge)}n", *meas, ".end"])
+        f"vdd vdd 0 {sim.num(vdd)}", fo4.source_line("src", vdd, t),
+        *(line for d in decks.values() for line in d.lines),
+        f".tran {sim.num(ch['tran_step'])}n {t['stop']}n", *meas, ".end"])
+
+
+def _path_kinds() -> list:
+    """The stage kinds a path deck holds: its stages and the inverter (driver and load)."""
+    return sorted({"inv", *_cfg()["stages"]})
 
 
 def unit_netlists(table: dict, work: Path) -> dict:
@@ -119,20 +113,21 @@ def unit_netlists(table: dict, work: Path) -> dict:
     from ..signoff.extract import extract_cell
     seed = table["seed"]
     out = {}
-    for name in {"inv", *_cfg()["stages"]}:
+    for name in _path_kinds():
         rcx = extract_cell(stages.unit_cell(name, seed["wn"], seed["wp"]), Path(work) / name)
         out[name] = (rcx.path, rcx.subckt)
     return out
 
 
-def run(table: dict, work: Path, progress=None) -> list:
-    """[{corner, edge, predicted, simulated, copies}] for every corner of spec le.path."""
+def run(table: dict, work: Path, progress=None, nets: dict | None = None) -> list:
+    """[{corner, edge, predicted, simulated, copies}] for every corner of spec le.path. `nets`:
+    {stage: (extracted netlist, subckt)} at the table's unit widths, if already extracted."""
     work = Path(work)
-    nets = unit_netlists(table, work / "stages")
+    nets = {name: nets[name] for name in _path_kinds()} if nets else unit_netlists(table, work / "stages")
     n = copies(table)
     rows = []
     for corner in _cfg()["corners"]:
-        result = sim.run(deck(table, nets, n, corner), work / corner, name="path")
+        result = sim.run(deck(nets, n, corner), work / corner, name="path")
         if progress:
             progress.done(f"path check at {corner} (copies {n})", result.seconds)
         for edge in ("rise", "fall"):

@@ -12,6 +12,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import spec as S
+from ..markdown import table_rows
 from . import pathcheck, stages
 
 REPORT = S.REPO / "reports" / "le.md"
@@ -174,10 +175,10 @@ def plot_seed(seed: dict, where: Path) -> Path:
     return _save(plt, fig, ax, where)
 
 
-def write(table: dict, work: Path, progress=None) -> list:
-    """Run the path check, write the report and its plots; a path-check miss fails after the report
-    is written (it shows the miss)."""
-    rows = pathcheck.run(table, Path(work) / "path", progress)
+def write(table: dict, work: Path, progress=None, nets: dict | None = None) -> list:
+    """Run the path check (on `nets`, the extracted unit stages, when given), write the report and
+    its plots; a path-check miss fails after the report is written (it shows the miss)."""
+    rows = pathcheck.run(table, Path(work) / "path", progress, nets)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(render(table, rows, PLOT.name))
     written = [REPORT, plot(table, PLOT), plot_seed(table["seed"], SEED_PLOT)]
@@ -185,21 +186,10 @@ def write(table: dict, work: Path, progress=None) -> list:
     return written
 
 
-def _rows_after(text: str, head: str) -> list:
-    if head not in text:
-        raise S.SpecError(f"the report has no table headed {head}")
-    out = []
-    for line in text[text.index(head):].splitlines()[2:]:
-        if not line.startswith("|"):
-            break
-        out.append([c.strip() for c in line.strip("|").split("|")])
-    return out
-
-
 def read_fits(text: str) -> dict:
     """{(stage, input, corner, edge, view): (g, p)} from the committed report."""
     out = {}
-    for name, pin, corner, edge, g_s, g_e, _, p_s, p_e, _, _ in _rows_after(text, FIT_HEAD):
+    for name, pin, corner, edge, g_s, g_e, _, p_s, p_e, _, _ in table_rows(text, FIT_HEAD):
         out[(name, pin, corner, edge, "schematic")] = (float(g_s), float(p_s))
         if g_e != "not drawn":
             out[(name, pin, corner, edge, "extracted")] = (float(g_e), float(p_e))
@@ -209,7 +199,7 @@ def read_fits(text: str) -> dict:
 def read_tau(text: str) -> dict:
     """{(corner, view): (tau ns, p_inv)} from the committed report."""
     out = {}
-    for corner, t_s, t_e, _, p_s, p_e in _rows_after(text, TAU_HEAD):
+    for corner, t_s, t_e, _, p_s, p_e in table_rows(text, TAU_HEAD):
         out[(corner, "schematic")] = (float(t_s) / PS, float(p_s))
         out[(corner, "extracted")] = (float(t_e) / PS, float(p_e))
     return out
@@ -218,7 +208,7 @@ def read_tau(text: str) -> dict:
 def read_cin(text: str) -> dict:
     """{(stage, input, corner, view): C_in pF} from the committed report."""
     out = {}
-    for name, pin, corner, sch, ext, _ in _rows_after(text, CIN_HEAD):
+    for name, pin, corner, sch, ext, _ in table_rows(text, CIN_HEAD):
         out[(name, pin, corner, "schematic")] = float(sch) / FF
         if ext != "not drawn":
             out[(name, pin, corner, "extracted")] = float(ext) / FF
@@ -228,4 +218,4 @@ def read_cin(text: str) -> dict:
 def read_path(text: str) -> dict:
     """{(corner, edge): {copies, predicted ns, simulated ns}} from the committed report."""
     return {(c, e): {"copies": [int(k) for k in n.split()], "predicted": float(p) / PS, "simulated": float(s) / PS}
-            for c, e, n, p, s, _ in _rows_after(text, PATH_HEAD)}
+            for c, e, n, p, s, _ in table_rows(text, PATH_HEAD)}

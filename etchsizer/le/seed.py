@@ -10,7 +10,7 @@ capacitance and its load in, the widths of every stage out (plus N, f and the no
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import spec as S
@@ -27,7 +27,7 @@ def _fo4_ratio(wn: float, wp: float, work: Path) -> dict:
     from ..sim import fo4
     corner = S.spec()["le"]["fit_corner"]
     cell = stages.kind("inv").build({"MN": wn, "MP": wp})
-    cell = type(cell)(**{**cell.__dict__, "func": f"seed_inv_{round(wn * 1000)}"})
+    cell = replace(cell, func=f"seed_inv_{round(wn * 1000)}")
     folder = Path(work) / cell.name
     rcx = extract_cell(cell, folder)
     got = fo4.fo4(rcx.path, rcx.subckt, corner, folder / "fo4")

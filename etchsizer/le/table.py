@@ -14,6 +14,7 @@ from pathlib import Path
 import yaml
 
 from .. import spec as S
+from ..sim.ngspice import within
 
 
 class TableError(S.EtchError, KeyError):
@@ -102,7 +103,7 @@ def differences(committed, regenerated, where: str = "") -> list:
         return [d for i, (a, b) in enumerate(zip(committed, regenerated)) for d in differences(a, b, f"{where}[{i}]")]
     numbers = (int, float)
     if isinstance(committed, numbers) and isinstance(regenerated, numbers) and not isinstance(committed, bool):
-        if abs(committed - regenerated) <= max(tol["rel"] * abs(regenerated), tol["abs"]):
+        if within(committed, regenerated, tol["rel"], tol["abs"]):
             return []
         return [f"{where}: committed {committed:.6g}, regenerated {regenerated:.6g} (rel {tol['rel']}, abs {tol['abs']})"]
     return [] if committed == regenerated else [f"{where}: committed {committed!r}, regenerated {regenerated!r}"]

@@ -8,7 +8,9 @@ exactly as on the real cell.
   drop_contacts    every licon of one node in one row column removed (the only contact of a
                    node in inv_1): LVS must fail;
   cut_strap        a diffusion column's li1 strap cut just beyond its contacts, leaving that
-                   finger's drain on its own (an inner node cut in inv_4): LVS must fail.
+                   finger's drain on its own (an inner node cut in inv_4): LVS must fail;
+  cut_track        a channel track cut between its end columns (a stage's output): LVS must fail;
+  cut_stack_node   a series stack's shared diffusion split at its inner node: LVS must fail.
 Planted DRC errors, one rule value each (at the rule both tools pass, one grid step past the
 tool that checks the rule fails):
   set_enclosure    one layer's edge brought to a given distance beyond the shapes it covers
@@ -114,6 +116,29 @@ def drop_contacts(cell, net: str, row: str, column: int = 0) -> L.Drawing:
     return d
 
 
+def _split(d: L.Drawing, cell, net: str, across: str, at: float, window: tuple) -> None:
+    """Cut `net`'s li1 (and its pin copy) crossing the line `across` = at ("x" or "y") over the
+    gap `window` along the other axis, leaving two legal pieces (every li1 shape there, at least one)."""
+    lo_key, hi_key = ("y0", "y1") if across == "x" else ("x0", "x1")
+    cut = 0
+    for layer in ("li1", "li1_pin"):
+        for r in [r for r in d.on(layer) if r.net == net and
+                  (r.x0 < at < r.x1 if across == "x" else r.y0 < at < r.y1)]:
+            start, end = getattr(r, lo_key), getattr(r, hi_key)
+            if start < window[0] - 1e-9 and end > window[1] + 1e-9:
+                d.rects.remove(r)
+                for a, b in ((start, window[0]), (window[1], end)):
+                    piece = copy.copy(r)
+                    setattr(piece, lo_key, a)
+                    setattr(piece, hi_key, b)
+                    d.add(layer, piece.x0, piece.y0, piece.x1, piece.y1, net)
+                cut += layer == "li1"
+            elif start < window[1] - 1e-9 and end > window[0] + 1e-9:
+                raise DamageError(f"{cell.name}: {layer} of {net} ends inside the cut at {across}={at}")
+    if not cut:
+        raise DamageError(f"{cell.name}: nothing of {net} crosses {window} at {across}={at}; nothing to cut")
+
+
 def cut_strap(cell, net: str, row: str = "n", column: int = -1) -> L.Drawing:
     """Cut `net`'s li1 (and its pin copy) in one diffusion column, one li.3 space beyond the row's contacts.
 
@@ -131,18 +156,43 @@ def cut_strap(cell, net: str, row: str = "n", column: int = -1) -> L.Drawing:
     else:
         hi = min(r.y0 for r in stack) - enc
         window = (hi - ru["li_space"], hi)
-    cut = 0
-    for layer in ("li1", "li1_pin"):
-        for r in [r for r in d.on(layer) if r.net == net and r.x0 < x < r.x1]:
-            if r.y0 < window[0] - 1e-9 and r.y1 > window[1] + 1e-9:
-                d.rects.remove(r)
-                d.add(layer, r.x0, r.y0, r.x1, window[0], net)
-                d.add(layer, r.x0, window[1], r.x1, r.y1, net)
-                cut += layer == "li1"
-            elif r.y0 < window[1] - 1e-9 and r.y1 > window[0] + 1e-9:
-                raise DamageError(f"{cell.name}: {layer} of {net} ends inside the cut at x={x}")
-    if not cut:
-        raise DamageError(f"{cell.name}: nothing of {net} crosses y {window} at x={x}; no strap to cut")
+    _split(d, cell, net, "x", x, window)
+    return d
+
+
+def cut_track(cell, track: int = 0) -> L.Drawing:
+    """A channel track's li1 (and its pin copy) cut by an li.3 gap midway between its end columns:
+    the two ends of the net come apart and the copy stays DRC-clean."""
+    d = drawing(cell)
+    if track >= len(cell.stick.channel_tracks):
+        raise DamageError(f"{cell.name} has {len(cell.stick.channel_tracks)} channel tracks; no track {track} to cut")
+    net, c0, c1 = cell.stick.channel_tracks[track]
+    entries = len(cell.stick.n_row)
+    x = S.snap((L.column_x(2 * c0, entries) + L.column_x(2 * c1, entries)) / 2)
+    y = sum(S.spec()["stick"]["channel_li_y"]) / 2
+    _split(d, cell, net, "y", y, tuple(S.snap(x + side * S.spec()["rules"]["li_space"] / 2) for side in (-1, 1)))
+    return d
+
+
+def cut_stack_node(cell) -> L.Drawing:
+    """A series stack's shared diffusion split at its inner node by a difftap.3 gap: one node becomes two."""
+    d = drawing(cell)
+    nodes = L.stack_nodes(cell)
+    if len(nodes) != 1:
+        raise DamageError(f"{cell.name} has {len(nodes)} series-stack nodes; the cut needs exactly one")
+    (node,) = nodes
+    kind = "n" if node in cell.stick.n_row else "p"
+    row = cell.stick.n_row if kind == "n" else cell.stick.p_row
+    x = L.column_x(row.index(node), len(row))
+    lo, hi = (S.snap(x + side * S.spec()["rules"]["diff_space"] / 2) for side in (-1, 1))
+    over = [r for r in d.on("diff") if _row_of((r.y0 + r.y1) / 2) == kind and r.x0 < x < r.x1]
+    if len(over) != 2:
+        raise DamageError(f"{cell.name}: {len(over)} diffusion shapes meet at {node}; a stack node joins two")
+    for r in over:
+        if (r.x0 + r.x1) / 2 < x:
+            r.x1 = lo
+        else:
+            r.x0 = hi
     return d
 
 

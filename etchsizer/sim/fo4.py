@@ -198,9 +198,8 @@ def fo4_deck(netlist: Path, subckt: str, corner: str, pin_in: str = "A", pin_out
         deck.cell(net, f"ld{k}", copies=copies, tag=f"load{k}")
         net = f"ld{k}"
 
-    t = _times()
-    src = (f"vsrc n0 0 pwl(0 0 {t['r0']}n 0 {t['r1']}n {sim.num(vdd)} "
-           f"{t['f0']}n {sim.num(vdd)} {t['f1']}n 0)")
+    t = source_times()
+    src = source_line("n0", vdd, t)
     return "\n".join([
         f"* FO4 bench of {subckt} from {netlist}, corner {corner}",
         sim.corner_header(corner, library),
@@ -216,7 +215,7 @@ def fo4_deck(netlist: Path, subckt: str, corner: str, pin_in: str = "A", pin_out
     ])
 
 
-def _times(edge: float | None = None, half: float | None = None) -> dict:
+def source_times(edge: float | None = None, half: float | None = None) -> dict:
     """Source edges (ns): rise after one edge time (the DC point is exact, no settling
     needed), fall one half period later, stop one half period after that. Edge and half
     period default to the FO4 bench's."""
@@ -233,7 +232,7 @@ def _measures(vdd: float, stages: int, inverting: bool, t: dict) -> list[str]:
     mid = sim.num(ch["delay_threshold"] * vdd)
     lo, hi = sim.num(ch["slew_lower"] * vdd), sim.num(ch["slew_upper"] * vdd)
     # The source rises first; each inverting driver flips the edge on its way to the DUT.
-    windows = _edge_windows(t, dut_in_rises_first=stages % 2 == 0)
+    windows = edge_windows(t, dut_in_rises_first=stages % 2 == 0)
     out_for = {"rise": "fall", "fall": "rise"} if inverting else {"rise": "rise", "fall": "fall"}
     lines = []
     for edge_in, edge_out in out_for.items():
@@ -266,7 +265,12 @@ def unsettled(measures: dict, vdd: float) -> list[str]:
     return out
 
 
-def _edge_windows(t: dict, dut_in_rises_first: bool) -> dict:
+def source_line(node: str, vdd: float, t: dict) -> str:
+    """The ideal source on `node`: low, a rising ramp at r0-r1, a falling one at f0-f1 (source_times)."""
+    return f"vsrc {node} 0 pwl(0 0 {t['r0']}n 0 {t['r1']}n {sim.num(vdd)} {t['f0']}n {sim.num(vdd)} {t['f1']}n 0)"
+
+
+def edge_windows(t: dict, dut_in_rises_first: bool) -> dict:
     """Integration windows (ns) of the DUT input's rising and falling edge: from the source
     edge that causes it to the next source edge (or the end), so each edge settles inside."""
     first, second = (t["r0"], t["f0"]), (t["f0"], t["stop"])
