@@ -7,7 +7,7 @@ through the channel). LVS then proves that the drawn stick realises the topology
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import spec as S
 
@@ -28,18 +28,71 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Contact:
+    """A poly contact on gate entry `col` (odd) at channel level `level`. `part` says which part of
+    the column it lands on: "np" a gate running through both rows, "n" or "p" one part of a split
+    column (its n and p gates on different nets)."""
+    net: str
+    col: int
+    level: str
+    part: str = "np"
+
+
+@dataclass(frozen=True)
+class Wire:
+    """A rectilinear path through (entry, level) points on li1 or met1. A level is a channel level
+    name, or "n"/"p" for the diffusion contact of that row at a diffusion entry (even). A met1 wire
+    (a jumper) gets an mcon on the li1 below at each point listed in `vias` (default: both ends)."""
+    net: str
+    points: tuple
+    layer: str = "li1"
+    vias: tuple | None = None
+
+
+@dataclass(frozen=True)
+class Jog:
+    """Poly joining the n part of split gate entry `n_col` to the p part of split entry `p_col`,
+    running across the channel at `level`: one way to cross a clock pair."""
+    net: str
+    n_col: int
+    p_col: int
+    level: str
+
+
+@dataclass(frozen=True)
 class Stick:
     """Rows read left to right: diffusion net, device name, diffusion net, device name, ...
 
-    Each device name stands for one finger. A `None` diffusion entry is a diffusion break.
-    Both rows have the same number of entries so that gate columns line up.
-    gate_contacts: net -> diffusion-column index where its poly contact sits in the channel.
-    channel_tracks: (net, first diffusion column, last diffusion column) li1 joins.
+    Each device name stands for one finger. A `None` diffusion entry is a diffusion break; a `None`
+    device entry is a gate column empty in that row. Both rows have the same number of entries so
+    that gate columns line up.
+
+    Two drawers read it (etchsizer.layout):
+      anchor "channel" (stick.py): diffusion hangs from the channel, one fixed column pitch;
+        gate_contacts: net -> diffusion-column index where its poly contact sits in the channel;
+        channel_tracks: (net, first diffusion column, last diffusion column) li1 joins.
+      anchor "rail" (rowcell.py): diffusion grows from the rail side; columns are compacted from the
+        rules; the channel holds the named `levels` (bottom to top) carrying `contacts`, `wires`
+        (li1 tracks, straps that stop short, doglegs, met1 jumpers) and poly `jogs`.
     """
     n_row: tuple
     p_row: tuple
-    gate_contacts: dict
+    gate_contacts: dict = field(default_factory=dict)
     channel_tracks: tuple = ()
+    anchor: str = "channel"
+    levels: tuple = ()
+    contacts: tuple = ()
+    wires: tuple = ()
+    jogs: tuple = ()
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A level-sensitive latch: `output` follows `data` while `enable` is at `active`, else holds."""
+    data: str
+    enable: str
+    active: int
+    output: str
 
 
 @dataclass(frozen=True)
@@ -52,6 +105,16 @@ class Cell:
     stick: Stick
     pfet: str = "pfet"           # "pfet" (hvt, default) or an option name from the spec
     notes: str = ""
+    latch: Latch | None = None   # a sequential cell's behaviour (its `logic` is then empty)
+    kit_func: str = ""           # the kit cell it is compared with, when its function name differs
+
+    @property
+    def kit_like(self) -> str:
+        return self.kit_func or self.func
+
+    @property
+    def sequential(self) -> bool:
+        return self.latch is not None
 
     @property
     def name(self) -> str:

@@ -83,15 +83,15 @@ def test_flow_writes_nothing_into_flow_home(block_run):
 def test_every_cell_of_ours_in_final_netlist(run, block_run):
     """Instances counted here in 6_final.v (a line `master name (`), beside the summary's counts."""
     text = run.result("6_final.v").read_text()
-    counted = {c.name: len(re.findall(rf"^\s*{re.escape(c.name)}\s+\S+\s*\(", text, re.M)) for c in C.all_cells()}
+    counted = {c.name: len(re.findall(rf"^\s*{re.escape(c.name)}\s+\S+\s*\(", text, re.M)) for c in C.timed_cells()}
     stages = int(re.search(r"STAGES\s*=\s*(\d+)", (BC.SOURCE / f"{run.design}.v").read_text()).group(1))
-    assert counted == {c.name: stages for c in C.all_cells()}, counted       # one of each per stage
+    assert counted == {c.name: stages for c in C.timed_cells()}, counted       # one of each per stage
     assert block_run[1]["cells_used"] == counted
     assert BN.our_cells_used(run.result("6_final.v")) == counted
 
 
 def test_our_cells_in_merged_gds_are_as_drawn(block_run):
-    assert block_run[1]["cells_changed"] == {c.name: 0 for c in C.all_cells()}
+    assert block_run[1]["cells_changed"] == {c.name: 0 for c in C.timed_cells()}
 
 
 def test_drc_zero_both_tools(block_run):
@@ -557,7 +557,7 @@ def _li1_box(ly, top, width: float):
 def test_block_drc_gate_just_inside_and_just_past(run, tmp_path):
     """A minimum-width li1 bar added to the merged GDS passes both tools; one grid step narrower fails both."""
     rules, grid = S.spec()["rules"], S.spec()["grid"]
-    ours = [c.name for c in C.all_cells()]
+    ours = [c.name for c in C.timed_cells()]
     top = run.design
     inside = _damaged_gds(run.result("6_final.gds"), tmp_path / "inside.gds",
                           lambda ly, t: _li1_box(ly, t, rules["li_width"]))
@@ -644,7 +644,7 @@ def test_lvs_gate_fails_removed_instance(run, lvs_parts, tmp_path):
         inst = next(i for i in top.each_inst() if i.cell.name == name)
         inst.delete()
     gds = _damaged_gds(run.result("6_final.gds"), tmp_path / "dropped.gds", drop_one)
-    layout, _ = BS.extract(gds, run.design, [c.name for c in C.all_cells()], tmp_path / "extract")
+    layout, _ = BS.extract(gds, run.design, [c.name for c in C.timed_cells()], tmp_path / "extract")
     verdict = _netgen(layout, lvs_parts[1], tmp_path / "bad", "bad")
     assert not verdict.ok and verdict.problems
 
@@ -697,7 +697,7 @@ def test_magic_must_not_take_cells_from_elsewhere(run, tmp_path):
     gds = tmp_path / "missing_fill.gds"
     lib.write_gds(str(gds))
     with pytest.raises(M.MagicError, match="outside our file"):
-        BS.extract(gds, run.design, [c.name for c in C.all_cells()], tmp_path / "extract")
+        BS.extract(gds, run.design, [c.name for c in C.timed_cells()], tmp_path / "extract")
 
 
 CASES = Path(__file__).parent / "cases" / "block"

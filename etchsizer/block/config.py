@@ -66,7 +66,7 @@ def default_views(out: Path = BUILD, views_dir: Path = VIEWS) -> Views:
     from .. import cells
     from ..layout import stick as layout
     lib = S.spec()["library"]["name"]
-    gds = layout.write_library(cells.all_cells(), Path(out).resolve() / "inputs" / f"{lib}.gds")
+    gds = layout.write_library(cells.timed_cells(), Path(out).resolve() / "inputs" / f"{lib}.gds")
     views_dir = Path(views_dir).resolve()
     return Views(lef=our_lef(views_dir),
                  libs={c: our_liberty(c, views_dir) for c in S.spec()["corners"]}, gds=gds)

@@ -1,9 +1,12 @@
 """The library's cells, each a function from sizes to a `Cell` record."""
 from .inv import inv
+from .latch import lat
 
 CATALOGUE = {
     "inv_1": lambda: inv(drive=1),
     "inv_4": lambda: inv(drive=4),
+    "lat_p_1": lambda: lat(active=1),
+    "lat_n_1": lambda: lat(active=0),
 }
 
 
@@ -15,3 +18,9 @@ def get(func: str):
 
 def all_cells():
     return [get(f) for f in CATALOGUE]
+
+
+def timed_cells():
+    """The cells with a Liberty view, an OpenSTA check and a place in the routed block: the
+    combinational ones (the latches' sequential Liberty comes next: GAPS.md)."""
+    return [c for c in all_cells() if not c.sequential]

@@ -66,6 +66,7 @@ class Drawing:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)    # (layer, text, x, y)
     pins: dict = field(default_factory=dict)       # net -> Rect on li1_pin / met1_pin
+    polygons: list = field(default_factory=list)  # (layer, [(x, y), ...]): merged shapes that are not rectangles
 
     def add(self, layer, x0, y0, x1, y1, net=None) -> Rect:
         rect = Rect(layer, x0, y0, x1, y1, net)
@@ -188,6 +189,9 @@ def check_stick(cell: Cell) -> None:
 
 # --------------------------------------------------------------------------- drawing
 def draw(cell: Cell) -> Drawing:
+    if cell.stick.anchor == "rail":
+        from . import rowcell
+        return rowcell.draw(cell)
     cell.validate()          # a width the grid would change is refused, not silently snapped
     check_stick(cell)
     d = Drawing(cell=cell, width=cell_width(cell))
@@ -201,7 +205,9 @@ def draw(cell: Cell) -> Drawing:
     return d
 
 
-def _template(d: Drawing) -> None:
+def _template(d: Drawing, npc_band: bool = True) -> None:
+    """Boundary, wells, implants, rails and body pins; the channel's npc band unless the drawer
+    draws its own npc around each poly contact."""
     tpl, _, ru = _t()
     sup = S.spec()["library"]["supplies"]
     w, h = d.width, tpl["row_height"]
@@ -213,7 +219,8 @@ def _template(d: Drawing) -> None:
     d.add("psdm", 0, tpl["psdm"]["y"][0], w, tpl["psdm"]["y"][1])
     if d.cell.pfet == "pfet":      # hvt pfets are the default device
         d.add("hvtp", 0, tpl["hvtp"]["y"][0], w, tpl["hvtp"]["y"][1])
-    d.add("npc", 0, tpl["npc"]["y"][0], w, tpl["npc"]["y"][1])
+    if npc_band:
+        d.add("npc", 0, tpl["npc"]["y"][0], w, tpl["npc"]["y"][1])
     for rail in (sup["ground"], sup["power"]):
         y0, y1 = tpl["rail_met1"][rail]
         d.add("met1", 0, y0, w, y1, rail)
@@ -502,6 +509,9 @@ def to_gdstk(d: Drawing) -> gdstk.Cell:
     for r in d.rects:
         lay, dt = S.layer(r.layer)
         gcell.add(gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1), layer=lay, datatype=dt))
+    for lname, points in d.polygons:
+        lay, dt = S.layer(lname)
+        gcell.add(gdstk.Polygon(points, layer=lay, datatype=dt))
     for lname, text, x, y in d.labels:
         lay, dt = S.layer(lname)
         gcell.add(gdstk.Label(text, (x, y), layer=lay, texttype=dt))

@@ -92,30 +92,46 @@ class CellSizing:
         return len(self.buffers)
 
 
-def _stage(table: dict, name: str, pin: str = "A") -> engine.Stage:
-    mean = T.fit(table, name, pin)["mean"]
+def _fit(table: dict, name: str, notes: list | None = None) -> dict:
+    """The stage's fit in the spec's fit view; a stage the drawer has not drawn yet is fitted on its
+    schematic only, and that fit serves (with a note)."""
+    try:
+        return T.fit(table, name)
+    except T.TableError:
+        if table["stages"].get(name, {}).get("drawable", True):
+            raise
+        if notes is not None:
+            notes.append(f"{name}: sized on its schematic fit (no extracted fit yet)")
+        return T.fit(table, name, view="schematic")
+
+
+def _stage(table: dict, name: str, notes: list | None = None) -> engine.Stage:
+    mean = _fit(table, name, notes)["mean"]
     return engine.Stage(name, mean["g"], mean["p"])
 
 
-def size_cell(names: list, c_in: float, c_load: float, table: dict | None = None) -> CellSizing:
+def size_cell(names: list, c_in: float, c_load: float, table: dict | None = None,
+              pair_fingers: bool = True) -> CellSizing:
     """Widths of a cell made of the fitted stages `names` (input to output), data input capacitance
     c_in (pF, fixed) and load c_load (pF), from the table's fit (spec le.fit_view, le.fit_corner).
+    pair_fingers False folds each device on its own (a cell that draws one finger per device).
 
     As the chapter's slides 42-43: N = max(K, round(log4 G H)); the cell's K stages are sized for
     the N-stage effort f, and the N - K inverters the load would also need are returned beside them."""
     table = table or T.load()
     if not names:
         raise SeedError("a cell needs at least one stage")
-    path = [_stage(table, n) for n in names]
+    notes = []
+    path = [_stage(table, n, notes) for n in names]
     sized = engine.extra_buffering(path, c_in, c_load, T.tau(table)["p_inv"])
     seed = table["seed"]
-    widths, notes = [], []
+    widths = []
     for name, cap in zip(names, sized.cell):
         units, unit_notes = stages.unit_widths(name, seed["wn"], seed["wp"])
-        c_unit = T.fit(table, name)["c_in"]
+        c_unit = _fit(table, name)["c_in"]
         kinds = stages.device_kinds(name)
         result = engine.widths({d: (kinds[d], w) for d, w in units.items()}, c_unit, cap,
-                               stages.kind(name).paired)
+                               stages.kind(name).paired if pair_fingers else ())
         widths.append(result.devices)
         notes += unit_notes + list(result.notes)
     return CellSizing(list(names), list(sized.cell), widths, sized.N, sized.sizing.f,
@@ -129,3 +145,52 @@ def library_widths(stage: str, drive: int, table: dict | None = None) -> dict:
     c_unit = T.fit(table, stage)["c_in"]
     fanout = S.spec()["characterisation"]["fo4_fanout"]
     return size_cell([stage], drive * c_unit, fanout * drive * c_unit, table).widths[0]
+
+
+# ---------------------------------------------------------------- latches
+@dataclass
+class LatchSizing:
+    widths: dict                       # device -> finger width um (one finger each)
+    notes: list
+
+
+def _one_finger(stage_widths: dict, device: str, kind: str, as_name: str, notes: list) -> float:
+    """The device's total width as one finger (the latch stick draws one finger per device), capped at
+    the row's finger limit with a note."""
+    from ..cell import legal_width
+    from ..layout.stick import finger_limits
+    w, nf = stage_widths[device]
+    total = S.snap(w * nf, S.spec()["devices"]["width_grid"])
+    one = legal_width(kind, min(total, finger_limits()[kind]))[0]
+    if nf > 1:
+        notes.append(f"{as_name}: {nf} x {w} um asked, one finger of {one} um drawn")
+    return one
+
+
+def latch_widths(drive: int = 1, table: dict | None = None) -> LatchSizing:
+    """Widths of a latch of drive k (etchsizer.cells.latch) from the engine:
+    - the data path D -> clocked inverter -> X -> inverter -> Q is a two-stage cell with a fixed data-input
+      capacitance (spec cells.latch.data_cap) and an FO4 load of k unit inverters: its D devices and its
+      output inverter take the engine's widths;
+    - the clock devices of the crossed pair stay at the row minimum: the poly jog between them needs the
+      channel, and the keeper (off while the input stage drives, so it never fights it) is minimum too;
+    - the clock inverter drives one clock device of each clocked inverter: sized FO4 on that load."""
+    table = table or T.load()
+    sp = S.spec()
+    devs, fanout = sp["devices"], sp["characterisation"]["fo4_fanout"]
+    c_unit = T.fit(table, "inv")["c_in"]
+    path = size_cell(["tinv", "inv"], sp["cells"]["latch"]["data_cap"], fanout * drive * c_unit, table,
+                     pair_fingers=False)
+    data, out = path.widths
+    n_min, p_min = devs["nfet"]["w_min"], devs["pfet"]["w_min"]
+    notes = []
+    one = lambda stage, device, kind, name: _one_finger(stage, device, kind, name, notes)
+    w = {"MNd": one(data, "MNA", "n", "MNd"), "MPd": one(data, "MPA", "p", "MPd"),
+         "MNo": one(out, "MN", "n", "MNo"), "MPo": one(out, "MP", "p", "MPo"),
+         "MNc": n_min, "MPc": p_min, "MNfc": n_min, "MPfc": p_min, "MNfb": n_min, "MPfb": p_min}
+    seed = table["seed"]
+    c_phase = c_unit * (w["MPc"] + w["MNfc"]) / (seed["wn"] + seed["wp"])   # gate capacitance per um as the inverter's
+    clock = size_cell(["inv"], c_phase / fanout, c_phase, table, pair_fingers=False).widths[0]
+    w["MNck"], w["MPck"] = one(clock, "MN", "n", "MNck"), one(clock, "MP", "p", "MPck")
+    notes = [f"data path: N = {path.count}, f = {path.stage_effort:.2f}"] + path.notes + notes
+    return LatchSizing(w, notes)

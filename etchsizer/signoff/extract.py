@@ -104,8 +104,9 @@ def extract_cell(cell, out_dir: Path) -> Rcx:
 
 
 def kit_counterpart(cell) -> str:
-    """The kit cell with the same function and drive (sky130_fd_sc_hd__inv_1 for es_sc_hd__inv_1)."""
-    return f"{S.kit()['kit_lib']}__{cell.func}"
+    """The kit cell with the same function and drive (sky130_fd_sc_hd__inv_1 for es_sc_hd__inv_1,
+    sky130_fd_sc_hd__dlxtp_1 for es_sc_hd__lat_p_1)."""
+    return f"{S.kit()['kit_lib']}__{cell.kit_like}"
 
 
 def kit_cell_gds(name: str, path: Path) -> Path:
@@ -144,8 +145,21 @@ class DcCheck:
     ok: bool
 
 
+def dc_vectors(cell) -> list:
+    """[(inputs, {output: level})] of the DC check: a gate with all inputs low, then all high; a latch
+    held transparent with its data low, then high (its output follows)."""
+    if cell.sequential:
+        lt = cell.latch
+        return [({lt.data: v, lt.enable: lt.active}, {lt.output: v}) for v in (0, 1)]
+    out = []
+    for level in (0, 1):
+        ins = {p: level for p in cell.inputs}
+        out.append((ins, {o: logic_value(expr, ins) for o, expr in cell.logic.items()}))
+    return out
+
+
 def dc_op_check(items: list, workdir: Path, corner_name: str = "tt") -> list:
-    """One ngspice run: every (Rcx, cell record) with all inputs low, then all high; outputs must sit at their rails.
+    """One ngspice run: every (Rcx, cell record) at each of its DC vectors; outputs must sit at their rails.
 
     The kit's own combined library is used (as installed), one thread.
     """
@@ -162,17 +176,16 @@ def dc_op_check(items: list, workdir: Path, corner_name: str = "tt") -> list:
     lines += [f".temp {corner['temp']}", f"vdd vdd 0 {vdd}"]
     checks, probes = [], []
     for i, (rcx, cell) in enumerate(items):
-        for level in (0, 1):
+        for k, (ins, outs) in enumerate(dc_vectors(cell)):
             nodes = {sup["power"]: "vdd", sup["nwell"]: "vdd", sup["ground"]: "0", sup["pwell"]: "0"}
-            nodes.update({p: ("vdd" if level else "0") for p in cell.inputs})
-            nodes.update({p: f"o{i}_{level}_{p.lower()}" for p in cell.outputs})
+            nodes.update({p: ("vdd" if ins[p] else "0") for p in cell.inputs})
+            nodes.update({p: f"o{i}_{k}_{p.lower()}" for p in cell.outputs})
             missing = set(rcx.ports) - set(nodes)
             if missing:
                 raise ExtractError(f"{rcx.subckt}: ports {sorted(missing)} are neither supplies nor the cell's pins")
-            lines.append(f"x{i}_{level} " + " ".join(nodes[p] for p in rcx.ports) + f" {rcx.subckt}")
-            for out, expr in cell.logic.items():
-                ins = {p: level for p in cell.inputs}
-                checks.append((rcx.subckt, ins, out, logic_value(expr, ins), nodes[out]))
+            lines.append(f"x{i}_{k} " + " ".join(nodes[p] for p in rcx.ports) + f" {rcx.subckt}")
+            for out, bit in outs.items():
+                checks.append((rcx.subckt, ins, out, bit, nodes[out]))
                 probes.append(nodes[out])
     lines += [".control", "op"] + [f"print v({n})" for n in probes] + [".endc", ".end"]
     deck = workdir / "dc_op.sp"

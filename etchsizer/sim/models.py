@@ -14,6 +14,7 @@ from __future__ import annotations
 import functools
 import hashlib
 import os
+import threading
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -259,7 +260,7 @@ def build(kit: str | None = None) -> Path:
     path = cache_root() / _key(kit_lib) / FILE_NAME
     if not path.is_file():
         path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")   # threads share a pid
         tmp.write_text(render(kit_lib))
         os.replace(tmp, path)                       # atomic: parallel builders agree
     return path

@@ -316,7 +316,7 @@ def characterise(cell, corner: str, dut_: Dut | None = None, folder: Path | None
 def characterise_all(cells=None, corners=None, source: str = "extracted",
                      folder: Path = BUILD) -> dict:
     """corner -> [CellFigures]; netlists first (one each), then at most MAX_PARALLEL sessions."""
-    cells = list(cells or C.all_cells())
+    cells = list(cells or C.timed_cells())
     corners = list(corners or S.spec()["corners"])
     folder = Path(folder)
     progress = Progress("liberty")
