@@ -49,14 +49,24 @@ def test_template_layers_follow_spec(cell):
 
 
 def test_pin_labels_on_routing_grid_inside_pin(cell):
+    """A pin that covers a routing-grid point is labelled there. The latches' channel levels are packed by
+    the rules, so some of their pins cover none (GAPS.md): those are labelled inside the pin, and every
+    pin holds an mcon's landing."""
     g = S.spec()["template"]["pin_grid"]
-    hw = S.spec()["rules"]["li_width"] / 2
+    ru = S.spec()["rules"]
+    hw = ru["li_width"] / 2
     d = L.draw(cell)
     for lay, net, x, y in d.labels:
         if lay != "li1_label":
             continue
-        assert S.on_grid(x - g["x0"], g["dx"]) and S.on_grid(y - g["y0"], g["dy"]), (net, x, y)
-        assert any(r.contains(x, y, hw) for r in d.on("li1_pin") if r.net == net), net
+        pins = [r for r in d.on("li1_pin") if r.net == net]
+        on_grid = S.on_grid(x - g["x0"], g["dx"]) and S.on_grid(y - g["y0"], g["dy"])
+        xs = [g["x0"] + k * g["dx"] for k in range(int(d.width / g["dx"]) + 1)]
+        ys = [g["y0"] + k * g["dy"] for k in range(int(S.spec()["template"]["row_height"] / g["dy"]) + 1)]
+        covered = any(r.contains(px, py, hw) for r in pins for px in xs for py in ys)
+        assert on_grid or (not covered and cell.stick.anchor == "rail"), (net, x, y)
+        assert any(r.contains(x, y, hw) for r in pins), net
+        assert any(r.x1 - r.x0 >= ru["mcon_size"] - 1e-9 and r.y1 - r.y0 >= ru["mcon_size"] - 1e-9 for r in pins)
 
 
 def test_signal_pins_are_inputs_and_outputs(cell):

@@ -59,10 +59,12 @@ def _shift_pin(text: str, macro: str, pin: str, dx: float) -> str:
 
 
 @pytest.mark.parametrize("func", sorted(C.CATALOGUE))
-@pytest.mark.parametrize("pin", ["A", "Y", "VPWR"])
+@pytest.mark.parametrize("role", ["input", "output", "VPWR"])
 @pytest.mark.parametrize("dx", [0.2, -0.2])
-def test_pin_moved_off_its_shape_is_caught(committed, regenerated, func, pin, dx):
-    name = S.cell_name(func)
+def test_pin_moved_off_its_shape_is_caught(committed, regenerated, func, role, dx):
+    cell = C.get(func)
+    name = cell.name
+    pin = {"input": cell.inputs[0], "output": cell.outputs[0]}.get(role, role)
     bad = _shift_pin(committed, name, pin, dx)
     problems = lef.check(bad, regenerated[1])
     assert any(f"{name}.{pin}" in p and "off the layout's pin shape" in p for p in problems), problems

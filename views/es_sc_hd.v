@@ -40,3 +40,45 @@ module es_sc_hd__inv_4 (Y, A
     endspecify
 endmodule
 `endcelldefine
+
+// es_sc_hd__lat_p_1: level-sensitive latch, no Liberty entry yet
+`celldefine
+module es_sc_hd__lat_p_1 (Q, D, GATE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input D;
+    input GATE;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+    reg Q;
+    // Q follows D while GATE = 1, else holds. No specify block yet:
+    // it comes from the Liberty file once the latch has a Liberty entry.
+    always @(D or GATE)
+        if (GATE == 1'b1) Q = D;
+endmodule
+`endcelldefine
+
+// es_sc_hd__lat_n_1: level-sensitive latch, no Liberty entry yet
+`celldefine
+module es_sc_hd__lat_n_1 (Q, D, GATE_N
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input D;
+    input GATE_N;
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+    reg Q;
+    // Q follows D while GATE_N = 0, else holds. No specify block yet:
+    // it comes from the Liberty file once the latch has a Liberty entry.
+    always @(D or GATE_N)
+        if (GATE_N == 1'b0) Q = D;
+endmodule
+`endcelldefine

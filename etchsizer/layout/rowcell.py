@@ -378,6 +378,12 @@ def _conflicts(items: list) -> list:
     return pairs
 
 
+def _channel_floor(cell: Cell) -> float:
+    rows, ru = Rows(cell), _ru()
+    tops = [rows.diff_span("n", g)[1] for g in range(1, rows.entries, 2) if rows.finger("n", g)]
+    return max(tops, default=n_bottom()) + ru["li_space"] + ru["li_width"] / 2
+
+
 def solve_levels(cell: Cell, items: list) -> dict:
     """level -> y: each level the lowest its bounds and the levels below allow; then every upper bound
     is checked."""
@@ -395,8 +401,8 @@ def solve_levels(cell: Cell, items: list) -> dict:
             if b.lo == k:
                 below = a.fixed_top if a.hi == -1 else y[a.hi] + a.half_hi
                 need.append((below + _space(a.cls) + b.half_lo, f"{a.cls} spacing: {b.what} above {a.what}"))
-        if not need:
-            raise StickError(f"{cell.name}: channel level '{st.levels[k]}' has no lower bound")
+        if not need:      # a level of same-net tracks only: just above the cell's n diffusion
+            need.append((_channel_floor(cell), "the channel's floor"))
         y[k] = _up(max(v for v, _ in need))
     problems = [f"{why} (level '{st.levels[k]}' at {y[k]:.3f}, at most {v:.3f})"
                 for k in range(m) for v, why in hi[k] if y[k] > v + EPS]

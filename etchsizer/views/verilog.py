@@ -1,13 +1,18 @@
 """Verilog view: a behavioural model per cell whose specify delays come from the Liberty file.
 
-Each cell is a continuous assignment of its logic with a specify path per arc; the rise and
-fall delays are the Liberty table values (cell_rise, cell_fall) at the spec's stated corner
-and index position (`views.verilog.delay`), the same position for every drive (its load scales
-with the drive), so no interpolation stands between the two views.
+Each combinational cell is a continuous assignment of its logic with a specify path per arc; the
+rise and fall delays are the Liberty table values (cell_rise, cell_fall) at the spec's stated
+corner and index position (`views.verilog.delay`), the same position for every drive (its load
+scales with the drive), so no interpolation stands between the two views. A latch is a reg that
+follows D while its enable is at the active level; it has no specify block until it has a
+Liberty entry.
 
 The check that the model tells the truth: the same sequence of input vectors runs through
 the committed model in Icarus and through the cell's extracted netlist in ngspice, and the
-output sampled at the end of every vector period must agree at every corner.
+output sampled at the end of every vector period must agree at every corner. A latch's vectors
+are a sequence (transparent, opaque with D toggling on a stored 0 and a stored 1, reopening),
+run at the spec's latch corners; its retention check holds it opaque for `views.verilog.latch.hold`
+with D at the other level, which a storage node left floating does not survive.
 
     python -m etchsizer verilog        # regenerate views/es_sc_hd.v from views/*.lib
 """
@@ -41,6 +46,16 @@ def view_path() -> Path:
 
 
 # --------------------------------------------------------------------------- delays
+def has_liberty(cell) -> bool:
+    """Cells the Liberty view characterises: the combinational ones (a latch gets its entry, and
+    then its specify block, in a later issue)."""
+    return not cell.sequential
+
+
+def _timed(cells) -> list:
+    return [c for c in cells if has_liberty(c)]
+
+
 def delay_point() -> tuple:
     """(corner, slew index, load index) of the stated delay position."""
     d = _v()["delay"]
@@ -51,22 +66,24 @@ def delay_point() -> tuple:
 
 
 def delay_conditions(liberty_text: str, cells) -> dict:
-    """cell -> (input slew ns, load pF) at the delay position, as the Liberty file indexes it."""
+    """cell -> (input slew ns, load pF) at the delay position, as the Liberty file indexes it
+    (cells with a Liberty entry only)."""
     _, i, j = delay_point()
     tables = Lb.tables(liberty_text)
     out = {}
-    for cell in cells:
+    for cell in _timed(cells):
         t = tables[(cell.name, Lb.arc(cell).pin_out, "cell_rise")]
         out[cell.name] = (t.index_1[i], t.index_2[j])
     return out
 
 
 def liberty_delays(liberty_text: str, cells) -> dict:
-    """cell -> (rise, fall) in ns: cell_rise / cell_fall of its arc at the delay point."""
+    """cell -> (rise, fall) in ns: cell_rise / cell_fall of its arc at the delay point (cells
+    with a Liberty entry only)."""
     _, i, j = delay_point()
     figs = Lb.read(liberty_text)
     out = {}
-    for cell in cells:
+    for cell in _timed(cells):
         a = Lb.arc(cell)
         out[cell.name] = tuple(figs[(cell.name, a.pin_out, t, i, j)] for t in ("cell_rise", "cell_fall"))
     return out
@@ -98,27 +115,46 @@ def _ns(v: float) -> str:
 
 
 # --------------------------------------------------------------------------- the model
-def module(cell, rise: float, fall: float) -> str:
+def _ports(cell) -> list[str]:
+    """Module header and port declarations: outputs then inputs, the supplies under
+    USE_POWER_PINS as the kit's models have them."""
     sup = S.spec()["library"]["supplies"]
-    a = Lb.arc(cell)
     pg = [sup[k] for k in ("power", "ground", "nwell", "pwell")]
     ports = [*cell.outputs, *cell.inputs]
-    lines = [f"module {cell.name} ({', '.join(ports)}",
-             "`ifdef USE_POWER_PINS",
-             f"    , {', '.join(pg)}",
-             "`endif",
-             ");",
-             *(f"    output {p};" for p in cell.outputs),
-             *(f"    input {p};" for p in cell.inputs),
-             "`ifdef USE_POWER_PINS",
-             f"    inout {', '.join(pg)};",
-             "`endif",
-             *(f"    assign {out} = {expr};" for out, expr in cell.logic.items()),
-             "    specify",
-             f"        ({a.pin_in} => {a.pin_out}) = ({_ns(rise)}, {_ns(fall)});",
-             "    endspecify",
-             "endmodule"]
-    return "\n".join(lines)
+    return [f"module {cell.name} ({', '.join(ports)}",
+            "`ifdef USE_POWER_PINS",
+            f"    , {', '.join(pg)}",
+            "`endif",
+            ");",
+            *(f"    output {p};" for p in cell.outputs),
+            *(f"    input {p};" for p in cell.inputs),
+            "`ifdef USE_POWER_PINS",
+            f"    inout {', '.join(pg)};",
+            "`endif"]
+
+
+def _logic_body(cell, rise: float, fall: float) -> list[str]:
+    a = Lb.arc(cell)
+    return [*(f"    assign {out} = {expr};" for out, expr in cell.logic.items()),
+            "    specify",
+            f"        ({a.pin_in} => {a.pin_out}) = ({_ns(rise)}, {_ns(fall)});",
+            "    endspecify"]
+
+
+def _latch_body(cell) -> list[str]:
+    lt = cell.latch
+    return [f"    reg {lt.output};",
+            f"    // {lt.output} follows {lt.data} while {lt.enable} = {lt.active}, else holds. No specify block yet:",
+            "    // it comes from the Liberty file once the latch has a Liberty entry.",
+            f"    always @({lt.data} or {lt.enable})",
+            f"        if ({lt.enable} == 1'b{lt.active}) {lt.output} = {lt.data};"]
+
+
+def module(cell, rise: float | None = None, fall: float | None = None) -> str:
+    """A cell's module: a latch's behaviour, or a combinational cell's logic with its specify
+    (rise, fall) delays."""
+    body = _latch_body(cell) if cell.sequential else _logic_body(cell, rise, fall)
+    return "\n".join(_ports(cell) + body + ["endmodule"])
 
 
 def render(cells, liberty_text: str) -> str:
@@ -131,9 +167,13 @@ def render(cells, liberty_text: str) -> str:
             f"`timescale {_v()['timescale']}", ""]
     body = []
     for cell in cells:
-        slew, load = at[cell.name]
-        body += [f"// {cell.name}: input slew {Lb.fmt(slew)} ns, load {Lb.fmt(load)} pF",
-                 "`celldefine", module(cell, *delays[cell.name]), "`endcelldefine", ""]
+        if has_liberty(cell):
+            slew, load = at[cell.name]
+            comment, text = (f"// {cell.name}: input slew {Lb.fmt(slew)} ns, load {Lb.fmt(load)} pF",
+                             module(cell, *delays[cell.name]))
+        else:
+            comment, text = f"// {cell.name}: level-sensitive latch, no Liberty entry yet", module(cell)
+        body += [comment, "`celldefine", text, "`endcelldefine", ""]
     return "\n".join(head + body)
 
 
@@ -177,14 +217,49 @@ def specify_mismatches(verilog_text: str, liberty_text: str, cells) -> list[str]
 
 # --------------------------------------------------------------------------- vectors
 def vectors(cell) -> list[dict]:
-    """Every ordered pair of input states back to back: each transition (and each hold)
-    of every input appears at least once."""
+    """The check's input sequence. A latch: `latch_vectors`. Otherwise every ordered pair of
+    input states back to back: each transition (and each hold) of every input appears at least once."""
+    if cell.sequential:
+        return latch_vectors(cell)
     states = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
     return [v for u, w in itertools.product(states, repeat=2) for v in (u, w)]
 
 
+# A latch's sequence as (D, open) per vector: one input changes at a time, so no closing edge
+# races D. It starts open, so the model's Q is never x.
+LATCH_SEQUENCE = (
+    (0, True), (1, True), (0, True),                    # transparent: Q follows D up, then down
+    (0, False), (1, False), (0, False), (1, False),     # closed on a 0: D toggles, Q holds
+    (1, True),                                          # reopened: Q takes the new D (rises)
+    (1, False), (0, False), (1, False), (0, False),     # closed on a 1: D toggles, Q holds
+    (0, True),                                          # reopened: Q takes the new D (falls)
+)
+
+
+def latch_input(cell, data: int, is_open: bool) -> dict:
+    """The latch's input vector: D = data, the enable at its active level when open."""
+    lt = cell.latch
+    if set(cell.inputs) != {lt.data, lt.enable}:
+        raise VerilogError(f"{cell.name}: latch vectors drive {lt.data} and {lt.enable} only, "
+                           f"not {', '.join(cell.inputs)}")
+    level = {lt.data: data, lt.enable: lt.active if is_open else 1 - lt.active}
+    return {p: level[p] for p in cell.inputs}
+
+
+def latch_vectors(cell) -> list[dict]:
+    return [latch_input(cell, d, is_open) for d, is_open in LATCH_SEQUENCE]
+
+
 def expected(cell, vecs: list[dict]) -> list[dict]:
-    return [{o: Lb.evaluate(e, v) for o, e in cell.logic.items()} for v in vecs]
+    """Outputs by the cell's definition: its logic, or a latch (x until first open, then D while
+    open, held while closed)."""
+    if not cell.sequential:
+        return [{o: Lb.evaluate(e, v) for o, e in cell.logic.items()} for v in vecs]
+    lt, q, out = cell.latch, "x", []
+    for v in vecs:
+        q = v[lt.data] if v[lt.enable] == lt.active else q
+        out.append({lt.output: q})
+    return out
 
 
 def icarus(cell, model: Path, vecs: list[dict], folder: Path) -> list[dict]:
@@ -223,41 +298,70 @@ def _run(cmd: list, folder: Path) -> str:
     return proc.stdout
 
 
-def spice(cell, corner: str, dut: "Lb.Dut", vecs: list[dict], folder: Path) -> list[dict]:
-    """Outputs of the netlist in ngspice sampled at the end of each vector period: 1 or 0
-    when within the spec's margin of a rail, else 'x'."""
-    period = _v()["vector_period"]
-    _, i, j = delay_point()
-    ch = S.spec()["characterisation"]
-    ramp = Lb.full_ramp(Lb.index_slew()[i])
-    vdd = sim.supply(corner)
-    n = sim.num
+# --------------------------------------------------------------------------- ngspice
+def logic_level(v: float, vdd: float):
+    """1 or 0 when v lies within the spec's rail margin (a fraction of vdd) of that rail, the
+    margin itself included; else 'x'."""
+    margin = _v()["rail_margin"] * vdd
+    if v >= vdd - margin:
+        return 1
+    if v <= margin:
+        return 0
+    return "x"
+
+
+def _instance(cell, dut: "Lb.Dut", tag: str = "") -> list[str]:
+    """The netlist instance (nets in_<pin><tag>, out_<pin><tag>, supply vdd) with the delay
+    position's load on each output."""
+    _, _, j = delay_point()
     sup = S.spec()["library"]["supplies"]
     nets = {sup["power"]: "vdd", sup["nwell"]: "vdd", sup["ground"]: "0", sup["pwell"]: "0"}
-    nets.update({p: f"in_{p}" for p in cell.inputs})
-    nets.update({p: f"out_{p}" for p in cell.outputs})
+    nets.update({p: f"in_{p}{tag}" for p in cell.inputs})
+    nets.update({p: f"out_{p}{tag}" for p in cell.outputs})
     nets = {k.upper(): v for k, v in nets.items()}
-    lines = [f"* {cell.name} ({dut.source}) against its Verilog vectors at {corner}",
-             sim.corner_header(corner), f".include {Path(dut.netlist).resolve()}",
-             f"vdd vdd 0 {n(vdd)}",
-             f"x1 {' '.join(nets[p.upper()] for p in dut.ports)} {dut.subckt}"]
-    for p in cell.outputs:
-        lines.append(f"cl_{p} out_{p} 0 {n(Lb.index_load(cell)[j])}p")
+    load = sim.num(Lb.index_load(cell)[j])
+    return [f"x{tag or '1'} {' '.join(nets[p.upper()] for p in dut.ports)} {dut.subckt}",
+            *(f"cl_{p}{tag} out_{p}{tag} 0 {load}p" for p in cell.outputs)]
+
+
+def _sources(cell, vecs: list[dict], vdd: float, tag: str = "") -> list[str]:
+    """A PWL source per input stepping through the vectors, one per vector period; each change is
+    a full ramp of the delay position's slew at the start of its period."""
+    period = _v()["vector_period"]
+    ramp = Lb.full_ramp(Lb.index_slew()[delay_point()[1]])
+    n = sim.num
+    lines = []
     for p in cell.inputs:
         pts, level = [f"0 {n(vecs[0][p] * vdd)}"], vecs[0][p]
         for k, v in enumerate(vecs[1:], start=1):
             if v[p] != level:
                 pts += [f"{n(k * period)}n {n(level * vdd)}", f"{n(k * period + ramp)}n {n(v[p] * vdd)}"]
                 level = v[p]
-        lines.append(f"v_{p} in_{p} 0 pwl({' '.join(pts)})")
+        lines.append(f"v_{p}{tag} in_{p}{tag} 0 pwl({' '.join(pts)})")
+    return lines
+
+
+def _deck_head(cell, corner: str, dut: "Lb.Dut", what: str) -> list[str]:
+    return [f"* {cell.name} ({dut.source}): {what} at {corner}",
+            sim.corner_header(corner), f".include {Path(dut.netlist).resolve()}",
+            f"vdd vdd 0 {sim.num(sim.supply(corner))}"]
+
+
+def spice(cell, corner: str, dut: "Lb.Dut", vecs: list[dict], folder: Path) -> list[dict]:
+    """Outputs of the netlist in ngspice sampled at the end of each vector period: 1 or 0
+    when within the spec's margin of a rail, else 'x'."""
+    period = _v()["vector_period"]
+    vdd = sim.supply(corner)
+    n = sim.num
+    lines = [*_deck_head(cell, corner, dut, "against its Verilog vectors"),
+             *_instance(cell, dut), *_sources(cell, vecs, vdd)]
     for k in range(len(vecs)):
         for p in cell.outputs:
             lines.append(f".meas tran s_{p.lower()}_{k} find v(out_{p}) at={n((k + 1) * period)}n")
-    lines += [f".tran {n(ch['tran_step'])}n {n(len(vecs) * period)}n", ".end"]
+    lines += [f".tran {n(S.spec()['characterisation']['tran_step'])}n {n(len(vecs) * period)}n", ".end"]
     res = sim.run("\n".join(lines) + "\n", folder, name="vectors")
-    margin = _v()["rail_margin"] * vdd
-    level = lambda x: 1 if x > vdd - margin else (0 if x < margin else "x")
-    return [{p: level(res.measures[f"s_{p.lower()}_{k}"]) for p in cell.outputs} for k in range(len(vecs))]
+    return [{p: logic_level(res.measures[f"s_{p.lower()}_{k}"], vdd) for p in cell.outputs}
+            for k in range(len(vecs))]
 
 
 def agree(cell, corner: str, dut: "Lb.Dut", model: Path, folder: Path) -> list[str]:
@@ -267,6 +371,51 @@ def agree(cell, corner: str, dut: "Lb.Dut", model: Path, folder: Path) -> list[s
     got_model = icarus(cell, model, vecs, folder / "icarus")
     return [f"{cell.name} {corner} vector {k} {v}: ngspice {s}, Verilog {m}"
             for k, (v, s, m) in enumerate(zip(vecs, got_spice, got_model)) if s != m]
+
+
+# --------------------------------------------------------------------------- retention
+def _latch_spec() -> dict:
+    return _v()["latch"]
+
+
+def latch_corners() -> list[str]:
+    return list(_latch_spec()["corners"])
+
+
+def retention_vectors(cell, stored: int) -> list[dict]:
+    """Open on the stored value, closed, then D at the other level (held from there on)."""
+    return [latch_input(cell, stored, True), latch_input(cell, stored, False),
+            latch_input(cell, 1 - stored, False)]
+
+
+def retention_deck(cell, corner: str, dut: "Lb.Dut") -> str:
+    """One copy of the latch per stored value, each with its own inputs: opaque with D at the
+    other level for the spec's hold time, on its coarse step; Q read at the end."""
+    hold, step = _latch_spec()["hold"], _latch_spec()["step"]
+    vdd = sim.supply(corner)
+    n = sim.num
+    vecs = {s: retention_vectors(cell, s) for s in (0, 1)}
+    end = (len(vecs[0]) - 1) * _v()["vector_period"] * 1e-9 + hold      # s: periods (ns) to D's change, then the hold
+    lines = _deck_head(cell, corner, dut, f"retention for {n(hold)} s")
+    for stored, seq in vecs.items():
+        tag = f"_s{stored}"
+        lines += [*_instance(cell, dut, tag), *_sources(cell, seq, vdd, tag),
+                  f".meas tran q{tag} find v(out_{cell.latch.output}{tag}) at={n(end)}"]
+    lines += [f".tran {n(step)} {n(end)}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def retention(cell, corner: str, dut: "Lb.Dut", folder: Path) -> dict:
+    """stored value -> Q (V) at the end of the hold."""
+    res = sim.run(retention_deck(cell, corner, dut), folder, name="retention")
+    return {s: res.measures[f"q_s{s}"] for s in (0, 1)}
+
+
+def retention_failures(cell, corner: str, dut: "Lb.Dut", folder: Path) -> list[str]:
+    """Stored values the latch lost (Q not within the rail margin of them) after the hold."""
+    vdd = sim.supply(corner)
+    return [f"{cell.name} {corner}: stored {s}, Q = {q:.4f} V after {_latch_spec()['hold']} s"
+            for s, q in retention(cell, corner, dut, folder).items() if logic_level(q, vdd) != s]
 
 
 def main(argv=None) -> int:
