@@ -20,6 +20,7 @@ le: setup               ## g and p of every stage from the chain bench, the seed
 
 cells: setup            ## every cell's GDS and schematic, the library GDS; XOR against the kit
 	$(ES) cells $(BUILD)/cells
+	$(ES) pictures
 	$(ES) kitxor $(BUILD)/kitxor
 
 signoff: cells          ## Magic + KLayout DRC in context, netgen LVS, RC extraction

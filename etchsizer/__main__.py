@@ -28,6 +28,7 @@ STEPS = {
                "data/le_fit.yaml, reports/le.md", ("magic", "ngspice")),
     "cells": Step("layout.library", "draw every cell: GDS and schematic per cell, the library GDS", kit=False),
     "geometry": Step("layout.geometry", "rewrite the committed geometry references", kit=False),
+    "pictures": Step("layout.picture", "a picture of every cell as drawn: reports/cells/", kit=False),
     "kitxor": Step("signoff.kitxor", "XOR every cell against every kit cell"),
     "drc": Step("signoff.drc", "Magic and KLayout DRC of every cell in context", ("magic", "klayout")),
     "lvs": Step("signoff.lvs", "netgen LVS of every cell", ("magic", "netgen")),
@@ -42,7 +43,7 @@ STEPS = {
     "sta": Step("views.sta", "OpenSTA reads every Liberty view and times a chain", ("sta",)),
     "block": Step("block.flow", "ORFS block using every cell, then its DRC, LVS and STA",
                   ("make", "openroad", "yosys", "magic", "netgen", "klayout"), flow=True),
-    "report": Step("report", "reports/spine.md (timings to the build folder)",
+    "report": Step("report", "reports/spine.md and reports/latch.md (timings to the build folder)",
                    ("magic", "netgen", "klayout", "ngspice")),
 }
 

@@ -31,11 +31,17 @@ class Device:
 class Contact:
     """A poly contact on gate entry `col` (odd) at channel level `level`. `part` says which part of
     the column it lands on: "np" a gate running through both rows, "n" or "p" one part of a split
-    column (its n and p gates on different nets)."""
+    column (its n and p gates on different nets). `at` puts the contact beside its column, on entry
+    `at`, joined to the gate by a poly stub along the level (where the column has no room for it)."""
     net: str
     col: int
     level: str
     part: str = "np"
+    at: int | None = None
+
+    @property
+    def pad_col(self) -> int:
+        return self.col if self.at is None else self.at
 
 
 @dataclass(frozen=True)

@@ -5,7 +5,7 @@ The committed report holds only figures that regenerate to the same text; the ti
 took changes from run to run and goes to <build>/report/timings.md. `read_table` reads the
 committed report back (the tests compare every figure in it with an independent deck).
 
-    python -m etchsizer report
+    python -m etchsizer report          # then reports/latch.md (etchsizer.latch_report)
 """
 from __future__ import annotations
 
@@ -148,4 +148,5 @@ def main(argv=None) -> int:
     timings.write_text(times)
     print(text)
     print(f"{REPORT}\n{timings}")
-    return 0
+    from . import latch_report            # reports/latch.md: the latches beside the kit's, same step
+    return latch_report.main(argv)

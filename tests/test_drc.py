@@ -7,6 +7,7 @@ from etchsizer import cells as C
 from etchsizer.signoff import damage as D
 from etchsizer.signoff import drc
 from etchsizer.signoff import magic as M
+from etchsizer.signoff import rules
 from etchsizer import spec as S
 
 CELLS = list(C.CATALOGUE)
@@ -47,7 +48,7 @@ def test_library_array_clean(cell_gds, drc_dir):
     """All our cells abutting each other (upright and mirrored) in one array with kit cells and taps."""
     paths = {C.get(f).name: p for f, p in cell_gds.items()}
     res = drc.check(paths, drc_dir / "library", contexts=("array",), label="library")
-    assert [r.count for r in res] == [0, 0], [r.line() for r in res]
+    assert [r.count for r in res] == [0] * len(drc.TOOLS), [r.line() for r in res]
 
 
 def test_gate_counts():
@@ -122,9 +123,10 @@ def test_spacing_below_rule_is_caught(func, drc_dir):
     res = {r.tool: r for r in drc.check({cell.name: gds}, drc_dir / "dmg" / func / "below", contexts=("taps",))}
     assert res["magic"].count > 0 and any("li.3" in k for k in res["magic"].reasons), res["magic"].line()
     assert res["klayout"].count > 0 and "li.3" in res["klayout"].reasons, res["klayout"].line()
-    for r in res.values():
+    assert res["rules"].count == 0, res["rules"].line()        # li.3 is the kit decks' rule, not a project one
+    for tool in drc.KIT_TOOLS:
         with pytest.raises(drc.DrcError):
-            drc.gate(r.count)
+            drc.gate(res[tool].count)
 
 
 @pytest.mark.parametrize("func", CELLS)
@@ -134,7 +136,7 @@ def test_spacing_at_rule_passes(func, drc_dir):
     assert D.facing_pairs(d, "li1")[0][0] == pytest.approx(_li_space())
     gds = D.write(d, drc_dir / "dmg" / func / "at" / f"{cell.name}.gds")
     res = drc.check({cell.name: gds}, drc_dir / "dmg" / func / "at", contexts=("taps",))
-    assert [r.count for r in res] == [0, 0], [r.line() for r in res]
+    assert [r.count for r in res] == [0] * len(drc.TOOLS), [r.line() for r in res]
 
 
 def test_error_inside_subcell_of_array_is_counted(drc_dir):
@@ -174,7 +176,9 @@ def _tap_n_implant_bottom():
     return S.snap(min(b[0][1] for b in _tap_boxes("nsdm")[1] if b[0][1] > top))
 
 
-MR_DECK = "the kit's KLayout deck (sky130A_mr.drc) has no enclosure, end-cap or contact-to-gate rules"
+MR_DECK = "the kit's KLayout deck (sky130A_mr.drc) has no front-end enclosure, end-cap or contact-to-gate rules"
+NO_IMPLANT_ENCLOSURE = ("Magic's full style uses nsdm/psdm only to type the diffusion and the kit's KLayout deck has "
+                        "no implant enclosure of diffusion: the project rules check it (etchsizer.signoff.rules)")
 
 
 @dataclass(frozen=True)
@@ -215,6 +219,12 @@ PLANTED = {
     "nsdm.1": Planted("implant_space",                          # our nsdm top toward the tap's n-tap implant
                       lambda c, v: D.move_edge(c, "nsdm", "top", _tap_n_implant_bottom() - v),
                       {"klayout": "nsdm.1"}, "Magic has no implant spacing rule: nsdm/psdm only type the diffusion"),
+    "nsd.5a": Planted("implant_diff_enclosure",                 # our nsdm top down toward the n diffusion
+                      lambda c, v: D.move_edge(c, "nsdm", "top", S.spec()["stick"]["ndiff_top"] + v),
+                      {"rules": "nsd.5a"}, NO_IMPLANT_ENCLOSURE),
+    "psd.5a": Planted("implant_diff_enclosure",                 # our psdm bottom up toward the p diffusion
+                      lambda c, v: D.move_edge(c, "psdm", "bottom", S.spec()["stick"]["pdiff_bottom"] - v),
+                      {"rules": "psd.5a"}, NO_IMPLANT_ENCLOSURE),
 }
 PLANTED_CELL = "inv_1"
 
@@ -232,14 +242,15 @@ def _planted(rule, step, drc_dir, tools):
 def test_planted_at_rule_passes(rule, drc_dir):
     """Exactly at the rule value: both tools report 0, so the damage is otherwise clean."""
     res = _planted(rule, 0, drc_dir, tuple(drc.TOOLS))
-    assert [r.count for r in res.values()] == [0, 0], [r.line() for r in res.values()]
+    assert [r.count for r in res.values()] == [0] * len(drc.TOOLS), [r.line() for r in res.values()]
 
 
 @pytest.mark.parametrize("rule", list(PLANTED))
 def test_planted_past_rule_fails(rule, drc_dir):
     """One grid step past the rule: every tool that checks it fails, naming it (and nothing unstated)."""
     case = PLANTED[rule]
-    assert set(case.reasons) == set(drc.TOOLS) or case.unchecked, f"{rule}: say why a tool is not asked"
+    assert set(case.reasons) - {"rules"} == set(drc.KIT_TOOLS) or case.unchecked, f"{rule}: say why a tool is not asked"
+    assert ("rules" in case.reasons) == (rule in rules.RULES), f"{rule}: the project rules check exactly their own"
     res = _planted(rule, 1, drc_dir, tuple(case.reasons))
     for tool, text in case.reasons.items():
         r = res[tool]

@@ -147,3 +147,10 @@ def test_draw_keeps_on_grid_width():
     d = L.draw(inv_at(wn=0.555))
     n_diff = [r for r in d.on("diff") if r.y1 <= S.spec()["stick"]["ndiff_top"]]
     assert [round(r.y1 - r.y0, 6) for r in n_diff] == [0.555]
+
+
+def test_committed_picture_regenerates(cell, tmp_path):
+    """reports/cells/<cell>.png is the cell as drawn now (`python -m etchsizer pictures` rewrites it)."""
+    from etchsizer.layout import picture
+    fresh = picture.plot(cell, tmp_path / "fresh.png")
+    assert fresh.read_bytes() == (picture.FOLDER / f"{cell.name}.png").read_bytes()

@@ -93,7 +93,7 @@ def test_small_sticks_are_drc_clean(make, tmp_path):
     cell = make()
     gds = L.write_gds(cell, tmp_path / f"{cell.name}.gds")
     res = drc.check({cell.name: gds}, tmp_path, contexts=("taps",))
-    assert [r.count for r in res] == [0, 0], [r.line() for r in res]
+    assert [r.count for r in res] == [0] * len(drc.TOOLS), [r.line() for r in res]
 
 
 def test_break_keeps_islands_apart():
@@ -137,3 +137,23 @@ def test_jog_across_a_full_gate_is_refused():
     bad = replace(cell.stick, jogs=(Jog("CK", 3, 1, "b"),))
     with pytest.raises(L.StickError):
         L.draw(replace(cell, stick=bad))
+
+
+def _n_only(anchor: str) -> Cell:
+    """One nfet whose output's li1 never reaches the channel (nothing in the p row)."""
+    devices = (Device("MN", "n", d="Y", g="A", s="VGND", w=W_N),)
+    if anchor == "rail":
+        stick = Stick(n_row=("VGND", "MN", "Y"), p_row=(None,) * 3, anchor="rail", levels=("a",),
+                      contacts=(Contact("A", 1, "a", "n"),))
+    else:
+        stick = Stick(n_row=("VGND", "MN", "Y", None, None), p_row=(None,) * 5, gate_contacts={"A": 2})
+    return Cell(func=f"t_nonly_{anchor}", inputs=("A",), outputs=("Y",), logic={}, devices=devices, stick=stick)
+
+
+@pytest.mark.parametrize("anchor", ["rail", "channel"])
+def test_pin_off_the_channel_gets_a_label(anchor):
+    """A pin whose li1 stays over its diffusion (once a crash in the channel drawer's pin tab) is labelled
+    inside its li1 by both drawers."""
+    d = L.draw(_n_only(anchor))
+    (x, y), = [(x, y) for layer, net, x, y in d.labels if net == "Y"]
+    assert any(r.contains(x, y) for r in d.on("li1_pin") if r.net == "Y")

@@ -48,7 +48,7 @@ def latch_cell(active: int, widths: dict, drive: int = 1) -> Cell:
         n_row=n_row, p_row=p_row, anchor="rail", levels=("a", "x", "b", "c"),
         contacts=(Contact(pin, 1, pin_level), Contact("D", 3, "b"),
                   Contact(tin_n, 5, "a", "n"), Contact(tin_p, 5, "c", "p"),
-                  Contact(tin_p, 7, "a", "n"), Contact("Q", 9, "b"), Contact("X", 11, "x")),
+                  Contact(tin_p, 7, "a", "n"), Contact("Q", 9, "c"), Contact("X", 11, "x")),
         wires=(Wire(inner, ((0, "n"), (0, "p"))),
                Wire(tin_n, ((start[tin_n], "a"), (5, "a"))),
                Wire(tin_p, ((start[tin_p], "c"), (5, "c"))),
@@ -56,7 +56,7 @@ def latch_cell(active: int, widths: dict, drive: int = 1) -> Cell:
                Wire("X", ((6, "n"), (6, "p")), layer="met1"),
                Wire("X", ((6, "x"), (11, "x")), layer="met1", vias=((11, "x"),)),
                Wire("Q", ((12, "n"), (12, "p"))),
-               Wire("Q", ((9, "b"), (12, "b")))),
+               Wire("Q", ((9, "c"), (12, "c")))),
         jogs=(Jog(tin_n, 5, 7, "b"),),
     )
     func = f"lat_{'p' if active else 'n'}_{drive}"

@@ -131,6 +131,9 @@ def check_rail_stick(cell: Cell) -> None:
             raise StickError(f"{cell.name}: contact of {c.net} at column {c.col} names unknown level '{c.level}'")
         parts = [k for k in ("n", "p") if k in c.part]
         nets = {rows.gate_net(k, c.col) for k in parts}
+        if not 0 <= c.pad_col < rows.entries:
+            raise StickError(f"{cell.name}: contact of {c.net} at column {c.col} sits on entry {c.pad_col}, "
+                             f"outside the stick")
         if c.col % 2 == 0 or c.part not in ("n", "p", "np") or nets != {c.net}:
             raise StickError(f"{cell.name}: contact of {c.net} at column {c.col} ({c.part}) lands on gates "
                              f"{sorted(map(str, nets))}")
@@ -280,11 +283,14 @@ def channel_items(cell: Cell, dcs: dict) -> list:
         else:
             items.append(Item("li1", dc.net, c, c, top, top, fixed_bottom=dc.li[0], what=f"{dc.net} p contact at {c}"))
     for c in st.contacts:
-        items.append(Item("poly", c.net, c.col, c.col, lv(c.level), lv(c.level), pad["poly_y"], pad["poly_y"],
-                          what=f"poly pad of {c.net} at {c.col}"))
-        items.append(Item("li1", c.net, c.col, c.col, lv(c.level), lv(c.level), pad["li_y"], pad["li_y"],
-                          what=f"li1 pad of {c.net} at {c.col}"))
+        k, at = lv(c.level), c.pad_col
+        items.append(Item("poly", c.net, at, at, k, k, pad["poly_y"], pad["poly_y"], what=f"poly pad of {c.net} at {at}"))
+        items.append(Item("li1", c.net, at, at, k, k, pad["li_y"], pad["li_y"], what=f"li1 pad of {c.net} at {at}"))
     pw = ru["poly_width"] / 2
+    for c in st.contacts:
+        if c.pad_col != c.col:
+            items.append(Item("poly", c.net, min(c.col, c.pad_col), max(c.col, c.pad_col), lv(c.level), lv(c.level),
+                              pw, pw, what=f"poly stub of {c.net} from {c.col} to {c.pad_col}"))
     for j in st.jogs:
         items.append(Item("poly", j.net, min(j.n_col, j.p_col), max(j.n_col, j.p_col), lv(j.level), lv(j.level),
                           pw, pw, what=f"jog of {j.net}"))
@@ -311,7 +317,8 @@ def _gate_items(cell: Cell, rows: Rows, top: int) -> list:
             items.append(Item("poly", nets["n"], g, g, -1, top, what=f"gate column {g} ({nets['n']})"))
             continue
         for kind, net in nets.items():
-            reach = [(lv(c.level), pad["poly_y"]) for c in st.contacts if c.col == g and kind in c.part]
+            reach = [(lv(c.level), pad["poly_y"] if c.pad_col == g else pw)
+                     for c in st.contacts if c.col == g and kind in c.part]
             reach += [(lv(j.level), pw) for j in st.jogs if (j.n_col if kind == "n" else j.p_col) == g]
             span = rows.diff_span(kind, g)
             if kind == "n":
@@ -333,23 +340,28 @@ def _own_bounds(cell: Cell) -> tuple:
     hi = [[] for _ in range(m)]
     half = ru["licon_size"] / 2
     for c in st.contacts:
-        k = st.levels.index(c.level)
-        if "n" in c.part and rows.finger("n", c.col):
-            lo[k].append((rows.diff_span("n", c.col)[1] + ru["polylicon_diff_space"] + half,
-                          f"licon.14: contact of {c.net} at column {c.col} above its n diffusion"))
-        if "p" in c.part and rows.finger("p", c.col):
-            hi[k].append((rows.diff_span("p", c.col)[0] - ru["polylicon_pdiff_space"] - half,
-                          f"poly contact to p diffusion: contact of {c.net} at column {c.col}"))
+        k, at = st.levels.index(c.level), c.pad_col
+        under = [at] if at % 2 else [at - 1, at + 1]       # the fingers under the pad's entry
+        n_tops = [rows.diff_span("n", g)[1] for g in under if rows.finger("n", g)]
+        p_bottoms = [rows.diff_span("p", g)[0] for g in under if rows.finger("p", g)]
+        if n_tops and ("n" in c.part or at != c.col):
+            lo[k].append((max(n_tops) + ru["polylicon_diff_space"] + half,
+                          f"licon.14: contact of {c.net} at entry {at} above its n diffusion"))
+        if p_bottoms and ("p" in c.part or at != c.col):
+            hi[k].append((min(p_bottoms) - ru["polylicon_pdiff_space"] - half,
+                          f"poly contact to p diffusion: contact of {c.net} at entry {at}"))
     pw = ru["poly_width"] / 2
-    for j in st.jogs:
-        k = st.levels.index(j.level)
-        cols = range(min(j.n_col, j.p_col), max(j.n_col, j.p_col) + 1)
+    runs = [(j.net, j.n_col, j.p_col, j.level, "jog") for j in st.jogs]
+    runs += [(c.net, c.col, c.pad_col, c.level, "stub") for c in st.contacts if c.pad_col != c.col]
+    for net, first, last, level, what in runs:
+        k = st.levels.index(level)
+        cols = range(min(first, last), max(first, last) + 1)
         for kind in ("n", "p"):
             spans = [rows.diff_span(kind, g) for g in cols if rows.finger(kind, g)]
             if kind == "n" and spans:
-                lo[k].append((max(s[1] for s in spans) + ru["poly_diff_space"] + pw, f"poly.4: jog of {j.net} over n"))
+                lo[k].append((max(s[1] for s in spans) + ru["poly_diff_space"] + pw, f"poly.4: {what} of {net} over n"))
             if kind == "p" and spans:
-                hi[k].append((min(s[0] for s in spans) - ru["poly_diff_space"] - pw, f"poly.4: jog of {j.net} under p"))
+                hi[k].append((min(s[0] for s in spans) - ru["poly_diff_space"] - pw, f"poly.4: {what} of {net} under p"))
     m1, rails = _met1_halves(), tpl["rail_met1"]
     for w in st.wires:
         if w.layer != "met1":
@@ -501,7 +513,7 @@ def _gate_shapes(cell: Cell, y: dict) -> list:
             continue
         for kind, net in nets.items():
             span = rows.diff_span(kind, g)
-            ends = [y[c.level] + (pad["poly_y"] if kind == "n" else -pad["poly_y"])
+            ends = [y[c.level] + (1 if kind == "n" else -1) * (pad["poly_y"] if c.pad_col == g else pw)
                     for c in st.contacts if c.col == g and kind in c.part]
             ends += [y[j.level] + (pw if kind == "n" else -pw) for j in st.jogs
                      if (j.n_col if kind == "n" else j.p_col) == g]
@@ -518,16 +530,20 @@ def _gate_shapes(cell: Cell, y: dict) -> list:
 
 
 def _contact_shapes(cell: Cell, y: dict) -> list:
-    pad = _pad_halves()
+    pad, pw = _pad_halves(), _ru()["poly_width"] / 2
     shapes = []
     for c in cell.stick.contacts:
-        yc = y[c.level]
-        shapes += [_at("licon", c.net, c.col, pad["licon"], yc - pad["licon"], yc + pad["licon"], role="plicon",
-                       what=f"poly contact of {c.net} at {c.col}"),
-                   _at("poly", c.net, c.col, pad["poly_x"], yc - pad["poly_y"], yc + pad["poly_y"], role="field",
-                       what=f"poly pad of {c.net} at {c.col}"),
-                   _at("li1", c.net, c.col, pad["li_x"], yc - pad["li_y"], yc + pad["li_y"],
-                       what=f"li1 pad of {c.net} at {c.col}")]
+        yc, at = y[c.level], c.pad_col
+        shapes += [_at("licon", c.net, at, pad["licon"], yc - pad["licon"], yc + pad["licon"], role="plicon",
+                       what=f"poly contact of {c.net} at {at}"),
+                   _at("poly", c.net, at, pad["poly_x"], yc - pad["poly_y"], yc + pad["poly_y"], role="field",
+                       what=f"poly pad of {c.net} at {at}"),
+                   _at("li1", c.net, at, pad["li_x"], yc - pad["li_y"], yc + pad["li_y"],
+                       what=f"li1 pad of {c.net} at {at}")]
+        if at != c.col:
+            a, b = sorted((c.col, at))
+            shapes.append(Shape("poly", c.net, a, -pw, b, pw, _r(yc - pw), _r(yc + pw), role="field",
+                                what=f"poly stub of {c.net} from {c.col} to {at}"))
     return shapes
 
 
@@ -600,10 +616,15 @@ def _y_gap(a: Shape, b: Shape) -> float:
     return max(a.y0 - b.y1, b.y0 - a.y1, 0.0)
 
 
-def _margin(layer: str) -> float:
+def _margin(shape: Shape) -> float:
+    """How far a shape keeps from the cell's side edges: half its layer's spacing, so any neighbour that
+    does the same abuts legally. A poly contact keeps its npc (licon.15) a whole npc.2 inside: the kit's
+    cells run their npc band to their side edges."""
     ru = _ru()
+    if shape.role == "plicon":
+        return ru["npc_licon_enclosure"] + ru["npc_space"]
     return {"diff": ru["diff_edge_margin"], "poly": ru["poly_edge_margin"], "li1": ru["li_edge_margin"],
-            "met1": ru["met1_edge_margin"]}.get(layer, 0.0)
+            "met1": ru["met1_edge_margin"]}.get(shape.layer, 0.0)
 
 
 def compact(cell: Cell, shapes: list) -> list:
@@ -612,7 +633,7 @@ def compact(cell: Cell, shapes: list) -> list:
     need = [[] for _ in range(n)]           # (earlier entry, distance) lower bounds
     floor = [0.0] * n
     for s in shapes:
-        floor[s.c0] = max(floor[s.c0], _margin(s.layer) - s.o0)
+        floor[s.c0] = max(floor[s.c0], _margin(s) - s.o0)
     for i, a in enumerate(shapes):
         for b in shapes[i + 1:]:
             s = spacing(a, b)
@@ -670,7 +691,7 @@ def draw(cell: Cell) -> Drawing:
 def _width(shapes: list, x: list) -> tuple:
     """(cell width in whole sites, shift that centres the drawing in them)."""
     site = _tpl()["site"]["width"]
-    used = max(x[s.c1] + s.o1 + _margin(s.layer) for s in shapes if s.drawn)
+    used = max(x[s.c1] + s.o1 + _margin(s) for s in shapes if s.drawn)
     width = _r(math.ceil(used / site - 1e-6) * site)
     grid = S.spec()["grid"]
     return width, _r(math.floor((width - used) / 2 / grid + 1e-6) * grid)

@@ -92,21 +92,8 @@ class CellSizing:
         return len(self.buffers)
 
 
-def _fit(table: dict, name: str, notes: list | None = None) -> dict:
-    """The stage's fit in the spec's fit view; a stage the drawer has not drawn yet is fitted on its
-    schematic only, and that fit serves (with a note)."""
-    try:
-        return T.fit(table, name)
-    except T.TableError:
-        if table["stages"].get(name, {}).get("drawable", True):
-            raise
-        if notes is not None:
-            notes.append(f"{name}: sized on its schematic fit (no extracted fit yet)")
-        return T.fit(table, name, view="schematic")
-
-
-def _stage(table: dict, name: str, notes: list | None = None) -> engine.Stage:
-    mean = _fit(table, name, notes)["mean"]
+def _stage(table: dict, name: str) -> engine.Stage:
+    mean = T.fit(table, name)["mean"]
     return engine.Stage(name, mean["g"], mean["p"])
 
 
@@ -122,13 +109,13 @@ def size_cell(names: list, c_in: float, c_load: float, table: dict | None = None
     if not names:
         raise SeedError("a cell needs at least one stage")
     notes = []
-    path = [_stage(table, n, notes) for n in names]
+    path = [_stage(table, n) for n in names]
     sized = engine.extra_buffering(path, c_in, c_load, T.tau(table)["p_inv"])
     seed = table["seed"]
     widths = []
     for name, cap in zip(names, sized.cell):
         units, unit_notes = stages.unit_widths(name, seed["wn"], seed["wp"])
-        c_unit = _fit(table, name)["c_in"]
+        c_unit = T.fit(table, name)["c_in"]
         kinds = stages.device_kinds(name)
         result = engine.widths({d: (kinds[d], w) for d, w in units.items()}, c_unit, cap,
                                stages.kind(name).paired if pair_fingers else ())

@@ -41,8 +41,8 @@ KINDS = {
                        {"A": {"B": "vdd"}, "B": {"A": "vdd"}}, True),
     "nor2": StageKind("nor2", lambda w: nor2(w["MNA"], w["MPA"]),
                       {"A": {"B": "0"}, "B": {"A": "0"}}, True),
-    "tinv": StageKind("tinv", tinv, {"A": {"CLK": "vdd", "CLKB": "0"}}, False),
-    "inv_tg": StageKind("inv_tg", inv_tg, {"A": {"CLK": "vdd", "CLKB": "0"}}, False),
+    "tinv": StageKind("tinv", tinv, {"A": {"CLK": "vdd", "CLKB": "0"}}, True),
+    "inv_tg": StageKind("inv_tg", inv_tg, {"A": {"CLK": "vdd", "CLKB": "0"}}, True),
 }
 
 

@@ -23,10 +23,21 @@ tool that checks the rule fails):
   shift_closer     a fixed-size shape (a contact) moved to a given gap from its neighbour;
   shift_contact_to_gate  a diffusion contact column (licons and their li1) moved to a given gap from its gate;
   plant_bar        a bar of given width added at a given gap from the ground rail (met1 width and spacing).
+Cells of the rail-anchored drawer (the latches), shapes picked by layer, net, row and channel level (Pick):
+  swap_pins        two input pins' labels and pin shapes exchanged (an asymmetric cell's inputs swapped): LVS;
+  drop_licons      the picked contacts removed (the only licon of a poly or diffusion contact): LVS;
+  cut_jumper       a met1 jumper cut by one m1.2 space between a diffusion contact and the rest of its net: LVS;
+  set_gap          the nearest picked shape's edge facing another picked shape across open space brought to a
+                   given gap (jumper to rail, split poly, channel tracks, diffusion to a poly contact or a gate,
+                   npc to npc or to a diffusion contact);
+  set_enclosure_of a picked outer shape's side put a given distance beyond the picked shapes it covers
+                   (met1 around a jumper's mcon, npc around a poly contact).
+The drawer's npc comes as polygons; these functions take its rectangles as `npc` rects.
 """
 from __future__ import annotations
 
 import copy
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -358,4 +369,204 @@ def plant_bar(cell, layer: str, width: float, gap: float) -> L.Drawing:
         raise DamageError(f"{cell.name}: no {layer} ground rail to plant a bar above")
     y0 = max(r.y1 for r in rails) + gap
     d.add(layer, gap, y0, d.width - gap, y0 + width)
+    return d
+
+
+# ------------------------------------------------------------------ rail-anchored cells (Pick)
+EPS = 1e-9
+_OPPOSITE = {"left": "right", "right": "left", "bottom": "top", "top": "bottom"}
+
+
+@dataclass(frozen=True)
+class Pick:
+    """Shapes of one layer, narrowed by net, row ('n' below the row's middle, 'p' above), channel level
+    (centred on that level's line) and what lies under the shape's centre ('diff', else 'poly')."""
+    layer: str
+    net: str | None = None
+    row: str | None = None
+    level: str | None = None
+    on: str | None = None
+
+
+def level_y(cell) -> dict:
+    """Channel level -> y of its centre line, as the rail-anchored drawer solves it."""
+    from ..layout import rowcell as R
+    if cell.stick.anchor != "rail":
+        raise DamageError(f"{cell.name} is not drawn by the rail-anchored drawer; it has no channel levels")
+    return R.solve_levels(cell, R.channel_items(cell, R.diff_contacts(cell)))
+
+
+def _centre(r: L.Rect) -> tuple:
+    return (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2
+
+
+def _under(d: L.Drawing, r: L.Rect) -> str:
+    x, y = _centre(r)
+    if any(g.contains(x, y) for g in d.on("diff")):
+        return "diff"
+    return "poly" if any(p.contains(x, y) for p in d.on("poly")) else ""
+
+
+def picked(d: L.Drawing, pick: Pick) -> list:
+    levels = level_y(d.cell) if pick.level is not None else {}
+    if pick.level is not None and pick.level not in levels:
+        raise DamageError(f"{d.cell.name} has no channel level '{pick.level}' (levels {sorted(levels)})")
+    mid = S.spec()["template"]["row_height"] / 2
+    out = []
+    for r in d.on(pick.layer):
+        _, y = _centre(r)
+        if ((pick.net is None or r.net == pick.net) and
+                (pick.row is None or ("n" if y < mid else "p") == pick.row) and
+                (pick.level is None or abs(y - levels[pick.level]) < 1e-6) and
+                (pick.on is None or _under(d, r) == pick.on)):
+            out.append(r)
+    if not out:
+        raise DamageError(f"{d.cell.name}: no shape matches {pick}")
+    return out
+
+
+def editable(cell) -> L.Drawing:
+    """The cell's drawing with each rectangular npc polygon turned into an `npc` rect (written alike)."""
+    d = drawing(cell)
+    keep = []
+    for layer, points in d.polygons:
+        xs, ys = sorted({p[0] for p in points}), sorted({p[1] for p in points})
+        if layer == "npc" and len(points) == 4 and len(xs) == 2 and len(ys) == 2:
+            d.add("npc", xs[0], ys[0], xs[1], ys[1])
+        else:
+            keep.append((layer, points))
+    d.polygons = keep
+    return d
+
+
+def swap_pins(cell, a: str, b: str) -> L.Drawing:
+    """Exchange the labels and pin shapes of pins `a` and `b`: the layout's ports land on each other's nets."""
+    d = drawing(cell)
+    missing = [p for p in (a, b) if p not in d.pins]
+    if missing or a == b:
+        raise DamageError(f"{cell.name}: cannot swap pins {a} and {b} (pins: {sorted(d.pins)})")
+    swap = {a: b, b: a}
+    d.labels = [(layer, swap.get(text, text) if layer.endswith("_label") else text, x, y)
+                for layer, text, x, y in d.labels]
+    for r in d.rects:
+        if r.layer.endswith("_pin") and r.net in swap:
+            r.net = swap[r.net]
+    d.pins = {swap.get(k, k): v for k, v in d.pins.items()}
+    return d
+
+
+def drop_licons(cell, pick: Pick) -> L.Drawing:
+    """Remove the picked contacts (licon)."""
+    if pick.layer != "licon":
+        raise DamageError(f"drop_licons removes licon, not {pick.layer}")
+    d = drawing(cell)
+    gone = picked(d, pick)
+    d.rects = [r for r in d.rects if all(r is not g for g in gone)]
+    return d
+
+
+def cut_jumper(cell, net: str, row: str) -> L.Drawing:
+    """Cut `net`'s met1 jumper between its `row` diffusion contact (the mcon there) and the rest of the
+    net by one m1.2 space, right beside the rest: the contact keeps the longest piece the cut allows (for
+    m1.6's area) and its mcon enclosure (m1.5), so the copy can stay DRC-clean while its node is cut off."""
+    ru = S.spec()["rules"]
+    d = drawing(cell)
+    vias = picked(d, Pick("mcon", net=net, row=row, on="diff"))
+    if len(vias) != 1:
+        raise DamageError(f"{cell.name}: {net} has {len(vias)} mcons on its {row} diffusion contacts; "
+                          "the cut needs one")
+    (via,) = vias
+    jumpers = [r for r in d.on("met1") if r.net == net and _overlaps(r, via)]
+    if len(jumpers) != 1:
+        raise DamageError(f"{cell.name}: {len(jumpers)} met1 shapes of {net} cover its {row} contact; a jumper is one")
+    (j,) = jumpers
+    rest = [r for r in d.on("met1") if r.net == net and r is not j and _overlaps(r, j)]
+    keep = via.y0 - ru["met1_mcon_enclosure_dir"] if row == "p" else via.y1 + ru["met1_mcon_enclosure_dir"]
+    if row == "p":
+        start = max([r.y1 for r in rest if r.y1 < via.y0], default=None)
+        window = None if start is None else (start, S.snap(start + ru["met1_space"]))
+    else:
+        end = min([r.y0 for r in rest if r.y0 > via.y1], default=None)
+        window = None if end is None else (S.snap(end - ru["met1_space"]), end)
+    if window is None or (row == "p" and window[1] > keep + EPS) or (row == "n" and window[0] < keep - EPS):
+        raise DamageError(f"{cell.name}: no room to cut {net}'s jumper beside its {row} contact")
+    d.rects.remove(j)
+    d.add("met1", j.x0, j.y0, j.x1, window[0], net)
+    d.add("met1", j.x0, window[1], j.x1, j.y1, net)
+    return d
+
+
+def _facing(a: L.Rect, b: L.Rect):
+    """(gap, side of a facing b) when a and b face each other across a gap along x or y, else None."""
+    ox = min(a.x1, b.x1) - max(a.x0, b.x0)
+    oy = min(a.y1, b.y1) - max(a.y0, b.y0)
+    if oy > EPS and b.x0 > a.x1 + EPS:
+        return b.x0 - a.x1, "right"
+    if oy > EPS and a.x0 > b.x1 + EPS:
+        return a.x0 - b.x1, "left"
+    if ox > EPS and b.y0 > a.y1 + EPS:
+        return b.y0 - a.y1, "top"
+    if ox > EPS and a.y0 > b.y1 + EPS:
+        return a.y0 - b.y1, "bottom"
+    return None
+
+
+def _open(d: L.Drawing, layer: str, a: L.Rect, b: L.Rect, side: str) -> bool:
+    """Whether some of the strip between a and b is free of `layer` (a real gap, not a seam inside one shape)."""
+    if side in ("left", "right"):
+        x0, x1 = (a.x1, b.x0) if side == "right" else (b.x1, a.x0)
+        y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+    else:
+        y0, y1 = (a.y1, b.y0) if side == "top" else (b.y1, a.y0)
+        x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+    strip = gdstk.rectangle((x0, y0), (x1, y1))
+    cover = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in d.on(layer)]
+    return bool(gdstk.boolean(strip, cover, "not"))
+
+
+def _gaps(d: L.Drawing, mover: Pick, fixed: Pick, axis: str | None) -> list:
+    """(gap, mover shape, fixed shape, side of the mover) over every facing pair, nearest first."""
+    axes = {None: SIDES, "x": ("left", "right"), "y": ("bottom", "top")}[axis]
+    pairs = []
+    for m in picked(d, mover):
+        for f in picked(d, fixed):
+            face = None if m is f else _facing(m, f)
+            if face and face[1] in axes and _open(d, mover.layer, m, f, face[1]):
+                pairs.append((round(face[0], 6), m, f, face[1]))
+    return sorted(pairs, key=lambda p: (p[0], p[1].x0, p[1].y0, p[2].x0, p[2].y0))
+
+
+def set_gap(cell, mover: Pick, fixed: Pick, gap: float, axis: str | None = None) -> L.Drawing:
+    """Bring the edge of the `mover` shape nearest a `fixed` shape (across open space, along `axis` 'x' or
+    'y' when given) to `gap` from it; the `mover` shapes sharing that edge in front of it move with it."""
+    d = editable(cell)
+    pairs = _gaps(d, mover, fixed, axis)
+    if not pairs:
+        raise DamageError(f"{cell.name}: no {mover} faces a {fixed}")
+    _, m0, f0, side = pairs[0]
+    edge, target = _edge(m0, side), _edge(f0, _OPPOSITE[side]) - _OUTWARD[side] * gap
+    for m in picked(d, mover):
+        face = _facing(m, f0)
+        if face and face[1] == side and abs(_edge(m, side) - edge) < EPS:
+            _set_edge(m, side, target)
+    got = _gaps(d, mover, fixed, axis)[0][0]
+    if abs(got - gap) > EPS:
+        raise DamageError(f"{cell.name}: moving {mover} toward {fixed} left a gap of {got} um, not {gap}")
+    return d
+
+
+def set_enclosure_of(cell, outer: Pick, inner: Pick, side: str, value: float) -> L.Drawing:
+    """Put the `side` edge of every `outer` shape covering `inner` shapes exactly `value` beyond the
+    outermost of them on that side."""
+    _check_side(side)
+    d = editable(cell)
+    inners = picked(d, inner)
+    moved = 0
+    for r in picked(d, outer):
+        covered = [i for i in inners if _overlaps(r, i)]
+        if covered:
+            _set_edge(r, side, _outermost([_edge(i, side) for i in covered], side) + _OUTWARD[side] * value)
+            moved += 1
+    if not moved:
+        raise DamageError(f"{cell.name}: no {outer} covers a {inner}")
     return d

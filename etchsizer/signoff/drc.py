@@ -1,4 +1,5 @@
-"""Cell DRC in placement context: Magic full style and the kit's KLayout deck, both must report 0.
+"""Cell DRC in placement context: Magic full style, the kit's KLayout deck and the project rules the
+decks lack (etchsizer.signoff.rules): every one must report 0.
 
 Contexts (a GDS each, built with gdstk from our GDS and the kit's GDS):
   taps   the cell between two kit tap cells, abutting left and right;
@@ -217,7 +218,10 @@ def klayout_drc(gds: Path, top: str, ours: list[str], workdir: Path, context: st
 
 
 # ------------------------------------------------------------------ driver
-TOOLS = {"magic": magic_drc, "klayout": klayout_drc}
+from .rules import rules_drc  # noqa: E402  (the project rules need DrcResult from above)
+
+TOOLS = {"magic": magic_drc, "klayout": klayout_drc, "rules": rules_drc}
+KIT_TOOLS = ("magic", "klayout")       # the kit's decks; "rules": the project's rules they lack (signoff.rules)
 
 
 def check(gds_paths: dict, workdir: Path, contexts=CONTEXTS, tools=tuple(TOOLS), label: str | None = None,

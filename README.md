@@ -1,14 +1,20 @@
 # EtchSizer
 
 EtchSizer is meant to size SKY130 latches and clock gates from their extracted layout and to
-produce a cell library (`es_sc_hd`) whose cells abut `sky130_fd_sc_hd` rows. It does not size
-latches yet. What it holds today:
+produce a cell library (`es_sc_hd`) whose cells abut `sky130_fd_sc_hd` rows. Its sizing loop is not
+built yet; what it holds today:
 
 - the **logical-effort engine** (`etchsizer/le/`): g and p of the inverter, NAND2, NOR2, a clocked
   inverter and an inverter driving a transmission gate, fitted from ngspice runs of the stages on
   the chapter's chain bench, on their RC extraction where the stick drawer draws them; path sizing
   with branching, extra buffering and keepers; capacitances to finger widths. It seeds every
   library width (`data/le_fit.yaml`, `reports/le.md`);
+- the first latches, `es_sc_hd__lat_p_1` (D, GATE) and `es_sc_hd__lat_n_1` (D, GATE_N): 12 devices
+  in 10 sites, widths from the engine, drawn by the rail-anchored stick drawer (split gate columns, a
+  poly jog for the crossed clock pair, li1 tracks on channel levels, a met1 jumper), each through
+  DRC, LVS, RC extraction, a sequential vector check and a 0.1 s retention test against its Verilog
+  model at tt and ss, LEF and SPICE views, and a report beside the kit's dlxtp_1 / dlxtn_1
+  (`reports/latch.md`); their Liberty view and the routed block come next (`GAPS.md`);
 - the spine: the FO4 reference inverter (`es_sc_hd__inv_1`, `es_sc_hd__inv_4`, widths from the
   engine) through every sign-off step, each of which can fail: Hdl21 netlist → stick diagram → GDS →
   Magic/KLayout DRC → netgen LVS → RC extraction → ngspice → LEF, Liberty (tt, ss, ff, cold ss), SPICE
@@ -36,19 +42,19 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `spec.yaml` | every process, template, device, corner, SDC, limit and RC number |
 | `etchsizer/__main__.py` | the command line, `python -m etchsizer STEP` (one step of the pipeline each) |
 | `etchsizer/spec.py`, `cell.py` | the spec reader, kit, tool and build-folder lookups; the cell record (topology, widths, stick) |
-| `etchsizer/cells/` | cells as data, each a function of its widths: `inv.py` (library inverters take theirs from the engine), and the logical-effort stages `nand2.py`, `nor2.py`, `tinv.py`, `inv_tg.py` |
+| `etchsizer/cells/` | cells as data, each a function of its widths: `inv.py` (library inverters take theirs from the engine), `latch.py` (lat_p / lat_n: topology and stick; widths from `le.seed.latch_widths`), and the logical-effort stages `nand2.py`, `nor2.py`, `tinv.py`, `inv_tg.py` |
 | `etchsizer/le/` | the logical-effort engine: `stages.py` which stages and their unit widths; `bench.py` the chain bench; `fit.py` d = tau (g h + p); `characterise.py` the `le` step; `table.py` `data/le_fit.yaml`; `engine.py` path sizing (pure algebra); `seed.py` the reference inverter and `size_cell`, every cell's widths; `pathcheck.py` an engine-sized path simulated; `report.py` `reports/le.md` |
 | `data/le_fit.yaml` | the fitted table the engine sizes with (committed; `python -m etchsizer le` regenerates it) |
 | `etchsizer/schematic/` | `netlist.py` Hdl21 schematic from the widths (the LVS reference); `spicefile.py` `.subckt` reader |
-| `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template; `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare |
-| `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context; `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against the kit; `damage.py` damaged copies the checks must catch |
-| `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench |
+| `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template, diffusion hung from the channel at one column pitch (inverters, NAND2, NOR2); `rowcell.py` the rail-anchored drawer (diffusion from the rail side, channel levels solved from the rules, split gates, jogs, contacts beside their column, li1 tracks and doglegs, met1 jumpers, left-to-right compaction, per-cell npc: latches, tinv, inv_tg); `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare; `picture.py` a picture of each cell (`reports/cells/`) |
+| `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context, plus `rules.py` the project rules the kit decks lack (npc around poly contacts, implant enclosure of diffusion); `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against the kit; `damage.py` damaged copies the checks must catch; `devices.py` the devices of an extracted netlist (count, widths, those on a pin's net) |
+| `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench; `pincap.py` a latch's D and clock pin capacitance |
 | `etchsizer/views/` | `lef.py`, `liberty.py`, `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
 | `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA; `readback.py` what the flow used vs the spec |
-| `etchsizer/report.py` | `reports/spine.md` (run times go to `build/report/timings.md`) |
-| `reports/` | `spine.md`; `le.md` with `le_delay.png` (delay against h, fitted lines) and `le_seed.png` (the inverter's n-width scan) |
+| `etchsizer/report.py`, `latch_report.py` | `reports/spine.md` and `reports/latch.md` (run times go to `build/report/`) |
+| `reports/` | `spine.md`; `le.md` with `le_delay.png` (delay against h, fitted lines) and `le_seed.png` (the inverter's n-width scan); `latch.md` (the latches beside the kit's); `cells/` a picture of every cell |
 | `block/` | the demonstration block's Verilog and its config/SDC templates |
-| `views/` | committed LEF, Liberty (one file per corner), SPICE (the schematics) and Verilog |
+| `views/` | committed LEF, SPICE (the schematics) and Verilog of every cell; Liberty (one file per corner) of the combinational cells |
 | `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
 | `GAPS.md` | the one list of figures not yet met |
 
@@ -59,11 +65,11 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | make | command | what |
 |---|---|---|
 | `make le` | `python -m etchsizer le` | seed the reference inverter (FO4 scan of its n width on the extraction), fit g and p of every stage at every corner on its schematic and extraction, write `data/le_fit.yaml`, then `reports/le.md` with the path check |
-| `make cells` | `python -m etchsizer cells`, `kitxor` | every cell's GDS with its schematic beside it (`build/cells/<cell>/`), the library GDS; XOR against every kit cell |
-| `make signoff` | `drc`, `lvs`, `extract` | Magic + KLayout DRC in context, netgen LVS, RC extraction and a DC check |
+| `make cells` | `python -m etchsizer cells`, `pictures`, `kitxor` | every cell's GDS with its schematic beside it (`build/cells/<cell>/`), the library GDS; a picture of each cell (`reports/cells/`); XOR against every kit cell |
+| `make signoff` | `drc`, `lvs`, `extract` | Magic + KLayout DRC and the project rules in context, netgen LVS, RC extraction and a DC check |
 | `make lib` | `lef`, `liberty`, `spice`, `verilog`, `sta` | the committed views, regenerated; OpenSTA reads every Liberty file |
 | `make block` | `block` | the ORFS sky130hd block using every cell, its DRC, LVS and STA at every corner |
-| `make report` | `report` | `reports/spine.md`; run times to `build/report/timings.md` |
+| `make report` | `report` | `reports/spine.md`, `reports/latch.md`; run times to `build/report/` |
 
 Every output goes under `BUILD` (`make BUILD=/some/where`; the commands read it as `$ES_BUILD`,
 default `build/`). GDS, extraction, waveforms and routed results are never committed; the committed

@@ -128,30 +128,30 @@ Edges are named by the stage's output. +% is extracted against schematic, each i
 | nor2 | B | ss_cold | rise | 2.151 | 2.161 | +0.4 | 2.199 | 2.045 | -7.0 | 0.09 |
 | nor2 | B | ss_cold | fall | 1.218 | 1.353 | +11.0 | 1.707 | 1.550 | -9.2 | 0.12 |
 | nor2 | B | ss_cold | mean | 1.685 | 1.757 | +4.3 | 1.953 | 1.797 | -8.0 | 0.03 |
-| tinv | A | tt | rise | 2.234 | not drawn |  | 3.962 | not drawn |  |  |
-| tinv | A | tt | fall | 1.192 | not drawn |  | 2.724 | not drawn |  |  |
-| tinv | A | tt | mean | 1.713 | not drawn |  | 3.343 | not drawn |  |  |
-| tinv | A | ss | rise | 2.026 | not drawn |  | 3.783 | not drawn |  |  |
-| tinv | A | ss | fall | 1.545 | not drawn |  | 3.624 | not drawn |  |  |
-| tinv | A | ss | mean | 1.785 | not drawn |  | 3.704 | not drawn |  |  |
-| tinv | A | ff | rise | 2.399 | not drawn |  | 3.896 | not drawn |  |  |
-| tinv | A | ff | fall | 0.862 | not drawn |  | 2.119 | not drawn |  |  |
-| tinv | A | ff | mean | 1.631 | not drawn |  | 3.007 | not drawn |  |  |
-| tinv | A | ss_cold | rise | 2.309 | not drawn |  | 4.140 | not drawn |  |  |
-| tinv | A | ss_cold | fall | 1.422 | not drawn |  | 2.581 | not drawn |  |  |
-| tinv | A | ss_cold | mean | 1.865 | not drawn |  | 3.361 | not drawn |  |  |
-| inv_tg | A | tt | rise | 1.792 | not drawn |  | 3.157 | not drawn |  |  |
-| inv_tg | A | tt | fall | 1.188 | not drawn |  | 2.991 | not drawn |  |  |
-| inv_tg | A | tt | mean | 1.490 | not drawn |  | 3.074 | not drawn |  |  |
-| inv_tg | A | ss | rise | 1.819 | not drawn |  | 3.357 | not drawn |  |  |
-| inv_tg | A | ss | fall | 1.498 | not drawn |  | 3.620 | not drawn |  |  |
-| inv_tg | A | ss | mean | 1.659 | not drawn |  | 3.489 | not drawn |  |  |
-| inv_tg | A | ff | rise | 1.736 | not drawn |  | 2.931 | not drawn |  |  |
-| inv_tg | A | ff | fall | 0.873 | not drawn |  | 2.365 | not drawn |  |  |
-| inv_tg | A | ff | mean | 1.304 | not drawn |  | 2.648 | not drawn |  |  |
-| inv_tg | A | ss_cold | rise | 1.917 | not drawn |  | 3.829 | not drawn |  |  |
-| inv_tg | A | ss_cold | fall | 1.454 | not drawn |  | 2.946 | not drawn |  |  |
-| inv_tg | A | ss_cold | mean | 1.686 | not drawn |  | 3.387 | not drawn |  |  |
+| tinv | A | tt | rise | 2.234 | 2.035 | -8.9 | 3.962 | 3.374 | -14.8 | 0.05 |
+| tinv | A | tt | fall | 1.192 | 1.168 | -2.0 | 2.724 | 2.432 | -10.7 | 0.26 |
+| tinv | A | tt | mean | 1.713 | 1.602 | -6.5 | 3.343 | 2.903 | -13.2 | 0.15 |
+| tinv | A | ss | rise | 2.026 | 1.877 | -7.4 | 3.783 | 3.231 | -14.6 | 0.11 |
+| tinv | A | ss | fall | 1.545 | 1.497 | -3.1 | 3.624 | 3.166 | -12.6 | 0.39 |
+| tinv | A | ss | mean | 1.785 | 1.687 | -5.5 | 3.704 | 3.198 | -13.6 | 0.25 |
+| tinv | A | ff | rise | 2.399 | 2.166 | -9.7 | 3.896 | 3.355 | -13.9 | 0.13 |
+| tinv | A | ff | fall | 0.862 | 0.895 | +3.8 | 2.119 | 1.956 | -7.7 | 0.31 |
+| tinv | A | ff | mean | 1.631 | 1.530 | -6.1 | 3.007 | 2.655 | -11.7 | 0.09 |
+| tinv | A | ss_cold | rise | 2.309 | 2.131 | -7.7 | 4.140 | 3.554 | -14.1 | 0.27 |
+| tinv | A | ss_cold | fall | 1.422 | 1.388 | -2.4 | 2.581 | 2.409 | -6.7 | 0.20 |
+| tinv | A | ss_cold | mean | 1.865 | 1.759 | -5.7 | 3.361 | 2.982 | -11.3 | 0.24 |
+| inv_tg | A | tt | rise | 1.792 | 1.657 | -7.5 | 3.157 | 3.031 | -4.0 | 0.14 |
+| inv_tg | A | tt | fall | 1.188 | 1.137 | -4.3 | 2.991 | 2.791 | -6.7 | 0.22 |
+| inv_tg | A | tt | mean | 1.490 | 1.397 | -6.2 | 3.074 | 2.911 | -5.3 | 0.04 |
+| inv_tg | A | ss | rise | 1.819 | 1.675 | -7.9 | 3.357 | 3.187 | -5.1 | 0.09 |
+| inv_tg | A | ss | fall | 1.498 | 1.419 | -5.3 | 3.620 | 3.359 | -7.2 | 0.22 |
+| inv_tg | A | ss | mean | 1.659 | 1.547 | -6.7 | 3.489 | 3.273 | -6.2 | 0.16 |
+| inv_tg | A | ff | rise | 1.736 | 1.625 | -6.4 | 2.931 | 2.853 | -2.6 | 0.04 |
+| inv_tg | A | ff | fall | 0.873 | 0.880 | +0.9 | 2.365 | 2.265 | -4.2 | 0.11 |
+| inv_tg | A | ff | mean | 1.304 | 1.253 | -4.0 | 2.648 | 2.559 | -3.4 | 0.05 |
+| inv_tg | A | ss_cold | rise | 1.917 | 1.780 | -7.2 | 3.829 | 3.540 | -7.5 | 0.33 |
+| inv_tg | A | ss_cold | fall | 1.454 | 1.371 | -5.7 | 2.946 | 2.819 | -4.3 | 0.03 |
+| inv_tg | A | ss_cold | mean | 1.686 | 1.575 | -6.6 | 3.387 | 3.180 | -6.1 | 0.15 |
 
 ## Unit input capacitance (the engine's template)
 
@@ -179,14 +179,14 @@ Charge into the measured pin over a whole edge at h = 4, over V.
 | nor2 | B | ff | 1.6775 | 2.3531 | +40.3 |
 | nor2 | A | ss_cold | 1.3909 | 1.9298 | +38.7 |
 | nor2 | B | ss_cold | 1.4342 | 2.1075 | +47.0 |
-| tinv | A | tt | 1.6089 | not drawn |  |
-| tinv | A | ss | 1.5415 | not drawn |  |
-| tinv | A | ff | 1.6636 | not drawn |  |
-| tinv | A | ss_cold | 1.3990 | not drawn |  |
-| inv_tg | A | tt | 1.6673 | not drawn |  |
-| inv_tg | A | ss | 1.6012 | not drawn |  |
-| inv_tg | A | ff | 1.7203 | not drawn |  |
-| inv_tg | A | ss_cold | 1.4803 | not drawn |  |
+| tinv | A | tt | 1.6089 | 2.0755 | +29.0 |
+| tinv | A | ss | 1.5415 | 2.0083 | +30.3 |
+| tinv | A | ff | 1.6636 | 2.1322 | +28.2 |
+| tinv | A | ss_cold | 1.3990 | 1.8653 | +33.3 |
+| inv_tg | A | tt | 1.6673 | 2.0889 | +25.3 |
+| inv_tg | A | ss | 1.6012 | 2.0232 | +26.4 |
+| inv_tg | A | ff | 1.7203 | 2.1441 | +24.6 |
+| inv_tg | A | ss_cold | 1.4803 | 1.9019 | +28.5 |
 
 ## Path check
 
