@@ -18,6 +18,7 @@ import gdstk
 import pytest
 
 import plain_ngspice
+from independent_deck import subckt_ports as ports_of
 
 from etchsizer import latch_report as R
 from etchsizer import spec as S
@@ -62,13 +63,6 @@ def netlists(tmp_path_factory):
 
 
 # --------------------------------------------------------------------------- independent deck
-def ports_of(path: Path, subckt: str) -> list:
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+([^\n]*)$", text, re.M | re.I)
-    assert m, f"{path} has no .subckt {subckt}"
-    return [w for w in m.group(1).split() if "=" not in w]
-
-
 def wrapper(path: Path, subckt: str, folder: Path) -> tuple:
     """A subckt in the deck's port order (D CK Q ...), and the clock pin's active level."""
     ports = ports_of(path, subckt)

@@ -7,6 +7,8 @@ import pytest
 
 from etchsizer import spec as S
 from etchsizer.cell import Cell, Contact, Device, Jog, Stick, Wire
+from etchsizer.layout import compact as P
+from etchsizer.layout import levels as V
 from etchsizer.layout import rowcell as R
 from etchsizer.layout import stick as L
 from etchsizer.signoff import drc
@@ -56,7 +58,7 @@ def series_pair() -> Cell:
 def test_levels_follow_the_rules():
     """Level a: licon.14 above the n diffusion; level b: the split column's two pads a poly space apart."""
     cell = clocked_inverter()
-    y = R.solve_levels(cell, R.channel_items(cell, R.diff_contacts(cell)))
+    y = V.solve_levels(cell, V.channel_items(cell, R.diff_contacts(cell)))
     pad = RU["licon_size"] / 2 + RU["licon_poly_enclosure"]
     assert y["a"] == pytest.approx(R.n_bottom() + W_N + RU["polylicon_diff_space"] + RU["licon_size"] / 2)
     assert y["b"] == pytest.approx(y["a"] + 2 * pad + RU["poly_space"])
@@ -64,8 +66,8 @@ def test_levels_follow_the_rules():
 
 def _columns(cell):
     dcs = R.diff_contacts(cell)
-    y = R.solve_levels(cell, R.channel_items(cell, dcs))
-    return dcs, R.compact(cell, R.build_shapes(cell, dcs, y))
+    y = V.solve_levels(cell, V.channel_items(cell, dcs))
+    return dcs, P.compact(cell, P.build_shapes(cell, dcs, y))
 
 
 def test_compaction_pitches():

@@ -90,7 +90,8 @@ def render(table: dict, path_rows: list, plot_name: str) -> str:
              "by its own kind at the same h (equal slopes); h = " + ", ".join(map(str, S.spec()["le"]["fanouts"])) +
              ". d = tau (g h + p) is fitted by least squares per output edge and for the mean of both; tau and "
              "p_inv from the inverter's mean (g_inv = 1). The extracted view is Magic's RC extraction of the "
-             "stage as drawn; stages with a split gate column are not drawn yet and are fitted on their schematic.", "",
+             "stage as drawn (a stage the drawer cannot draw says \"not drawn\" there and is fitted on its "
+             "schematic only).", "",
              "## Reference inverter (the seed)", ""]
     lines += _seed_lines(table["seed"])
     lines += ["| stage | unit widths um | notes |", "|---|---|---|"]

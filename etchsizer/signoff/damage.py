@@ -390,10 +390,11 @@ class Pick:
 
 def level_y(cell) -> dict:
     """Channel level -> y of its centre line, as the rail-anchored drawer solves it."""
+    from ..layout import levels as V
     from ..layout import rowcell as R
     if cell.stick.anchor != "rail":
         raise DamageError(f"{cell.name} is not drawn by the rail-anchored drawer; it has no channel levels")
-    return R.solve_levels(cell, R.channel_items(cell, R.diff_contacts(cell)))
+    return V.solve_levels(cell, V.channel_items(cell, R.diff_contacts(cell)))
 
 
 def _centre(r: L.Rect) -> tuple:

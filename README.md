@@ -46,7 +46,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `etchsizer/le/` | the logical-effort engine: `stages.py` which stages and their unit widths; `bench.py` the chain bench; `fit.py` d = tau (g h + p); `characterise.py` the `le` step; `table.py` `data/le_fit.yaml`; `engine.py` path sizing (pure algebra); `seed.py` the reference inverter and `size_cell`, every cell's widths; `pathcheck.py` an engine-sized path simulated; `report.py` `reports/le.md` |
 | `data/le_fit.yaml` | the fitted table the engine sizes with (committed; `python -m etchsizer le` regenerates it) |
 | `etchsizer/schematic/` | `netlist.py` Hdl21 schematic from the widths (the LVS reference); `spicefile.py` `.subckt` reader |
-| `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template, diffusion hung from the channel at one column pitch (inverters, NAND2, NOR2); `rowcell.py` the rail-anchored drawer (diffusion from the rail side, channel levels solved from the rules, split gates, jogs, contacts beside their column, li1 tracks and doglegs, met1 jumpers, left-to-right compaction, per-cell npc: latches, tinv, inv_tg); `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare; `picture.py` a picture of each cell (`reports/cells/`) |
+| `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template, diffusion hung from the channel at one column pitch (inverters, NAND2, NOR2); `rowcell.py` the rail-anchored drawer (diffusion from the rail side, split gates, jogs, contacts beside their column, li1 tracks and doglegs, met1 jumpers, per-cell npc: latches, tinv, inv_tg) with `levels.py` (channel level heights from the rules) and `compact.py` (left-to-right column compaction); `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare; `picture.py` a picture of each cell (`reports/cells/`) |
 | `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context, plus `rules.py` the project rules the kit decks lack (npc around poly contacts, implant enclosure of diffusion); `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against the kit; `damage.py` damaged copies the checks must catch; `devices.py` the devices of an extracted netlist (count, widths, those on a pin's net) |
 | `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench; `pincap.py` a latch's D and clock pin capacitance |
 | `etchsizer/views/` | `lef.py`, `liberty.py`, `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
