@@ -144,7 +144,7 @@ def lef_sites(name: str) -> int:
 
 
 def areaid_sites(gds: Path, name: str) -> int:
-    """Our drawing's width from its areaid.sc shape (the report reads the prBoundary)."""
+    """Our drawing's width from its areaid.sc shape (the report takes the drawing's width)."""
     cell = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == name)
     boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == S.layer("areaid_sc")]
     width = max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes)

@@ -250,7 +250,7 @@ def _order(cell: Cell, a: Shape, b: Shape, s: float, need: list) -> None:
     raise StickError(f"{cell.name}: {a.what} and {b.what} cannot be {s} um apart "
                      f"(entries {a.c0}..{a.c1} and {b.c0}..{b.c1})")
 
-def cell_width(shapes: list, x: list) -> tuple:
+def placed_width(shapes: list, x: list) -> tuple:
     """(cell width in whole sites, shift that centres the drawing in them)."""
     site = template()["site"]["width"]
     used = max(x[s.c1] + s.o1 + _margin(s) for s in shapes if s.drawn)

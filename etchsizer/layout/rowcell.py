@@ -61,15 +61,11 @@ def supplies() -> dict:
 
 
 def n_bottom() -> float:
-    """Lowest edge of n diffusion: its gate's end-cap kept half a poly space inside the cell."""
-    ru = rules()
-    return snap(max(ru["diff_edge_margin"], ru["poly_edge_margin"] + ru["poly_endcap"]))
+    return K.row_edges()[0]
 
 
 def p_top() -> float:
-    ru = rules()
-    return snap(template()["row_height"] - max(ru["diff_edge_margin"], ru["poly_edge_margin"] + ru["poly_endcap"],
-                                         ru["hvtp_gate_enclosure"]))
+    return K.row_edges()[1]
 
 
 # --------------------------------------------------------------------------- the stick read as columns
@@ -186,11 +182,10 @@ def via_points(w) -> tuple:
 
 
 def diff_contacts(cell: Cell) -> dict:
-    """(kind, entry) -> DiffContact for every contacted diffusion entry."""
-    rows, ru, tpl = Rows(cell), rules(), template()
-    half, enc_dir, li_enc = ru["licon_size"] / 2, ru["licon_diff_enclosure_dir"], ru["li_licon_enclosure_dir"]
+    """(kind, entry) -> DiffContact for every contacted diffusion entry (the stack as the channel drawer
+    draws it, plus an mcon where a jumper lands)."""
+    rows, tpl = Rows(cell), template()
     rail = {"n": supplies()["ground"], "p": supplies()["power"]}
-    rail_li, rail_m1 = tpl["rail_li1"], tpl["rail_met1"]
     ends = _jumper_ends(cell)
     out = {}
     for kind in ("n", "p"):
@@ -199,20 +194,12 @@ def diff_contacts(cell: Cell) -> dict:
             if span is None or rows.stack_node(kind, c):
                 continue
             net = rows.row(kind)[c]
-            lo, hi = span[0] + enc_dir, span[1] - enc_dir
-            if net != rail[kind]:          # non-rail li1 kept li.3 off the rail's li1
-                if kind == "n":
-                    lo = max(lo, rail_li[rail["n"]][1] + ru["li_space"] + li_enc)
-                else:
-                    hi = min(hi, rail_li[rail["p"]][0] - ru["li_space"] - li_enc)
-            centres = K._licon_stack(snap(lo), snap(hi))
-            if not centres:
+            stack = K.contact_stack(kind, net, span)
+            if stack is None:
                 raise StickError(f"{cell.name}: no room for a contact on {net} at column {c} ({kind} row, "
                                  f"diffusion {span[0]:.3f}..{span[1]:.3f})")
-            li = (snap(centres[0] - half - li_enc), snap(centres[-1] + half + li_enc))
-            if net == rail[kind]:
-                li = (rail_li[net][0], li[1]) if kind == "n" else (li[0], rail_li[net][1])
-            mcon = _diff_mcon(kind, centres, rail_m1, rail) if (c, kind) in ends else None
+            centres, li = stack
+            mcon = _diff_mcon(kind, centres, tpl["rail_met1"], rail) if (c, kind) in ends else None
             if mcon:
                 li = (min(li[0], mcon[0]), max(li[1], mcon[1]))
             out[(kind, c)] = DiffContact(kind, c, net, centres, li, mcon)
@@ -250,15 +237,15 @@ def draw(cell: Cell) -> Drawing:
     cell.validate()          # a width the grid would change is refused, not silently snapped
     K.check_stick(cell)
     check_rail_stick(cell)
-    from .compact import build_shapes, cell_width, compact
+    from .compact import build_shapes, compact, placed_width
     from .levels import channel_items, solve_levels
     dcs = diff_contacts(cell)
     y = solve_levels(cell, channel_items(cell, dcs))
     shapes = build_shapes(cell, dcs, y)
     x = compact(cell, shapes)
-    width, shift = cell_width(shapes, x)
+    width, shift = placed_width(shapes, x)
     d = Drawing(cell=cell, width=width)
-    K._template(d, npc_band=False)
+    K.draw_template(d, npc_band=False)
     _check_template_bands(cell)
     for s in shapes:
         if s.drawn:
@@ -362,11 +349,8 @@ def _on_poly(d: Drawing, licon) -> bool:
 def _pins(d: Drawing) -> None:
     """Every li1 shape of a signal net is its pin; the label sits on a routing-grid point of it, the one
     nearest the middle of the row, else at the middle of its largest shape."""
-    tpl, ru = template(), rules()
-    g, hw = tpl["pin_grid"], ru["li_width"] / 2
-    xs = [snap(g["x0"] + k * g["dx"]) for k in range(int(d.width / g["dx"]) + 1) if g["x0"] + k * g["dx"] < d.width]
-    ys = [snap(g["y0"] + k * g["dy"]) for k in range(int(tpl["row_height"] / g["dy"]) + 1)]
-    mid = tpl["row_height"] / 2
+    hw, mid = rules()["li_width"] / 2, template()["row_height"] / 2
+    xs, ys = K.grid_points(d)
     for net in (*d.cell.inputs, *d.cell.outputs):
         shapes = [r for r in d.on("li1") if r.net == net]
         if not shapes:

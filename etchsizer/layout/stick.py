@@ -117,12 +117,20 @@ def column_x(index: int, entries: int) -> float:
     return _r(first + index * column_pitch())
 
 
-def finger_limits() -> dict:
-    """Largest finger width per row kind that keeps the gate's end-caps inside the row."""
-    tpl, st, ru = _t()
+def row_edges() -> tuple:
+    """(lowest n diffusion edge, highest p diffusion edge): the gates' end-caps half a poly space inside
+    the row, diffusion half a difftap.3 inside, hvtp around the p gates."""
+    tpl, _, ru = _t()
     n_bottom = max(ru["diff_edge_margin"], ru["poly_edge_margin"] + ru["poly_endcap"])
     p_top = tpl["row_height"] - max(ru["diff_edge_margin"], ru["poly_edge_margin"] + ru["poly_endcap"],
                                     ru["hvtp_gate_enclosure"])
+    return _r(n_bottom), _r(p_top)
+
+
+def finger_limits() -> dict:
+    """Largest finger width per row kind that keeps the gate's end-caps inside the row."""
+    _, st, _ = _t()
+    n_bottom, p_top = row_edges()
     return {"n": _r(st["ndiff_top"] - n_bottom), "p": _r(p_top - st["pdiff_bottom"])}
 
 
@@ -138,6 +146,9 @@ def _x(cell: Cell, index: int) -> float:
 
 
 def cell_width(cell: Cell) -> float:
+    """The cell's width: the channel drawer's from its entries, the rail drawer's as it compacts."""
+    if cell.stick.anchor == "rail":
+        return draw(cell).width
     return row_width(len(cell.stick.n_row))
 
 
@@ -195,7 +206,7 @@ def draw(cell: Cell) -> Drawing:
     cell.validate()          # a width the grid would change is refused, not silently snapped
     check_stick(cell)
     d = Drawing(cell=cell, width=cell_width(cell))
-    _template(d)
+    draw_template(d)
     _rows(d)
     _track_drops(d)
     _gates(d)
@@ -205,7 +216,7 @@ def draw(cell: Cell) -> Drawing:
     return d
 
 
-def _template(d: Drawing, npc_band: bool = True) -> None:
+def draw_template(d: Drawing, npc_band: bool = True) -> None:
     """Boundary, wells, implants, rails and body pins; the channel's npc band unless the drawer
     draws its own npc around each poly contact."""
     tpl, _, ru = _t()
@@ -270,13 +281,32 @@ def _licon_stack(y0: float, y1: float) -> list:
     return [_r(first + k * pitch) for k in range(count)]
 
 
+def contact_stack(kind: str, net: str, span: tuple):
+    """(licon centres, li1 strap (y0, y1)) of a diffusion contact on `net` over diffusion `span` of a
+    `kind` row, or None when no licon fits: licon.5c inside the diffusion, a non-rail strap li.3 off the
+    rail's li1, a rail net's strap run into its rail."""
+    tpl, _, ru = _t()
+    half, li_enc, rail_li = ru["licon_size"] / 2, ru["li_licon_enclosure_dir"], tpl["rail_li1"]
+    lo, hi = span[0] + ru["licon_diff_enclosure_dir"], span[1] - ru["licon_diff_enclosure_dir"]
+    rail = _row_rail(kind)
+    if net != rail:
+        if kind == "n":
+            lo = max(lo, rail_li[rail][1] + ru["li_space"] + li_enc)
+        else:
+            hi = min(hi, rail_li[rail][0] - ru["li_space"] - li_enc)
+    centres = _licon_stack(lo, hi)
+    if not centres:
+        return None
+    s0, s1 = centres[0] - half - li_enc, centres[-1] + half + li_enc
+    if net == rail:
+        s0, s1 = (rail_li[net][0], s1) if kind == "n" else (s0, rail_li[net][1])
+    return centres, (_r(s0), _r(s1))
+
+
 def _rows(d: Drawing) -> None:
     cell = d.cell
-    tpl, st, ru = _t()
-    enc, enc_dir = ru["licon_diff_enclosure"], ru["licon_diff_enclosure_dir"]
-    half = ru["licon_size"] / 2
-    li_enc = ru["li_licon_enclosure_dir"]
-    rail_li = tpl["rail_li1"]
+    _, _, ru = _t()
+    enc, half = ru["licon_diff_enclosure"], ru["licon_size"] / 2
     inner = stack_nodes(cell)
     for kind, row in (("n", cell.stick.n_row), ("p", cell.stick.p_row)):
         # diffusion: one rectangle per finger, reaching over both contact columns
@@ -294,20 +324,12 @@ def _rows(d: Drawing) -> None:
             if span is None or row[col] in inner:
                 continue
             net, x = row[col], _x(cell, col)
-            lo, hi = span[0] + enc_dir, span[1] - enc_dir
-            if net != _row_rail(kind):      # keep non-rail li clear of the rail's li
-                if kind == "n":
-                    lo = max(lo, rail_li[_row_rail("n")][1] + ru["li_space"] + li_enc)
-                else:
-                    hi = min(hi, rail_li[_row_rail("p")][0] - ru["li_space"] - li_enc)
-            centres = _licon_stack(lo, hi)
-            if not centres:
+            stack = contact_stack(kind, net, span)
+            if stack is None:
                 raise StickError(f"{cell.name}: no room for a contact on {net} at column {col} ({kind} row)")
+            centres, (s0, s1) = stack
             for yc in centres:
                 d.add("licon", x - half, yc - half, x + half, yc + half, net)
-            s0, s1 = centres[0] - half - li_enc, centres[-1] + half + li_enc
-            if net == _row_rail(kind):
-                s0, s1 = (rail_li[net][0], s1) if kind == "n" else (s0, rail_li[net][1])
             d.add("li1", x - ru["li_width"] / 2, s0, x + ru["li_width"] / 2, s1, net)
         # straps through the channel where n and p share a non-rail net
     for col in range(0, len(cell.stick.n_row), 2):
@@ -442,7 +464,7 @@ def _channel_tracks(d: Drawing) -> None:
         d.add("li1", _x(cell, 2 * c0) - hw, y0, _x(cell, 2 * c1) + hw, y1, net)
 
 
-def _grid_points(d: Drawing):
+def grid_points(d: Drawing):
     tpl, _, _ = _t()
     g = tpl["pin_grid"]
     xs = [_r(g["x0"] + k * g["dx"]) for k in range(int(d.width / g["dx"]) + 1) if g["x0"] + k * g["dx"] < d.width]
@@ -455,7 +477,7 @@ def _pins(d: Drawing) -> None:
     """Each signal pin is its net's li1, plus a tab reaching a routing-grid point if none is covered."""
     cell = d.cell
     _, st, ru = _t()
-    xs, ys = _grid_points(d)
+    xs, ys = grid_points(d)
     hw = ru["li_width"] / 2
     for net in (*cell.inputs, *cell.outputs):
         shapes = [r for r in d.on("li1") if r.net == net]
