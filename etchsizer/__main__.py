@@ -35,6 +35,8 @@ STEPS = {
     "extract": Step("signoff.extract", "RC extraction of our cells and the kit's, DC check", ("magic", "ngspice")),
     "models": Step("sim.models", "build the trimmed model library"),
     "fo4": Step("sim.fo4", "FO4 bench table of our inverters and the kit's", ("ngspice",)),
+    "bench": Step("sim.cse", "clocked-storage-element bench of our latches and the kit's at every corner",
+                  ("magic", "ngspice")),
     "lef": Step("views.lef", "regenerate the LEF view", ("magic",)),
     "liberty": Step("views.liberty", "characterise every cell at every corner, write the Liberty views",
                     ("magic", "ngspice")),

@@ -167,12 +167,16 @@ class Deck:
         self.scales: set[int] = set()
 
     def cell(self, net_in: str, net_out: str, copies: int = 1, tag: str = "x",
-             power: str = "vdd") -> None:
+             power: str = "vdd", nwell: str | None = None) -> None:
         """`copies` cells in parallel: one instance of the scaled subckt. `power`: the net on
-        the cell's power pin (a supply of its own, so its energy can be read apart)."""
+        the cell's power pin (a supply of its own, so its energy can be read apart); `nwell`:
+        the net on its n-well pin when not the common "vdd" (on `power`, the well's junction
+        charge is counted in that supply's energy too)."""
         nets = {**{k.upper(): v for k, v in self.fixed.items()},
                 self.power_pin: power,
                 self.pin_in.upper(): net_in, self.pin_out.upper(): net_out}
+        if nwell is not None:
+            nets[S.spec()["library"]["supplies"]["nwell"].upper()] = nwell
         conn = " ".join(nets[p.upper()] for p in self.order)
         name = self.subckt if copies == 1 else f"{self.subckt}__x{copies}"
         self.scales.add(copies)
