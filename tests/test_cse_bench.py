@@ -282,14 +282,18 @@ def test_a_kit_latch_runs_on_the_same_bench(lat_p, root, ref):
 
 
 # --------------------------------------------------------------------------- planted faults
-def test_d_and_gate_swapped_is_caught(lat_p, root, ref):
+@pytest.mark.parametrize("func", ["lat_p_1", "lat_n_1"])
+def test_d_and_clock_pin_swapped_is_caught(func, root, ref):
     with pytest.raises(cse.BenchError, match="not a latch"):
-        _bench(lat_p, root, ref, "swapped", swap=True)
+        _bench(C.get(func), root, ref, f"swapped_{func}", swap=True)
 
 
-def test_keeper_cut_is_caught(lat_p, root, ref):
-    keeper = {"MNfc", "MPfc"}
-    cut = dataclasses.replace(lat_p, devices=tuple(
-        dataclasses.replace(d, d=f"{d.d}_keeper_cut") if d.name in keeper else d for d in lat_p.devices))
+@pytest.mark.parametrize("func", ["lat_p_1", "lat_n_1"])
+def test_keeper_cut_is_caught(func, root, ref):
+    """The keeper's output (drains of MNfc and MPfc) on a net of its own: the storage node floats."""
+    cell, keeper = C.get(func), {"MNfc", "MPfc"}
+    cut = dataclasses.replace(cell, devices=tuple(
+        dataclasses.replace(d, d=f"{d.d}_keeper_cut") if d.name in keeper else d for d in cell.devices))
+    assert sum(d.d.endswith("_keeper_cut") for d in cut.devices) == 2
     with pytest.raises(cse.BenchError, match="floats"):
-        _bench(cut, root, ref, "keeper_cut")
+        _bench(cut, root, ref, f"keeper_cut_{func}")

@@ -30,52 +30,65 @@ out of every stage's figure. Every inverter's n-well is on its stage's supply.
 The schedule (source times; W = cse_bench.window). The clock starts at the latch's active level
 (the DC point is a transparent latch holding D = 0), closes at W, opens at 2W. Every cycle after
 that is 4W: opening edge at its start, closing edge at +2W; a vector cycle may move D at +W (in
-the transparent phase) or at +3W (opaque). Source edges sit at their ramps' 50 % points; a window
-runs from half the longest ramp before its edge to the same point before the next slot, and
-every node checked is settled at its end (within characterisation.fo4_settle x VDD of a rail).
+the transparent phase) or at +3W (opaque). A source edge sits at its ramp's 50 % point; a window
+runs from half the longest ramp before its slot's edge to the same point before the next slot.
 
     energy 0->0, 0->1, 1->1, 1->0  D's old and new value; D moves at +W while transparent.
-    opaque_rise, opaque_fall       D moves at +3W while opaque; Q must not (it is read at the
-                                   end of the phase), and moves at the next opening edge.
-    sweep points                   alternate D rise and D fall at each offset of cse_bench.sweep
-                                   (first to last, `points` of them): D moves at +2W - offset.
-    tail                           one more opening, so the last point's runaway can show.
+    opaque_rise, opaque_fall       D moves at +3W while opaque; Q must not, and moves at the next
+                                   opening edge (the opening-edge Clk-Q).
+    sweep points                   D rise and D fall alternate at each offset of cse_bench.sweep
+                                   (first to last, `points` of them): D moves at +2W - offset and
+                                   stays through the next opening, where a point that failed shows
+                                   its runaway; the next point starts from there.
+    tail                           one more opening edge, for the last point's runaway.
+
+Checks (BenchError, one line naming the cell, its netlist's source and the corner): at the end of
+every window of the init and vector cycles, of each point cycle's first window and of the tail's,
+D, the clock pin, Q and both load stages lie within characterisation.fo4_settle x VDD of a latch's
+levels (Q = D while transparent, held while opaque: a latch that does not follow, or lets D through
+while opaque, or a swapped D and clock pin, fails here); the sweep's first offset is on the D-Q
+plateau and its last one holds; no point leaves Q still between the rails at the end of its opaque
+phase: off both rails by more than the settle margin and moved by less than it over the last
+window. A D edge near the closing edge leaves a floating storage node (a cut keeper) at a mid
+level, where a latch with a keeper regenerates to a rail (a metastable one keeps moving, so it is
+not taken for a floating node). The cycles are ns long: a storage node that only leaks away (a cut
+keeper droops over ~ms, see views.verilog.latch.hold) shows only through that mid level.
 
 Figures (times in ns, capacitance in pF, energy in pJ; 50 % = delay_threshold x VDD):
 
-  energy[t][s]   VDD x the charge supply s delivers over cycle t, from half the longest ramp
-                 before its opening edge to the same point before the next cycle's.
-  d_cap_rise/fall   charge through D's sense source over D's edge window in cycle 0->1 (rise) or
-                 1->0 (fall), / VDD: the latch transparent, Q and its load switching.
-  clk_cap_rise/fall  the same through the clock pin's sense source over the opening and the
-                 closing edge's windows, named by the pin's edge, the mean of the 0->0 and 1->1
-                 cycles (D held at 0 and at 1; both kept in clk_caps).
-  pin_slew       20-80 % time / slew_derate of D (cycles 0->1, 1->0) and of the clock pin (0->0).
-  clk_q_rise/fall  opening-edge Clk-Q: clock pin 50 % at the opening edge to Q 50 %, D having
-                 moved while opaque (opaque_rise, opaque_fall); named by Q's edge.
+  energy[t][s]   VDD x the charge supply s delivers over cycle t (both clock edges and D's), from
+                 half the longest ramp before its opening edge to the same point before the next
+                 cycle's; STAGES sum to energy_of(t).
+  d_cap_rise/fall   charge through D's sense source over the window of D's edge in cycle 0->1 (rise)
+                 or 1->0 (fall), / VDD: the latch transparent, Q and its load switching.
+  clk_cap_rise/fall  the same through the clock pin's sense source over the opening and the closing
+                 edge's windows, named by the pin's edge: the mean of cycles 0->0 and 1->1 (D held
+                 at 0 and at 1, each kept in clk_caps).
+  pin_slew       20-80 % time / slew_derate reaching D (cycles 0->1, 1->0) and the clock pin (0->0).
+  clk_q_rise/fall  opening-edge Clk-Q: the clock pin's 50 % at the opening edge to Q's 50 %, D having
+                 moved while opaque (after opaque_rise, opaque_fall); named by Q's edge.
                  clk_q_imbalance = rise - fall.
-  sweep points   offset = closing clock edge 50 % minus D 50 %, both at the pins (positive: D
-                 before the closing edge); D-Q = D 50 % to Q's last 50 % crossing toward D's new
-                 level before the next opening edge; Clk-Q = closing edge 50 % to the same crossing
-                 (negative when Q moved while transparent). Failed, when the latch did not pass D:
-                 `runaway` (Q's edge only after the next opening edge), `late` (more than
-                 cse_bench.runaway after the closing edge), `missing` (no Q edge in the search).
-  dq_rise/fall   the minimum D-Q of the sweep per D edge (the transparent D-Q plateau).
-  setup_rise/fall  the offset at which D-Q is pushed out by push_out over that minimum: the sweep
-                 brackets it, `refine` bisection steps on the source offset narrow the bracket (one
-                 session per step holding the four searches), and the pin offset of the last point
-                 still within push_out is reported (conservative by at most setup_bracket).
-  hold_rise/fall  D's edge after the closing edge (pin 50 % minus closing 50 %): the smallest at
-                 which the stored value survives, i.e. Q's excursion from its rail between D's edge
-                 and the next opening stays within push_out x VDD; found as setup is (hold_bracket).
-                 Named by D's edge: hold_rise is D rising after the closing edge over a stored 0.
-
-A latch that does not latch raises BenchError naming the cell and corner: Q not at D's level at
-the end of a transparent window, Q moved while opaque, the sweep's first offset not on a D-Q
-plateau or its last one not holding, or Q left between the rails at the end of an opaque phase
-(a floating storage node left at a mid level by a D edge near the closing edge; with a keeper Q
-regenerates to a rail). The bench's cycles are ns long: a storage node that only leaks away (a
-cut keeper droops over ~ms, see views.verilog.latch.hold) shows only through that mid level.
+  sweep points   set by source offsets; each records its pin offset = the closing edge's 50 % at the
+                 clock pin minus D's 50 % (positive: D before the closing edge). D-Q: D's 50 % to Q's
+                 last 50 % crossing toward D's new level before the next opening edge; Clk-Q: from
+                 the closing edge's 50 % to that crossing (negative when Q moved while transparent).
+                 Failed (the latch did not pass D): `late` (Q settled at the new level, but more than
+                 cse_bench.runaway after the closing edge), `runaway` (Q's edge only after the next
+                 opening edge), `missing` (no Q edge up to the end of the next opening's first window).
+  dq_rise/fall   the minimum D-Q of the sweep's passed points per D edge (the transparent plateau).
+  setup_rise/fall  the pin offset at which D-Q is pushed out by push_out over that minimum. The sweep
+                 brackets it (the last point scanning from `first` with D-Q within (1 + push_out) x
+                 the minimum, and the next one); `refine` bisection steps on the source offset narrow
+                 the bracket, one session per step holding the four searches (setup and hold, both
+                 D edges); the good end's pin offset is reported: conservative by at most
+                 setup_bracket (source ns).
+  hold_rise/fall  the stored value survives D's edge after the closing edge when Q's excursion from
+                 its rail, from D's edge (or the closing edge, if earlier) to the next opening edge,
+                 is at most push_out x VDD and Q is back within the settle margin of its rail at the
+                 end of the opaque phase. Hold is the smallest (D's 50 % minus the closing edge's
+                 50 %, at the pins) at which it survives, found as setup is (hold_bracket); negative
+                 when D may move before the closing edge. Named by D's edge: hold_rise is D rising
+                 over a stored 0.
 
     python -m etchsizer bench [OUT]     # our latches and the kit's at every corner
 """
@@ -224,8 +237,8 @@ def sweep_data(result: BenchResult, edge: str | None = None) -> list:
 SEARCHES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 
 
-def brackets(b: Bench, pts: list) -> dict:
-    """(search, edge) -> the sweep's Bracket of that boundary; the plateau per edge."""
+def brackets(b: Bench, pts: list) -> tuple:
+    """({(search, edge): the sweep's Bracket of that boundary}, {edge: the D-Q plateau})."""
     push, where = _cfg()["push_out"], b.where
     flat = {e: sw.plateau(pts, e) for e in EDGES}
     for e, v in flat.items():
@@ -351,6 +364,12 @@ def table(results: list) -> list:
         lines.append(f"{r.cell:26} {r.corner:7} {r.fanout:3d} "
                      + " ".join(f"{getattr(r, key) * k:7.2f}" for _, key, k in FIGURES)
                      + f" {r.seconds['total']:6.1f}")
+    lines += ["", "Slopes in ps (20-80 %): the FO4 slope the ramps carry, and what reaches D and the clock pin",
+              f"{'cell':26} {'corner':7} {'fo':>3} " + " ".join(f"{h:>7}" for h in
+                                                               ("fo4_r", "fo4_f", "D_r", "D_f", "ck_r", "ck_f"))]
+    for r in results:
+        slopes = [r.fo4_slope["rise"], r.fo4_slope["fall"], *(r.pin_slew[(p, e)] for p in ("D", "clock") for e in EDGES)]
+        lines.append(f"{r.cell:26} {r.corner:7} {r.fanout:3d} " + " ".join(f"{v * PS:7.2f}" for v in slopes))
     lines += ["", "Energy per cycle in fJ, by supply (env: the drivers' dummy loads, in no stage)",
               f"{'cell':26} {'corner':7} {'fo':>3} {'D':>5} " + " ".join(f"{s:>7}" for s in SUPPLIES)
               + f" {'stages':>7}"]
