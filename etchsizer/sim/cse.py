@@ -90,7 +90,8 @@ Figures (times in ns, capacitance in pF, energy in pJ; 50 % = delay_threshold x 
                  when D may move before the closing edge. Named by D's edge: hold_rise is D rising
                  over a stored 0.
 
-    python -m etchsizer bench [OUT]     # our latches and the kit's at every corner
+    python -m etchsizer bench [OUT] [--schematic]   # our latches (RC extraction, or schematic) and the
+                                                    # kit's (extracted) at every corner
 """
 from __future__ import annotations
 
@@ -111,8 +112,8 @@ from ..views import liberty as lb
 from . import fo4
 from . import ngspice as sim
 from . import sweep as sw
-from .cse_deck import (EDGES, STAGES, SUPPLIES, TRANSITIONS, Bench, BenchError, Point, Slope,
-                       plan, session, sweep_points)
+from .cse_deck import (EDGES, STAGES, SUPPLIES, TRANSITIONS, Bench, BenchError, Slope, plan, session,
+                       sweep_points)
 from .sweep import PointResult
 
 BUILD = S.build_dir() / "sim" / "cse"
@@ -393,9 +394,10 @@ def figures(r: BenchResult) -> dict:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    out = S.out_dir(argv, "sim/cse")
+    source = "schematic" if "--schematic" in argv else "extracted"
+    out = S.out_dir([a for a in argv if a != "--schematic"], "sim/cse")
     start = time.perf_counter()
-    results = bench_all(folder=out)
+    results = bench_all(source=source, folder=out)
     for line in table(results):
         print(line)
     (out / "bench.json").write_text(json.dumps([figures(r) for r in results], indent=1) + "\n")
