@@ -80,18 +80,45 @@ def test_flow_writes_nothing_into_flow_home(block_run):
     assert newer == []
 
 
+def _design_counts(design: str) -> dict:
+    """Instances of each of our cells the block's Verilog states: both inverters in every stage; of
+    every STAGE_KINDS stages, kind 0 a master lat_n and a slave lat_p, kind 2 a lock-up lat_n."""
+    source = (BC.SOURCE / f"{design}.v").read_text()
+    stages = int(re.search(r"STAGES\s*=\s*(\d+)", source).group(1))
+    kinds = int(re.search(r"STAGE_KINDS\s*=\s*(\d+)", source).group(1))
+    pairs = len([i for i in range(stages) if i % kinds == 0])
+    lockups = len([i for i in range(stages) if i % kinds == 2])
+    return {C.get("inv_1").name: stages, C.get("inv_4").name: stages,
+            C.get("lat_n_1").name: pairs + lockups, C.get("lat_p_1").name: pairs}
+
+
 def test_every_cell_of_ours_in_final_netlist(run, block_run):
     """Instances counted here in 6_final.v (a line `master name (`), beside the summary's counts."""
     text = run.result("6_final.v").read_text()
-    counted = {c.name: len(re.findall(rf"^\s*{re.escape(c.name)}\s+\S+\s*\(", text, re.M)) for c in C.timed_cells()}
-    stages = int(re.search(r"STAGES\s*=\s*(\d+)", (BC.SOURCE / f"{run.design}.v").read_text()).group(1))
-    assert counted == {c.name: stages for c in C.timed_cells()}, counted       # one of each per stage
+    counted = {c.name: len(re.findall(rf"^\s*{re.escape(c.name)}\s+\S+\s*\(", text, re.M)) for c in C.all_cells()}
+    assert counted == _design_counts(run.design), counted
+    assert all(n > 0 for n in counted.values()) and sorted(counted) == sorted(c.name for c in C.all_cells())
     assert block_run[1]["cells_used"] == counted
     assert BN.our_cells_used(run.result("6_final.v")) == counted
 
 
 def test_our_cells_in_merged_gds_are_as_drawn(block_run):
-    assert block_run[1]["cells_changed"] == {c.name: 0 for c in C.timed_cells()}
+    assert block_run[1]["cells_changed"] == {c.name: 0 for c in C.all_cells()}
+
+
+def test_router_reached_every_latch_pin_in_both_row_orientations(run):
+    """Pin access of the latches, whose D and enable pins cover no li1 routing-grid point: the
+    detailed router found an access point for every pin and ended with no violation, and the
+    latches sit in rows of both orientations (N and flipped FS). That each pin is connected is
+    the block's LVS; that the routing is clean, its DRC."""
+    log = (run.logs / "5_2_route.log").read_text()
+    assert re.findall(r"#stdCellPinNoAp\s*=\s*(\d+)", log) == ["0"]
+    assert re.findall(r"Number of violations = (\d+)", log)[-1] == "0"
+    placed = re.findall(r"^\s*- \S+ (\S+) \+ (?:PLACED|FIXED) \( \d+ \d+ \) (\S+) ;",
+                        run.result("6_final.def").read_text(), re.M)
+    for cell in C.all_cells():
+        if cell.sequential:
+            assert {o for m, o in placed if m == cell.name} == {"N", "FS"}, cell.name
 
 
 def test_drc_zero_both_tools(block_run):
@@ -129,6 +156,47 @@ def test_timing_met_at_spec_period_every_corner(block_run):
         assert t["limit_violations"] == {k: 0 for k in BS.LIMIT_CHECKS}, (corner, t)
         assert all(slack >= 0 for slack, _ in t["limit_worst"].values()), (corner, t)
         assert t["met"] is True
+
+
+def test_latch_checks_met_every_corner(run, block_run):
+    """Every latch checked at every corner: setup and hold slack >= 0, pulse widths kept, and the time
+    borrowed within the spec: the input stage's master borrows (din arrives after the falling edge),
+    the most of any latch, and no more than max_time_borrow."""
+    limit = S.spec()["block"]["sdc"]["max_time_borrow"]
+    sequential = {c.name for c in C.all_cells() if c.sequential}
+    latches = sum(n for name, n in _design_counts(run.design).items() if name in sequential)
+    for corner, t in block_run[1]["timing"].items():
+        lt = t["latches"]
+        print(f"{corner}: {lt}")
+        assert lt["count"] == latches
+        assert lt["setup_ws"] >= 0 and lt["hold_ws"] >= 0 and lt["pulse_ws"] >= 0 and lt["latch_pulse_ws"] >= 0
+        assert 0 < lt["borrow"] <= limit and lt["borrow_limit"] == limit
+        assert lt["borrow_at"] == "stage[0].pair.u_master/D", (corner, lt)
+        assert lt["setup_margin"] <= lt["margin"]
+
+
+def test_latch_figures_read_back_from_the_reports(block_run):
+    """The latch figures of the summary, read here from each corner's report files: the borrowed time
+    and slack of every latch path, the latches' hold rows, the pulse width rows of their enables."""
+    for corner, t in block_run[1]["timing"].items():
+        folder, lt = Path(t["log"]).parent, t["latches"]
+        log = Path(t["log"]).read_text()
+        d_pins = re.findall(r"^ES> latch_d (\S+)$", log, re.M)
+        enables = re.findall(r"^ES> latch_enable (\S+)$", log, re.M)
+        paths = (folder / BS.REPORTS["latch_setup"]).read_text().split("Startpoint:")[1:]
+        assert len(paths) == len(d_pins) == lt["count"]
+        borrowed = [float(re.search(r"actual time borrow\s+(\S+)", p).group(1)) for p in paths]
+        slacks = [float(re.search(r"(\S+)\s+slack \(", p).group(1)) for p in paths]
+        assert max(borrowed) == pytest.approx(lt["borrow"], abs=1e-6)
+        assert min(slacks) == pytest.approx(lt["setup_ws"], abs=1e-6)
+        holds = [float(m.group(1)) for ln in (folder / BS.REPORTS["hold_ends"]).read_text().splitlines()
+                 if ln.split()[:1] and ln.split()[0] in d_pins for m in [re.search(r"(\S+) \((?:MET|VIOLATED)\)$", ln)]]
+        assert len(holds) == len(d_pins) and min(holds) == pytest.approx(lt["hold_ws"], abs=1e-6)
+        pulses = [(ln.split()[0], float(ln.split()[-2])) for ln in (folder / BS.REPORTS["pulse"]).read_text().splitlines()
+                  if re.search(r"\((?:high|low)\).*\((?:MET|VIOLATED)\)$", ln)]
+        assert {pin for pin, _ in pulses} >= set(enables)
+        assert min(x for pin, x in pulses if pin in enables) == pytest.approx(lt["latch_pulse_ws"], abs=1e-6)
+        assert min(x for _, x in pulses) == pytest.approx(lt["pulse_ws"], abs=1e-6)
 
 
 def test_progress_line_per_stage_and_signoff_step(block_run):
@@ -180,6 +248,7 @@ def test_final_sdc_matches_spec(run):
     want = {r"create_clock .*-period (\S+)": b["sdc"]["clock_period"],
             r"set_input_delay (\S+)": b["sdc"]["input_delay"],
             r"set_output_delay (\S+)": b["sdc"]["output_delay"],
+            rf"set_max_time_borrow (\S+) \[get_clocks \{{{b['sdc']['clock_port']}\}}\]$": b["sdc"]["max_time_borrow"],
             **{rf"set_{k} (\S+) \[current_design\]": v for k, v in b["limits"].items()}}
     for pattern, value in want.items():
         got = re.findall(rf"^{pattern}", text, re.M)
@@ -244,7 +313,8 @@ def _spec_sdc(block: dict | None = None, **override) -> str:
     """An SDC as OpenSTA's write_sdc prints it (4 decimals), from the spec's values."""
     b = block or S.spec()["block"]
     v = {"period": b["sdc"]["clock_period"], "port": b["sdc"]["clock_port"],
-         "input": b["sdc"]["input_delay"], "output": b["sdc"]["output_delay"], **b["limits"],
+         "input": b["sdc"]["input_delay"], "output": b["sdc"]["output_delay"],
+         "borrow": b["sdc"]["max_time_borrow"], **b["limits"],
          **({} if b["derates"] == "none" else b["derates"])}
     v.update(override)
     f = lambda x: x if isinstance(x, str) else f"{x:.4f}"
@@ -254,6 +324,8 @@ def _spec_sdc(block: dict | None = None, **override) -> str:
              f"set_input_delay {f(v['input'])} -clock [get_clocks {{{v['port']}}}] -add_delay [get_ports {{din}}]",
              f"set_output_delay {f(v['output'])} -clock [get_clocks {{{v['port']}}}] -add_delay [get_ports {{dout}}]"]
     lines += [f"set_timing_derate -{k} {f(v[k])}" for k in ("early", "late") if v.get(k) is not None]
+    if v["borrow"] is not None:
+        lines.append(f"set_max_time_borrow {f(v['borrow'])} [get_clocks {{{v['port']}}}]")
     for lim in ("max_transition", "max_capacitance", "max_fanout"):
         if v[lim] is not None:
             lines.append(f"set_{lim} {f(v[lim])} [current_design]")
@@ -263,7 +335,7 @@ def _spec_sdc(block: dict | None = None, **override) -> str:
 # a spec with derates (a test input): the derate numbers get the same gate as every other
 DERATED = {"early": 0.95, "late": 1.05}
 NUMBERS = {"period": "clock_period", "input": "input_delay", "output": "output_delay",
-           "max_transition": "max_transition", "max_capacitance": "max_capacitance",
+           "borrow": "max_time_borrow", "max_transition": "max_transition", "max_capacitance": "max_capacitance",
            "max_fanout": "max_fanout", "early": "early", "late": "late"}
 
 
@@ -298,10 +370,24 @@ def test_sdc_gate_tolerance_each_side(key, sign):
     assert BR.sdc_drift(_spec_sdc(b, **{key: f"{inside:.10f}"}), b) == [], (key, inside)
 
 
-@pytest.mark.parametrize("missing", ["max_transition", "max_capacitance", "max_fanout"])
+@pytest.mark.parametrize("missing", ["max_transition", "max_capacitance", "max_fanout", "max_time_borrow"])
 def test_sdc_gate_fails_missing_limit(missing):
-    assert any(missing in p for p in BR.sdc_drift(_spec_sdc(**{missing: None})))
+    key = "borrow" if missing == "max_time_borrow" else missing
+    assert any(missing in p for p in BR.sdc_drift(_spec_sdc(**{key: None})))
 
+
+def test_sdc_gate_time_borrow_on_the_clock_once():
+    """The limit is the spec's on the clock (every latch it clocks): a second line, a limit on one
+    latch or on another clock, or a value with no object is another constraint."""
+    b = S.spec()["block"]
+    value, port = b["sdc"]["max_time_borrow"], b["sdc"]["clock_port"]
+    assert BR.sdc_drift(_spec_sdc().replace(f"[get_clocks {{{port}}}]\n", f"[get_clocks {port}]\n")) == []
+    for line in (f"set_max_time_borrow {value:.4f} [get_cells {{stage[0].pair.u_master}}]",
+                 f"set_max_time_borrow {value:.4f} [get_clocks {{{port}2}}]",
+                 f"set_max_time_borrow {value:.4f}"):
+        assert any("max_time_borrow" in p for p in BR.sdc_drift(_spec_sdc(borrow=None, extra=[line]))), line
+    assert any("max_time_borrow" in p for p in BR.sdc_drift(_spec_sdc(extra=[
+        f"set_max_time_borrow {value:.4f} [get_cells {{stage[0].pair.u_master}}]"])))
 
 def test_sdc_gate_fails_derate_and_clock_port():
     assert any("derates" in p for p in BR.sdc_drift(_spec_sdc(extra=["set_timing_derate -late 1.0500"])))
@@ -374,7 +460,8 @@ def test_flow_drift_fails_each_case(run, views, tmp_path):
 
 def _timing(corner: str, t: dict, log: Path) -> BS.CornerTiming:
     return BS.CornerTiming(corner, [Path(p) for p in t["liberty"]], Path(t["rc_rules"]), t["setup_ws"],
-                           t["hold_ws"], t["limit_violations"], t["limit_worst"], t["seconds"], log)
+                           t["hold_ws"], t["limit_violations"], t["limit_worst"], t["seconds"], log,
+                           BS.LatchTiming(**t["latches"]))
 
 
 def test_sta_drift_fails_each_case(block_run, views, tmp_path):
@@ -395,6 +482,9 @@ def test_sta_drift_fails_each_case(block_run, views, tmp_path):
             ("derates", lambda log, sdc: sdc.write_text(sdc.read_text() + "set_timing_derate -late 1.0500\n")),
             ("max_capacitance", lambda log, sdc: _sub(sdc, r"^set_max_capacitance \S+", "set_max_capacitance 0",
                                                       regex=True)),
+            ("max_time_borrow", lambda log, sdc: _sub(sdc, r"^set_max_time_borrow \S+", "set_max_time_borrow 2.5",
+                                                      regex=True)),
+            ("max_time_borrow", lambda log, sdc: _sub(sdc, r"^set_max_time_borrow .*$", "", regex=True)),
         ]
         real = _timing(corner, t, Path(t["log"]))
         assert BR.sta_drift([real], views) == [], corner
@@ -429,34 +519,118 @@ def _probe() -> float:
     return S.spec()["block"]["gate_probe"]
 
 
-def _min_period(t: dict) -> float:
-    """The shortest period the corner meets: every path is one cycle, so slack moves with the period."""
-    return S.spec()["block"]["sdc"]["clock_period"] - t["setup_ws"]
+def _enables(timing: dict) -> list:
+    """The latch enable pins OpenSTA found, as the corner's STA log lists them."""
+    return re.findall(r"^ES> latch_enable (\S+)$", Path(timing["log"]).read_text(), re.M)
 
 
+def _pins(pins: list) -> str:
+    return "[get_pins {" + " ".join(pins) + "}]"
+
+
+def _narrowest_latch_pulse(timing: dict) -> tuple:
+    """(pin, 'high' or 'low', actual width) of the narrowest latch enable pulse, read here from the
+    corner's min pulse width report."""
+    text = (Path(timing["log"]).parent / BS.REPORTS["pulse"]).read_text()
+    rows = re.findall(r"^(\S+) \((high|low)\)\s+(\S+)\s+(\S+)\s+\S+ \(\w+\)$", text, re.M)
+    latch = [(pin, sense, float(actual)) for pin, sense, _, actual in rows if pin in _enables(timing)]
+    assert latch, text[:500]
+    return min(latch, key=lambda r: r[2])
+
+
+def _probe_sdc(kind: str, timing: dict, side: int) -> tuple:
+    """(SDC lines to add, spec SDC lines to drop) that move one check of a corner just past its limit
+    (side +1) or just inside it (side -1), from the corner's figures in the run's summary:
+      setup        a setup uncertainty on the clock of its setup margin (every setup check: a latch's slack
+                   plus what it may still borrow)
+      hold         a hold uncertainty on the clock of its worst hold slack
+      latch_setup  a setup uncertainty on the latch enables only, of the latches' margin
+      latch_hold   a hold uncertainty on the latch enables only, of the latches' worst hold slack
+      borrow       no max_time_borrow in the SDC (the latches may borrow what the pulse width leaves), and a
+                   setup uncertainty on the latch enables that makes the most borrowed time the spec's limit
+      pulse        a min pulse width on the narrowest latch enable pulse, of that pulse's width"""
+    lt, p = timing["latches"], 1 + side * _probe()
+    clock = "[get_clocks {" + S.spec()["block"]["sdc"]["clock_port"] + "}]"
+    enables = _pins(_enables(timing))
+    if kind == "setup":
+        return f"set_clock_uncertainty -setup {lt['setup_margin'] * p:.9g} {clock}", None
+    if kind == "hold":
+        return f"set_clock_uncertainty -hold {timing['hold_ws'] * p:.9g} {clock}", None
+    if kind == "latch_setup":
+        return f"set_clock_uncertainty -setup {lt['margin'] * p:.9g} {enables}", None
+    if kind == "latch_hold":
+        return f"set_clock_uncertainty -hold {lt['hold_ws'] * p:.9g} {enables}", None
+    if kind == "borrow":
+        assert lt["borrow"] > 0 and lt["setup_ws"] >= 0          # a latch borrows, within its limit
+        return f"set_clock_uncertainty -setup {lt['borrow_limit'] * p - lt['borrow']:.9g} {enables}", "set_max_time_borrow"
+    pin, sense, width = _narrowest_latch_pulse(timing)
+    return f"set_min_pulse_width -{sense} {width * p:.9g} {_pins([pin])}", None
+
+
+PROBES = ("setup", "hold", "latch_setup", "latch_hold", "borrow", "pulse")
+
+
+@pytest.fixture(scope="module")
+def probe(run, views, block_run, tmp_path_factory):
+    """probe(kind, corner, side) -> the corner's STA on a copy of the final SDC moved by _probe_sdc
+    (each run once per module: the gate tests and the one-corner cases share them)."""
+    folder, done = tmp_path_factory.mktemp("probe"), {}
+
+    def get(kind, corner, side):
+        if (kind, corner, side) not in done:
+            where = folder / f"{kind}_{corner}_{'past' if side > 0 else 'in'}"
+            line, drop = _probe_sdc(kind, block_run[1]["timing"][corner], side)
+            sdc = _sdc_copy(run, where, extra=line + "\n")
+            if drop:
+                text, n = re.subn(rf"^{drop} .*\n", "", sdc.read_text(), flags=re.M)
+                assert n == 1, drop
+                sdc.write_text(text)
+            done[(kind, corner, side)] = BS.sta(run, views, corner, where, sdc)
+        return done[(kind, corner, side)]
+    return get
+
+
+def _past_figure(kind: str, t: BS.CornerTiming) -> bool:
+    """True if the figure the probe moved is past its limit."""
+    lt = t.latches
+    return {"setup": t.setup_ws < 0, "hold": t.hold_ws < 0, "latch_setup": lt.setup_ws < 0,
+            "latch_hold": lt.hold_ws < 0, "borrow": lt.borrow > lt.borrow_limit,
+            "pulse": lt.latch_pulse_ws < 0}[kind]
+
+
+@pytest.mark.parametrize("kind", PROBES)
 @pytest.mark.parametrize("corner", list(S.spec()["corners"]))
-def test_sta_gate_setup_period_just_inside_and_past(run, views, block_run, corner, tmp_path):
-    """Period 0.1 % under the corner's shortest met period fails (negative setup slack, not met);
-    0.1 % over it passes."""
-    p_min = _min_period(block_run[1]["timing"][corner])
-    past = BS.sta(run, views, corner, tmp_path / "past", _sdc_copy(run, tmp_path / "past", {"period": p_min * (1 - _probe())}))
-    inside = BS.sta(run, views, corner, tmp_path / "in", _sdc_copy(run, tmp_path / "in", {"period": p_min * (1 + _probe())}))
-    print(f"{corner}: shortest period {p_min:.4f} ns; setup slack past {past.setup_ws:.5f}, inside {inside.setup_ws:.5f}")
-    assert past.setup_ws < 0 and past.met is False
-    assert inside.setup_ws >= 0 and inside.met is True
+def test_sta_gate_just_inside_and_past(probe, corner, kind):
+    """Each STA check of each corner, moved 0.1 % past its limit, fails the corner (and that figure
+    is past its limit); 0.1 % inside it, the corner is met."""
+    past, inside = probe(kind, corner, +1), probe(kind, corner, -1)
+    print(f"{corner} {kind}: past {past.latches}, inside {inside.latches}")
+    assert _past_figure(kind, past) and past.met is False, (kind, corner, past)
+    assert not _past_figure(kind, inside) and inside.met is True, (kind, corner, inside)
 
 
-@pytest.mark.parametrize("corner", list(S.spec()["corners"]))
-def test_sta_gate_hold_just_inside_and_past(run, views, block_run, corner, tmp_path):
-    """A hold uncertainty 0.1 % over the corner's worst hold slack fails (at ff, the fast corner,
-    too); 0.1 % under it passes."""
-    hold = block_run[1]["timing"][corner]["hold_ws"]
-    clock = S.spec()["block"]["sdc"]["clock_port"]
-    line = lambda x: f"set_clock_uncertainty -hold {x:.9g} [get_clocks {{{clock}}}]\n"
-    past = BS.sta(run, views, corner, tmp_path / "past", _sdc_copy(run, tmp_path / "past", extra=line(hold * (1 + _probe()))))
-    inside = BS.sta(run, views, corner, tmp_path / "in", _sdc_copy(run, tmp_path / "in", extra=line(hold * (1 - _probe()))))
-    assert past.hold_ws < 0 and past.met is False
-    assert inside.hold_ws >= 0 and inside.met is True
+def test_sta_gate_borrow_fails_on_its_own(probe):
+    """Past the spec's time-borrow limit, with no max_time_borrow in the SDC, every latch path still
+    meets setup (OpenSTA lets it borrow what the pulse width leaves): the borrow check alone fails it."""
+    for corner in S.spec()["corners"]:
+        past = probe("borrow", corner, +1)
+        assert past.latches.setup_ws >= 0 and past.setup_ws >= 0 and past.latches.borrow > past.latches.borrow_limit
+
+
+@pytest.mark.parametrize("kind", PROBES)
+def test_signoff_fails_when_one_corner_alone_fails(run, probe, unmet_signoff, kind):
+    """Every corner just inside a check but one just past it: the sign-off fails, and the summary
+    names that corner alone; with that corner just inside too, the same parts pass."""
+    corners = list(S.spec()["corners"])
+    inside = [probe(kind, c, -1) for c in corners]
+    base = dataclasses.replace(unmet_signoff[0], drift=[])
+    assert dataclasses.replace(base, timing=inside).passed is True
+    for i, corner in enumerate(corners):
+        timing = inside[:i] + [probe(kind, corner, +1)] + inside[i + 1:]
+        bad = dataclasses.replace(base, timing=timing)
+        assert bad.passed is False, (kind, corner)
+        text = BS.summary(run, bad, 0.0)
+        assert [c for c in corners if f"STA {c} FAIL" in text] == [corner], (kind, corner, text)
 
 
 SDC_LIMIT = {"max_slew": "max_transition", "max_capacitance": "max_capacitance", "max_fanout": "max_fanout"}
@@ -492,10 +666,12 @@ def test_sta_gate_limit_just_inside_and_past(run, views, zero_limits, check, tmp
 
 @pytest.fixture(scope="module")
 def unmet_signoff(run, views, block_run, tmp_path_factory):
-    """The whole sign-off with a copy of the final SDC whose period no corner meets."""
+    """The whole sign-off with a copy of the final SDC whose setup uncertainty no corner meets."""
     folder = tmp_path_factory.mktemp("unmet")
-    period = min(_min_period(t) for t in block_run[1]["timing"].values()) * (1 - _probe())
-    result = BS.signoff(run, views, folder / "signoff", sdc=_sdc_copy(run, folder, {"period": period}))
+    margin = max(t["latches"]["setup_margin"] for t in block_run[1]["timing"].values()) * (1 + _probe())
+    clock = S.spec()["block"]["sdc"]["clock_port"]
+    sdc = _sdc_copy(run, folder, extra=f"set_clock_uncertainty -setup {margin:.9g} [get_clocks {{{clock}}}]\n")
+    result = BS.signoff(run, views, folder / "signoff", sdc=sdc)
     return result, folder
 
 
@@ -507,7 +683,8 @@ def test_signoff_fails_on_negative_slack(run, views, unmet_signoff):
     text = BS.summary(run, result, 0.0)
     assert text.startswith(f"block {run.design}: FAIL")
     assert all(f"STA {c} FAIL" in text for c in S.spec()["corners"]), text
-    assert any("clock period" in p for p in result.drift)       # the STA held another period: drift too
+    # the STA held a constraint the spec does not: drift too
+    assert any("set_clock_uncertainty" in p for p in result.drift), result.drift
     # the timing alone fails the sign-off; the same parts with the spec SDC's timing pass
     assert dataclasses.replace(result, drift=[]).passed is False
     good = [BS.sta(run, views, c, unmet_signoff[1] / "good") for c in S.spec()["corners"]]
@@ -557,7 +734,7 @@ def _li1_box(ly, top, width: float):
 def test_block_drc_gate_just_inside_and_just_past(run, tmp_path):
     """A minimum-width li1 bar added to the merged GDS passes both tools; one grid step narrower fails both."""
     rules, grid = S.spec()["rules"], S.spec()["grid"]
-    ours = [c.name for c in C.timed_cells()]
+    ours = [c.name for c in C.all_cells()]
     top = run.design
     inside = _damaged_gds(run.result("6_final.gds"), tmp_path / "inside.gds",
                           lambda ly, t: _li1_box(ly, t, rules["li_width"]))
@@ -636,15 +813,58 @@ def test_lvs_gate_fails_wrong_width(lvs_parts, tmp_path):
     assert any("property errors" in p.lower() for p in verdict.problems), verdict.problems
 
 
-def test_lvs_gate_fails_removed_instance(run, lvs_parts, tmp_path):
-    """One of our inv_4 instances deleted from the merged GDS: extraction then netgen must not match."""
-    name = C.get("inv_4").name
+def _schematic_lines(schematic: Path, master: str) -> tuple:
+    """(lines of the LVS schematic, indices of the top-level instances of `master`)."""
+    lines = schematic.read_text().splitlines()
+    return lines, [i for i, ln in enumerate(lines) if ln.startswith("X") and ln.split()[-1] == master]
+
+
+@pytest.mark.parametrize("func", ["lat_p_1", "lat_n_1"])
+def test_lvs_gate_fails_latch_data_and_enable_swapped(lvs_parts, tmp_path, func):
+    """One latch instance with its D and enable nets exchanged in the schematic: netgen must not match."""
+    from etchsizer.schematic import netlist
+    layout, schematic = lvs_parts
+    cell = C.get(func)
+    ports = BN._spice_subckts(netlist.spice(cell))[cell.name]
+    d, en = 1 + ports.index(cell.latch.data), 1 + ports.index(cell.latch.enable)
+    lines, idx = _schematic_lines(schematic, cell.name)
+    words = lines[idx[0]].split()
+    assert words[d] != words[en]
+    words[d], words[en] = words[en], words[d]
+    lines[idx[0]] = " ".join(words)
+    bad = tmp_path / "swapped.spice"
+    bad.write_text("\n".join(lines) + "\n")
+    verdict = _netgen(layout, bad, tmp_path / "bad", "bad")
+    assert not verdict.ok and verdict.problems
+
+
+def test_lvs_gate_fails_latch_of_the_other_phase(lvs_parts, tmp_path):
+    """One lat_n_1 instance written as a lat_p_1 (same pins in the same order) in the schematic: the
+    layout's latch opens on the other clock level, and netgen must not match."""
+    from etchsizer.schematic import netlist
+    layout, schematic = lvs_parts
+    n, p = C.get("lat_n_1"), C.get("lat_p_1")
+    ports = {c.name: BN._spice_subckts(netlist.spice(c))[c.name] for c in (n, p)}
+    assert [x.replace(n.latch.enable, "EN") for x in ports[n.name]] == \
+        [x.replace(p.latch.enable, "EN") for x in ports[p.name]]
+    lines, idx = _schematic_lines(schematic, n.name)
+    lines[idx[0]] = lines[idx[0]].rsplit(" ", 1)[0] + f" {p.name}"
+    bad = tmp_path / "phase.spice"
+    bad.write_text("\n".join(lines) + "\n")
+    verdict = _netgen(layout, bad, tmp_path / "bad", "bad")
+    assert not verdict.ok and verdict.problems
+
+
+@pytest.mark.parametrize("func", ["inv_4", "lat_p_1", "lat_n_1"])
+def test_lvs_gate_fails_removed_instance(run, lvs_parts, tmp_path, func):
+    """One instance of our cell deleted from the merged GDS: extraction then netgen must not match."""
+    name = C.get(func).name
 
     def drop_one(ly, top):
         inst = next(i for i in top.each_inst() if i.cell.name == name)
         inst.delete()
     gds = _damaged_gds(run.result("6_final.gds"), tmp_path / "dropped.gds", drop_one)
-    layout, _ = BS.extract(gds, run.design, [c.name for c in C.timed_cells()], tmp_path / "extract")
+    layout, _ = BS.extract(gds, run.design, [c.name for c in C.all_cells()], tmp_path / "extract")
     verdict = _netgen(layout, lvs_parts[1], tmp_path / "bad", "bad")
     assert not verdict.ok and verdict.problems
 
@@ -697,7 +917,7 @@ def test_magic_must_not_take_cells_from_elsewhere(run, tmp_path):
     gds = tmp_path / "missing_fill.gds"
     lib.write_gds(str(gds))
     with pytest.raises(M.MagicError, match="outside our file"):
-        BS.extract(gds, run.design, [c.name for c in C.timed_cells()], tmp_path / "extract")
+        BS.extract(gds, run.design, [c.name for c in C.all_cells()], tmp_path / "extract")
 
 
 CASES = Path(__file__).parent / "cases" / "block"
@@ -719,3 +939,36 @@ def test_verilog_to_spice_on_a_written_case(tmp_path):
     assert got["A"] == "y" and got["X"] == "load__X__open" and got["VNB"] == "VSS"
     assert ".subckt tiny a y VDD VSS" in text
     assert f".include {S.kit()['kit_spice']}" in text
+
+
+# ------------------------------------------------------------------ OpenSTA's reports read back
+def test_sta_report_latch_paths_on_a_written_case():
+    """A borrowing master under the SDC's limit and a slave under the limit its pulse width leaves."""
+    from etchsizer.block import sta_report as R
+    paths = R.latch_paths((CASES / "latch_paths.rpt").read_text())
+    assert [(p.pin, p.slack, p.borrow, p.borrow_max) for p in paths] == [
+        ("u_master/D", 0.0, 0.6001, 1.25), ("u_slave/D", 1.7498, 0.0, 2.42)]
+    assert paths[0].margin == pytest.approx(1.25 - 0.6001) and paths[1].margin == pytest.approx(1.7498 + 2.42)
+
+
+def test_sta_report_latch_path_without_borrowing_refused():
+    from etchsizer.block import sta_report as R
+    text = (CASES / "latch_paths.rpt").read_text()
+    cut = re.sub(r"^actual time borrow .*\n", "", text, count=1, flags=re.M)
+    with pytest.raises(BS.BlockError, match="time borrowing"):
+        R.latch_paths(cut)
+
+
+def test_sta_report_tables_on_written_cases():
+    from etchsizer.block import sta_report as R
+    rows = R.table((CASES / "end_table.rpt").read_text())
+    assert [(r.pin, r.note, r.slack) for r in rows] == [
+        ("u_slave/D", "es_sc_hd__lat_p_1", -0.05), ("stage[3].u_ff/D", "sky130_fd_sc_hd__dfxtp_1", 0.43),
+        ("dout", "out", 1.58)]
+    pulses = R.table((CASES / "pulse_table.rpt").read_text())
+    assert [(r.pin, r.note, r.required, r.actual, r.slack) for r in pulses] == [
+        ("u_slave/GATE", "high", 0.25, 2.498, 2.248), ("u_master/GATE_N", "low", 0.25, 2.502, 2.252)]
+    # a slack whose verdict says otherwise is a report that cannot be trusted
+    lying = (CASES / "end_table.rpt").read_text().replace("-0.050000 (VIOLATED)", "-0.050000 (MET)")
+    with pytest.raises(BS.BlockError, match="disagree"):
+        R.table(lying)

@@ -66,7 +66,7 @@ def default_views(out: Path = BUILD, views_dir: Path = VIEWS) -> Views:
     from .. import cells
     from ..layout import stick as layout
     lib = S.spec()["library"]["name"]
-    gds = layout.write_library(cells.timed_cells(), Path(out).resolve() / "inputs" / f"{lib}.gds")
+    gds = layout.write_library(cells.all_cells(), Path(out).resolve() / "inputs" / f"{lib}.gds")
     views_dir = Path(views_dir).resolve()
     return Views(lef=our_lef(views_dir),
                  libs={c: our_liberty(c, views_dir) for c in S.spec()["corners"]}, gds=gds)
@@ -96,6 +96,7 @@ def sdc_text() -> str:
     return _fill(SOURCE / "constraint.sdc.in", {
         "DESIGN": b["design"], "CLOCK": sdc["clock_port"], "PERIOD": sdc["clock_period"],
         "INPUT_DELAY": sdc["input_delay"], "OUTPUT_DELAY": sdc["output_delay"],
+        "MAX_TIME_BORROW": sdc["max_time_borrow"],
         "MAX_TRANSITION": lim["max_transition"], "MAX_CAPACITANCE": lim["max_capacitance"],
         "MAX_FANOUT": lim["max_fanout"], "DERATES": derate_lines(b["derates"])})
 

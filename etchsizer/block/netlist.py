@@ -116,7 +116,7 @@ def schematic_spice(netlist: Netlist, out: Path) -> Path:
     from .. import cells
     from ..schematic import netlist as N
     kit_spice = S.kit()["kit_spice"]
-    ours = {c.name: N.spice(c) for c in cells.timed_cells()}
+    ours = {c.name: N.spice(c) for c in cells.all_cells()}
     ports = _spice_subckts(kit_spice.read_text())
     for text in ours.values():
         ports.update(_spice_subckts(text))
@@ -185,4 +185,4 @@ def our_cells_used(verilog: Path) -> dict:
     """Each of our library's cells -> how many instances of it the netlist holds."""
     from .. import cells
     masters = [master for _, master, _ in read_verilog(verilog).instances]
-    return {c.name: masters.count(c.name) for c in cells.timed_cells()}
+    return {c.name: masters.count(c.name) for c in cells.all_cells()}

@@ -19,6 +19,7 @@ SDC_COMMANDS = {
     "set_propagated_clock": {},                 # ORFS adds it after CTS
     "set_input_delay": {"-clock": True, "-add_delay": False},
     "set_output_delay": {"-clock": True, "-add_delay": False},
+    "set_max_time_borrow": {},                  # on the clock: every latch it clocks
     "set_max_transition": {},
     "set_max_capacitance": {},
     "set_max_fanout": {},
@@ -125,6 +126,13 @@ def sdc_drift(sdc_text: str, block: dict | None = None) -> list:
                 number(f"{kind} delay", v, sdc[f"{kind}_delay"])
             if not re.search(rf"(^|[\s{{]){re.escape(clock)}($|[\s}}\]])", str(opts.get("-clock", ""))):
                 problems.append(f"{kind} delay: clock {opts.get('-clock')}, spec {clock}")
+        elif cmd == "set_max_time_borrow":
+            values = [a for a in args if _is_number(a)]
+            on_clock = [a for a in args if re.fullmatch(rf"\[get_clocks\s+\{{?\s*{re.escape(clock)}\s*\}}?\]", a)]
+            if len(values) != 1 or len(on_clock) != 1 or len(args) != 2:
+                problems.append(f"max_time_borrow: SDC sets {args}, spec one value on the clock {clock}")
+            else:
+                number("max_time_borrow", values[0], sdc["max_time_borrow"])
         elif cmd.startswith("set_max_"):
             name = cmd[len("set_"):]
             if len(args) != 2 or args[1] != "[current_design]":
@@ -139,7 +147,8 @@ def sdc_drift(sdc_text: str, block: dict | None = None) -> list:
                 derates[kinds[0]] = args[0]
     if seen.get("create_clock", 0) != 1:
         problems.append(f"clock: {seen.get('create_clock', 0)} create_clock lines, one expected")
-    required = {"input_delay": sdc["input_delay"], "output_delay": sdc["output_delay"], **lim}
+    required = {"input_delay": sdc["input_delay"], "output_delay": sdc["output_delay"],
+                "max_time_borrow": sdc["max_time_borrow"], **lim}
     for name, want in required.items():
         if not seen.get(f"set_{name}"):
             problems.append(f"{name}: not in the SDC (spec {want})")

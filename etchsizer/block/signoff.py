@@ -19,10 +19,15 @@
   STA   every spec corner: the corner's kit and our Liberty, the SPEF of the corner's paired RC
         rules (spec.yaml `corners`: tt nom, ss max, ff min, ss_cold max), the flow's final SDC;
         worst setup and hold slack at each (hold at the fast ff too) and the max transition /
-        capacitance / fanout checks. A corner is met only with both slacks >= 0 and no violation.
+        capacitance / fanout checks; the latch checks from OpenSTA's reports (sta_report): setup
+        and hold slack at every latch data pin, the time each latch borrowed against the spec's
+        max_time_borrow, and the min pulse width of every clock pin (the latches' enables among
+        them). A corner is met only with every slack >= 0, no violation, and no latch borrowing
+        more than the spec allows.
 """
 from __future__ import annotations
 
+import dataclasses
 import subprocess
 import time
 from dataclasses import dataclass
@@ -114,6 +119,27 @@ def lvs(gds: Path, odb: Path, final_v: Path, top: str, ours: list, workdir: Path
 
 # --------------------------------------------------------------------------- STA per corner
 @dataclass
+class LatchTiming:
+    """The latch checks of one corner, and the clock pulse widths every sequential pin needs."""
+    count: int                 # latch data pins in the design
+    setup_ws: float            # worst setup slack at a latch data pin (0 while it borrows within its limit)
+    hold_ws: float             # worst hold slack at a latch data pin
+    borrow: float              # the most time a latch borrowed
+    borrow_at: str
+    borrow_limit: float        # spec.yaml block.sdc.max_time_borrow
+    pulse_ws: float            # worst min pulse width slack of every clock pin with a width to keep
+    latch_pulse_ws: float      # the same over the latches' enable pins
+    margin: float              # delay every latch's setup check could still take: its slack plus what
+                               # it may still borrow (the setup uncertainty on the latches that would fail)
+    setup_margin: float        # the same over every setup check of the corner, latches and the rest
+
+    @property
+    def met(self) -> bool:
+        return (self.setup_ws >= 0 and self.hold_ws >= 0 and self.borrow <= self.borrow_limit
+                and self.pulse_ws >= 0 and self.latch_pulse_ws >= 0)
+
+
+@dataclass
 class CornerTiming:
     corner: str
     liberty: list
@@ -124,25 +150,34 @@ class CornerTiming:
     limit_worst: dict                 # check -> (slack, limit) at its worst pin or net
     seconds: float
     log: Path
+    latches: LatchTiming
 
     @property
     def met(self) -> bool:
         # OpenSTA's violation count takes an overshoot under 1e-15 of its SI unit (1 fF) as none,
         # so each check's worst slack must be >= 0 as well
         return (self.setup_ws >= 0 and self.hold_ws >= 0 and not any(self.limit_violations.values())
-                and all(slack >= 0 for slack, _ in self.limit_worst.values()))
+                and all(slack >= 0 for slack, _ in self.limit_worst.values()) and self.latches.met)
 
 
 LIMIT_CHECKS = ("max_slew", "max_capacitance", "max_fanout")
 NO_PATH = 1e29          # OpenSTA reports 1e30 as the slack of a design without constrained paths
 
 
+REPORTS = {"setup_ends": "setup_ends.rpt", "hold_ends": "hold_ends.rpt", "latch_setup": "latch_setup.rpt",
+           "pulse": "pulse_width.rpt"}
+
+
 def sta_script(run, libs: list, rules: Path, sdc: Path, workdir: Path) -> str:
     """OpenROAD Tcl: the corner's Liberty, the final database, OpenRCX with the corner's rules, the
-    SDC; reports, then the figures behind MARK, and the SDC as the timer holds it (for read-back)."""
+    SDC; reports, then the figures behind MARK, and the SDC as the timer holds it (for read-back).
+    Every endpoint's setup and hold slack, the latch paths with their time borrowing and the min
+    pulse width of every clock pin go to report files (six decimals) that sta() reads back."""
     clock = S.spec()["block"]["sdc"]["clock_port"]
     spef = workdir / f"{run.design}.spef"
     held = workdir / "held.sdc"
+    rpt = {k: workdir / v for k, v in REPORTS.items()}
+    every = "-group_path_count 1000000 -endpoint_path_count 1 -digits 6"
     marks = "".join(
         f"puts \"{MARK} violations:{c} [sta::{c}_violation_count]\"\n"
         f"puts \"{MARK} worst:{c} [sta::{c}_check_slack] [sta::{c}_check_limit]\"\n" for c in LIMIT_CHECKS)
@@ -159,6 +194,14 @@ def sta_script(run, libs: list, rules: Path, sdc: Path, workdir: Path) -> str:
         "report_checks -path_delay min\n"
         # the limit checks are set up by report_check_types; the figures after it only read them
         "report_check_types -max_slew -max_capacitance -max_fanout -violators\n"
+        f"report_checks -path_delay max -format end {every} > {{{rpt['setup_ends']}}}\n"
+        f"report_checks -path_delay min -format end {every} > {{{rpt['hold_ends']}}}\n"
+        "set latch_d [all_registers -level_sensitive -data_pins]\n"
+        f"if {{[llength $latch_d]}} {{ report_checks -path_delay max -to $latch_d -format full {every} "
+        f"> {{{rpt['latch_setup']}}} }}\n"
+        f"report_check_types -min_pulse_width -max_count 1000000 -digits 6 > {{{rpt['pulse']}}}\n"
+        f"foreach pin $latch_d {{ puts \"{MARK} latch_d [get_full_name $pin]\" }}\n"
+        f"foreach pin [all_registers -level_sensitive -clock_pins] {{ puts \"{MARK} latch_enable [get_full_name $pin]\" }}\n"
         f"write_sdc {{{held}}}\n"
         f"puts \"{MARK} sdc {held}\"\n"
         f"foreach lib [get_libs *] {{ puts \"{MARK} lib [get_property $lib filename]\" }}\n"
@@ -177,9 +220,15 @@ def marks(text: str) -> dict:
     return out
 
 
+def marked(text: str, key: str) -> list:
+    """The first word after MARK of every line with this key (a list the script printed a line each)."""
+    return [ln.split()[2] for ln in text.splitlines() if ln.split()[:2] == [MARK, key] and len(ln.split()) > 2]
+
+
 def sta(run, views, corner_name: str, workdir: Path, sdc: Path | None = None) -> CornerTiming:
     """OpenROAD: final database, the corner's Liberty, OpenRCX with the corner's rules, the final
-    SDC (or `sdc`, a test's copy of it); worst setup and hold slack and the limit checks."""
+    SDC (or `sdc`, a test's copy of it); worst setup and hold slack, the limit checks, the latch
+    checks and the clock pulse widths."""
     from . import config as B
     workdir = Path(workdir).resolve() / corner_name
     workdir.mkdir(parents=True, exist_ok=True)
@@ -188,6 +237,8 @@ def sta(run, views, corner_name: str, workdir: Path, sdc: Path | None = None) ->
     sdc = Path(sdc or run.result("6_final.sdc")).resolve()
     script = workdir / "sta.tcl"
     script.write_text(sta_script(run, libs, rules, sdc, workdir))
+    for report in REPORTS.values():            # a report left from an earlier run is never read
+        (workdir / report).unlink(missing_ok=True)
     t0 = time.monotonic()
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", script.name], cwd=workdir,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -204,7 +255,46 @@ def sta(run, views, corner_name: str, workdir: Path, sdc: Path | None = None) ->
         raise BlockError(f"STA at {corner_name} gave no slack or limit figures (log {log})") from None
     if max(abs(setup), abs(hold)) >= NO_PATH:
         raise BlockError(f"STA at {corner_name} found no constrained path (log {log})")
-    return CornerTiming(corner_name, libs, rules, setup, hold, limits, worst, seconds, log)
+    latches = latch_timing(run, proc.stdout, workdir, corner_name)
+    return CornerTiming(corner_name, libs, rules, setup, hold, limits, worst, seconds, log, latches)
+
+
+def _report(workdir: Path, key: str, corner: str) -> str:
+    path = Path(workdir) / REPORTS[key]
+    if not path.is_file():
+        raise BlockError(f"STA at {corner} wrote no {path.name} (log {Path(workdir) / 'sta.log'})")
+    return path.read_text()
+
+
+def latch_timing(run, stdout: str, workdir: Path, corner: str) -> LatchTiming:
+    """The latch checks and pulse widths from the reports the STA script wrote in `workdir`. The latch
+    data pins OpenSTA found must be one per latch of ours in the final netlist, each with a setup path,
+    a hold check and a min pulse width on its enable."""
+    from .. import cells
+    from . import sta_report as R
+    d_pins, enables = marked(stdout, "latch_d"), set(marked(stdout, "latch_enable"))
+    sequential = {c.name for c in cells.all_cells() if c.sequential}
+    want = sum(n for name, n in our_cells_used(run.result("6_final.v")).items() if name in sequential)
+    if len(d_pins) != want or not d_pins:
+        raise BlockError(f"STA at {corner}: {len(d_pins)} latch data pins, the final netlist has {want} latches "
+                         f"(does the Liberty give them a latch group?)")
+    paths = {p.pin: p for p in R.latch_paths(_report(workdir, "latch_setup", corner))}
+    holds = {r.pin: r for r in R.table(_report(workdir, "hold_ends", corner)) if r.pin in d_pins}
+    setups = [r for r in R.table(_report(workdir, "setup_ends", corner)) if r.pin not in d_pins]
+    pulses = R.table(_report(workdir, "pulse", corner))
+    latch_pulses = [r for r in pulses if r.pin in enables]
+    missing = sorted(set(d_pins) - set(paths) | set(d_pins) - set(holds))
+    if missing or {r.pin for r in latch_pulses} != enables:
+        raise BlockError(f"STA at {corner}: latch checks missing (setup or hold at {missing}; min pulse width at "
+                         f"{sorted(enables - {r.pin for r in latch_pulses})})")
+    widest = max(paths.values(), key=lambda p: p.borrow)
+    return LatchTiming(
+        count=len(d_pins), setup_ws=min(p.slack for p in paths.values()),
+        hold_ws=min(r.slack for r in holds.values()), borrow=widest.borrow, borrow_at=widest.pin,
+        borrow_limit=S.spec()["block"]["sdc"]["max_time_borrow"],
+        pulse_ws=min(r.slack for r in pulses), latch_pulse_ws=min(r.slack for r in latch_pulses),
+        margin=min(p.margin for p in paths.values()),
+        setup_margin=min([p.margin for p in paths.values()] + [r.slack for r in setups]))
 
 
 # --------------------------------------------------------------------------- our cells as drawn
@@ -262,7 +352,8 @@ class SignoffResult:
                     "seconds_netgen": round(self.lvs.seconds_netgen, 2)},
             "timing": {t.corner: {"setup_ws": t.setup_ws, "hold_ws": t.hold_ws,
                                   "limit_violations": t.limit_violations,
-                                  "limit_worst": {k: list(v) for k, v in t.limit_worst.items()}, "met": t.met,
+                                  "limit_worst": {k: list(v) for k, v in t.limit_worst.items()},
+                                  "latches": dataclasses.asdict(t.latches), "met": t.met,
                                   "rc_rules": str(t.rc_rules), "liberty": [str(p) for p in t.liberty],
                                   "log": str(t.log), "seconds": round(t.seconds, 2)} for t in self.timing},
             "drift": self.drift,
@@ -309,9 +400,14 @@ def summary(run, result: SignoffResult, total: float) -> str:
                  f"  (extract {lv.seconds_extract:.1f} s, netgen {lv.seconds_netgen:.1f} s)")
     for t in result.timing:
         lim = ", ".join(f"{k} {v}" for k, v in t.limit_violations.items())
+        lt = t.latches
         lines.append(f"STA {t.corner} {'met' if t.met else 'FAIL'} ({Path(t.liberty[0]).stem}, "
                      f"RC {t.rc_rules.name}): worst setup slack {t.setup_ws:.3f} ns, worst hold slack "
                      f"{t.hold_ws:.3f} ns; limit violations: {lim}  {t.seconds:.1f} s")
+        lines.append(f"    {lt.count} latches: setup {lt.setup_ws:.3f} ns, hold {lt.hold_ws:.3f} ns, most time "
+                     f"borrowed {lt.borrow:.3f} ns of {lt.borrow_limit:g} ({lt.borrow_at}); min pulse width slack "
+                     f"{lt.pulse_ws:.3f} ns ({lt.latch_pulse_ws:.3f} at the latches); setup margin "
+                     f"{lt.setup_margin:.3f} ns")
     lines.append("spec read-back: " + ("SDC, limits, derates, Liberty and RC rules as in spec.yaml"
                                        if not result.drift else "DRIFT: " + "; ".join(result.drift)))
     lines.append("times: flow {:.1f} s [{}]".format(

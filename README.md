@@ -14,11 +14,18 @@ built yet; what it holds today:
   poly jog for the crossed clock pair, li1 tracks on channel levels, a met1 jumper), each through
   DRC, LVS, RC extraction, a sequential vector check and a 0.1 s retention test against its Verilog
   model at tt and ss, LEF and SPICE views, and a report beside the kit's dlxtp_1 / dlxtn_1
-  (`reports/latch.md`); their Liberty view and the routed block come next (`GAPS.md`);
+  (`reports/latch.md`); the routed block places both (below); their Liberty view comes next (`GAPS.md`);
 - the spine: the FO4 reference inverter (`es_sc_hd__inv_1`, `es_sc_hd__inv_4`, widths from the
   engine) through every sign-off step, each of which can fail: Hdl21 netlist → stick diagram → GDS →
   Magic/KLayout DRC → netgen LVS → RC extraction → ngspice → LEF, Liberty (tt, ss, ff, cold ss), SPICE
-  and Verilog → an OpenROAD block → block DRC, LVS and four-corner STA.
+  and Verilog → an OpenROAD block → block DRC, LVS and four-corner STA;
+- the demonstration block (`block/es_spine_block.v`): a 16-stage shift register through inv_1 and
+  inv_4 whose registers are kit flops, lock-up latches (lat_n_1 transparent while clk is low, before
+  a flop) and master-slave pairs of our latches (lat_n_1 then lat_p_1). din arrives after the falling
+  edge, so the input stage's master borrows time, within the SDC's `set_max_time_borrow` (spec.yaml
+  `block.sdc`). ORFS places and routes it with CTS (the latch enables are clock sinks); its merged GDS
+  passes Magic and KLayout DRC and netgen LVS, and OpenSTA at every corner with its paired RC checks
+  setup and hold (at the latches too), the time each latch borrows and every clock pin's pulse width.
 
 The latch and clock-gate work is in the issues; what is not met yet is listed in `GAPS.md`.
 
@@ -50,10 +57,10 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context, plus `rules.py` the project rules the kit decks lack (npc around poly contacts, implant enclosure of diffusion); `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against the kit; `damage.py` damaged copies the checks must catch; `devices.py` the devices of an extracted netlist (count, widths, those on a pin's net) |
 | `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench; `pincap.py` a latch's D and clock pin capacitance |
 | `etchsizer/views/` | `lef.py`, `liberty.py`, `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
-| `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA; `readback.py` what the flow used vs the spec |
+| `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA with the latch checks; `sta_report.py` OpenSTA's endpoint, latch-path and pulse-width reports read back; `readback.py` what the flow used vs the spec |
 | `etchsizer/report.py`, `latch_report.py` | `reports/spine.md` and `reports/latch.md` (run times go to `build/report/`) |
 | `reports/` | `spine.md`; `le.md` with `le_delay.png` (delay against h, fitted lines) and `le_seed.png` (the inverter's n-width scan); `latch.md` (the latches beside the kit's); `cells/` a picture of every cell |
-| `block/` | the demonstration block's Verilog and its config/SDC templates |
+| `block/` | the demonstration block's Verilog (kit flops, lock-up latches, master-slave latch pairs) and its config/SDC templates |
 | `views/` | committed LEF, SPICE (the schematics) and Verilog of every cell; Liberty (one file per corner) of the combinational cells |
 | `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
 | `GAPS.md` | the one list of figures not yet met |
@@ -68,7 +75,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `make cells` | `python -m etchsizer cells`, `pictures`, `kitxor` | every cell's GDS with its schematic beside it (`build/cells/<cell>/`), the library GDS; a picture of each cell (`reports/cells/`); XOR against every kit cell |
 | `make signoff` | `drc`, `lvs`, `extract` | Magic + KLayout DRC and the project rules in context, netgen LVS, RC extraction and a DC check |
 | `make lib` | `lef`, `liberty`, `spice`, `verilog`, `sta` | the committed views, regenerated; OpenSTA reads every Liberty file |
-| `make block` | `block` | the ORFS sky130hd block using every cell, its DRC, LVS and STA at every corner |
+| `make block` | `block` | the ORFS sky130hd block using every cell, its DRC, LVS and STA at every corner (latch setup, hold, time borrowing, pulse widths) |
 | `make report` | `report` | `reports/spine.md`, `reports/latch.md`; run times to `build/report/` |
 
 Every output goes under `BUILD` (`make BUILD=/some/where`; the commands read it as `$ES_BUILD`,
