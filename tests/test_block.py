@@ -972,3 +972,34 @@ def test_sta_report_tables_on_written_cases():
     lying = (CASES / "end_table.rpt").read_text().replace("-0.050000 (VIOLATED)", "-0.050000 (MET)")
     with pytest.raises(BS.BlockError, match="disagree"):
         R.table(lying)
+
+
+def _sta_copy(block_run, tmp_path) -> tuple:
+    """(copy of the flow corner's STA folder, the script's stdout as its log holds it)."""
+    corner = S.spec()["block"]["flow_corner"]
+    src = Path(block_run[1]["timing"][corner]["log"]).parent
+    dst = tmp_path / corner
+    shutil.copytree(src, dst)
+    return dst, (dst / "sta.log").read_text().split("\n--- stderr ---\n")[0]
+
+
+def test_latch_checks_refuse_a_latch_left_out(run, block_run, tmp_path):
+    """The latch data pins OpenSTA lists must be one per latch of the final netlist, each with its
+    setup path and hold row, and every enable with a pulse width row; one left out is refused."""
+    corner = S.spec()["block"]["flow_corner"]
+    folder, stdout = _sta_copy(block_run, tmp_path)
+    assert BS.latch_timing(run, stdout, folder, corner).count == block_run[1]["timing"][corner]["latches"]["count"]
+    first_d = re.search(r"^ES> latch_d .*\n", stdout, re.M).group(0)
+    with pytest.raises(BS.BlockError, match="latch data pins"):
+        BS.latch_timing(run, stdout.replace(first_d, ""), folder, corner)
+    enable = re.search(r"^ES> latch_enable (\S+)$", stdout, re.M).group(1)
+    pulse = folder / BS.REPORTS["pulse"]
+    pulse.write_text("".join(ln for ln in pulse.read_text().splitlines(keepends=True) if not ln.startswith(enable + " ")))
+    with pytest.raises(BS.BlockError, match="min pulse width"):
+        BS.latch_timing(run, stdout, folder, corner)
+    pin = re.search(r"^ES> latch_d (\S+)$", stdout, re.M).group(1)
+    folder, stdout = _sta_copy(block_run, tmp_path / "hold")
+    hold = folder / BS.REPORTS["hold_ends"]
+    hold.write_text("".join(ln for ln in hold.read_text().splitlines(keepends=True) if not ln.startswith(pin + " ")))
+    with pytest.raises(BS.BlockError, match="setup or hold"):
+        BS.latch_timing(run, stdout, folder, corner)
