@@ -25,7 +25,8 @@ built yet; what it holds today:
   edge, so the input stage's master borrows time, within the SDC's `set_max_time_borrow` (spec.yaml
   `block.sdc`). ORFS places and routes it with CTS (the latch enables are clock sinks); its merged GDS
   passes Magic and KLayout DRC and netgen LVS, and OpenSTA at every corner with its paired RC checks
-  setup and hold (at the latches too), the time each latch borrows and every clock pin's pulse width.
+  setup and hold (at the latches too), the time each latch borrows and every clock pin's pulse width
+  (so far only on a provisional latch Liberty: `GAPS.md`).
 
 The latch and clock-gate work is in the issues; what is not met yet is listed in `GAPS.md`.
 
