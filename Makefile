@@ -1,6 +1,6 @@
 # EtchSizer: `make` sets up and runs the main job (logical effort -> cells -> sign-off -> views -> block -> report);
 # `make test` runs the tests. Every output goes under BUILD (never committed); the committed
-# views (views/) and report (reports/spine.md) regenerate to the same text.
+# views (views/) and reports (reports/spine.md, reports/latch.md and its plot) regenerate to the same bytes.
 PY      := .venv/bin/python
 BUILD   := build
 ES      := $(PY) -m etchsizer
@@ -38,7 +38,7 @@ lib: signoff            ## LEF, Liberty (every corner), SPICE and Verilog views 
 block: lib              ## ORFS sky130hd block using every cell, then its DRC, LVS and STA
 	$(ES) block $(BUILD)/block
 
-report: setup           ## reports/spine.md; run times to $(BUILD)/report
+report: setup           ## reports/spine.md, reports/latch.md and reports/latch_sweep.png; run times to $(BUILD)/report
 	$(ES) report
 
 test: setup

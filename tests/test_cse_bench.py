@@ -1,9 +1,9 @@
 """The clocked-storage-element bench (etchsizer.sim.cse): its decisions on made-up waveforms at
 and just past each of its limits, then its behaviour on our latch at one corner: the sweep is as
-long as the spec says, failures sit after the closing edge, the minimum D-Q is on its plateau, a
-weaker input stage has a longer setup, the energy cycles order as a latch's must, the FO4 slope
-is simulated once per corner, a kit latch runs on the same bench, and the planted faults (D and
-the clock pin swapped on the instance, the keeper cut) raise BenchError."""
+long as the spec says, failures sit after the closing edge, the minimum D-Q is on its plateau, the
+energy cycles order as a latch's must, the FO4 slope is simulated once per corner, and a kit latch
+runs on the same bench. The planted faults the bench must catch (D and the clock pin swapped, the
+keeper cut, the input stage halved) are in tests/test_latch_faults.py."""
 import dataclasses
 import json
 
@@ -12,7 +12,6 @@ import pytest
 
 from etchsizer import cells as C
 from etchsizer import spec as S
-from etchsizer.cell import check_width
 from etchsizer.sim import cse, cse_deck, fo4
 from etchsizer.sim import sweep as sw
 from etchsizer.sim.cse_deck import Bench, Point, plan
@@ -173,35 +172,14 @@ def test_fo4_pre_simulation_runs_once_per_corner(ref, root, monkeypatch, tmp_pat
 
 
 # --------------------------------------------------------------------------- our latch at tt
-def _bench(cell, root, ref, name, source="schematic", swap=False):
+def _bench(cell, root, ref, name, source="schematic"):
     dut = lb.dut(cell, root / name, source)
-    if swap:
-        lt = cell.latch
-        pins = {lt.data.upper(): lt.enable, lt.enable.upper(): lt.data}
-        dut = dataclasses.replace(dut, ports=tuple(pins.get(p.upper(), p) for p in dut.ports))
     return cse.bench(dut, cell.latch, CORNER, root / name / "run", ref=ref, cache=root)[0]
 
 
 @pytest.fixture(scope="module")
 def extracted(lat_p, root, ref):
     return _bench(lat_p, root, ref, "extracted", source="extracted")
-
-
-@pytest.fixture(scope="module")
-def schematic(lat_p, root, ref):
-    return _bench(lat_p, root, ref, "schematic")
-
-
-def _series(cell, names):
-    """Every device named replaced by two in series of its width: half its drive."""
-    out = []
-    for dev in cell.devices:
-        if dev.name in names:
-            mid = f"{dev.name.lower()}_series"
-            out += [dataclasses.replace(dev, s=mid), dataclasses.replace(dev, name=f"{dev.name}s", d=mid)]
-        else:
-            out.append(dev)
-    return dataclasses.replace(cell, devices=tuple(out))
 
 
 def test_the_bench_reads_an_extraction(extracted, root):
@@ -246,15 +224,6 @@ def test_setup_and_hold_bound_a_window_and_each_refinement_halves_its_bracket(ex
             assert brackets[edge] == pytest.approx(step / 2 ** CFG["refine"], rel=1e-6)
 
 
-def test_setup_rises_when_the_input_stage_is_weaker(lat_p, schematic, root, ref):
-    weak = _series(lat_p, {"MNd", "MPd", "MNc", "MPc"}).validate()
-    for dev in weak.devices:
-        check_width(weak.name, dev)
-    got = _bench(weak, root, ref, "weak")
-    assert got.setup_rise > schematic.setup_rise + schematic.setup_bracket["rise"]
-    assert got.setup_fall > schematic.setup_fall + schematic.setup_bracket["fall"]
-
-
 def test_energy_cycles_order_as_a_latch_costs(extracted):
     e = extracted.energy
     for supply in ("cell", "load"):
@@ -279,21 +248,3 @@ def test_a_kit_latch_runs_on_the_same_bench(lat_p, root, ref):
     got = cse.bench(dut, latch, CORNER, root / "kit" / "run", ref=ref, cache=root)[0]
     assert got.cell == kit_counterpart(lat_p)
     assert got.setup_rise > 0 and got.dq_rise > 0 and got.clk_cap_rise > 0
-
-
-# --------------------------------------------------------------------------- planted faults
-@pytest.mark.parametrize("func", ["lat_p_1", "lat_n_1"])
-def test_d_and_clock_pin_swapped_is_caught(func, root, ref):
-    with pytest.raises(cse.BenchError, match="not a latch"):
-        _bench(C.get(func), root, ref, f"swapped_{func}", swap=True)
-
-
-@pytest.mark.parametrize("func", ["lat_p_1", "lat_n_1"])
-def test_keeper_cut_is_caught(func, root, ref):
-    """The keeper's output (drains of MNfc and MPfc) on a net of its own: the storage node floats."""
-    cell, keeper = C.get(func), {"MNfc", "MPfc"}
-    cut = dataclasses.replace(cell, devices=tuple(
-        dataclasses.replace(d, d=f"{d.d}_keeper_cut") if d.name in keeper else d for d in cell.devices))
-    assert sum(d.d.endswith("_keeper_cut") for d in cut.devices) == 2
-    with pytest.raises(cse.BenchError, match="floats"):
-        _bench(cut, root, ref, f"keeper_cut_{func}")

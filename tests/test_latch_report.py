@@ -4,7 +4,10 @@ sources and .meas, run by tests/plain_ngspice.py), at the spec's latch_report.ca
 which is tight enough that a doubled or halved figure, the other edge (where the edges differ),
 the other pin, the other cell or the milder D state in place of the worst all fail; the device
 count and widths against a parse of the extracted netlist written here; the sites against the kit's
-LEF and our GDS. The report regenerates to the same text, and an unknown kit fails in one line.
+LEF and our GDS, the area from them. The clocked-storage-element bench's tables read back whole
+(every cell, corner and figure, keyed for the independent deck that checks them), and the fault
+table shows the halved input stage's setup rise. The report and its plot regenerate to the same
+bytes, and an unknown kit fails in one line.
 """
 import os
 import re
@@ -79,7 +82,7 @@ def wrapper(path: Path, subckt: str, folder: Path) -> tuple:
 
 def independent_caps(path: Path, subckt: str, folder: Path) -> dict:
     """{figure: pF} for d_rise, d_fall and, for D held at 0 and at 1, ck{d}_rise, ck{d}_fall."""
-    corner = S.corner(S.spec()["latch_report"]["corner"])
+    corner = S.corner(R.corner())
     ch, lib = S.spec()["characterisation"], S.spec()["liberty"]
     drive = int(subckt.rsplit("_", 1)[1])
     include, on = wrapper(path, subckt, folder)
@@ -157,6 +160,12 @@ def test_sites(committed, netlists):
             assert row["sites"] == areaid_sites(netlists[name][2], name), name
         else:
             assert row["sites"] == lef_sites(name), name
+
+
+def test_area_is_sites_times_the_site(committed):
+    row_height = S.spec()["template"]["row_height"]
+    for name, row in committed.items():
+        assert row["area"] == pytest.approx(row["sites"] * SITE * row_height, abs=5e-4), name
 
 
 # --------------------------------------------------------------------------- devices
@@ -269,9 +278,10 @@ def test_a_doubled_and_a_halved_report_figure_fail(committed, independent):
 
 # --------------------------------------------------------------------------- regeneration, kit
 def test_committed_report_regenerates(tmp_path):
-    """What the report step writes, rebuilt: the same text to the byte."""
+    """What the report step writes, rebuilt: the same text and the same plot to the byte."""
     text, _ = R.build(tmp_path)
     assert text == R.REPORT.read_text()
+    assert (tmp_path / R.PLOT.name).read_bytes() == R.PLOT.read_bytes()
 
 
 def test_unknown_kit_is_one_line(monkeypatch):
@@ -318,4 +328,84 @@ def test_bench_refuses_a_latch_with_d_and_gate_swapped(netlists, tmp_path):
     ports = extract.read_rcx(path, subckt).ports
     swapped = Latch(data="GATE", enable="D", active=1, output="Q")
     with pytest.raises(pincap.PinCapError, match="not settled at the latch's levels"):
-        pincap.measure(path, subckt, ports, swapped, S.spec()["latch_report"]["corner"], tmp_path)
+        pincap.measure(path, subckt, ports, swapped, R.corner(), tmp_path)
+
+
+# --------------------------------------------------------------------------- the bench's tables
+BENCH_CORNERS = list(S.spec()["latch_report"]["corners"])
+TIMING = ["dq_rise", "dq_fall", "clk_q_rise", "clk_q_fall", "clk_q_imbalance",
+          "setup_rise", "setup_fall", "hold_rise", "hold_fall"]
+BENCH_CAPS = ["d_cap_rise", "d_cap_fall", "clk_cap_rise", "clk_cap_fall"]
+STAGES = ["clock", "data", "cell", "load"]
+CYCLES = ["0->0", "0->1", "1->1", "1->0"]
+ENERGY = [f"energy {tr} {s}" for tr in CYCLES for s in STAGES + ["stages"]]
+PRINTED = {"ps": 0.05e-3, "fF": 0.0005e-3, "fJ": 0.005e-3}        # half the last printed digit, in spec units
+
+
+@pytest.fixture(scope="module")
+def bench_figures():
+    return R.read_bench(R.REPORT.read_text())
+
+
+def test_bench_tables_read_back_whole(bench_figures):
+    """Every cell at every corner with every figure, and nothing else; one row per cell and corner."""
+    want = {(c, k, f) for c in CELLS for k in BENCH_CORNERS for f in TIMING + BENCH_CAPS + ENERGY}
+    assert set(bench_figures) == want
+    text = R.REPORT.read_text()
+    from etchsizer.markdown import table_rows
+    for head, rows in ((R.TIMING_HEAD, len(CELLS) * len(BENCH_CORNERS)), (R.CAPS_HEAD, len(CELLS) * len(BENCH_CORNERS)),
+                       (R.ENERGY_HEAD, len(CELLS) * len(BENCH_CORNERS) * len(CYCLES))):
+        assert len(table_rows(text, head)) == rows, head
+
+
+def test_bench_figures_are_in_spec_units_and_consistent(bench_figures):
+    """Read back in ns, pF and pJ; the imbalance is rise minus fall and `stages` the sum of the four, to
+    the printed rounding; a latch's cycles that move D cost more than those that hold it."""
+    for c in CELLS:
+        for k in BENCH_CORNERS:
+            f = lambda name: bench_figures[(c, k, name)]
+            assert 0.01 < f("dq_rise") < 2 and 0.01 < f("clk_q_fall") < 2                 # ns
+            assert 1e-4 < f("d_cap_rise") < 1e-2                                            # pF
+            assert abs(f("clk_q_imbalance") - (f("clk_q_rise") - f("clk_q_fall"))) <= 3 * PRINTED["ps"] + 1e-12
+            for tr in CYCLES:
+                parts = sum(f(f"energy {tr} {s}") for s in STAGES)
+                assert abs(f(f"energy {tr} stages") - parts) <= 5 * PRINTED["fJ"] + 1e-12, (c, k, tr)
+            assert min(f("energy 0->1 stages"), f("energy 1->0 stages")) > max(f("energy 0->0 stages"),
+                                                                               f("energy 1->1 stages"))
+
+
+def test_slow_corner_is_slower(bench_figures):
+    """The corners are not swapped: every cell's D-Q and Clk-Q are longer at the slow corner."""
+    typical, slow = BENCH_CORNERS[0], BENCH_CORNERS[-1]
+    for c in CELLS:
+        for name in ("dq_rise", "dq_fall", "clk_q_rise", "clk_q_fall"):
+            assert bench_figures[(c, slow, name)] > bench_figures[(c, typical, name)], (c, name)
+
+
+def test_a_row_short_of_a_column_is_refused():
+    text = R.REPORT.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith(f"| {CELLS[0]} | {BENCH_CORNERS[0]} | ")
+                and text.index(ln) > text.index(R.TIMING_HEAD))
+    short = text.replace(line, line.rsplit("|", 2)[0] + "|")
+    with pytest.raises(S.SpecError, match="cells"):
+        R.read_bench(short)
+
+
+def test_fault_table_shows_the_setup_rise():
+    """Both of our latches at the report corner, on the schematic: the halved input stage's setup exceeds
+    the normal cell's by more than the bench's resolution, both D edges, and the change column is the
+    difference of the two printed setups to the printed rounding."""
+    from etchsizer.cells import faults
+    got = R.read_faults(R.REPORT.read_text())
+    assert {(c, k) for c, k, _ in got} == {(name, R.corner()) for name in OURS}
+    for name in OURS:
+        for edge in ("rise", "fall"):
+            f = lambda what: got[(name, R.corner(), f"setup_{edge}{what}")]
+            assert f(" change") > faults.setup_resolution(), (name, edge)
+            assert abs(f(" change") - (f(" halved") - f(""))) <= 3 * PRINTED["ps"] + 1e-12
+
+
+def test_the_plot_is_referenced_and_committed():
+    text = R.REPORT.read_text()
+    assert f"]({R.PLOT.name})" in text
+    assert R.PLOT.read_bytes().startswith(b"\x89PNG")

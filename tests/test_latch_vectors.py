@@ -3,12 +3,12 @@ netlist in ngspice agrees with the model in Icarus at the spec's latch corners, 
 0 and a 1 through the spec's retention time, and the faults the checks exist for are caught:
 the keeper cut (retention), D and the enable swapped on the instance, the enable's sense
 flipped in the model (vectors)."""
-import dataclasses
 import re
 
 import pytest
 
 from etchsizer import cells as C
+from etchsizer.cells import faults
 from etchsizer.views import liberty as Lb
 from etchsizer.views import verilog as V
 
@@ -85,15 +85,8 @@ def test_netlist_matches_model(latch, dut, model, tmp_path, corner):
     assert V.agree(latch, corner, dut, model, tmp_path) == []
 
 
-def _swap_data_and_enable(dut, cell):
-    """The instance line with the D and enable pins exchanged."""
-    lt = cell.latch
-    swap = {lt.data.upper(): lt.enable, lt.enable.upper(): lt.data}
-    return dataclasses.replace(dut, ports=tuple(swap.get(p.upper(), p) for p in dut.ports))
-
-
 def test_swapped_data_and_enable_is_caught(latch, dut, model, tmp_path):
-    swapped = _swap_data_and_enable(dut, latch)
+    swapped = faults.swapped_instance(dut, latch.latch)
     assert swapped.ports != dut.ports
     assert V.agree(latch, CORNERS[0], swapped, model, tmp_path)
 
@@ -116,21 +109,13 @@ def test_latch_holds_a_0_and_a_1(latch, dut, tmp_path, corner):
     assert V.retention_failures(latch, corner, dut, tmp_path) == []
 
 
-def _keeper_cut(cell):
-    """The cell with the keeper's output (drains of MNfc and MPfc) on a net of its own."""
-    keeper = {"MNfc", "MPfc"}
-    drains = {d.d for d in cell.devices if d.name in keeper}
-    assert len(drains) == 1
-    devices = tuple(dataclasses.replace(d, d=f"{d.d}_keeper_cut") if d.name in keeper else d
-                    for d in cell.devices)
-    return dataclasses.replace(cell, devices=devices)
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_keeper_cut_loses_the_stored_value(latch, tmp_path, corner):
-    """The cut is in the cell's data, so its netlist is the schematic whatever SOURCE says: the
-    drawer shares the storage node's diffusion between the input stage and the keeper."""
-    cut = _keeper_cut(latch)
+    """The keeper's output taken off the storage node in the cell's data (etchsizer.cells.faults), so
+    its netlist is the schematic whatever SOURCE says: the drawer shares the storage node's diffusion
+    between the input stage and the keeper. The same cut on the RC extraction is in
+    tests/test_latch_faults.py."""
+    cut = faults.keeper_cut(latch)
     cut_dut = Lb.dut(cut, tmp_path / "dut", source="schematic")
-    assert "keeper_cut" in cut_dut.netlist.read_text()
+    assert faults.CUT_NODE in cut_dut.netlist.read_text()
     assert V.retention_failures(cut, corner, cut_dut, tmp_path / "run")

@@ -255,11 +255,12 @@ def _ok(key: tuple, r: PointResult, flat: dict) -> bool:
 
 
 def bench(dut: lb.Dut, latch: Latch, corner: str, folder: Path | None = None, fanouts=None,
-          ref: lb.Dut | None = None, cache: Path | None = None) -> list:
+          ref: lb.Dut | None = None, cache: Path | None = None, sweep: dict | None = None) -> list:
     """The bench of one latch netlist (any netlist, subckt and Latch record: ours or a kit cell's)
     at one corner: [BenchResult per fanout]. One session holds every vector and the whole sweep
     of every fanout's copy; each refinement step is one more session holding the four searches
-    of every copy. `cache`: the folder of the FO4 slope's cache (default the bench's build folder)."""
+    of every copy. `cache`: the folder of the FO4 slope's cache (default the bench's build folder);
+    `sweep`: the D-to-clock sweep (first, last, points; default cse_bench.sweep)."""
     t0 = time.perf_counter()
     fanouts = list(fanouts or _cfg()["fanouts"])
     folder = Path(folder or BUILD / corner / dut.subckt)
@@ -267,7 +268,7 @@ def bench(dut: lb.Dut, latch: Latch, corner: str, folder: Path | None = None, fa
     slope = fo4_slope(corner, ref, cache)
     b = Bench(dut, latch, ref, corner)
     vdd = sim.supply(corner)
-    main = plan(sweep_points(), True, slope)
+    main = plan(sweep_points(sweep), True, slope)
     trs, main_s = session(b, {f: main for f in fanouts}, slope, folder / "main")
     figs, pts, found, flat = {}, {}, {}, {}
     for f in fanouts:

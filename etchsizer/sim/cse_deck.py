@@ -97,11 +97,12 @@ def check_sweep(cfg: dict) -> None:
                           f"(window {w} ns) and at least 2 points")
 
 
-def sweep_points() -> list:
-    """The sweep's stimuli, in run order: D rise then D fall at each offset from first to last."""
+def sweep_points(sweep: dict | None = None) -> list:
+    """The sweep's stimuli, in run order: D rise then D fall at each offset from first to last
+    (`sweep`: first, last, points; default cse_bench.sweep)."""
     cfg = _cfg()
-    check_sweep(cfg)
-    s = cfg["sweep"]
+    s = sweep or cfg["sweep"]
+    check_sweep({**cfg, "sweep": s})
     n = int(s["points"])
     offsets = [s["first"] + (s["last"] - s["first"]) * k / (n - 1) for k in range(n)]
     return [Point(edge, round(off, 9)) for off in offsets for edge in EDGES]

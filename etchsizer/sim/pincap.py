@@ -198,7 +198,7 @@ def main(argv=None) -> int:
         print("usage: python -m etchsizer.sim.pincap NETLIST SUBCKT [CORNER]", file=sys.stderr)
         return 2
     netlist, subckt = Path(argv[0]), argv[1]
-    corner = argv[2] if len(argv) == 3 else S.spec()["latch_report"]["corner"]
+    corner = argv[2] if len(argv) == 3 else S.spec()["latch_report"]["corners"][0]
     ports = spicefile.subckt_ports(netlist, subckt)
     got = measure(netlist, subckt, ports, kit_style_latch(ports), corner,
                   S.build_dir() / "sim" / "pincap" / subckt / corner)

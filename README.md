@@ -42,7 +42,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `spec.yaml` | every process, template, device, corner, SDC, limit and RC number |
 | `etchsizer/__main__.py` | the command line, `python -m etchsizer STEP` (one step of the pipeline each) |
 | `etchsizer/spec.py`, `cell.py` | the spec reader, kit, tool and build-folder lookups; the cell record (topology, widths, stick) |
-| `etchsizer/cells/` | cells as data, each a function of its widths: `inv.py` (library inverters take theirs from the engine), `latch.py` (lat_p / lat_n: topology and stick; widths from `le.seed.latch_widths`), and the logical-effort stages `nand2.py`, `nor2.py`, `tinv.py`, `inv_tg.py` |
+| `etchsizer/cells/` | cells as data, each a function of its widths: `inv.py` (library inverters take theirs from the engine), `latch.py` (lat_p / lat_n: topology and stick; widths from `le.seed.latch_widths`), the logical-effort stages `nand2.py`, `nor2.py`, `tinv.py`, `inv_tg.py`, and `faults.py` the latches' planted faults, made from their data (D and the clock pin swapped on the instance or in the drawing, the keeper cut in the cell record or in the RC extraction, the input stage halved), with the stages found by topology |
 | `etchsizer/le/` | the logical-effort engine: `stages.py` which stages and their unit widths; `bench.py` the chain bench; `fit.py` d = tau (g h + p); `characterise.py` the `le` step; `table.py` `data/le_fit.yaml`; `engine.py` path sizing (pure algebra); `seed.py` the reference inverter and `size_cell`, every cell's widths; `pathcheck.py` an engine-sized path simulated; `report.py` `reports/le.md` |
 | `data/le_fit.yaml` | the fitted table the engine sizes with (committed; `python -m etchsizer le` regenerates it) |
 | `etchsizer/schematic/` | `netlist.py` Hdl21 schematic from the widths (the LVS reference); `spicefile.py` `.subckt` reader |
@@ -51,8 +51,8 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench; `pincap.py` a latch's D and clock pin capacitance; `cse.py` the clocked-storage-element bench of the latches (FO4-slope drivers, inverter-chain load, supplies per stage, energy per D transition, D-to-clock sweep with setup and hold), its deck in `cse_deck.py`, its reading and searches in `sweep.py`, waveform measures in `wave.py` |
 | `etchsizer/views/` | `lef.py`, `liberty.py`, `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
 | `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA; `readback.py` what the flow used vs the spec |
-| `etchsizer/report.py`, `latch_report.py` | `reports/spine.md` and `reports/latch.md` (run times go to `build/report/`) |
-| `reports/` | `spine.md`; `le.md` with `le_delay.png` (delay against h, fitted lines) and `le_seed.png` (the inverter's n-width scan); `latch.md` (the latches beside the kit's); `cells/` a picture of every cell |
+| `etchsizer/report.py`, `latch_report.py` | `reports/spine.md` and `reports/latch.md`: the latches beside the kit's (sites, area, devices, pin capacitance; the clocked-storage-element bench's D-Q, Clk-Q, setup, hold, pin capacitance and energy per stage at tt and ss; the halved input stage's setup; the sweep plot `reports/latch_sweep.png`); run times go to `build/report/` |
+| `reports/` | `spine.md`; `le.md` with `le_delay.png` (delay against h, fitted lines) and `le_seed.png` (the inverter's n-width scan); `latch.md` (the latches beside the kit's) with `latch_sweep.png` (D-Q and Clk-Q against the D-to-clock offset); `cells/` a picture of every cell |
 | `block/` | the demonstration block's Verilog and its config/SDC templates |
 | `views/` | committed LEF, SPICE (the schematics) and Verilog of every cell; Liberty (one file per corner) of the combinational cells |
 | `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
@@ -69,7 +69,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `make signoff` | `drc`, `lvs`, `extract` | Magic + KLayout DRC and the project rules in context, netgen LVS, RC extraction and a DC check |
 | `make lib` | `lef`, `liberty`, `spice`, `verilog`, `sta` | the committed views, regenerated; OpenSTA reads every Liberty file |
 | `make block` | `block` | the ORFS sky130hd block using every cell, its DRC, LVS and STA at every corner |
-| `make report` | `report` | `reports/spine.md`, `reports/latch.md`; run times to `build/report/` |
+| `make report` | `report` | `reports/spine.md`; `reports/latch.md` and `reports/latch_sweep.png` (the latches and the kit's on the pin-capacitance bench and the clocked-storage-element bench, 4 cells x 2 corners and the fault pairs, 2 at a time); run times to `build/report/` |
 | | `python -m etchsizer bench [OUT]` | the clocked-storage-element bench of our latches and the kit's at every corner: one table of D-Q, Clk-Q, setup, hold, pin capacitance, slopes and energy per transition; `bench.json` in OUT (default `build/sim/cse`) |
 
 Every output goes under `BUILD` (`make BUILD=/some/where`; the commands read it as `$ES_BUILD`,
