@@ -247,7 +247,10 @@ def test_keeper_cut_in_the_extraction_moves_two_terminals(func, nets):
 @pytest.mark.parametrize("func", LATCHES)
 def test_keeper_cut_in_the_extraction_is_caught(func, corner, runs):
     """The bench sees the storage node left at a mid level near the closing edge; retention sees the
-    stored value lost over views.verilog.latch.hold. The undamaged extraction passes both."""
+    stored value lost over views.verilog.latch.hold. The undamaged extraction passes both. The bench
+    sees it only on the sweep points whose D edge lands near the closing edge, where the floating node
+    is left off its rail (elsewhere it sits on a rail for the ns the cycle lasts and droops over ms):
+    retention is the check with the wide margin."""
     passed(runs, func, "drawn", corner)
     refused(runs, func, "keeper cut extracted", corner, "floats")
     vdd = S.corner(corner)["vdd"]
