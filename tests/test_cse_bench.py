@@ -14,6 +14,7 @@ from etchsizer import cells as C
 from etchsizer import spec as S
 from etchsizer.cell import check_width
 from etchsizer.sim import cse, cse_deck, fo4
+from etchsizer.sim import ngspice as sim
 from etchsizer.sim import sweep as sw
 from etchsizer.sim.cse_deck import Bench, Point, plan
 from etchsizer.signoff.extract import kit_counterpart
@@ -279,6 +280,28 @@ def test_a_kit_latch_runs_on_the_same_bench(lat_p, root, ref):
     got = cse.bench(dut, latch, CORNER, root / "kit" / "run", ref=ref, cache=root)[0]
     assert got.cell == kit_counterpart(lat_p)
     assert got.setup_rise > 0 and got.dq_rise > 0 and got.clk_cap_rise > 0
+
+
+def test_a_point_does_not_depend_on_the_points_before(root, ref):
+    """lat_n_1 at ss, D rising 0.17 ns before the closing edge, once after a D fall that passed and
+    once after one that failed (Q switching at the opening edge that starts the next cycle): its
+    clocked input stage remembers that over ns, so only the conditioning period before each point
+    gives both the same D-Q (they were 47 ps apart without it). Same within the independent-deck
+    time tolerance (cse_bench.indep_match.time)."""
+    cell, corner = C.get("lat_n_1"), "ss"
+    dut = lb.dut(cell, root / "history", "extracted")
+    slope = cse.fo4_slope(corner, ref, root)
+    b = Bench(dut, cell.latch, ref, corner)
+    points = [Point("rise", 0.8), Point("fall", 0.8), Point("rise", 0.17), Point("fall", -0.4), Point("rise", 0.17)]
+    pl = plan(points, False, slope)
+    fanout = CFG["fanouts"][0]
+    trs, _ = cse_deck.session(b, {fanout: pl}, slope, root / "history" / "run")
+    got = sw.read_points(b, trs[fanout], pl, S.corner(corner)["vdd"])
+    assert not got[1].failed and got[3].failed and got[3].reason == "runaway"
+    after_pass, after_fail = got[2], got[4]
+    assert not after_pass.failed and not after_fail.failed
+    tol = CFG["indep_match"]["time"]
+    assert sim.within(after_fail.dq, after_pass.dq, tol["rel"], tol["abs"]), (after_pass.dq, after_fail.dq)
 
 
 # --------------------------------------------------------------------------- planted faults

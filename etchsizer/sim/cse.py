@@ -30,26 +30,39 @@ out of every stage's figure. Every inverter's n-well is on its stage's supply.
 The schedule (source times; W = cse_bench.window). The clock starts at the latch's active level
 (the DC point is a transparent latch holding D = 0), closes at W, opens at 2W. Every cycle after
 that is 4W: opening edge at its start, closing edge at +2W; a vector cycle may move D at +W (in
-the transparent phase) or at +3W (opaque). A source edge sits at its ramp's 50 % point; a window
-runs from half the longest ramp before its slot's edge to the same point before the next slot.
+the transparent phase) or at +3W (opaque). A conditioning period is 2W with the latch held open,
+D moving at +W. A source edge sits at its ramp's 50 % point; a window runs from half the longest
+ramp before its slot's edge to the same point before the next slot.
 
     energy 0->0, 0->1, 1->1, 1->0  D's old and new value; D moves at +W while transparent.
     opaque_rise, opaque_fall       D moves at +3W while opaque; Q must not, and moves at the next
                                    opening edge (the opening-edge Clk-Q).
-    sweep points                   D rise and D fall alternate at each offset of cse_bench.sweep
-                                   (first to last, `points` of them): D moves at +2W - offset and
-                                   stays through the next opening, where a point that failed shows
-                                   its runaway; the next point starts from there.
+    sweep points                   D rising at each offset of cse_bench.sweep (first to last,
+                                   `points` of them), then D falling at each. Each point is its
+                                   conditioning (`reset`: D moves to the point's starting level;
+                                   before it `prime`, moving D to the other level, when D is at the
+                                   starting level already), then its cycle: D moves at +2W - offset
+                                   and stays through the next opening, where a point that failed
+                                   shows its runaway.
     tail                           one more opening edge, for the last point's runaway.
 
+Why each point is conditioned: a clocked inverter's inner node (between its data and its clock
+device) floats, or charges through the clock device, while the data device is off, and keeps over
+ns the trace of when its stage last switched. Without the conditioning a point's history was the
+point before it: on lat_n_1 at ss, D rising 0.17 ns before the closing edge took 398.6 ps to Q
+after a D fall that had failed (Q switching at this cycle's opening edge) and 445.3 ps after one
+that had passed, and the setup bisection compared points of both histories (setup_rise off by
+26 ps). After a reset every point has the same history: D at its starting level since one window
+into a transparent phase, 3W - offset before its edge, whatever ran before.
+
 Checks (BenchError, one line naming the cell, its netlist's source and the corner): at the end of
-every window of the init and vector cycles, of each point cycle's first window and of the tail's,
-D, the clock pin, Q and both load stages lie within characterisation.fo4_settle x VDD of a latch's
-levels (Q = D while transparent, held while opaque: a latch that does not follow, or lets D through
-while opaque, or a swapped D and clock pin, fails here); the sweep's first offset is on the D-Q
-plateau and its last one holds; no point leaves Q still between the rails at the end of its opaque
-phase: off both rails by more than the settle margin and moved by less than it over the last
-window. A D edge near the closing edge leaves a floating storage node (a cut keeper) at a mid
+every window of the init, vector and conditioning cycles, of each point cycle's first window and of
+the tail's, D, the clock pin, Q and both load stages lie within characterisation.fo4_settle x VDD
+of a latch's levels (Q = D while transparent, held while opaque: a latch that does not follow, or
+lets D through while opaque, or a swapped D and clock pin, fails here); the sweep's first offset is
+on the D-Q plateau and its last one holds; no point leaves Q still between the rails at the end of
+its opaque phase: off both rails by more than the settle margin and moved by less than it over the
+last window. A D edge near the closing edge leaves a floating storage node (a cut keeper) at a mid
 level, where a latch with a keeper regenerates to a rail (a metastable one keeps moving, so it is
 not taken for a floating node). The cycles are ns long: a storage node that only leaks away (a cut
 keeper droops over ~ms, see views.verilog.latch.hold) shows only through that mid level.
@@ -235,7 +248,8 @@ def sweep_data(result: BenchResult, edge: str | None = None) -> list:
 
 
 # --------------------------------------------------------------------------- one cell, one corner
-SEARCHES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+# One D edge's searches, then the other's: a session needs a priming period only where D's edge changes.
+SEARCHES = (("setup", "rise"), ("hold", "rise"), ("setup", "fall"), ("hold", "fall"))
 
 
 def brackets(b: Bench, pts: list) -> tuple:

@@ -54,12 +54,18 @@ class Slope:
 # --------------------------------------------------------------------------- the schedule
 @dataclass(frozen=True)
 class Cycle:
-    kind: str                    # "energy", "opaque", "point"
-    label: str                   # a transition, "opaque_rise" / "opaque_fall", or the point's index
-    start: float                 # ns: the opening edge
+    kind: str                    # "energy", "opaque", "point", or "condition" (two windows held open)
+    label: str                   # a transition, "opaque_rise" / "opaque_fall", the point's index, or
+                                 # "<index> prime" / "<index> reset" for the conditioning of that point
+    start: float                 # ns: the opening edge (a condition cycle after another has none:
+                                 # the latch is already open)
     d_before: int                # D at the start
     d_events: tuple              # ((ns, level), ...)
     point: Point | None = None
+
+    @property
+    def windows(self) -> int:
+        return 2 if self.kind == "condition" else 4
 
 
 @dataclass(frozen=True)
@@ -75,7 +81,7 @@ class Plan:
         w = self.window
         out = [(w, False)]
         for c in self.cycles:
-            out += [(c.start, True), (c.start + 2 * w, False)]
+            out += [(c.start, True)] + ([] if c.kind == "condition" else [(c.start + 2 * w, False)])
         return out + [(self.tail, True)]
 
     def d_events(self) -> list:
@@ -85,7 +91,7 @@ class Plan:
         return next(c for c in self.cycles if c.kind == kind and c.label == label)
 
     def after(self, cycle: Cycle) -> float:
-        """The next opening edge after `cycle`'s."""
+        """The next opening edge after `cycle`'s (a cycle that closes: every kind but condition)."""
         later = [c.start for c in self.cycles if c.start > cycle.start]
         return min(later) if later else self.tail
 
@@ -98,17 +104,21 @@ def check_sweep(cfg: dict) -> None:
 
 
 def sweep_points() -> list:
-    """The sweep's stimuli, in run order: D rise then D fall at each offset from first to last."""
+    """The sweep's stimuli, in run order: D rising at each offset from first to last, then D
+    falling (points of one edge in a row need one conditioning period each, see plan)."""
     cfg = _cfg()
     check_sweep(cfg)
     s = cfg["sweep"]
     n = int(s["points"])
     offsets = [s["first"] + (s["last"] - s["first"]) * k / (n - 1) for k in range(n)]
-    return [Point(edge, round(off, 9)) for off in offsets for edge in EDGES]
+    return [Point(edge, round(off, 9)) for edge in EDGES for off in offsets]
 
 
 def plan(points: list, vectors: bool, slope: Slope) -> Plan:
-    """The cycles of one session: the vector cycles (when asked), then one per point."""
+    """The cycles of one session: the vector cycles (when asked), then each point after its
+    conditioning: the latch held open two windows more, D moving to the point's starting level
+    one window in ("reset"; first a "prime" period moving D to the other level when D is at the
+    starting level already), so every point starts from the same history whatever ran before."""
     w = _cfg()["window"]
     lead = max(slope.ramp(e) for e in EDGES) / 2
     cycles, start, d = [], 2 * w, 0
@@ -125,8 +135,10 @@ def plan(points: list, vectors: bool, slope: Slope) -> Plan:
             start, d = start + 4 * w, new
     for k, p in enumerate(points):
         new = 1 if p.edge == "rise" else 0
-        if d == new:
-            raise BenchError(f"point {k} ({p}) must move D from the other level: points alternate D's edge")
+        for label, level in (("prime", new), ("reset", 1 - new)):
+            if d != level:
+                cycles.append(Cycle("condition", f"{k} {label}", start, d, ((start + w, level),)))
+                start, d = start + 2 * w, level
         cycles.append(Cycle("point", str(k), start, d, ((start + 2 * w - p.offset, new),), p))
         start, d = start + 4 * w, new
     return Plan(tuple(cycles), tail=start, stop=start + 2 * w, window=w, lead=lead)

@@ -2,10 +2,10 @@
 its figures are defined): the levels at the end of every window, the vector cycles' figures, what
 each point of the D-to-clock sweep shows, and the setup and hold searches over the points.
 
-A point is one clock cycle of the bench: the latch opens with D at the level the point starts
-from, D moves to the other level at the point's offset before the closing edge (a negative
-offset: after it), the latch closes, stays opaque for two windows and opens again with D still
-at the new level; the next cycle starts there.
+A point is one clock cycle of the bench after its conditioning period: the latch opens with D at
+the level the point starts from, D moves to the other level at the point's offset before the
+closing edge (a negative offset: after it), the latch closes, stays opaque for two windows and
+opens again with D still at the new level: the next point's conditioning starts there.
 """
 from __future__ import annotations
 
@@ -177,13 +177,14 @@ def _cfg() -> dict:
 
 
 def _slots(pl: Plan) -> list:
-    """(end time, clock open, D level) at the end of every window of the init and vector cycles,
-    of each point cycle's first window (before D moves) and of the tail's first window."""
+    """(end time, clock open, D level) at the end of every window of the init, vector and
+    conditioning cycles, of each point cycle's first window (before D moves) and of the tail's
+    first window."""
     w, lead = pl.window, pl.lead
     out, d = [(w - lead, True, 0), (2 * w - lead, False, 0)], 0
     for c in pl.cycles:
         d = c.d_before
-        for k in range(4 if c.kind != "point" else 1):
+        for k in range(c.windows if c.kind != "point" else 1):
             for t, level in c.d_events:
                 if t < c.start + k * w + lead:
                     d = level
