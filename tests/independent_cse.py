@@ -204,20 +204,17 @@ class Point:
     offset: float                 # ns, source ramps: closing edge's 50 % minus D's 50 %
 
 
-def point_schedule(points: list, slope: dict, conditioned: bool = True) -> Schedule:
-    """One cycle per point, D moving `offset` ns before its closing edge. Conditioned, as the
-    bench defines it: before each point two windows with the latch open in which D moves to the
-    point's starting level (two more moving it to the other level first when it is there), so
-    that every point has the same history. Not conditioned (for tests): D must alternate."""
+def point_schedule(points: list, slope: dict) -> Schedule:
+    """One cycle per point, D moving `offset` ns before its closing edge, each conditioned as the
+    bench defines it: before it two windows with the latch open in which D moves to the point's
+    starting level (two more moving it to the other level first when it is there), so that every
+    point has the same history whatever ran before."""
     s = new_schedule(slope)
     for k, p in enumerate(points):
         new = 1 if p.edge == "rise" else 0
-        if conditioned:
-            if s.level != new:
-                hold_open(s, new)
-            hold_open(s, 1 - new)
-        else:
-            assert s.level != new, f"point {k} ({p}) must move D"
+        if s.level != new:
+            hold_open(s, new)
+        hold_open(s, 1 - new)
         add_cycle(s, "point", str(k), 2 * s.window - p.offset, new)
     close_schedule(s)
     return s
@@ -284,8 +281,8 @@ def parallel_subckt(ref: Inverter, n: int) -> str:
 
 def _inverters(ref: Inverter, n: int, name: str, a: str, y: str, supply: str) -> str:
     """n reference inverters in parallel, input a, output y, power and n-well on `supply`."""
-    return _instance(name, ref.subckt if n == 1 else f"{ref.subckt}_par{n}", ref.ports,
-                     {"A": a, "Y": y, SUP["power"]: supply, SUP["nwell"]: supply, SUP["ground"]: "0", SUP["pwell"]: "0"})
+    nets = {"A": a, "Y": y, SUP["power"]: supply, SUP["nwell"]: supply, SUP["ground"]: "0", SUP["pwell"]: "0"}
+    return _instance(name, ref.subckt if n == 1 else f"{ref.subckt}_par{n}", ref.ports, nets)
 
 
 def _driver(ref: Inverter, pin: str, stage: str) -> list:
@@ -299,7 +296,8 @@ def _driver(ref: Inverter, pin: str, stage: str) -> list:
 
 
 def _load(ref: Inverter) -> list:
-    """Q drives cse_bench.fanouts[0] reference inverters, which drive fo4_fanout each."""
+    """Q drives cse_bench.fanouts' one entry of reference inverters, which drive fo4_fanout each
+    (the bench runs a copy per fanout; the figures here are keyed without one)."""
     (fanout,) = CFG["fanouts"]
     return [_inverters(ref, fanout, "load1", "q", "load1", "sup_load"),
             _inverters(ref, fanout * CH["fo4_fanout"], "load2", "load1", "load2", "sup_load")]

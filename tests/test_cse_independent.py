@@ -105,9 +105,9 @@ def wrong_values(bench: dict, key: tuple) -> dict:
     out = {"x2": 2 * value, "x0.5": value / 2}
     out["other edge"] = -value if figure == "clk_q_imbalance" else bench[(cell, corner, _other_edge(figure))]
     out.update({f"{k} figure": bench[(cell, k, figure)] for k in CORNERS if k != corner})
-    supply = figure.rsplit("_", 1)[-1]
+    stem, supply = figure.rsplit("_", 1)
     if KIND[figure] == "energy" and supply in SUPPLY_SWAP:
-        out[f"{SUPPLY_SWAP[supply]} supply"] = bench[(cell, corner, figure.rsplit("_", 1)[0] + "_" + SUPPLY_SWAP[supply])]
+        out[f"{SUPPLY_SWAP[supply]} supply"] = bench[(cell, corner, f"{stem}_{SUPPLY_SWAP[supply]}")]
     return out
 
 
@@ -130,8 +130,7 @@ CLOSE_PAIRS = {
     "capacitance other edge": (
         lambda key, what: KIND[key[2]] == "capacitance" and _edge_swap(key, what), ("rel", 0.007),
         "a pin's rise and fall move the same charge (it returns to its level; the clock pin's with D "
-        "held): 0.64 % apart at most, lat_n_1's D at ss, where the transparent input stage fights "
-        "the keeper for a moment"),
+        "held): 0.64 % apart at most (lat_n_1's D at ss)"),
     "held transition other edge": (
         lambda key, what: _edge_swap(key, what) and _held(key[2]) and not key[2].endswith(IDLE),
         ("rel", 0.013),
