@@ -172,6 +172,34 @@ def test_fo4_pre_simulation_runs_once_per_corner(ref, root, monkeypatch, tmp_pat
     assert runs == ["ss", "ff", "ss"]
 
 
+def test_a_process_runs_each_distinct_bench_once(ref, lat_p, root, monkeypatch, tmp_path):
+    """The same netlist text in another folder gives the first run's results; another netlist text,
+    corner or sweep runs again; a run that raises is not kept."""
+    runs = []
+
+    def fake(dut, latch, corner, folder, fanouts, ref_, cache, sweep):
+        runs.append((dut.netlist.name, corner))
+        if "raise" in dut.netlist.read_text():
+            raise cse.BenchError("planted")
+        return [len(runs)]
+    monkeypatch.setattr(cse, "_run_bench", fake)
+    monkeypatch.setattr(cse, "_RESULTS", {})
+    dut = lb.dut(lat_p, root / "memo", "schematic")
+    copy = tmp_path / "copy.spice"
+    copy.write_text(dut.netlist.read_text())
+    same = dataclasses.replace(dut, netlist=copy)
+    assert cse.bench(dut, lat_p.latch, CORNER, ref=ref) == cse.bench(same, lat_p.latch, CORNER, ref=ref) == [1]
+    assert cse.bench(dut, lat_p.latch, "ss", ref=ref) == [2]
+    assert cse.bench(dut, lat_p.latch, CORNER, ref=ref, sweep={**CFG["sweep"], "points": 3}) == [3]
+    changed = tmp_path / "changed.spice"
+    changed.write_text(dut.netlist.read_text() + "* raise\n")
+    bad = dataclasses.replace(dut, netlist=changed)
+    for _ in range(2):
+        with pytest.raises(cse.BenchError):
+            cse.bench(bad, lat_p.latch, CORNER, ref=ref)
+    assert [r[0] for r in runs] == [dut.netlist.name, dut.netlist.name, dut.netlist.name, "changed.spice", "changed.spice"]
+
+
 # --------------------------------------------------------------------------- our latch at tt
 def _bench(cell, root, ref, name, source="schematic"):
     dut = lb.dut(cell, root / name, source)

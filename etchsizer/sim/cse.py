@@ -268,17 +268,45 @@ def _ok(key: tuple, r: PointResult, flat: dict) -> bool:
     return sw.setup_ok(r, flat[edge], _cfg()["push_out"]) if search == "setup" else r.held
 
 
+_RESULTS: dict = {}
+
+
+def result_key(dut: lb.Dut, latch: Latch, corner: str, fanouts: list, ref: lb.Dut, sweep: dict | None) -> str:
+    """What a bench run's figures depend on: the netlist's content (not its folder), the latch, the
+    corner, the fanouts and sweep, the FO4 slope's own key and every spec section the bench reads."""
+    settings = {"cse_bench": _cfg(), "characterisation": _ch(), "liberty": S.spec()["liberty"],
+                "sweep": sweep, "fanouts": fanouts, "latch": repr(latch), "source": dut.source}
+    digest = hashlib.sha256(Path(dut.netlist).read_bytes())
+    digest.update(json.dumps(settings, sort_keys=True, default=str).encode())
+    return f"{dut.subckt}:{slope_key(corner, ref)}:{digest.hexdigest()[:24]}"
+
+
 def bench(dut: lb.Dut, latch: Latch, corner: str, folder: Path | None = None, fanouts=None,
           ref: lb.Dut | None = None, cache: Path | None = None, sweep: dict | None = None) -> list:
     """The bench of one latch netlist (any netlist, subckt and Latch record: ours or a kit cell's)
     at one corner: [BenchResult per fanout]. One session holds every vector and the whole sweep
     of every fanout's copy; each refinement step is one more session holding the four searches
     of every copy. `cache`: the folder of the FO4 slope's cache (default the bench's build folder);
-    `sweep`: the D-to-clock sweep (first, last, points; default cse_bench.sweep)."""
-    t0 = time.perf_counter()
+    `sweep`: the D-to-clock sweep (first, last, points; default cse_bench.sweep).
+
+    A process runs each distinct bench once: the same netlist text, latch, corner and settings
+    (result_key) give the results of the first run again, as the FO4 slope does, so the report,
+    the planted faults and their checks share runs. A run that raises is not kept."""
     fanouts = list(fanouts or _cfg()["fanouts"])
-    folder = Path(folder or BUILD / corner / dut.subckt)
     ref = ref or reference()
+    key = result_key(dut, latch, corner, fanouts, ref, sweep)
+    with _LOCK:
+        lock = _KEY_LOCKS.setdefault(("bench", key), threading.Lock())
+    with lock:
+        if key not in _RESULTS:
+            _RESULTS[key] = _run_bench(dut, latch, corner, folder, fanouts, ref, cache, sweep)
+    return list(_RESULTS[key])
+
+
+def _run_bench(dut: lb.Dut, latch: Latch, corner: str, folder: Path | None, fanouts: list,
+               ref: lb.Dut, cache: Path | None, sweep: dict | None) -> list:
+    t0 = time.perf_counter()
+    folder = Path(folder or BUILD / corner / dut.subckt)
     slope = fo4_slope(corner, ref, cache)
     b = Bench(dut, latch, ref, corner)
     vdd = sim.supply(corner)
