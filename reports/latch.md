@@ -45,14 +45,14 @@ Times in ps at 50 % of VDD.
 
 | cell | corner | D-Q rise ps | D-Q fall ps | Clk-Q rise ps | Clk-Q fall ps | Clk-Q rise-fall ps | setup rise ps | setup fall ps | hold rise ps | hold fall ps |
 |---|---|---|---|---|---|---|---|---|---|---|
-| es_sc_hd__lat_p_1 | tt | 215.3 | 281.0 | 218.2 | 289.3 | -71.1 | 147.8 | 177.1 | -116.9 | -117.2 |
-| sky130_fd_sc_hd__dlxtp_1 | tt | 406.0 | 275.8 | 392.9 | 325.7 | 67.2 | 210.6 | 46.8 | -196.5 | -34.3 |
-| es_sc_hd__lat_n_1 | tt | 217.3 | 278.8 | 293.9 | 261.5 | 32.3 | 112.2 | 273.4 | -64.1 | -229.2 |
-| sky130_fd_sc_hd__dlxtn_1 | tt | 408.4 | 275.4 | 477.2 | 306.7 | 170.5 | 173.0 | 129.9 | -157.4 | -120.6 |
-| es_sc_hd__lat_p_1 | ss | 370.8 | 454.9 | 377.5 | 498.4 | -120.8 | 292.1 | 260.5 | -243.8 | -176.7 |
-| sky130_fd_sc_hd__dlxtp_1 | ss | 639.2 | 467.1 | 626.5 | 541.6 | 84.9 | 343.9 | 99.9 | -311.2 | -70.2 |
-| es_sc_hd__lat_n_1 | ss | 377.3 | 451.0 | 517.2 | 442.9 | 74.4 | 202.8 | 429.2 | -122.8 | -367.6 |
-| sky130_fd_sc_hd__dlxtn_1 | ss | 643.6 | 467.2 | 761.0 | 521.4 | 239.7 | 284.0 | 240.2 | -252.8 | -218.4 |
+| es_sc_hd__lat_p_1 | tt | 215.1 | 281.2 | 218.2 | 289.3 | -71.1 | 147.9 | 167.9 | -118.4 | -117.2 |
+| sky130_fd_sc_hd__dlxtp_1 | tt | 406.0 | 275.9 | 392.9 | 325.7 | 67.2 | 207.5 | 40.5 | -195.0 | -29.6 |
+| es_sc_hd__lat_n_1 | tt | 217.4 | 279.1 | 293.9 | 261.5 | 32.3 | 99.5 | 273.4 | -61.0 | -229.2 |
+| sky130_fd_sc_hd__dlxtn_1 | tt | 408.6 | 275.4 | 477.2 | 306.7 | 170.5 | 157.4 | 129.9 | -148.1 | -119.0 |
+| es_sc_hd__lat_p_1 | ss | 371.1 | 453.9 | 377.5 | 498.4 | -120.8 | 290.5 | 245.2 | -243.8 | -176.7 |
+| sky130_fd_sc_hd__dlxtp_1 | ss | 639.2 | 466.8 | 626.5 | 541.6 | 84.9 | 337.7 | 92.0 | -309.6 | -70.2 |
+| es_sc_hd__lat_n_1 | ss | 377.6 | 451.6 | 517.2 | 442.9 | 74.4 | 177.6 | 429.2 | -116.8 | -367.5 |
+| sky130_fd_sc_hd__dlxtn_1 | ss | 643.9 | 465.8 | 761.0 | 521.4 | 239.7 | 257.4 | 240.2 | -237.1 | -218.4 |
 
 ### Pin capacitance
 
@@ -115,8 +115,8 @@ The models have no bin below the minimum widths the stage is drawn at, so each d
 
 | latch | view | corner | setup rise ps | setup rise halved ps | setup rise change ps | setup fall ps | setup fall halved ps | setup fall change ps |
 |---|---|---|---|---|---|---|---|---|
-| es_sc_hd__lat_p_1 | schematic | tt | 132.0 | 223.0 | 91.0 | 182.0 | 467.1 | 285.1 |
-| es_sc_hd__lat_n_1 | schematic | tt | 105.2 | 200.1 | 94.9 | 255.9 | 549.5 | 293.6 |
+| es_sc_hd__lat_p_1 | schematic | tt | 130.5 | 213.7 | 83.2 | 171.6 | 452.1 | 280.6 |
+| es_sc_hd__lat_n_1 | schematic | tt | 95.7 | 167.2 | 71.5 | 252.8 | 546.4 | 293.6 |
 
 ### The D-to-clock sweep
 
