@@ -478,16 +478,20 @@ def read_point(t, d, ck, q, p: Point, s: Schedule, start: float, active: int, vd
 
 
 # --------------------------------------------------------------------------- the searches
-def sweep_offsets() -> list:
+def sweep_offsets(first: float | None = None) -> list:
+    """The spec's sweep offsets (ns); `first` in place of its first one, at the same step."""
     sw = CFG["sweep"]
     n = int(sw["points"])
-    return [sw["first"] + (sw["last"] - sw["first"]) * k / (n - 1) for k in range(n)]
+    step = (sw["last"] - sw["first"]) / (n - 1)
+    start = sw["first"] if first is None else first
+    count = int(round((sw["last"] - start) / step)) + 1
+    return [start + step * k for k in range(count)]
 
 
-def sweep_points() -> list:
+def sweep_points(first: float | None = None) -> list:
     """The spec's offsets from the last to the first with D falling, then with D rising (the
     bench runs D rising first, first offset to last)."""
-    return [Point(e, off) for e in ("fall", "rise") for off in reversed(sweep_offsets())]
+    return [Point(e, off) for e in ("fall", "rise") for off in reversed(sweep_offsets(first))]
 
 
 def ok(search: str, r: PointReading, plateau: float) -> bool:
@@ -510,9 +514,11 @@ def boundary(search: str, readings: list, plateau: float) -> tuple:
 SEARCHES = (("hold", "fall"), ("setup", "fall"), ("hold", "rise"), ("setup", "rise"))   # one D edge, then the other
 
 
-def point_figures(dut: Latch, ref: Inverter, corner: str, slope: dict, folder: Path) -> dict:
-    """Minimum D-Q over the sweep, setup and hold (ns) by D's edge."""
-    sweep = run_points(dut, ref, corner, slope, sweep_points(), Path(folder) / "sweep")
+def point_figures(dut: Latch, ref: Inverter, corner: str, slope: dict, folder: Path,
+                  first: float | None = None) -> dict:
+    """Minimum D-Q over the sweep, setup and hold (ns) by D's edge; `first`: the sweep's earliest
+    D (ns before the closing edge) in place of the spec's."""
+    sweep = run_points(dut, ref, corner, slope, sweep_points(first), Path(folder) / "sweep")
     plateau = {}
     for e in EDGES:
         dqs = [r.dq for r in sweep if r.point.edge == e and r.passed]

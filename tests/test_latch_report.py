@@ -20,6 +20,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import cse_checks
+import independent_cse as I
 import plain_ngspice
 from independent_deck import subckt_ports as ports_of
 
@@ -409,3 +411,130 @@ def test_the_plot_is_referenced_and_committed():
     text = R.REPORT.read_text()
     assert f"]({R.PLOT.name})" in text
     assert R.PLOT.read_bytes().startswith(b"\x89PNG")
+
+
+# --------------------------------------------------------------------------- the bench's tables, independently
+def indep_key(figure: str) -> str:
+    """The independent deck's name of a report figure ('energy 0->1 clock' -> 'energy_0->1_clock')."""
+    return figure.replace(" ", "_") if figure.startswith("energy ") else figure
+
+
+def printed_close(figure: str, got: float, ref: float, unit: str) -> bool:
+    """cse_bench.indep_match of the figure's kind, its absolute part widened by half the report's last
+    printed digit (the report rounds; the deck does not)."""
+    t = cse_checks.TOL[cse_checks.KIND[indep_key(figure)]]
+    return sim.within(got, ref, t["rel"], t["abs"] + PRINTED[unit])
+
+
+def unit_of(figure: str) -> str:
+    return "fJ" if figure.startswith("energy ") else "fF" if "cap" in figure else "ps"
+
+
+def report_mismatches(report: dict, indep: dict) -> list:
+    return [k for k in sorted(report) if (k[0], k[1], indep_key(k[2])) not in indep
+            or not printed_close(k[2], indep[(k[0], k[1], indep_key(k[2]))], report[k], unit_of(k[2]))]
+
+
+@pytest.fixture(scope="module")
+def indep_bench(cse_runs):
+    return cse_runs[2]
+
+
+def test_every_bench_figure_in_the_report_matches_the_independent_deck(bench_figures, indep_bench):
+    """Every timing, capacitance and energy figure the report prints for every cell and corner, against
+    tests/independent_cse.py's decks (the same ones that check the bench itself)."""
+    assert {(c, k) for c, k, _ in bench_figures} <= {(c, k) for c, k, _ in indep_bench}
+    assert report_mismatches(bench_figures, indep_bench) == []
+
+
+def test_wrong_report_figures_fail_the_independent_check(bench_figures, indep_bench):
+    """Twice, half, the other corner's and (where the deck tells them apart) the other edge's figure in
+    place of a printed one fail; the wrong values that coincide with the right one are the bench check's
+    named pairs (tests/cse_checks.py CLOSE_PAIRS)."""
+    named = {}
+    for (c, k, f), v in bench_figures.items():
+        key = (c, k, indep_key(f))
+        got = indep_bench[key]
+        wrong = {"x2": 2 * v, "x0.5": v / 2}
+        wrong.update({f"{o} figure": bench_figures[(c, o, f)] for o in BENCH_CORNERS if o != k})
+        for what, value in wrong.items():
+            if cse_checks.coincides(key, what, indep_bench) or below_print(key, v, value):
+                named[key] = what
+                continue
+            assert not printed_close(f, got, value, unit_of(f)), (key, what, value, got)
+    assert all(cse_checks.idle_leakage(f) for _, _, f in named), named
+
+
+def below_print(key: tuple, value: float, wrong: float) -> bool:
+    """An idle supply's leakage in a held cycle (a few aJ) printed within the report's last digit: twice
+    or half of it prints as the same digits, and so cannot be told from it."""
+    t = cse_checks.TOL["energy"]
+    return cse_checks.idle_leakage(key[2]) and abs(wrong - value) <= t["abs"] + PRINTED["fJ"]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_one_printed_figure_just_past_its_limit_is_the_only_mismatch(bench_figures, indep_bench, sign):
+    """A report equal to the deck but one figure of one cell at one corner 0.1 % past its widened limit:
+    that figure alone fails; 0.1 % inside, nothing does."""
+    report = {k: indep_bench[(k[0], k[1], indep_key(k[2]))] for k in bench_figures}
+    for key in [next(k for k in sorted(report) if k[2] == f) for f in ("setup_fall", "clk_cap_rise", "energy 1->0 cell")]:
+        t = cse_checks.TOL[cse_checks.KIND[indep_key(key[2])]]
+        limit = max(t["rel"] * abs(report[key]), t["abs"] + PRINTED[unit_of(key[2])])
+        for factor, want in ((1.001, [key]), (0.999, [])):
+            planted = dict(report)
+            planted[key] = report[key] + sign * factor * limit
+            assert report_mismatches(planted, indep_bench) == want, (key, factor)
+
+
+# --------------------------------------------------------------------------- the fault table, independently
+@pytest.fixture(scope="module")
+def indep_faults(tmp_path_factory):
+    """{(latch, corner, 'setup_rise' | 'setup_rise halved' | ...): ns}: tests/independent_cse.py's own
+    sweep and search on the schematic of each latch and of its halved input stage, at the report
+    corner, over the faults' sweep (from faults.sweep_first)."""
+    from etchsizer.cells import faults
+    from etchsizer.views import liberty as lb
+    folder = tmp_path_factory.mktemp("indep_faults")
+    ref = I.reference_inverter(folder / "reference")
+    corner = R.corner()
+    slope = I.fo4_slope(corner, ref, folder / "fo4")
+
+    def latch_of(record, name):
+        d = lb.dut(record, folder / name, "schematic")
+        lt = record.latch
+        return I.Latch(record.name, Path(d.netlist), d.subckt, tuple(ports_of(d.netlist, d.subckt)),
+                       lt.data, lt.enable, lt.active, lt.output)
+    jobs = [(cell, what, latch_of(rec, f"{cell.func}_{what}"))
+            for cell in OURS.values() for what, rec in (("", cell), (" halved", faults.halved_input_stage(cell)))]
+
+    def run(job):
+        cell, what, lt = job
+        got = I.point_figures(lt, ref, corner, slope, folder / "runs" / f"{cell.func}{what.replace(' ', '_')}",
+                              first=S.spec()["faults"]["sweep_first"])
+        return {(cell.name, corner, f"setup_{e}{what}"): got[f"setup_{e}"] for e in ("rise", "fall")}
+    out = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for got in pool.map(run, jobs):
+            out.update(got)
+    return out
+
+
+def test_fault_table_matches_the_independent_deck(indep_faults):
+    """Each setup of the fault table (normal and halved, both D edges, both latches) within the
+    constraint tolerance widened by the printed rounding; the change column within twice that; the
+    halved figure in place of the normal one, and half or twice a figure, fail."""
+    got = R.read_faults(R.REPORT.read_text())
+    t = cse_checks.TOL["constraint"]
+    close_ = lambda a, b, n=1: sim.within(a, b, n * t["rel"], n * (t["abs"] + PRINTED["ps"]))
+    for (name, corner, figure), value in got.items():
+        if figure.endswith(" change"):
+            base = figure[:-len(" change")]
+            ref = indep_faults[(name, corner, f"{base} halved")] - indep_faults[(name, corner, base)]
+            assert close_(value, ref, 2), (name, figure, value, ref)
+            continue
+        ref = indep_faults[(name, corner, figure)]
+        assert close_(value, ref), (name, figure, value, ref)
+        for wrong in (2 * value, value / 2):
+            assert not close_(wrong, ref), (name, figure, wrong, ref)
+        if not figure.endswith(" halved"):
+            assert not close_(got[(name, corner, f"{figure} halved")], ref), (name, figure)
