@@ -90,7 +90,7 @@ def build(out: Path | None = None) -> tuple[str, str]:
     corners = list(S.spec()["corners"])
     site = S.spec()["template"]["site"]["width"]
     fo4, times, sites = [], {}, {}
-    for cell in C.timed_cells():
+    for cell in C.combinational_cells():
         work = out / cell.name
         views, t = _steps(cell, work, progress)
         kit = extract.kit_counterpart(cell)

@@ -19,7 +19,7 @@ from etchsizer import spec as S
 CORNERS = sorted(S.spec()["corners"])
 CH = S.spec()["characterisation"]
 TOL = CH["indep_match"]
-FUNCS = sorted(c.func for c in C.timed_cells())
+FUNCS = sorted(c.func for c in C.combinational_cells())
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +42,7 @@ def regenerated(tmp_path_factory):
 @pytest.fixture(scope="module")
 def duts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("liberty_duts")
-    return {c.name: Lb.dut(c, folder / c.name) for c in C.timed_cells()}
+    return {c.name: Lb.dut(c, folder / c.name) for c in C.combinational_cells()}
 
 
 # --------------------------------------------------------------------------- regeneration
@@ -59,7 +59,7 @@ def test_committed_and_regenerated_come_from_extraction(committed, regenerated):
 
 def test_liberty_reads_back_every_cell_and_entry(figs):
     for corner in CORNERS:
-        for cell in C.timed_cells():
+        for cell in C.combinational_cells():
             a = Lb.arc(cell)
             for name in (*Lb.TABLES, *Lb.POWER_TABLES):
                 assert (cell.name, a.pin_out, name, 0, 0) in figs[corner]
@@ -211,7 +211,7 @@ def test_load_index_and_max_capacitance_scale_with_drive(committed, corner):
     text = committed[corner]
     tables = Lb.tables(text)
     limits = {}
-    for cell in C.timed_cells():
+    for cell in C.combinational_cells():
         d = int(cell.func.rsplit("_", 1)[1])
         want = [c * d for c in CH["index_load"]]
         body = _cell_body(text, cell)
@@ -365,14 +365,14 @@ def independent(duts, committed, tmp_path_factory):
     """(corner, cell name) -> {(entry, point): figure, 'level': DC output levels}, at the index
     the committed file states for the cell."""
     folder = tmp_path_factory.mktemp("liberty_indep")
-    jobs = [(k, c) for k in CORNERS for c in C.timed_cells()]
+    jobs = [(k, c) for k in CORNERS for c in C.combinational_cells()]
 
     def run(job):
         corner, cell = job
         index = Lb.tables(committed[corner])[(cell.name, cell.outputs[0], "cell_rise")]
         return _independent_one(duts[cell.name], cell, corner, index, folder / corner / cell.name)
 
-    with ThreadPoolExecutor(max_workers=Lb.MAX_PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=Lb.workers()) as pool:
         return {(k, c.name): r for (k, c), r in zip(jobs, pool.map(run, jobs))}
 
 
@@ -476,7 +476,7 @@ def test_worst_agreement_per_entry_type(figs, independent, capsys):
     for entry in ENTRIES:
         worst = (0.0, 0.0, 0.0, "")
         for corner in CORNERS:
-            for cell in C.timed_cells():
+            for cell in C.combinational_cells():
                 for point in points(entry):
                     ref = liberty_value(figs[corner], cell, entry, point)
                     d = abs(independent[(corner, cell.name)][(entry, point)] - ref)

@@ -38,7 +38,7 @@ def committed():
 def _netlists(root):
     """(cell label, view) -> (netlist, subckt), every row the report must hold."""
     out = {}
-    for cell in C.timed_cells():
+    for cell in C.combinational_cells():
         kit = extract.kit_counterpart(cell)
         out[(cell.name, "schematic")] = (netlist.write(cell, root / f"{cell.name}.spice"), cell.name)
         out[(cell.name, "extracted")] = (extract.extract_cell(cell, root / "rcx").path, cell.name)
@@ -63,7 +63,7 @@ def independent(tmp_path_factory):
 
 
 def test_report_holds_every_row(committed):
-    want = {(label, corner, view) for cell in C.timed_cells()
+    want = {(label, corner, view) for cell in C.combinational_cells()
             for label in (cell.name, extract.kit_counterpart(cell)) for corner in CORNERS for view in VIEWS}
     assert set(committed) == want
 
@@ -120,7 +120,7 @@ def test_tolerance_edges(key, side):
 def test_a_doubled_and_a_halved_report_figure_fail(committed, independent):
     """The review's case: one delay doubled and another halved in the report text are both caught."""
     text = report.REPORT.read_text()
-    row = (C.timed_cells()[0].name, "tt", "extracted")
+    row = (C.combinational_cells()[0].name, "tt", "extracted")
     line = next(ln for ln in text.splitlines() if ln.startswith(f"| {row[0]} |") and f"| {row[1]} | {row[2]} |" in ln)
     parts = line.split("|")
     delay_rise, delay_fall = 5, 6               # columns after the leading empty field

@@ -16,11 +16,11 @@ from etchsizer.views import verilog as V
 CORNERS = sorted(S.spec()["corners"])
 HALF_PS = V.PRECISION / 2
 # Cells with a Liberty entry, hence a specify block (the latches get theirs in a later issue).
-COMBINATIONAL = sorted(c.func for c in C.timed_cells())
+COMBINATIONAL = sorted(c.func for c in C.combinational_cells())
 
 
 def _combinational():
-    return C.timed_cells()
+    return C.combinational_cells()
 
 
 @pytest.fixture(scope="module")

@@ -21,6 +21,10 @@ def all_cells():
 
 
 def timed_cells():
-    """The cells with a Liberty view, an OpenSTA check and a place in the routed block: the
-    combinational ones (the latches' sequential Liberty comes next: GAPS.md)."""
+    """The cells with a Liberty view, an OpenSTA check and a place in the routed block: every one."""
+    return all_cells()
+
+
+def combinational_cells():
+    """The cells of one input and one output whose Liberty arc is a combinational table."""
     return [c for c in all_cells() if not c.sequential]

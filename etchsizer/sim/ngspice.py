@@ -30,6 +30,7 @@ _MEASURE_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\S+)", re.I | re.M)
 _RESULT_LINE = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)
 _ERROR = re.compile(r"error|failed|timestep too small|singular matrix|aborted", re.I)
 _BENIGN = re.compile(r"\s*(warning|note)\b", re.I)
+_MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+\S+\s|\.meas(ure)?\s.*failed!\s*$)", re.I)
 
 
 class SimError(S.EtchError, RuntimeError):
@@ -66,10 +67,12 @@ def measure_names(deck: str) -> list[str]:
     return [name.lower() for name in _MEASURE_LINE.findall(deck)]
 
 
-def run(deck: str, folder: Path, name: str = "deck", expect: tuple = ()) -> Result:
+def run(deck: str, folder: Path, name: str = "deck", expect: tuple = (), optional: bool = False) -> Result:
     """Run `deck` in `folder` (made if needed) and return its measures.
 
-    Every `.meas` of the deck and every name in `expect` must come back with a number.
+    Every `.meas` of the deck and every name in `expect` must come back with a number, unless
+    `optional`: then a measure that found no value is left out of the result (a search deck whose
+    trial points may fail reads the absence as the failure), and every other error still raises.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,8 +87,12 @@ def run(deck: str, folder: Path, name: str = "deck", expect: tuple = ()) -> Resu
     log = proc.stdout + "\n" + proc.stderr
     (folder / f"{name}.log").write_text(log)
     measures = parse_measures(proc.stdout)
-    wanted = list(dict.fromkeys(measure_names(deck) + [e.lower() for e in expect]))
-    _check(proc.returncode, log, measures, wanted, deck_file)
+    wanted = list(dict.fromkeys((measure_names(deck) if not optional else []) + [e.lower() for e in expect]))
+    if optional:
+        log_checked = "\n".join(line for line in log.splitlines() if not _MEASURE_FAILED.match(line))
+    else:
+        log_checked = log
+    _check(proc.returncode, log_checked, measures, wanted, deck_file)
     return Result(measures, folder, seconds, log)
 
 

@@ -31,6 +31,7 @@ thresholds, conditions, limits, functions, pins, arcs, templates, indexes) exact
 from __future__ import annotations
 
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -44,9 +45,9 @@ from .. import spec as S
 from ..progress import Progress
 
 BUILD = S.build_dir() / "views" / "liberty"
-MAX_PARALLEL = 2                     # ngspice sessions at once: the machine is shared
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power")
 PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
@@ -306,6 +307,9 @@ def characterise(cell, corner: str, dut_: Dut | None = None, folder: Path | None
                  source: str = "extracted") -> CellFigures:
     folder = Path(folder or BUILD / corner / cell.name)
     dut_ = dut_ or dut(cell, BUILD / "netlists" / cell.name, source)
+    if cell.sequential:
+        from . import sequential
+        return sequential.characterise(cell, corner, dut_, folder)
     result = sim.run(deck(cell, corner, dut_), folder, name="char")
     f = figures(cell, corner, result.measures, dut_.source)
     f.seconds = result.seconds
@@ -313,18 +317,25 @@ def characterise(cell, corner: str, dut_: Dut | None = None, folder: Path | None
     return f
 
 
+def workers() -> int:
+    """ngspice sessions at once: the spec's `liberty.jobs`, no more than the cores this process
+    may run on."""
+    return max(1, min(int(_lib()["jobs"]), len(os.sched_getaffinity(0))))
+
+
 def characterise_all(cells=None, corners=None, source: str = "extracted",
                      folder: Path = BUILD) -> dict:
-    """corner -> [CellFigures]; netlists first (one each), then at most MAX_PARALLEL sessions."""
+    """corner -> [CellFigures or LatchFigures]; netlists first (one each), then `workers()` sessions at
+    once, the latches (the longest) first."""
     cells = list(cells or C.timed_cells())
     corners = list(corners or S.spec()["corners"])
     folder = Path(folder)
     progress = Progress("liberty")
     duts = {c.name: dut(c, folder / "netlists" / c.name, source) for c in cells}
-    jobs = [(c, k) for k in corners for c in cells]
+    jobs = sorted(((c, k) for k in corners for c in cells), key=lambda job: not job[0].sequential)
     run = lambda job: progress.step(f"{job[0].name} at {job[1]}", characterise, job[0], job[1],
                                     duts[job[0].name], folder / job[1] / job[0].name)
-    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         done = list(pool.map(run, jobs))
     out = {k: [] for k in corners}
     for (c, k), f in zip(jobs, done):
@@ -366,8 +377,9 @@ def _table(name: str, template: str, rows: list, loads: list, indent: str) -> li
             f"{indent}}}"]
 
 
-def header(corner: str, cells=()) -> list[str]:
-    """The library's attributes and one pair of templates per drive among `cells`."""
+def header(corner: str, cells=(), latches: bool = False) -> list[str]:
+    """The library's attributes, one pair of templates per drive among `cells`, and the
+    sequential templates when the library holds latches."""
     ch = _ch()
     c = S.corner(corner)
     sup = S.spec()["library"]["supplies"]
@@ -408,6 +420,9 @@ def header(corner: str, cells=()) -> list[str]:
     by_drive = {drive(c): c for c in cells}
     for d in sorted(by_drive):
         lines += templates(by_drive[d])
+    if latches:
+        from . import sequential
+        lines += sequential.templates()
     return lines
 
 
@@ -427,6 +442,23 @@ def templates(cell) -> list[str]:
     return lines
 
 
+def pg_pins(i: str) -> list[str]:
+    """The cell's power and ground pins, each well tied to its rail's pin."""
+    sup = S.spec()["library"]["supplies"]
+    pg = (("power", "primary_power", "nwell"), ("ground", "primary_ground", "pwell"),
+          ("nwell", "nwell", None), ("pwell", "pwell", None))
+    lines = []
+    for role, pg_type, bias in pg:
+        lines += [f"{i}    pg_pin (\"{sup[role]}\") {{", f"{i}        pg_type : {pg_type};",
+                  f"{i}        voltage_name : \"{sup[role]}\";"]
+        if bias:
+            lines.append(f"{i}        related_bias_pin : \"{sup[bias]}\";")
+        else:
+            lines.append(f"{i}        physical_connection : device_layer;")
+        lines.append(f"{i}    }}")
+    return lines
+
+
 def cell_group(f: CellFigures) -> list[str]:
     ch = _ch()
     loads = index_load(f.cell)
@@ -442,16 +474,7 @@ def cell_group(f: CellFigures) -> list[str]:
         when = a.pin_in if value else f"!{a.pin_in}"
         lines += [f"{i}    leakage_power () {{", f"{i}        value : {fmt(f.leakage[value])};",
                   f"{i}        when : \"{when}\";", f"{i}    }}"]
-    pg = (("power", "primary_power", "nwell"), ("ground", "primary_ground", "pwell"),
-          ("nwell", "nwell", None), ("pwell", "pwell", None))
-    for role, pg_type, bias in pg:
-        lines += [f"{i}    pg_pin (\"{sup[role]}\") {{", f"{i}        pg_type : {pg_type};",
-                  f"{i}        voltage_name : \"{sup[role]}\";"]
-        if bias:
-            lines.append(f"{i}        related_bias_pin : \"{sup[bias]}\";")
-        else:
-            lines.append(f"{i}        physical_connection : device_layer;")
-        lines.append(f"{i}    }}")
+    lines += pg_pins(i)
     related = [f"{i}        related_power_pin : \"{sup['power']}\";",
                f"{i}        related_ground_pin : \"{sup['ground']}\";"]
     lines += [f"{i}    pin (\"{a.pin_in}\") {{", f"{i}        direction : input;",
@@ -476,11 +499,12 @@ def cell_group(f: CellFigures) -> list[str]:
 
 
 def render(corner: str, figs: list) -> str:
-    lines = header(corner, [f.cell for f in figs])
+    from . import sequential
+    lines = header(corner, [f.cell for f in figs], latches=any(isinstance(f, sequential.LatchFigures) for f in figs))
     for f in figs:
         if f.source != "extracted":
             lines.append(f"    /* {f.cell}: characterised from the {f.source} netlist */")
-        lines += cell_group(f)
+        lines += sequential.cell_group(f) if isinstance(f, sequential.LatchFigures) else cell_group(f)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -551,22 +575,49 @@ def _tables(lib) -> dict:
     for cell in lib.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for group in (*pin.get_groups("timing"), *pin.get_groups("internal_power")):
+                tell = group_tag(pin, group)
                 for t in group.groups:
-                    key = (_name(cell.args[0]), _name(pin.args[0]), t.group_name)
+                    name = t.group_name if tell is None else f"{tell}:{t.group_name}"
+                    key = (_name(cell.args[0]), _name(pin.args[0]), name)
                     template = templates_.get(_name(t.args[0])) if t.args else None
                     axes = [_axis(t, template, ax, key) for ax in ("index_1", "index_2")]
+                    axes = [ax for ax in axes if ax is not None]
                     values = tuple(tuple(float(v) for v in row) for row in t.get_array("values"))
-                    if (len(values), len(values[0])) != tuple(len(ax) for ax in axes):
-                        raise LibertyError(f"{key}: values are not {len(axes[0])} x {len(axes[1])}")
-                    out[key] = Table(*axes, values)
+                    if len(axes) == 1 and len(values) == 1:          # one row over index_1
+                        shape = (len(values[0]),)
+                    else:
+                        shape = (len(values), len(values[0]))
+                    if shape != tuple(len(ax) for ax in axes):
+                        raise LibertyError(f"{key}: values are not {' x '.join(str(len(ax)) for ax in axes)}")
+                    out[key] = Table(axes[0], axes[1] if len(axes) > 1 else (), values)
     return out
 
 
-def _axis(table, template, name: str, key: tuple) -> tuple:
+CONSTRAINT_TIMING = ("setup_", "hold_", "min_pulse_width", "recovery_", "removal_")
+
+
+def group_tag(pin, group) -> str | None:
+    """What tells a pin's timing (or internal_power) group apart from the pin's others of its kind:
+    None when it is the only one; else its timing_type for a constraint, or its related pin. A
+    table is keyed by its name behind this tag ("GATE:cell_rise", "setup_falling:rise_constraint")."""
+    kind = group.group_name
+    if len(pin.get_groups(kind)) == 1:
+        return None
+    timing_type = _name(group["timing_type"]) if group["timing_type"] is not None else ""
+    if timing_type.startswith(CONSTRAINT_TIMING):
+        return timing_type
+    return _name(group["related_pin"])
+
+
+def _axis(table, template, name: str, key: tuple) -> tuple | None:
+    """A table's index, from the table or its template; index_2 may be absent (a one-variable
+    table), index_1 may not."""
     for source in (table, template):
         if source is not None and source[name] is not None:
             return tuple(float(v) for v in source.get_array(name).ravel())
-    raise LibertyError(f"{key}: no {name} in the table or its template")
+    if name == "index_1":
+        raise LibertyError(f"{key}: no {name} in the table or its template")
+    return None
 
 
 def entries(text: str) -> dict:
@@ -641,7 +692,7 @@ def figure_kind(key: tuple) -> str | None:
     every other attribute, which a regeneration must reproduce exactly."""
     if len(key) >= 4 and key[-3] == "values":
         table = key[-4].split("(")[0]
-        return "time" if table in TABLES else "energy" if table in POWER_TABLES else None
+        return "time" if table in TABLES + CONSTRAINTS else "energy" if table in POWER_TABLES else None
     if key[-1] in PIN_CAPS:
         return "cap"
     if key[-1] == "cell_leakage_power" or (key[-1] == "value" and key[-2].startswith("leakage_power(")):
@@ -725,7 +776,10 @@ def main(argv=None) -> int:
         tables(p.read_text())
     for corner, fl in figs.items():
         for f in fl:
-            print(f"{f.cell:18} {corner:7} {f.source:9} C={f.capacitance * 1e3:.3f} fF "
+            caps = {pin: (c["rise_capacitance"] + c["fall_capacitance"]) / 2 for pin, c in f.caps.items()} \
+                if hasattr(f, "caps") else {f.arc.pin_in: f.capacitance}
+            shown = " ".join(f"C({pin})={c * 1e3:.3f} fF" for pin, c in caps.items())
+            print(f"{f.cell:18} {corner:7} {f.source:9} {shown} "
                   f"leak={f.cell_leakage_power:.4g} nW  ngspice {f.seconds:.1f} s")
     for p in paths:
         print(p)

@@ -1,6 +1,6 @@
 """OpenSTA reads each Liberty view and times a path through every cell of the library.
 
-The path is a gate-level chain, input port -> each cell in catalogue order -> output port,
+The path is a gate-level chain, input port -> each combinational cell in catalogue order -> output port,
 with the spec's input transition and output load (`views.sta`), both off the table index so
 the timer must interpolate. `expected` walks the same chain with the Liberty tables over the
 index each table states in the file (each drive has its own: bilinear interpolation, the
@@ -70,7 +70,7 @@ _ARRIVAL = re.compile(r"^\s*([-\d.]+)\s+data arrival time", re.M)
 
 def run(liberty: Path, cells=None, folder: Path | None = None) -> dict:
     """{'rise': arrival at out (ns), 'fall': ...} from OpenSTA, named by the edge at `out`."""
-    cells = list(cells or C.timed_cells())
+    cells = list(cells or C.combinational_cells())
     folder = Path(folder or BUILD / Path(liberty).stem)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "chain.v").write_text(chain_netlist(cells))
@@ -94,7 +94,7 @@ def run(liberty: Path, cells=None, folder: Path | None = None) -> dict:
 
 def expected(liberty_text: str, cells=None) -> dict:
     """Arrival at `out` per output edge, walked through the Liberty tables by hand."""
-    cells = list(cells or C.timed_cells())
+    cells = list(cells or C.combinational_cells())
     figs = Lb.read(liberty_text)
     tables = Lb.tables(liberty_text)
     cfg = _cfg()
