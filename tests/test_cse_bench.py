@@ -174,11 +174,12 @@ def test_fo4_pre_simulation_runs_once_per_corner(ref, root, monkeypatch, tmp_pat
 
 def test_a_process_runs_each_distinct_bench_once(ref, lat_p, root, monkeypatch, tmp_path):
     """The same netlist text in another folder gives the first run's results; another netlist text,
-    corner or sweep runs again; a run that raises is not kept."""
+    corner, sweep, port order on the instance (D and the clock pin exchanged; the reference inverter's
+    ports) or latch record runs again; a run that raises is not kept."""
     runs = []
 
     def fake(dut, latch, corner, folder, fanouts, ref_, cache, sweep):
-        runs.append((dut.netlist.name, corner))
+        runs.append((dut.netlist.name, corner, dut.ports, latch))
         if "raise" in dut.netlist.read_text():
             raise cse.BenchError("planted")
         return [len(runs)]
@@ -191,13 +192,23 @@ def test_a_process_runs_each_distinct_bench_once(ref, lat_p, root, monkeypatch, 
     assert cse.bench(dut, lat_p.latch, CORNER, ref=ref) == cse.bench(same, lat_p.latch, CORNER, ref=ref) == [1]
     assert cse.bench(dut, lat_p.latch, "ss", ref=ref) == [2]
     assert cse.bench(dut, lat_p.latch, CORNER, ref=ref, sweep={**CFG["sweep"], "points": 3}) == [3]
+    lt = lat_p.latch
+    swap = {lt.data: lt.enable, lt.enable: lt.data}
+    swapped = dataclasses.replace(dut, ports=tuple(swap.get(p, p) for p in dut.ports))
+    assert swapped.ports != dut.ports and sorted(swapped.ports) == sorted(dut.ports)
+    assert cse.bench(swapped, lt, CORNER, ref=ref) == cse.bench(swapped, lt, CORNER, ref=ref) == [4]
+    other = dataclasses.replace(lt, active=1 - lt.active)
+    assert cse.bench(dut, other, CORNER, ref=ref) == [5]
+    assert [(r[2], r[3]) for r in runs[-2:]] == [(swapped.ports, lt), (dut.ports, other)]
+    turned = dataclasses.replace(ref, ports=tuple(reversed(ref.ports)))
+    assert cse.bench(dut, lt, CORNER, ref=turned) == [6]
     changed = tmp_path / "changed.spice"
     changed.write_text(dut.netlist.read_text() + "* raise\n")
     bad = dataclasses.replace(dut, netlist=changed)
     for _ in range(2):
         with pytest.raises(cse.BenchError):
             cse.bench(bad, lat_p.latch, CORNER, ref=ref)
-    assert [r[0] for r in runs] == [dut.netlist.name, dut.netlist.name, dut.netlist.name, "changed.spice", "changed.spice"]
+    assert [r[0] for r in runs] == [dut.netlist.name] * 6 + ["changed.spice", "changed.spice"]
 
 
 # --------------------------------------------------------------------------- our latch at tt

@@ -108,6 +108,7 @@ Figures (times in ns, capacitance in pF, energy in pJ; 50 % = delay_threshold x 
 """
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import json
 import os
@@ -271,11 +272,20 @@ def _ok(key: tuple, r: PointResult, flat: dict) -> bool:
 _RESULTS: dict = {}
 
 
+def instance(dut: lb.Dut) -> dict:
+    """Every field of the DUT but its netlist's path: the subckt, the port order the bench's instance
+    line connects by (the same netlist with two ports exchanged is another circuit) and the source."""
+    return {f.name: getattr(dut, f.name) for f in dataclasses.fields(dut) if f.name != "netlist"}
+
+
 def result_key(dut: lb.Dut, latch: Latch, corner: str, fanouts: list, ref: lb.Dut, sweep: dict | None) -> str:
-    """What a bench run's figures depend on: the netlist's content (not its folder), the latch, the
-    corner, the fanouts and sweep, the FO4 slope's own key and every spec section the bench reads."""
+    """What a bench run's figures depend on: the netlist's content (not its folder), the instance
+    (instance()) of the DUT and of the reference inverter (the deck connects both by their ports), the
+    latch, the corner, the fanouts and sweep, the FO4 slope's own key and every spec section the bench
+    reads."""
     settings = {"cse_bench": _cfg(), "characterisation": _ch(), "liberty": S.spec()["liberty"],
-                "sweep": sweep, "fanouts": fanouts, "latch": repr(latch), "source": dut.source}
+                "sweep": sweep, "fanouts": fanouts, "latch": repr(latch), "instance": instance(dut),
+                "reference": instance(ref)}
     digest = hashlib.sha256(Path(dut.netlist).read_bytes())
     digest.update(json.dumps(settings, sort_keys=True, default=str).encode())
     return f"{dut.subckt}:{slope_key(corner, ref)}:{digest.hexdigest()[:24]}"
@@ -289,8 +299,8 @@ def bench(dut: lb.Dut, latch: Latch, corner: str, folder: Path | None = None, fa
     of every copy. `cache`: the folder of the FO4 slope's cache (default the bench's build folder);
     `sweep`: the D-to-clock sweep (first, last, points; default cse_bench.sweep).
 
-    A process runs each distinct bench once: the same netlist text, latch, corner and settings
-    (result_key) give the results of the first run again, as the FO4 slope does, so the report,
+    A process runs each distinct bench once: the same netlist text, instance ports, latch, corner and
+    settings (result_key) give the results of the first run again, as the FO4 slope does, so the report,
     the planted faults and their checks share runs. A run that raises is not kept."""
     fanouts = list(fanouts or _cfg()["fanouts"])
     ref = ref or reference()
