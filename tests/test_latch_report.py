@@ -479,11 +479,20 @@ def test_one_printed_figure_just_past_its_limit_is_the_only_mismatch(bench_figur
     report = {k: indep_bench[(k[0], k[1], indep_key(k[2]))] for k in bench_figures}
     for key in [next(k for k in sorted(report) if k[2] == f) for f in ("setup_fall", "clk_cap_rise", "energy 1->0 cell")]:
         t = cse_checks.TOL[cse_checks.KIND[indep_key(key[2])]]
-        limit = max(t["rel"] * abs(report[key]), t["abs"] + PRINTED[unit_of(key[2])])
         for factor, want in ((1.001, [key]), (0.999, [])):
             planted = dict(report)
-            planted[key] = report[key] + sign * factor * limit
+            planted[key] = at_limit(report[key], sign, factor, t["rel"], t["abs"] + PRINTED[unit_of(key[2])])
             assert report_mismatches(planted, indep_bench) == want, (key, factor)
+
+
+def at_limit(deck: float, sign: int, factor: float, rel: float, abs_: float) -> float:
+    """The printed figure r, on the `sign` side of the deck's value, with |deck - r| = factor x the
+    limit the check applies, max(rel |r|, abs_): the limit is taken at the printed figure, so the
+    relative regime solves for r (r = deck / (1 - sign factor rel)) rather than stepping from deck."""
+    by_rel = deck / (1 - sign * factor * rel) if deck >= 0 else deck / (1 + sign * factor * rel)
+    if rel * abs(by_rel) >= abs_:
+        return by_rel
+    return deck + sign * factor * abs_
 
 
 # --------------------------------------------------------------------------- the fault table, independently

@@ -1,11 +1,18 @@
-# Figures not yet met
+# What is not met or not built
 
-Every figure the project has not met yet is a row here, and nowhere else. `.ci/run` prints this file.
-No release is cut while a row remains.
+Every figure the project has not met yet and every part of the product not built yet is a row here,
+and nowhere else. `.ci/run` prints this file. No release is cut while a row remains.
 
-| area | figure not met | why / plan |
+| area | not met or not built | why / plan |
 |---|---|---|
-| Verilog view | specify delays are the tt Liberty value at one slew/load point; no per-corner or slew/load-dependent delays in the Verilog model | a behavioural model carries one delay set; corner timing is read from the Liberty files (OpenSTA). Plan: write an SDF per corner from the Liberty tables for gate-level simulation when the sequential cells land (issue 8) |
-| Liberty internal power | `fall_power` of an inverting cell is negative (inv_4 about -0.46 pJ at 0.28 pF): each edge's supply energy minus C·V²/2, while the falling output draws almost nothing from VPWR; the kit's tables are small and positive on both edges | split the energy per edge by measuring VPWR and VGND separately (the chapter's separate-supply energy, issue 8), then compare with the kit's convention on the same bench |
-| Liberty leakage | a leakage figure below 1e-5 nW is not resolved: the input-low leakage of inv_1 and inv_4 at ss_cold (a few fA through the narrow special_nfet_01v8 the engine chose) comes out 2.5e-6 nW with ngspice's KLU solver and 8.5e-6 nW with its Sparse one; the independent check compares it only within that floor (`indep_match.leakage.abs`), so a factor of 2 there goes uncaught | read leakage from the off devices' own terminal currents (model-evaluated, not a source's branch current in the MNA solve), then tighten the floor |
-| Latch Liberty and block | `es_sc_hd__lat_p_1` and `es_sc_hd__lat_n_1` have no Liberty view (no clock-to-Q, D-to-Q, setup, hold, min pulse width, power), so OpenSTA does not time them from `views/`; their Verilog models carry no specify block. The routed block instantiates both latches, so `make block` and `tests/test_block.py` cannot pass until their Liberty is in `views/`; the block's sign-off (DRC, LVS, latch setup/hold, time borrowing, pulse widths at every corner) has run only on a rough provisional latch Liberty, and its timing figures are that Liberty's | issue 8: the chapter's clocked-storage bench, sequential NLDM Liberty at every corner; then the block's sign-off and its gate tests on that Liberty |
+| Clock gates | `es_sc_hd__icg_1` and `es_sc_hd__icg_4` (latch plus AND, pins CLK, GATE, GCLK) do not exist: no topology, layout, sign-off, Liberty, Verilog, LEF or place in the block | the next cells: topology as data, widths from the logical-effort engine, drawn by the rail-anchored drawer once it draws wide and multi-finger devices |
+| Clock-gate bench | no EN-edge sweep through CLK high showing GCLK glitch-free, no CLK-to-GCLK imbalance or cross-drive skew, no table beside the kit's `sky130_fd_sc_hd__dlclkp_1` / `_4` on one bench | comes with the clock gates, on the clocked-storage-element bench (`etchsizer.sim.cse`) |
+| Planted fault: wrong-phase ICG | the ICG's latch clocked on the wrong phase, which must trip the glitch test, is not planted | comes with the clock gates and their glitch test |
+| Sizing loop | no scipy local search over widths on the extracted, RC-parasitic netlist; no objective (CLK-to-GCLK and CLK-to-Q imbalance, clock pin load, energy, area), no iterate log, no check that the final objective is no worse than the logical-effort seed nor an independent re-extraction of the tuned cell | after the drawer draws every width a search asks for (finger snapping to the cell's site count) |
+| Latch balance | `es_sc_hd__lat_p_1`'s GATE->Q rise/fall imbalance is -71 ps at tt on the bench (rise 218, fall 289 ps; the kit's dlxtp_1 +67 ps): Q falling waits on the input stage's p device against the keeper. Widths that balance it (input-stage p device near 1.0 um) are refused by the drawer | the sizing loop's objective, once the drawer draws those widths |
+| Release 1 cells | not built: ICG with test enable at drives 1, 2 and 4; latches at drives 2 and 4; an inverting-output latch; a falling-edge (OR-type) ICG; a latch with reset | after the central clock gates pass sign-off and route |
+| Next release | the sizing-versus-load families (small, medium, large; 2 and 2+1 stages) swept over fanouts 4, 16, 42, 64, 128, and the best-sizing curve against log4 fanout, are not built | the bench takes a list of fanouts (`cse_bench.fanouts`); the families follow the sizing loop |
+| Demonstration block | the routed block is a latch shift register with kit flip-flops; the clock-gated register bank with the project's ICGs, placed and routed with CTS, is not built | needs the clock gates |
+| Verilog view | specify delays and checks are the tt Liberty values at one slew/load point; no per-corner or slew/load-dependent timing in the Verilog model | a behavioural model carries one delay set; corner timing is read from the Liberty files (OpenSTA). Plan: an SDF per corner from the Liberty tables for gate-level simulation |
+| Liberty internal power | `fall_power` of an inverting arc, and of a latch's Q falling, is negative at heavy loads (inv_4 about -0.46 pJ at 0.28 pF; lat_p_1 D->Q fall -0.09 pJ at 0.07 pF): each edge's VPWR energy minus C V^2 / 2, while a falling output draws almost nothing from VPWR; the kit's tables are small and positive on both edges | split each edge's energy by measuring VPWR and VGND separately (the bench's separate-supply energy), then compare with the kit's convention on the same bench |
+| Liberty leakage | a leakage figure below 1e-5 nW is not resolved: the input-low leakage of inv_1 and inv_4 at ss_cold (a few fA through the narrow special_nfet_01v8 the engine chose) comes out 2.5e-6 nW with ngspice's KLU solver and 8.5e-6 nW with its Sparse one, so a factor of 2 there goes uncaught. The latches' leakage is read with gmin 1e-15 (1e-16 and less give no DC solution at ss_cold), whose own share is under 1.5 % of their ~1 pA | read leakage from the off devices' own terminal currents (model-evaluated, not a source's branch current in the MNA solve), then tighten the floor and gmin |

@@ -13,8 +13,14 @@ built yet; what it holds today:
   in 10 sites, widths from the engine, drawn by the rail-anchored stick drawer (split gate columns, a
   poly jog for the crossed clock pair, li1 tracks on channel levels, a met1 jumper), each through
   DRC, LVS, RC extraction, a sequential vector check and a 0.1 s retention test against its Verilog
-  model at tt and ss, LEF and SPICE views, and a report beside the kit's dlxtp_1 / dlxtn_1
-  (`reports/latch.md`); the routed block places both (below); their Liberty view comes next (`GAPS.md`);
+  model at tt and ss, LEF, SPICE, Liberty and Verilog views, planted faults that the checks catch (D and
+  the clock swapped, the keeper cut, the input stage halved), and a report beside the kit's dlxtp_1 /
+  dlxtn_1 on the chapter's clocked-storage-element bench (`reports/latch.md`). Their Liberty view at
+  every corner is characterised on the RC extraction (`etchsizer/views/sequential.py`): the kit's latch
+  group, clock-to-Q on the opening edge and D-to-Q over slew and load with transitions and internal
+  power, setup and hold of D against the closing edge over clock and data slews, found by a bracketed
+  search to a 10 % push-out, the enable's min pulse width, pin capacitance and pin power, leakage per
+  state; the routed block places both (below);
 - the spine: the FO4 reference inverter (`es_sc_hd__inv_1`, `es_sc_hd__inv_4`, widths from the
   engine) through every sign-off step, each of which can fail: Hdl21 netlist → stick diagram → GDS →
   Magic/KLayout DRC → netgen LVS → RC extraction → ngspice → LEF, Liberty (tt, ss, ff, cold ss), SPICE
@@ -25,8 +31,7 @@ built yet; what it holds today:
   edge, so the input stage's master borrows time, within the SDC's `set_max_time_borrow` (spec.yaml
   `block.sdc`). ORFS places and routes it with CTS (the latch enables are clock sinks); its merged GDS
   passes Magic and KLayout DRC and netgen LVS, and OpenSTA at every corner with its paired RC checks
-  setup and hold (at the latches too), the time each latch borrows and every clock pin's pulse width
-  (so far only on a provisional latch Liberty: `GAPS.md`).
+  setup and hold (at the latches too), the time each latch borrows and every clock pin's pulse width.
 
 The latch and clock-gate work is in the issues; what is not met yet is listed in `GAPS.md`.
 
@@ -57,14 +62,14 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template, diffusion hung from the channel at one column pitch (inverters, NAND2, NOR2); `rowcell.py` the rail-anchored drawer (diffusion from the rail side, split gates, jogs, contacts beside their column, li1 tracks and doglegs, met1 jumpers, per-cell npc: latches, tinv, inv_tg) with `levels.py` (channel level heights from the rules) and `compact.py` (left-to-right column compaction); `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare; `picture.py` a picture of each cell (`reports/cells/`) |
 | `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context, plus `rules.py` the project rules the kit decks lack (npc around poly contacts, implant enclosure of diffusion); `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against the kit; `damage.py` damaged copies the checks must catch; `devices.py` the devices of an extracted netlist (count, widths, those on a pin's net) |
 | `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench; `pincap.py` a latch's D and clock pin capacitance; `cse.py` the clocked-storage-element bench of the latches (FO4-slope drivers, inverter-chain load, supplies per stage, energy per D transition, D-to-clock sweep with setup and hold, each point after a conditioning period so that its history is the same whatever ran before), its deck in `cse_deck.py`, its reading and searches in `sweep.py`, waveform measures in `wave.py` |
-| `etchsizer/views/` | `lef.py`, `liberty.py`, `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
+| `etchsizer/views/` | `lef.py`, `liberty.py` (the combinational cells' characterisation, the writer and reader of every Liberty file), `sequential.py` (a latch's characterisation: arc, leakage and constraint decks, the searches, its cell group), `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
 | `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA with the latch checks; `sta_report.py` OpenSTA's endpoint, latch-path and pulse-width reports read back; `readback.py` what the flow used vs the spec |
 | `etchsizer/report.py`, `latch_report.py` | `reports/spine.md` and `reports/latch.md`: the latches beside the kit's (sites, area, devices, pin capacitance; the clocked-storage-element bench's D-Q, Clk-Q, setup, hold, pin capacitance and energy per stage at tt and ss; the halved input stage's setup; the sweep plot `reports/latch_sweep.png`); run times go to `build/report/` |
 | `reports/` | `spine.md`; `le.md` with `le_delay.png` (delay against h, fitted lines) and `le_seed.png` (the inverter's n-width scan); `latch.md` (the latches beside the kit's) with `latch_sweep.png` (D-Q and Clk-Q against the D-to-clock offset); `cells/` a picture of every cell |
 | `block/` | the demonstration block's Verilog (kit flops, lock-up latches, master-slave latch pairs) and its config/SDC templates |
-| `views/` | committed LEF, SPICE (the schematics) and Verilog of every cell; Liberty (one file per corner) of the combinational cells |
+| `views/` | committed LEF, SPICE (the schematics), Verilog and Liberty (one file per corner) of every cell |
 | `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
-| `GAPS.md` | the one list of figures not yet met |
+| `GAPS.md` | the one list of what is not met or not built yet |
 
 ## Steps
 
