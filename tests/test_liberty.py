@@ -33,10 +33,8 @@ def figs(committed):
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("liberty")
-    by_corner = Lb.characterise_all(folder=folder)
-    return {k: Lb.render(k, f) for k, f in by_corner.items()}, by_corner
+def regenerated(liberty_regenerated):
+    return liberty_regenerated
 
 
 @pytest.fixture(scope="module")
@@ -134,6 +132,23 @@ EDITS = [
     ("table template name", r'cell_rise \("(\w+)"\)', to("delay_drive0"), (INV4,), "cell_rise"),
     ("table index_1", rf'index_1\("{NUM},', times10, (INV4, "fall_transition"), "index_1"),
     ("table index_2", rf'index_2\("{NUM},', times10, (INV4, "rise_power"), "index_2"),
+    *[(what, pattern, change, (f'cell ("{S.cell_name(func)}")', *anchors), word)
+      for what, func, pattern, change, anchors, word in (
+          ("latch enable", "lat_p_1", r'enable : "([^"]+)"', to("!GATE"), ("latch (",), "enable"),
+          ("latch data_in", "lat_n_1", r'data_in : "([^"]+)"', to("GATE_N"), ("latch (",), "data_in"),
+          ("leakage state", "lat_p_1", r'when : "([^"]+)"', lambda w: w.replace("&Q", "&!Q"), (), "when"),
+          ("clock-to-Q on the closing edge", "lat_p_1", r"timing_type : (rising_edge);", to("falling_edge"), (),
+           "falling_edge"),
+          ("setup on the opening edge", "lat_p_1", r"timing_type : (setup_falling);", to("setup_rising"), (),
+           "setup_rising"),
+          ("enable not a clock", "lat_n_1", r"clock : (true);", to("false"), (), "clock"),
+          ("violation_delay_degrade_pct", "lat_n_1", rf"violation_delay_degrade_pct : {NUM};", to("20"), ("hold_",),
+           "violation_delay_degrade_pct"),
+          ("constraint value x1.02", "lat_p_1", rf'values\("{NUM},', lambda v: Lb.fmt(float(v) * 1.02),
+           ("setup_", "rise_constraint"), "rise_constraint"),
+          ("constraint index_2", "lat_n_1", rf'index_2\("{NUM},', times10, ("hold_", "fall_constraint"), "index_2"),
+          ("pulse width value", "lat_n_1", rf'values\("{NUM},', lambda v: Lb.fmt(float(v) * 1.02),
+           ("min_pulse_width",), "fall_constraint"))],
 ]
 
 
