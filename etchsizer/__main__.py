@@ -42,7 +42,7 @@ STEPS = {
                     ("magic", "ngspice")),
     "verilog": Step("views.verilog", "regenerate the Verilog view from the Liberty file"),
     "spice": Step("views.spice", "regenerate the SPICE view (the schematics)", kit=False),
-    "sta": Step("views.sta", "OpenSTA reads every Liberty view and times a chain", ("sta",)),
+    "sta": Step("views.sta", "OpenSTA reads every Liberty view, times a chain and each latch", ("sta",)),
     "block": Step("block.flow", "ORFS block using every cell, then its DRC, LVS and STA",
                   ("make", "openroad", "yosys", "magic", "netgen", "klayout"), flow=True),
     "report": Step("report", "reports/spine.md and reports/latch.md (timings to the build folder)",

@@ -75,7 +75,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `make le` | `python -m etchsizer le` | seed the reference inverter (FO4 scan of its n width on the extraction), fit g and p of every stage at every corner on its schematic and extraction, write `data/le_fit.yaml`, then `reports/le.md` with the path check |
 | `make cells` | `python -m etchsizer cells`, `pictures`, `kitxor` | every cell's GDS with its schematic beside it (`build/cells/<cell>/`), the library GDS; a picture of each cell (`reports/cells/`); XOR against every kit cell |
 | `make signoff` | `drc`, `lvs`, `extract` | Magic + KLayout DRC and the project rules in context, netgen LVS, RC extraction and a DC check |
-| `make lib` | `lef`, `liberty`, `spice`, `verilog`, `sta` | the committed views, regenerated; OpenSTA reads every Liberty file |
+| `make lib` | `lef`, `liberty`, `spice`, `verilog`, `sta` | the committed views, regenerated; OpenSTA reads every Liberty file: a chain of the combinational cells and each latch (enable-to-Q, D-to-Q, setup, hold, min pulse width) against the tables |
 | `make block` | `block` | the ORFS sky130hd block using every cell, its DRC, LVS and STA at every corner (latch setup, hold, time borrowing, pulse widths) |
 | `make report` | `report` | `reports/spine.md`; `reports/latch.md` and `reports/latch_sweep.png` (the latches and the kit's on the pin-capacitance bench and the clocked-storage-element bench, 4 cells x 2 corners and the fault pairs, 2 at a time); run times to `build/report/` |
 | | `python -m etchsizer bench [OUT]` | the clocked-storage-element bench of our latches and the kit's at every corner: one table of D-Q, Clk-Q, setup, hold, pin capacitance, slopes and energy per transition; `bench.json` in OUT (default `build/sim/cse`) |
