@@ -4,8 +4,13 @@ Each combinational cell is a continuous assignment of its logic with a specify p
 rise and fall delays are the Liberty table values (cell_rise, cell_fall) at the spec's stated
 corner and index position (`views.verilog.delay`), the same position for every drive (its load
 scales with the drive), so no interpolation stands between the two views. A latch is a reg that
-follows D while its enable is at the active level; it has no specify block until it has a
-Liberty entry.
+follows D while its enable is at the active level. Its specify block holds, from the same corner,
+the enable-to-Q delay on the opening edge and D-to-Q (rise, fall) at the delay position, and its
+checks: `$setuphold` of D (each edge its own limits) against the closing edge and `$width` of the
+enable's active pulse, read at the constraint tables' position `views.verilog.constraint`. The
+limits are specparams, which the model also checks itself (Icarus parses timing checks but does
+not run them): a D edge at o ns from the closing edge violates when -setup < o < hold, an active
+pulse when shorter than the width; a violation toggles the notifier, which leaves Q unknown.
 
 The check that the model tells the truth: the same sequence of input vectors runs through
 the committed model in Icarus and through the cell's extracted netlist in ngspice, and the
@@ -46,14 +51,9 @@ def view_path() -> Path:
 
 
 # --------------------------------------------------------------------------- delays
-def has_liberty(cell) -> bool:
-    """Cells the Liberty view characterises: the combinational ones (a latch gets its entry, and
-    then its specify block, in a later issue)."""
-    return not cell.sequential
-
-
 def _timed(cells) -> list:
-    return [c for c in cells if has_liberty(c)]
+    """The cells with one combinational arc (a latch's specify figures are `latch_timing`)."""
+    return [c for c in cells if not c.sequential]
 
 
 def delay_point() -> tuple:
@@ -67,7 +67,7 @@ def delay_point() -> tuple:
 
 def delay_conditions(liberty_text: str, cells) -> dict:
     """cell -> (input slew ns, load pF) at the delay position, as the Liberty file indexes it
-    (cells with a Liberty entry only)."""
+    (the combinational cells only)."""
     _, i, j = delay_point()
     tables = Lb.tables(liberty_text)
     out = {}
@@ -79,7 +79,7 @@ def delay_conditions(liberty_text: str, cells) -> dict:
 
 def liberty_delays(liberty_text: str, cells) -> dict:
     """cell -> (rise, fall) in ns: cell_rise / cell_fall of its arc at the delay point (cells
-    with a Liberty entry only)."""
+    with one combinational arc only)."""
     _, i, j = delay_point()
     figs = Lb.read(liberty_text)
     out = {}
@@ -87,6 +87,75 @@ def liberty_delays(liberty_text: str, cells) -> dict:
         a = Lb.arc(cell)
         out[cell.name] = tuple(figs[(cell.name, a.pin_out, t, i, j)] for t in ("cell_rise", "cell_fall"))
     return out
+
+
+def constraint_point() -> tuple:
+    """(enable slew index, D slew index) of the stated constraint position, in the constraint
+    tables' own index; the pulse width is read at the enable slew index."""
+    c = _v()["constraint"]
+    i, j = c.get("enable_slew_index"), c.get("data_slew_index")
+    n = len(S.spec()["liberty"]["latch"]["constraint"]["slew_indexes"])
+    if not (isinstance(i, int) and isinstance(j, int) and 0 <= i < n and 0 <= j < n):
+        raise VerilogError(f"views.verilog.constraint {c} must be a position (enable_slew_index, "
+                           f"data_slew_index) of the constraint index ({n} slews)")
+    return i, j
+
+
+# A latch's specify figures: name -> (pin, table key as Lb.tables keys it, position kind). {enable},
+# {data}, {output} are the latch's pins; {opens} the opening edge; {closes} the closing edge's
+# timing_type suffix.
+LATCH_TABLES = {
+    "enable_rise": ("output", "{enable}:cell_rise", "delay"),
+    "enable_fall": ("output", "{enable}:cell_fall", "delay"),
+    "data_rise": ("output", "{data}:cell_rise", "delay"),
+    "data_fall": ("output", "{data}:cell_fall", "delay"),
+    "setup_rise": ("data", "setup_{closes}:rise_constraint", "constraint"),
+    "setup_fall": ("data", "setup_{closes}:fall_constraint", "constraint"),
+    "hold_rise": ("data", "hold_{closes}:rise_constraint", "constraint"),
+    "hold_fall": ("data", "hold_{closes}:fall_constraint", "constraint"),
+    "width": ("enable", "{opens}_constraint", "pulse"),
+}
+
+
+def _latch_table(cell, name: str) -> tuple:
+    """(pin, table key) of one specify figure of a latch."""
+    lt = cell.latch
+    role, key, _ = LATCH_TABLES[name]
+    words = {"enable": lt.enable, "data": lt.data, "output": lt.output,
+             "opens": "rise" if lt.active else "fall", "closes": "falling" if lt.active else "rising"}
+    return getattr(lt, role), key.format(**words)
+
+
+def _position(kind: str) -> tuple:
+    """(row, column) of a table at the stated position of its kind."""
+    if kind == "delay":
+        return delay_point()[1:]
+    i, j = constraint_point()
+    return (i, j) if kind == "constraint" else (0, i)        # a pulse table is one row over the enable slew
+
+
+def latch_timing(liberty_text: str, cell) -> dict:
+    """Specify figure name -> ns: each table's value at its stated position."""
+    tables = Lb.tables(liberty_text)
+    out = {}
+    for name, (_, _, kind) in LATCH_TABLES.items():
+        pin, key = _latch_table(cell, name)
+        table = tables.get((cell.name, pin, key))
+        if table is None:
+            raise VerilogError(f"{cell.name}: the Liberty file has no {pin} {key} table")
+        row, col = _position(kind)
+        out[name] = table.values[row][col]
+    return out
+
+
+def latch_conditions(liberty_text: str, cell) -> dict:
+    """{'delay': (input slew, load), 'constraint': (enable slew, D slew)} at the stated positions,
+    as the Liberty file indexes the tables."""
+    tables = Lb.tables(liberty_text)
+    (i, j), (ci, cj) = delay_point()[1:], constraint_point()
+    delay = tables[(cell.name, *_latch_table(cell, "enable_rise"))]
+    check = tables[(cell.name, *_latch_table(cell, "setup_rise"))]
+    return {"delay": (delay.index_1[i], delay.index_2[j]), "constraint": (check.index_1[ci], check.index_2[cj])}
 
 
 _UNITS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
@@ -141,38 +210,89 @@ def _logic_body(cell, rise: float, fall: float) -> list[str]:
             "    endspecify"]
 
 
-def _latch_body(cell) -> list[str]:
+def _edges(cell) -> tuple:
+    """(opening, closing) edge keywords of the enable."""
+    return ("posedge", "negedge") if cell.latch.active else ("negedge", "posedge")
+
+
+def _latch_body(cell, timing: dict) -> list[str]:
     lt = cell.latch
-    return [f"    reg {lt.output};",
-            f"    // {lt.output} follows {lt.data} while {lt.enable} = {lt.active}, else holds. No specify block yet:",
-            "    // it comes from the Liberty file once the latch has a Liberty entry.",
-            f"    always @({lt.data} or {lt.enable})",
-            f"        if ({lt.enable} == 1'b{lt.active}) {lt.output} = {lt.data};"]
+    en, d, q = lt.enable, lt.data, lt.output
+    opens, closes = _edges(cell)
+    t = {k: _ns(v) for k, v in timing.items()}
+    return [f"    reg {q};",
+            "    reg notifier;          // toggled by a timing-check violation, which leaves Q unknown",
+            f"    // {q} follows {d} while {en} = {lt.active}, else holds.",
+            f"    always @({d} or {en})",
+            f"        if ({en} == 1'b{lt.active}) {q} = {d};",
+            "    always @(notifier)",
+            f"        {q} = 1'bx;",
+            f"    // Limits (ns) of {d} against the closing edge ({closes} {en}), per {d} edge, and of {en}'s active pulse.",
+            f"    specparam tsetup_rise = {t['setup_rise']}, thold_rise = {t['hold_rise']},",
+            f"              tsetup_fall = {t['setup_fall']}, thold_fall = {t['hold_fall']}, twidth = {t['width']};",
+            "    specify",
+            f"        ({opens} {en} => ({q} +: {d})) = ({t['enable_rise']}, {t['enable_fall']});",
+            f"        ({d} => {q}) = ({t['data_rise']}, {t['data_fall']});",
+            f"        $setuphold({closes} {en}, posedge {d}, tsetup_rise, thold_rise, notifier);",
+            f"        $setuphold({closes} {en}, negedge {d}, tsetup_fall, thold_fall, notifier);",
+            f"        $width({opens} {en}, twidth, 0, notifier);",
+            "    endspecify",
+            "    // Icarus parses the timing checks above but does not run them: the model checks the same",
+            f"    // limits. A {d} edge o ns from the closing edge violates when -tsetup < o < thold; an active",
+            f"    // pulse of {en} when shorter than twidth. Edges at time 0 are the initial levels.",
+            "    real t_open = -1.0e9, t_close = -1.0e9, t_rise = -1.0e9, t_fall = -1.0e9;",
+            "    task violation(input [8*16:1] check);",
+            "        begin",
+            "            notifier = (notifier !== 1'b1);",
+            f'            $display("%m: %0s violation at %0.3f ns", check, $realtime);',
+            "        end",
+            "    endtask",
+            f"    always @(posedge {d}) if ($realtime > 0) begin",
+            "        t_rise = $realtime;",
+            "        if (t_rise - t_close < thold_rise) violation(\"hold\");",
+            "    end",
+            f"    always @(negedge {d}) if ($realtime > 0) begin",
+            "        t_fall = $realtime;",
+            "        if (t_fall - t_close < thold_fall) violation(\"hold\");",
+            "    end",
+            f"    always @({opens} {en}) if ($realtime > 0) t_open = $realtime;",
+            f"    always @({closes} {en}) if ($realtime > 0) begin",
+            "        t_close = $realtime;",
+            "        if (t_close - t_rise < tsetup_rise && t_rise - t_close < thold_rise) violation(\"setuphold\");",
+            "        if (t_close - t_fall < tsetup_fall && t_fall - t_close < thold_fall) violation(\"setuphold\");",
+            "        if (t_close - t_open < twidth) violation(\"width\");",
+            "    end"]
 
 
-def module(cell, rise: float | None = None, fall: float | None = None) -> str:
-    """A cell's module: a latch's behaviour, or a combinational cell's logic with its specify
-    (rise, fall) delays."""
-    body = _latch_body(cell) if cell.sequential else _logic_body(cell, rise, fall)
+def module(cell, rise: float | None = None, fall: float | None = None, timing: dict | None = None) -> str:
+    """A cell's module: a latch's behaviour with its specify figures (`latch_timing`), or a
+    combinational cell's logic with its specify (rise, fall) delays."""
+    body = _latch_body(cell, timing) if cell.sequential else _logic_body(cell, rise, fall)
     return "\n".join(_ports(cell) + body + ["endmodule"])
 
 
 def render(cells, liberty_text: str) -> str:
     corner, i, j = delay_point()
+    ci, cj = constraint_point()
     delays = liberty_delays(liberty_text, cells)
     at = delay_conditions(liberty_text, cells)
     head = [f"// {S.spec()['library']['name']}: behavioural models. Specify delays (rise, fall) are",
             f"// the Liberty cell_rise / cell_fall at corner {corner}, index position [{i}][{j}] of each",
-            "// cell's tables (its load scales with the drive).",
+            "// cell's tables (its load scales with the drive). A latch's setup and hold are its",
+            f"// constraint tables' [{ci}][{cj}] (enable slew, D slew), its width the pulse table's [{ci}].",
             f"`timescale {_v()['timescale']}", ""]
     body = []
     for cell in cells:
-        if has_liberty(cell):
+        if cell.sequential:
+            cond = latch_conditions(liberty_text, cell)
+            comment = (f"// {cell.name}: level-sensitive latch; delays at input slew {Lb.fmt(cond['delay'][0])} ns, "
+                       f"load {Lb.fmt(cond['delay'][1])} pF; checks at enable slew {Lb.fmt(cond['constraint'][0])} ns, "
+                       f"D slew {Lb.fmt(cond['constraint'][1])} ns")
+            text = module(cell, timing=latch_timing(liberty_text, cell))
+        else:
             slew, load = at[cell.name]
             comment, text = (f"// {cell.name}: input slew {Lb.fmt(slew)} ns, load {Lb.fmt(load)} pF",
                              module(cell, *delays[cell.name]))
-        else:
-            comment, text = f"// {cell.name}: level-sensitive latch, no Liberty entry yet", module(cell)
         body += [comment, "`celldefine", text, "`endcelldefine", ""]
     return "\n".join(head + body)
 
@@ -190,16 +310,81 @@ def write(path: Path | None = None, cells=None) -> Path:
 
 _SPECIFY = re.compile(r"module\s+(\w+).*?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-\d.eE+]+)\s*,"
                       r"\s*([-\d.eE+]+)\s*\)", re.S)
+_NUM = r"([-\d.eE+]+)"
+
+
+def _modules(text: str) -> dict:
+    """module name -> its text."""
+    return {m.group(1): m.group(0) for m in re.finditer(r"module\s+(\w+).*?endmodule", text, re.S)}
 
 
 def read_specify(text: str) -> dict:
-    """cell -> (rise, fall) in ns as written in a model file (first path of each module)."""
+    """cell -> (rise, fall) in ns as written in a model file: the one path of each module with a
+    single level-sensitive path and no timing check (a combinational cell's arc)."""
     out = {}
-    for block in text.split("endmodule"):
-        m = _SPECIFY.search(block)
-        if m:
-            out[m.group(1)] = (float(m.group(4)), float(m.group(5)))
+    for name, body in _modules(text).items():
+        m = _SPECIFY.search(body)
+        if m and not re.search(r"\$\w+\s*\(|=>\s*\(", body):
+            out[name] = (float(m.group(4)), float(m.group(5)))
     return out
+
+
+def read_latch_specify(text: str) -> dict:
+    """latch cell -> what its specify block states, by name: the edge-sensitive path's edge and
+    (rise, fall) ('enable_edge', 'enable_rise', 'enable_fall'), the D path's ('data_rise',
+    'data_fall', 'data_path'), each $setuphold's reference edge and limits by D's edge
+    ('setup_rise_edge', 'setup_rise', 'hold_rise', ...; a limit named by a specparam is its
+    value), $width's edge and limit ('width_edge', 'width'). Modules with no edge-sensitive path are left out."""
+    out = {}
+    for name, body in _modules(text).items():
+        path = re.search(rf"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*\w+\s*\+:\s*\w+\s*\)\s*\)"
+                         rf"\s*=\s*\(\s*{_NUM}\s*,\s*{_NUM}\s*\)", body)
+        if not path:
+            continue
+        params = {k: float(v) for k, v in re.findall(rf"\b(\w+)\s*=\s*{_NUM}(?=\s*[,;])",
+                                                     ";".join(re.findall(r"specparam(.*?;)", body, re.S)))}
+        value = lambda word: params[word] if word in params else float(word)
+        got = {"enable_edge": f"{path.group(1)} {path.group(2)}",
+               "enable_rise": float(path.group(3)), "enable_fall": float(path.group(4))}
+        data = re.search(rf"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*{_NUM}\s*,\s*{_NUM}\s*\)", body)
+        if data:
+            got.update(data_path=f"{data.group(1)} => {data.group(2)}",
+                       data_rise=float(data.group(3)), data_fall=float(data.group(4)))
+        for ref, edge, setup, hold in re.findall(r"\$setuphold\s*\(\s*(\w+\s+\w+)\s*,\s*(posedge|negedge)\s+\w+"
+                                                 r"\s*,\s*([-\w.]+)\s*,\s*([-\w.]+)", body):
+            d_edge = "rise" if edge == "posedge" else "fall"
+            got.update({f"setup_{d_edge}_edge": ref, f"setup_{d_edge}": value(setup), f"hold_{d_edge}": value(hold)})
+        width = re.search(r"\$width\s*\(\s*(\w+\s+\w+)\s*,\s*([-\w.]+)", body)
+        if width:
+            got.update(width_edge=width.group(1), width=value(width.group(2)))
+        out[name] = got
+    return out
+
+
+def latch_specify_expected(liberty_text: str, cell) -> dict:
+    """What a latch's specify block must state (`read_latch_specify`'s names)."""
+    lt, (opens, closes) = cell.latch, _edges(cell)
+    return {**latch_timing(liberty_text, cell), "enable_edge": f"{opens} {lt.enable}",
+            "data_path": f"{lt.data} => {lt.output}", "setup_rise_edge": f"{closes} {lt.enable}",
+            "setup_fall_edge": f"{closes} {lt.enable}", "width_edge": f"{opens} {lt.enable}"}
+
+
+def latch_specify_mismatches(verilog_text: str, liberty_text: str, cells) -> list[str]:
+    """Latch specify figures more than half the timescale precision from the Liberty value at the
+    stated position, or missing; edges other than the latch's."""
+    written = read_latch_specify(verilog_text)
+    problems = []
+    for cell in (c for c in cells if c.sequential):
+        got = written.get(cell.name, {})
+        for key, want in latch_specify_expected(liberty_text, cell).items():
+            have = got.get(key)
+            if isinstance(want, str):
+                bad = have != want
+            else:
+                bad = have is None or abs(have - want) > PRECISION / 2 + 1e-9
+            if bad:
+                problems.append(f"{cell.name} {key}: specify {have}, Liberty {want}")
+    return problems
 
 
 def specify_mismatches(verilog_text: str, liberty_text: str, cells) -> list[str]:
