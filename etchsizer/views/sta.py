@@ -189,7 +189,7 @@ def _data_arrival(cell) -> float:
 
 def latch_script(liberty: Path, netlist: Path, cell) -> str:
     cfg = _cfg()
-    q = f"[get_ports q]"
+    q = "[get_ports q]"
     d, en = f"[get_pins u0/{cell.latch.data}]", f"[get_pins u0/{cell.latch.enable}]"
     report = f"-digits {DIGITS} -fields {{slew cap}}"
     lines = [
@@ -241,7 +241,7 @@ def run_latch(liberty: Path, cell, folder: Path | None = None) -> LatchReport:
 
 
 def _clock_edges(part: str) -> list[str]:
-    return [m for m in re.findall(r"clock clk \((rise|fall) edge\)", part)]
+    return re.findall(r"clock clk \((rise|fall) edge\)", part)
 
 
 def _pin_line(part: str, pin: str):
