@@ -123,20 +123,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
         pin ("D") {
             direction : input;
             clock : false;
-            capacitance : 0.002076231;
-            rise_capacitance : 0.002083241;
-            fall_capacitance : 0.002069221;
+            capacitance : 0.002076549;
+            rise_capacitance : 0.002084087;
+            fall_capacitance : 0.00206901;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.003412949, -0.003465677, -0.003486561, -0.00349633, -0.003500406");
+                values("-0.003424259, -0.003462537, -0.003482349, -0.003496292, -0.003501283");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.003758488, 0.003753867, 0.00376545, 0.00376508, 0.00377325");
+                values("0.003765606, 0.0037635, 0.003769662, 0.003767692, 0.003769057");
             }
             }
             timing () {
@@ -181,20 +181,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
         pin ("GATE") {
             direction : input;
             clock : true;
-            capacitance : 0.003328867;
-            rise_capacitance : 0.003330405;
-            fall_capacitance : 0.003327328;
+            capacitance : 0.003330841;
+            rise_capacitance : 0.003332672;
+            fall_capacitance : 0.00332901;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.0008343446, -0.000956904, -0.0007021833, 0.0004831398, 0.005512124");
+                values("-0.0008302944, -0.0009561669, -0.0006990594, 0.000490228, 0.005517486");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.01075109, 0.0105361, 0.01085436, 0.01189937, 0.01630485");
+                values("0.010774, 0.01056077, 0.01087995, 0.01192858, 0.01633427");
             }
             }
             timing () {
@@ -220,38 +220,38 @@ library ("es_sc_hd__ff_n40C_1v95") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.07793519, 0.09022083, 0.1138333, 0.1673756, 0.3032452, 0.6039579", \
-                    "0.08657114, 0.09879177, 0.1223356, 0.1758626, 0.3118126, 0.6125752", \
-                    "0.1027554, 0.1149514, 0.1384228, 0.1919856, 0.3280522, 0.6288857", \
-                    "0.09699715, 0.1094822, 0.1330044, 0.1863529, 0.3224401, 0.6235506", \
-                    "0.005319864, 0.02033087, 0.04599418, 0.1001055, 0.2361494, 0.5371483");
+                values("0.07793877, 0.09022384, 0.1138358, 0.167378, 0.3032476, 0.6039605", \
+                    "0.08657234, 0.09879309, 0.1223366, 0.1758634, 0.3118131, 0.6125754", \
+                    "0.1027527, 0.114949, 0.1384204, 0.1919833, 0.3280503, 0.6288836", \
+                    "0.09702151, 0.1095056, 0.133028, 0.1863768, 0.322464, 0.6235738", \
+                    "0.005326675, 0.02033388, 0.04600293, 0.1001131, 0.2361555, 0.5371527");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1509672, 0.1600947, 0.1752369, 0.2039273, 0.2649232, 0.3875777", \
-                    "0.164467, 0.1735443, 0.1886636, 0.2173464, 0.2783436, 0.400998", \
-                    "0.20882, 0.2179062, 0.2330281, 0.2617349, 0.3227742, 0.4454652", \
-                    "0.2878562, 0.2976217, 0.3136727, 0.3435854, 0.4059874, 0.5294237", \
-                    "0.5197425, 0.5313279, 0.5500176, 0.5834805, 0.6496581, 0.7751684");
+                values("0.1510443, 0.160171, 0.1753156, 0.2040056, 0.265003, 0.3876587", \
+                    "0.1645754, 0.1736565, 0.1887665, 0.2174522, 0.2784502, 0.4011065", \
+                    "0.2089366, 0.218017, 0.233143, 0.26185, 0.3228885, 0.4455794", \
+                    "0.2879032, 0.2976858, 0.3137239, 0.3436359, 0.406039, 0.5294732", \
+                    "0.5197402, 0.5313283, 0.550018, 0.5834809, 0.6496585, 0.7751689");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.04395486, 0.05958226, 0.09144943, 0.1667601, 0.3612671, 0.7942669", \
-                    "0.04396138, 0.05958047, 0.09146072, 0.1667717, 0.36146, 0.7943234", \
-                    "0.04555975, 0.06077519, 0.09218987, 0.1671888, 0.3613489, 0.7940636", \
-                    "0.05002653, 0.06400011, 0.09399323, 0.1677109, 0.3619133, 0.7944807", \
-                    "0.06553546, 0.07797218, 0.104117, 0.1724588, 0.3633143, 0.7947602");
+                values("0.04395984, 0.05958516, 0.09145092, 0.1667598, 0.3612663, 0.7942674", \
+                    "0.04395318, 0.05958202, 0.09146109, 0.1667722, 0.3614604, 0.7943233", \
+                    "0.04556897, 0.06077418, 0.09219077, 0.1671888, 0.3613495, 0.7940627", \
+                    "0.05001224, 0.06399553, 0.09399258, 0.1677103, 0.3619121, 0.7944794", \
+                    "0.06557247, 0.07799437, 0.1041164, 0.1724663, 0.3633145, 0.794762");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03861646, 0.04501294, 0.05686327, 0.08317159, 0.1505829, 0.3062955", \
-                    "0.03863146, 0.0451188, 0.05680313, 0.08321283, 0.1505913, 0.3063096", \
-                    "0.03888505, 0.04527579, 0.05697689, 0.08329979, 0.1506427, 0.306321", \
-                    "0.04302841, 0.04945213, 0.06112074, 0.08698707, 0.1535141, 0.3077251", \
-                    "0.05413978, 0.06095905, 0.07285245, 0.09781066, 0.1616085, 0.3124508");
+                values("0.03861686, 0.04496867, 0.05683782, 0.08317775, 0.1505869, 0.3062973", \
+                    "0.03870722, 0.0451226, 0.05676879, 0.08321501, 0.1505926, 0.3063092", \
+                    "0.03895742, 0.04524405, 0.05698798, 0.08327699, 0.1506553, 0.3063228", \
+                    "0.04300475, 0.04948016, 0.06116347, 0.08695917, 0.1535066, 0.3077272", \
+                    "0.05414559, 0.06096747, 0.0728589, 0.09781002, 0.1616087, 0.3124511");
             }
             }
             timing () {
@@ -261,38 +261,38 @@ library ("es_sc_hd__ff_n40C_1v95") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.07183657, 0.08432997, 0.1082022, 0.1618145, 0.2973432, 0.5977514", \
-                    "0.08122493, 0.09354937, 0.117335, 0.1710892, 0.3068793, 0.6073956", \
-                    "0.09564186, 0.1078534, 0.1314754, 0.1853567, 0.3213761, 0.6223081", \
-                    "0.08557576, 0.09799122, 0.1214608, 0.174789, 0.3108187, 0.61202", \
-                    "-0.0260284, -0.01063487, 0.01515398, 0.06846649, 0.2034012, 0.5039274");
+                values("0.07166492, 0.08415408, 0.1080219, 0.161643, 0.2971632, 0.5975643", \
+                    "0.08123541, 0.09355647, 0.1173465, 0.1711108, 0.3068981, 0.6075162", \
+                    "0.09564861, 0.1078617, 0.1314892, 0.1853787, 0.3213982, 0.6223377", \
+                    "0.08559161, 0.09800745, 0.1214767, 0.1748154, 0.3108447, 0.6121176", \
+                    "-0.02600019, -0.01061049, 0.01517535, 0.06849368, 0.2034274, 0.5039542");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1515055, 0.1605763, 0.1756722, 0.2043473, 0.2653782, 0.388075", \
-                    "0.1552536, 0.1643847, 0.179564, 0.2083061, 0.269379, 0.3921061", \
-                    "0.1539696, 0.1628203, 0.1777216, 0.2063295, 0.2673526, 0.3900826", \
-                    "0.1273639, 0.1361067, 0.1508787, 0.1792178, 0.2400805, 0.3630595", \
-                    "-0.001661049, 0.007072245, 0.02182263, 0.05020212, 0.111231, 0.2343577");
+                values("0.1514823, 0.1605525, 0.1756528, 0.2043279, 0.2653582, 0.3880645", \
+                    "0.1552586, 0.1643898, 0.1795668, 0.2083085, 0.2693814, 0.3921075", \
+                    "0.1539721, 0.1628228, 0.1777241, 0.2063317, 0.2673551, 0.3900888", \
+                    "0.1273682, 0.1361096, 0.1508816, 0.1792204, 0.2400828, 0.3630573", \
+                    "-0.001619367, 0.007113013, 0.02186293, 0.05024271, 0.1112746, 0.2344123");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.04476008, 0.0603057, 0.09213466, 0.1674509, 0.3619105, 0.7946935", \
-                    "0.04478213, 0.06033734, 0.09212381, 0.1674491, 0.3618669, 0.7944846", \
-                    "0.04677266, 0.06169633, 0.09305575, 0.1679236, 0.3620637, 0.7949265", \
-                    "0.05258499, 0.06579543, 0.09492689, 0.1683856, 0.3625298, 0.795022", \
-                    "0.07340679, 0.08438039, 0.1082989, 0.1739306, 0.3634312, 0.795193");
+                values("0.04478867, 0.06033323, 0.09214358, 0.1674613, 0.3619292, 0.7945625", \
+                    "0.04480052, 0.0603572, 0.09214745, 0.16748, 0.3619078, 0.7948801", \
+                    "0.04679513, 0.06171309, 0.09307438, 0.1679382, 0.3620936, 0.794994", \
+                    "0.05260536, 0.06580156, 0.09493499, 0.1684069, 0.3625421, 0.7953139", \
+                    "0.07342985, 0.08441658, 0.108311, 0.1739509, 0.3634452, 0.7955409");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03860622, 0.04492145, 0.05669661, 0.08317489, 0.1506357, 0.3067836", \
-                    "0.03858485, 0.04490219, 0.0566759, 0.08314682, 0.1507855, 0.3067167", \
-                    "0.03684509, 0.04342495, 0.055671, 0.0827379, 0.15065, 0.3067603", \
-                    "0.03643976, 0.04292483, 0.05513742, 0.08221439, 0.150433, 0.3074154", \
-                    "0.03654042, 0.0430957, 0.05533338, 0.08245123, 0.1507037, 0.3070712");
+                values("0.0386001, 0.04493, 0.05671062, 0.08316393, 0.1507182, 0.3067345", \
+                    "0.03860081, 0.04489469, 0.05665263, 0.08314676, 0.1507544, 0.3066459", \
+                    "0.03685866, 0.04343471, 0.05567677, 0.0827029, 0.1506728, 0.3066977", \
+                    "0.03647935, 0.04291099, 0.05513404, 0.08220469, 0.1504365, 0.3075121", \
+                    "0.03656123, 0.04309297, 0.05529812, 0.08243697, 0.1507154, 0.3071202");
             }
             }
             internal_power () {
@@ -300,20 +300,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01298105, 0.01596134, 0.02184332, 0.03535058, 0.06964561, 0.145858", \
-                    "0.01273122, 0.01569391, 0.0215555, 0.03505827, 0.06936891, 0.1456006", \
-                    "0.0125549, 0.01547877, 0.02129907, 0.03478273, 0.06913042, 0.1454232", \
-                    "0.01317196, 0.01606195, 0.02184097, 0.03528428, 0.06962572, 0.1459517", \
-                    "0.01752553, 0.02035976, 0.02606506, 0.03942432, 0.07371683, 0.1500096");
+                values("0.01297865, 0.0159588, 0.02184078, 0.03534804, 0.06964289, 0.1458561", \
+                    "0.01272898, 0.01569161, 0.02155316, 0.03505593, 0.06936638, 0.1455968", \
+                    "0.01255197, 0.01547588, 0.02129615, 0.03478001, 0.0691277, 0.1454212", \
+                    "0.01317016, 0.0160602, 0.02183922, 0.03528252, 0.06962397, 0.1459517", \
+                    "0.01753064, 0.02036482, 0.02607014, 0.039429, 0.07372092, 0.1500135");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02012927, 0.01738015, 0.01183806, -0.001260675, -0.03529325, -0.1112366", \
-                    "0.01994831, 0.01719607, 0.01165008, -0.001450215, -0.03548122, -0.1114226", \
-                    "0.01982214, 0.0170545, 0.0114935, -0.00160914, -0.03562182, -0.1115435", \
-                    "0.02035157, 0.01755448, 0.01196111, -0.00115986, -0.03515694, -0.11105", \
-                    "0.02439859, 0.02154379, 0.01588255, 0.00269802, -0.03131583, -0.1071757");
+                values("0.02014818, 0.01739946, 0.01185795, -0.001240395, -0.03527277, -0.1112155", \
+                    "0.01996975, 0.01721714, 0.01167114, -0.00142896, -0.03545997, -0.1114012", \
+                    "0.01984301, 0.01707518, 0.01151417, -0.001588275, -0.03560115, -0.1115228", \
+                    "0.02036541, 0.01756852, 0.01197495, -0.00114582, -0.0351429, -0.1110357", \
+                    "0.0244101, 0.0215551, 0.01589406, 0.002709525, -0.03130432, -0.107164");
             }
             }
             internal_power () {
@@ -321,20 +321,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0146944, 0.01771224, 0.02360943, 0.03707594, 0.0712957, 0.1474415", \
-                    "0.01423321, 0.01720485, 0.02308274, 0.03659624, 0.07088991, 0.1470768", \
-                    "0.0143209, 0.01723293, 0.02304919, 0.03654631, 0.07092267, 0.1472094", \
-                    "0.01629174, 0.01910454, 0.02478703, 0.03818003, 0.0725322, 0.1488649", \
-                    "0.02435882, 0.02718534, 0.0328692, 0.04617892, 0.08035131, 0.1564973");
+                values("0.01465099, 0.01766934, 0.02356556, 0.03702972, 0.07124481, 0.1473907", \
+                    "0.01423631, 0.01720797, 0.02308586, 0.03659858, 0.07088913, 0.1470768", \
+                    "0.01432587, 0.017238, 0.02305427, 0.03655041, 0.07092403, 0.1472133", \
+                    "0.01629683, 0.0191098, 0.0247923, 0.03818451, 0.07253376, 0.1488689", \
+                    "0.02436622, 0.02719256, 0.03287641, 0.04618614, 0.08035521, 0.1565031");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01526612, 0.01251042, 0.006969612, -0.006101531, -0.04007782, -0.1159749", \
-                    "0.01464117, 0.01189445, 0.006363747, -0.006701428, -0.04067702, -0.1165742", \
-                    "0.01449431, 0.01175431, 0.006223191, -0.00685971, -0.04086383, -0.116776", \
-                    "0.01546683, 0.01272201, 0.007178496, -0.00592332, -0.0399499, -0.1158726", \
-                    "0.02015286, 0.01738932, 0.01182617, -0.001287585, -0.03531392, -0.1112348");
+                values("0.01527466, 0.01251912, 0.006978368, -0.006092697, -0.04006895, -0.1159661", \
+                    "0.01465275, 0.01190594, 0.006375291, -0.006689826, -0.04066551, -0.1165627", \
+                    "0.01450753, 0.01176755, 0.006236451, -0.006846391, -0.04085053, -0.1167628", \
+                    "0.01547678, 0.01273063, 0.007187837, -0.005914311, -0.03994097, -0.1158638", \
+                    "0.02014603, 0.0173825, 0.01181934, -0.00129441, -0.03532035, -0.1112416");
             }
             }
         }
@@ -394,20 +394,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
         pin ("D") {
             direction : input;
             clock : false;
-            capacitance : 0.002017818;
-            rise_capacitance : 0.002025421;
-            fall_capacitance : 0.002010215;
+            capacitance : 0.002018559;
+            rise_capacitance : 0.00202681;
+            fall_capacitance : 0.002010308;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.00335088, -0.003434944, -0.003472326, -0.003483324, -0.003481608");
+                values("-0.003370945, -0.003437928, -0.003473749, -0.003483733, -0.003488608");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.003835514, 0.003833213, 0.00383838, 0.003839296, 0.003831808");
+                values("0.00384306, 0.003841812, 0.003848228, 0.003842845, 0.003841071");
             }
             }
             timing () {
@@ -452,20 +452,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
         pin ("GATE_N") {
             direction : input;
             clock : true;
-            capacitance : 0.003313918;
-            rise_capacitance : 0.003286615;
-            fall_capacitance : 0.003341221;
+            capacitance : 0.003313492;
+            rise_capacitance : 0.003285036;
+            fall_capacitance : 0.003341949;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.0002673021, -0.0003898245, -0.000122429, 0.001056321, 0.006052351");
+                values("-0.0002411779, -0.0003636458, -0.0001034918, 0.00108521, 0.006099464");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.01016205, 0.009952, 0.01027841, 0.01133149, 0.01572265");
+                values("0.01016521, 0.009957851, 0.01028153, 0.0113366, 0.01574139");
             }
             }
             timing () {
@@ -491,38 +491,38 @@ library ("es_sc_hd__ff_n40C_1v95") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.08006076, 0.0923545, 0.1159918, 0.1695812, 0.3055204, 0.6063744", \
-                    "0.08778778, 0.1000393, 0.1236228, 0.1771988, 0.3132067, 0.6140879", \
-                    "0.1030879, 0.1153236, 0.13885, 0.1924554, 0.3285758, 0.629516", \
-                    "0.09716677, 0.1096833, 0.1332622, 0.1866667, 0.3228003, 0.6240226", \
-                    "0.005514401, 0.02050408, 0.04616501, 0.1003339, 0.2364453, 0.5375513");
+                values("0.08007318, 0.09237159, 0.1160058, 0.1695956, 0.305535, 0.6063897", \
+                    "0.08778902, 0.1000414, 0.1236252, 0.177202, 0.3132095, 0.6140909", \
+                    "0.1030847, 0.1153194, 0.1388454, 0.1924527, 0.3285727, 0.6295142", \
+                    "0.09717199, 0.1096944, 0.1332704, 0.1866746, 0.3228088, 0.6240312", \
+                    "0.005528881, 0.02051284, 0.04617557, 0.1003439, 0.2364548, 0.5375611");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1493851, 0.1585182, 0.1736612, 0.2023232, 0.2632819, 0.3859816", \
-                    "0.1630645, 0.1721546, 0.1872665, 0.2159191, 0.2768781, 0.399578", \
-                    "0.2076521, 0.2167357, 0.23185, 0.2605242, 0.3215244, 0.444261", \
-                    "0.2866639, 0.296432, 0.3124757, 0.3423602, 0.4047267, 0.5282198", \
-                    "0.5183946, 0.5299533, 0.548649, 0.5820999, 0.648251, 0.7738088");
+                values("0.149468, 0.1586031, 0.173743, 0.2024041, 0.2633648, 0.3860644", \
+                    "0.1631748, 0.1722619, 0.1873646, 0.216021, 0.2769826, 0.3996826", \
+                    "0.2077758, 0.2168458, 0.2319686, 0.2606386, 0.3216375, 0.444374", \
+                    "0.2867191, 0.2964822, 0.3125259, 0.342409, 0.4047752, 0.5282675", \
+                    "0.5183943, 0.5299538, 0.5486491, 0.5820999, 0.6482512, 0.7738087");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0440366, 0.05965416, 0.09146755, 0.1668211, 0.3612912, 0.7944856", \
-                    "0.04403557, 0.05964266, 0.09149345, 0.1667843, 0.3615163, 0.7945175", \
-                    "0.04556124, 0.06083697, 0.09222163, 0.167216, 0.3613767, 0.794265", \
-                    "0.05000116, 0.0639982, 0.09403393, 0.1677905, 0.361978, 0.79468", \
-                    "0.06530204, 0.07778449, 0.1039994, 0.1724583, 0.3633848, 0.79494");
+                values("0.04404634, 0.05966063, 0.09146698, 0.1668227, 0.3612899, 0.7944849", \
+                    "0.04402767, 0.05965983, 0.09148874, 0.166782, 0.3615164, 0.7945178", \
+                    "0.04552848, 0.06085411, 0.09221222, 0.1672162, 0.361375, 0.7942676", \
+                    "0.04999773, 0.06398949, 0.09404182, 0.1677893, 0.3619785, 0.7946815", \
+                    "0.06529452, 0.07775867, 0.1040037, 0.1724609, 0.3633849, 0.794943");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03860874, 0.04498633, 0.0568134, 0.08309735, 0.1505312, 0.3064467", \
-                    "0.03863222, 0.04511231, 0.05675531, 0.08312549, 0.1505393, 0.3064595", \
-                    "0.03887187, 0.04522535, 0.05692094, 0.08320398, 0.150599, 0.306471", \
-                    "0.0429877, 0.04942679, 0.06108917, 0.0869026, 0.1534977, 0.3078878", \
-                    "0.05407645, 0.06084046, 0.07276283, 0.09776514, 0.1616041, 0.3126649");
+                values("0.03861184, 0.04492366, 0.05682158, 0.08310151, 0.1505361, 0.3064449", \
+                    "0.03870238, 0.04508915, 0.05677319, 0.08313856, 0.1505365, 0.3064601", \
+                    "0.038933, 0.04517624, 0.05695866, 0.08318022, 0.1505972, 0.3064726", \
+                    "0.04299174, 0.04942275, 0.06108614, 0.08689496, 0.153495, 0.3078885", \
+                    "0.0540764, 0.06084523, 0.0727663, 0.09776025, 0.1616001, 0.3126576");
             }
             }
             timing () {
@@ -532,38 +532,38 @@ library ("es_sc_hd__ff_n40C_1v95") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1284699, 0.1407586, 0.1645007, 0.2182575, 0.3543507, 0.6554066", \
-                    "0.1443767, 0.1566796, 0.1804129, 0.23416, 0.3702021, 0.6712538", \
-                    "0.2053378, 0.2176293, 0.2413804, 0.295166, 0.4311895, 0.7321211", \
-                    "0.2948916, 0.30718, 0.3309445, 0.3848324, 0.5209972, 0.8219292", \
-                    "0.5338856, 0.5461603, 0.5698915, 0.6237712, 0.7599287, 1.061115");
+                values("0.1283424, 0.140633, 0.1643764, 0.2181364, 0.3542259, 0.6552829", \
+                    "0.144383, 0.1566819, 0.1804203, 0.2341769, 0.3702196, 0.6712652", \
+                    "0.2053492, 0.2176427, 0.2413921, 0.2951911, 0.4312085, 0.7321442", \
+                    "0.294914, 0.3071867, 0.3309521, 0.3848487, 0.5210141, 0.8219526", \
+                    "0.5339143, 0.5461934, 0.5699258, 0.6238191, 0.7599742, 1.061093");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1272518, 0.1363687, 0.1514698, 0.1800642, 0.2409625, 0.3636247", \
-                    "0.1394965, 0.1485255, 0.1635616, 0.1921315, 0.253028, 0.3756912", \
-                    "0.2029478, 0.2118923, 0.2268831, 0.2554644, 0.3164233, 0.4391261", \
-                    "0.3131257, 0.3233942, 0.339981, 0.3703275, 0.4330204, 0.5562378", \
-                    "0.586079, 0.5990963, 0.620071, 0.656301, 0.7241639, 0.8500151");
+                values("0.1272302, 0.1363478, 0.1514444, 0.1800378, 0.2409356, 0.3635986", \
+                    "0.1395317, 0.1485497, 0.1635858, 0.1921545, 0.2530523, 0.3757162", \
+                    "0.2029651, 0.2119223, 0.2269097, 0.2554873, 0.3164467, 0.439149", \
+                    "0.3131603, 0.3234142, 0.3400111, 0.3703521, 0.4330441, 0.5562567", \
+                    "0.5860583, 0.5991156, 0.620097, 0.656324, 0.7241907, 0.8500433");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0448894, 0.06046166, 0.09221907, 0.1674359, 0.3618984, 0.7949835", \
-                    "0.04490313, 0.06044695, 0.09221482, 0.1674397, 0.3618975, 0.7945205", \
-                    "0.04501997, 0.06051316, 0.09230762, 0.1674667, 0.3619007, 0.7949421", \
-                    "0.04542733, 0.06090354, 0.09271006, 0.1678875, 0.3622062, 0.7947402", \
-                    "0.04633132, 0.06152977, 0.09307628, 0.1681392, 0.3625043, 0.795595");
+                values("0.04492093, 0.06049645, 0.09223906, 0.1674586, 0.361919, 0.7948389", \
+                    "0.04492322, 0.06046897, 0.09223755, 0.167463, 0.3619191, 0.7948203", \
+                    "0.04504059, 0.06055588, 0.09229848, 0.1674979, 0.361917, 0.7950915", \
+                    "0.04546474, 0.06090254, 0.09270328, 0.1679091, 0.3622283, 0.7947631", \
+                    "0.04640182, 0.06154237, 0.09309399, 0.1681603, 0.3625124, 0.7956213");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.03811221, 0.04440833, 0.05639678, 0.08303458, 0.1506726, 0.3065836", \
-                    "0.03788134, 0.04426722, 0.05637076, 0.08296354, 0.1506595, 0.3066129", \
-                    "0.03803689, 0.04435488, 0.05638816, 0.08298169, 0.1506773, 0.3066208", \
-                    "0.04678075, 0.05290631, 0.06404002, 0.08897671, 0.1544312, 0.3079224", \
-                    "0.06390365, 0.07124937, 0.08339896, 0.1067279, 0.1665025, 0.3147836");
+                values("0.0380452, 0.04437503, 0.0563855, 0.08300464, 0.1506584, 0.3066085", \
+                    "0.03787867, 0.04428306, 0.05631608, 0.08293978, 0.1506596, 0.3066322", \
+                    "0.03791125, 0.04435486, 0.05634972, 0.08304153, 0.1506785, 0.3066292", \
+                    "0.04676022, 0.05288237, 0.06401076, 0.08898538, 0.1543986, 0.3079306", \
+                    "0.06393, 0.07135328, 0.08346573, 0.1066814, 0.1665145, 0.3146233");
             }
             }
             internal_power () {
@@ -571,20 +571,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01448834, 0.01746479, 0.0233456, 0.03685929, 0.07116603, 0.1473888", \
-                    "0.0142444, 0.01720875, 0.02307338, 0.03658122, 0.07089947, 0.1471372", \
-                    "0.0140719, 0.01699893, 0.0228226, 0.03630958, 0.0706604, 0.1469559", \
-                    "0.01467757, 0.01757067, 0.023353, 0.03679981, 0.07114439, 0.1474727", \
-                    "0.01899768, 0.02183395, 0.02754258, 0.04090534, 0.07520136, 0.1514955");
+                values("0.01448704, 0.01746361, 0.02334462, 0.03685851, 0.07116544, 0.1473868", \
+                    "0.0142412, 0.01720563, 0.02307025, 0.03657829, 0.07089634, 0.1471333", \
+                    "0.01406943, 0.01699659, 0.02282046, 0.03630763, 0.07065864, 0.1469559", \
+                    "0.01467424, 0.01756736, 0.02334969, 0.0367965, 0.07114107, 0.1474707", \
+                    "0.01899768, 0.02183415, 0.02754258, 0.04090554, 0.07520156, 0.1514955");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0186188, 0.01586813, 0.01032447, -0.002776605, -0.03681268, -0.1127587", \
-                    "0.01844154, 0.01568718, 0.01013922, -0.00296361, -0.03699813, -0.1129424", \
-                    "0.01832087, 0.01555096, 0.009987549, -0.00311727, -0.03713307, -0.1130575", \
-                    "0.0188606, 0.01606137, 0.01046565, -0.002657655, -0.03665766, -0.1125532", \
-                    "0.02292206, 0.02006569, 0.0144029, 0.0012168, -0.03279881, -0.108661");
+                values("0.01864024, 0.01588957, 0.01034612, -0.002754765, -0.03679065, -0.1127363", \
+                    "0.01846365, 0.015709, 0.01016106, -0.00294177, -0.03697629, -0.1129202", \
+                    "0.0183419, 0.01557176, 0.01000838, -0.003096405, -0.0371122, -0.1130364", \
+                    "0.01887346, 0.01607424, 0.01047852, -0.002644785, -0.0366446, -0.11254", \
+                    "0.02293395, 0.02007739, 0.01441459, 0.0012285, -0.0327871, -0.1086491");
             }
             }
             internal_power () {
@@ -592,20 +592,20 @@ library ("es_sc_hd__ff_n40C_1v95") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02739029, 0.03034863, 0.03620487, 0.04971271, 0.08416044, 0.16037", \
-                    "0.02709993, 0.03005652, 0.03591081, 0.04941592, 0.08385234, 0.1600579", \
-                    "0.02728615, 0.03024118, 0.03609703, 0.04961268, 0.08403915, 0.1602217", \
-                    "0.02833194, 0.03127429, 0.03711572, 0.05062083, 0.08503775, 0.1612221", \
-                    "0.03261083, 0.03553387, 0.04135365, 0.05483985, 0.08921972, 0.1654633");
+                values("0.02736376, 0.03032192, 0.03617737, 0.04968425, 0.08413178, 0.1603427", \
+                    "0.02710285, 0.03005964, 0.03591393, 0.04941905, 0.08385507, 0.1600618", \
+                    "0.02729044, 0.03024548, 0.03610152, 0.04961716, 0.08404344, 0.1602276", \
+                    "0.02833779, 0.03128014, 0.03712117, 0.05062629, 0.08504243, 0.161226", \
+                    "0.0326198, 0.03554304, 0.04136281, 0.05484862, 0.0892281, 0.1654692");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02385259, 0.02111031, 0.01555807, 0.002413515, -0.03169081, -0.1076864", \
-                    "0.02326096, 0.02050971, 0.01495221, 0.00180804, -0.03229473, -0.1082923", \
-                    "0.02359753, 0.02081703, 0.01523749, 0.0021099, -0.03194041, -0.1079031", \
-                    "0.02543756, 0.02261083, 0.01698411, 0.00383331, -0.03018522, -0.1061026", \
-                    "0.03351758, 0.03059687, 0.02485139, 0.01156077, -0.02255994, -0.09845102");
+                values("0.02385299, 0.0211107, 0.01555846, 0.00241371, -0.03169062, -0.1076866", \
+                    "0.02326604, 0.02051478, 0.01495728, 0.00181311, -0.03228985, -0.1082876", \
+                    "0.023603, 0.0208223, 0.01524315, 0.00211575, -0.03193476, -0.1078974", \
+                    "0.0254438, 0.02261708, 0.01699055, 0.00383994, -0.03017878, -0.1060964", \
+                    "0.03352499, 0.03060447, 0.02485899, 0.01156818, -0.02255233, -0.09844341");
             }
             }
         }

@@ -123,20 +123,20 @@ library ("es_sc_hd__ss_100C_1v60") {
         pin ("D") {
             direction : input;
             clock : false;
-            capacitance : 0.001944531;
-            rise_capacitance : 0.001951875;
-            fall_capacitance : 0.001937187;
+            capacitance : 0.00194285;
+            rise_capacitance : 0.00194905;
+            fall_capacitance : 0.00193665;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.002225008, -0.002245408, -0.002269344, -0.002281712, -0.002282176");
+                values("-0.002236752, -0.002248128, -0.00227, -0.002282144, -0.002285968");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.002475888, 0.002476496, 0.002474832, 0.002482128, 0.002493296");
+                values("0.002480032, 0.002480544, 0.002478864, 0.002482768, 0.002487472");
             }
             }
             timing () {
@@ -181,20 +181,20 @@ library ("es_sc_hd__ss_100C_1v60") {
         pin ("GATE") {
             direction : input;
             clock : true;
-            capacitance : 0.003142475;
-            rise_capacitance : 0.003142369;
-            fall_capacitance : 0.003142581;
+            capacitance : 0.003143506;
+            rise_capacitance : 0.00314215;
+            fall_capacitance : 0.003144862;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.0003275072, -0.000403424, -0.000538168, -0.0006032208, -0.000569576");
+                values("-0.0003218592, -0.0003985936, -0.0005338928, -0.0005992656, -0.00056852");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.007361728, 0.007237328, 0.007127712, 0.007093104, 0.007131056");
+                values("0.007398928, 0.007275648, 0.007168528, 0.007137616, 0.007184528");
             }
             }
             timing () {
@@ -220,38 +220,38 @@ library ("es_sc_hd__ss_100C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.2172264, 0.2378579, 0.2758948, 0.3594193, 0.5685286, 1.030039", \
-                    "0.2335218, 0.2541573, 0.2922097, 0.3757506, 0.5848668, 1.046452", \
-                    "0.2911932, 0.3117777, 0.3497889, 0.4332824, 0.6424501, 1.104028", \
-                    "0.3993509, 0.4202369, 0.4584919, 0.5420551, 0.7512876, 1.213067", \
-                    "0.659932, 0.6829831, 0.7236858, 0.8093345, 1.019374, 1.481535");
+                values("0.2172132, 0.2378426, 0.2758804, 0.3594112, 0.5685057, 1.030081", \
+                    "0.2335205, 0.2541567, 0.292212, 0.3757539, 0.5848649, 1.0464", \
+                    "0.2911974, 0.3117832, 0.3497971, 0.4332844, 0.6424548, 1.104048", \
+                    "0.3993464, 0.4202316, 0.4584833, 0.5420454, 0.751284, 1.213057", \
+                    "0.6599381, 0.6829904, 0.7236898, 0.8093165, 1.01935, 1.481568");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.339415, 0.3573814, 0.3878627, 0.4464879, 0.5732074, 0.8325328", \
-                    "0.3572928, 0.3753207, 0.4058287, 0.4644329, 0.5911703, 0.8504977", \
-                    "0.4123731, 0.4303961, 0.4608468, 0.5194679, 0.6462058, 0.9055433", \
-                    "0.5087656, 0.526799, 0.5572342, 0.6159102, 0.7427436, 1.002145", \
-                    "0.762173, 0.7822119, 0.8156504, 0.8785355, 1.01, 1.272217");
+                values("0.3397293, 0.3576875, 0.3881853, 0.4468097, 0.5735264, 0.8328616", \
+                    "0.3576009, 0.3756559, 0.4061337, 0.464755, 0.5914859, 0.850829", \
+                    "0.4129093, 0.430916, 0.4613461, 0.519978, 0.6467159, 0.9060705", \
+                    "0.5094244, 0.5274429, 0.5579154, 0.6165843, 0.7434058, 1.002821", \
+                    "0.7632804, 0.7832412, 0.8167187, 0.8795417, 1.010991, 1.273217");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.08036475, 0.102777, 0.1482737, 0.2580699, 0.547598, 1.195915", \
-                    "0.0803783, 0.1027762, 0.1482511, 0.2580987, 0.5476588, 1.195735", \
-                    "0.08061101, 0.1030905, 0.1483975, 0.2581718, 0.5475624, 1.195545", \
-                    "0.0830272, 0.1050094, 0.1496342, 0.2586295, 0.548399, 1.195778", \
-                    "0.09576072, 0.1166112, 0.1597635, 0.2649983, 0.5502813, 1.19686");
+                values("0.08033304, 0.102798, 0.1482462, 0.2580864, 0.5476975, 1.195882", \
+                    "0.08049039, 0.1027791, 0.1482973, 0.2580829, 0.547667, 1.195572", \
+                    "0.08051031, 0.1030622, 0.1484106, 0.2581635, 0.5478073, 1.1957", \
+                    "0.08314746, 0.105009, 0.1496405, 0.2586332, 0.5478456, 1.195886", \
+                    "0.09585339, 0.1166397, 0.1594713, 0.2651769, 0.55064, 1.196812");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.07495801, 0.08858904, 0.1135863, 0.1701515, 0.3150414, 0.6506946", \
-                    "0.07488418, 0.08820507, 0.1135766, 0.1700437, 0.315068, 0.6506446", \
-                    "0.07466988, 0.08825474, 0.1137715, 0.1702186, 0.3150982, 0.650585", \
-                    "0.07530286, 0.08881236, 0.1140723, 0.1705307, 0.315084, 0.6512357", \
-                    "0.08740073, 0.1010327, 0.1261983, 0.1820253, 0.3240352, 0.6560544");
+                values("0.07468743, 0.08838057, 0.1137674, 0.1700717, 0.3150627, 0.6506089", \
+                    "0.07523282, 0.08830467, 0.1137791, 0.1702203, 0.3151169, 0.6506758", \
+                    "0.07453837, 0.08834605, 0.113822, 0.170107, 0.3150683, 0.6505893", \
+                    "0.07494465, 0.08861021, 0.1141159, 0.1704184, 0.3151104, 0.6512063", \
+                    "0.08712225, 0.1007955, 0.1263853, 0.181987, 0.324214, 0.6560217");
             }
             }
             timing () {
@@ -261,38 +261,38 @@ library ("es_sc_hd__ss_100C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1961727, 0.2170062, 0.2552276, 0.3387407, 0.5475531, 1.008853", \
-                    "0.2123791, 0.2331962, 0.2714728, 0.3550804, 0.5639521, 1.025211", \
-                    "0.2742717, 0.2949885, 0.333114, 0.4167553, 0.6259522, 1.087378", \
-                    "0.3896985, 0.4107858, 0.449324, 0.5330366, 0.7423464, 1.204118", \
-                    "0.6354236, 0.6590664, 0.7000675, 0.7856282, 0.9958593, 1.458668");
+                values("0.1950723, 0.2159175, 0.2541367, 0.3376457, 0.5464493, 1.007762", \
+                    "0.211873, 0.232693, 0.2709764, 0.3545849, 0.5634504, 1.024657", \
+                    "0.2742358, 0.294945, 0.3330779, 0.4167198, 0.6259157, 1.087365", \
+                    "0.3897347, 0.4108151, 0.449349, 0.5330618, 0.7423734, 1.204151", \
+                    "0.6355074, 0.6591482, 0.7001474, 0.785699, 0.9960134, 1.458739");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.3614415, 0.3794864, 0.4099085, 0.4685179, 0.5953719, 0.8548705", \
-                    "0.378611, 0.3965969, 0.4271214, 0.4857846, 0.6126579, 0.8721784", \
-                    "0.440597, 0.4586616, 0.4892207, 0.5479404, 0.6748498, 0.9343917", \
-                    "0.5300816, 0.5481489, 0.5787126, 0.6374104, 0.7642588, 1.023777", \
-                    "0.7122155, 0.7302648, 0.7607935, 0.8194937, 0.9465907, 1.206821");
+                values("0.3611714, 0.3792163, 0.4096415, 0.4682457, 0.595101, 0.8546035", \
+                    "0.3785798, 0.3965686, 0.427098, 0.4857623, 0.612635, 0.8721602", \
+                    "0.4406299, 0.4586943, 0.4892509, 0.5479722, 0.6748802, 0.9344212", \
+                    "0.5300979, 0.5481423, 0.5787134, 0.6374065, 0.7642572, 1.023761", \
+                    "0.7122132, 0.7302734, 0.7607973, 0.8194971, 0.9465917, 1.206835");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.08208759, 0.1040067, 0.1492744, 0.2589616, 0.5484347, 1.196424", \
-                    "0.08199957, 0.1041586, 0.149341, 0.258948, 0.5484396, 1.196378", \
-                    "0.08211734, 0.1042507, 0.1494316, 0.2591647, 0.5486906, 1.196704", \
-                    "0.08558724, 0.1071659, 0.1514825, 0.2597998, 0.5488902, 1.196572", \
-                    "0.1044383, 0.1225784, 0.1631506, 0.2669612, 0.5522278, 1.198103");
+                values("0.0820332, 0.1040535, 0.1493444, 0.2590232, 0.5484794, 1.196489", \
+                    "0.08208989, 0.1042202, 0.1493774, 0.2589888, 0.5485003, 1.196437", \
+                    "0.08220141, 0.1043248, 0.1494896, 0.2591986, 0.5487022, 1.196684", \
+                    "0.08569936, 0.1071988, 0.1515301, 0.2598489, 0.5488475, 1.196432", \
+                    "0.1045709, 0.1226657, 0.1631596, 0.2670312, 0.552217, 1.198171");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.07518375, 0.0882198, 0.1136736, 0.1700221, 0.3151432, 0.6509445", \
-                    "0.07464334, 0.08826986, 0.1134863, 0.170028, 0.3151478, 0.6509328", \
-                    "0.07459413, 0.08801792, 0.1136606, 0.1700095, 0.3151812, 0.6510216", \
-                    "0.07447396, 0.0880032, 0.1134765, 0.1700078, 0.3152177, 0.6510521", \
-                    "0.07424173, 0.08798658, 0.1133825, 0.1702654, 0.3162726, 0.6528906");
+                values("0.0752113, 0.08823205, 0.1136421, 0.1700028, 0.3151537, 0.6510458", \
+                    "0.07464671, 0.08827093, 0.1135242, 0.16997, 0.3151801, 0.6509211", \
+                    "0.07465728, 0.08806111, 0.1136413, 0.1698866, 0.3151474, 0.6510359", \
+                    "0.07440121, 0.08791146, 0.1133618, 0.1700075, 0.3151599, 0.651252", \
+                    "0.07426993, 0.08807376, 0.1134992, 0.1702872, 0.3161913, 0.6529968");
             }
             }
             internal_power () {
@@ -300,20 +300,20 @@ library ("es_sc_hd__ss_100C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.009196528, 0.01117392, 0.01509904, 0.0241712, 0.04730656, 0.098528", \
-                    "0.009039072, 0.01101683, 0.01494304, 0.02401728, 0.0471536, 0.0983744", \
-                    "0.008894624, 0.01086931, 0.01478944, 0.02385856, 0.04699728, 0.098224", \
-                    "0.00876288, 0.01072837, 0.0146376, 0.02369952, 0.04684192, 0.0980848", \
-                    "0.008662864, 0.01061266, 0.0145016, 0.02353888, 0.04667088, 0.09792");
+                values("0.009193008, 0.01117042, 0.01509552, 0.02416768, 0.04730272, 0.0985024", \
+                    "0.009038848, 0.01101659, 0.01494272, 0.02401696, 0.04715296, 0.0983504", \
+                    "0.00889456, 0.01086928, 0.01478944, 0.02385856, 0.04699712, 0.0981984", \
+                    "0.008759296, 0.0107248, 0.01463392, 0.023696, 0.04683792, 0.098048", \
+                    "0.008661968, 0.01061173, 0.01450064, 0.02353776, 0.04666992, 0.0978608");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01327339, 0.01142754, 0.00770152, -0.001104464, -0.02399838, -0.07508066", \
-                    "0.01321789, 0.01137142, 0.007645712, -0.001159584, -0.02405293, -0.0751343", \
-                    "0.01314238, 0.01129459, 0.007566384, -0.00124032, -0.02413099, -0.0752051", \
-                    "0.01307133, 0.01121541, 0.007477872, -0.001332352, -0.02421307, -0.0752643", \
-                    "0.01300936, 0.01113437, 0.007372112, -0.00145832, -0.02432894, -0.0753141");
+                values("0.01329971, 0.01145368, 0.007727488, -0.001078528, -0.02397234, -0.07502926", \
+                    "0.01324291, 0.01139648, 0.007670784, -0.001134432, -0.02402768, -0.07508288", \
+                    "0.01316341, 0.01131541, 0.007587024, -0.001219712, -0.02411043, -0.07515554", \
+                    "0.01309907, 0.01124291, 0.00750544, -0.001304848, -0.0241857, -0.07520128", \
+                    "0.01303944, 0.01116443, 0.007402272, -0.001427872, -0.02429842, -0.07522338");
             }
             }
             internal_power () {
@@ -321,20 +321,20 @@ library ("es_sc_hd__ss_100C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01042667, 0.01241931, 0.01636048, 0.02542496, 0.048524, 0.0996992", \
-                    "0.01029302, 0.01228608, 0.01623104, 0.02530656, 0.04841152, 0.0995808", \
-                    "0.00993136, 0.01190595, 0.01582928, 0.02490496, 0.0480464, 0.0992368", \
-                    "0.009648688, 0.01160726, 0.01551184, 0.0245768, 0.04774128, 0.0989712", \
-                    "0.009574144, 0.01150869, 0.01538144, 0.02441024, 0.04755248, 0.0987936");
+                values("0.01037981, 0.01237352, 0.01631504, 0.02537856, 0.04847776, 0.0996272", \
+                    "0.01027082, 0.01226435, 0.0162096, 0.02528464, 0.04839056, 0.0995344", \
+                    "0.009932112, 0.0119068, 0.01583024, 0.02490576, 0.04804944, 0.0992112", \
+                    "0.009652192, 0.01161078, 0.01551536, 0.02458048, 0.04774832, 0.0989392", \
+                    "0.009578384, 0.01151298, 0.01538576, 0.02441536, 0.04756272, 0.0987424");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01024086, 0.008390064, 0.00466136, -0.00413392, -0.02699128, -0.07806933", \
-                    "0.01012501, 0.00827592, 0.00454864, -0.004247776, -0.02710632, -0.07818274", \
-                    "0.00985448, 0.00800704, 0.00428192, -0.0045152, -0.02737939, -0.07845619", \
-                    "0.009680496, 0.007836128, 0.004113344, -0.00468696, -0.0275655, -0.07865355", \
-                    "0.009595328, 0.007748016, 0.004017552, -0.004794912, -0.02768957, -0.07879555");
+                values("0.01024152, 0.008390768, 0.004661952, -0.004133408, -0.02699085, -0.07806894", \
+                    "0.0101336, 0.008284512, 0.0045572, -0.004239216, -0.02709782, -0.07817435", \
+                    "0.009864048, 0.008016352, 0.004291488, -0.00450568, -0.02736992, -0.07844682", \
+                    "0.00969112, 0.007846848, 0.004124032, -0.004676272, -0.02755485, -0.07864304", \
+                    "0.009610464, 0.007763232, 0.004032944, -0.004779488, -0.02767435, -0.07878048");
             }
             }
         }
@@ -394,20 +394,20 @@ library ("es_sc_hd__ss_100C_1v60") {
         pin ("D") {
             direction : input;
             clock : false;
-            capacitance : 0.001883987;
-            rise_capacitance : 0.001893519;
-            fall_capacitance : 0.001874456;
+            capacitance : 0.001884372;
+            rise_capacitance : 0.001893406;
+            fall_capacitance : 0.001875337;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.002190304, -0.002216976, -0.00225832, -0.002268112, -0.002262432");
+                values("-0.002206128, -0.00222128, -0.002257408, -0.0022684, -0.002273008");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.002524128, 0.002524, 0.00252528, 0.002526, 0.00252616");
+                values("0.002529344, 0.002529536, 0.002526832, 0.002533104, 0.002530752");
             }
             }
             timing () {
@@ -452,20 +452,20 @@ library ("es_sc_hd__ss_100C_1v60") {
         pin ("GATE_N") {
             direction : input;
             clock : true;
-            capacitance : 0.003135819;
-            rise_capacitance : 0.003115087;
-            fall_capacitance : 0.00315655;
+            capacitance : 0.003138953;
+            rise_capacitance : 0.003121025;
+            fall_capacitance : 0.003156881;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("3.57784e-05, -3.893408e-05, -0.0001740272, -0.000244024, -0.0002374048");
+                values("7.395488e-05, -5.235344e-06, -0.0001383626, -0.0002060592, -0.000180432");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.006942112, 0.006815824, 0.006708112, 0.00667936, 0.006706976");
+                values("0.00694832, 0.006823312, 0.00671384, 0.00668992, 0.006732432");
             }
             }
             timing () {
@@ -491,38 +491,38 @@ library ("es_sc_hd__ss_100C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.2236722, 0.2443931, 0.2825485, 0.3662264, 0.5754464, 1.037205", \
-                    "0.2398181, 0.2605489, 0.2987223, 0.3824111, 0.5916526, 1.053345", \
-                    "0.2952599, 0.3159594, 0.3540813, 0.4377417, 0.6470213, 1.108787", \
-                    "0.4013252, 0.422318, 0.4606714, 0.5443914, 0.7537448, 1.215689", \
-                    "0.6606033, 0.6837217, 0.7245321, 0.810323, 1.020517, 1.482906");
+                values("0.2236739, 0.2443947, 0.2825501, 0.3662278, 0.5754478, 1.037207", \
+                    "0.2398184, 0.2605491, 0.2987225, 0.3824111, 0.5916526, 1.053345", \
+                    "0.2952595, 0.315959, 0.3540808, 0.4377413, 0.6470209, 1.108786", \
+                    "0.4013259, 0.4223187, 0.4606722, 0.5443921, 0.7537456, 1.21569", \
+                    "0.660601, 0.6837195, 0.7245299, 0.810321, 1.020515, 1.482905");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.3360297, 0.3539614, 0.3843957, 0.4429166, 0.5695307, 0.8289062", \
-                    "0.3540456, 0.3720669, 0.4024786, 0.461005, 0.587635, 0.8469996", \
-                    "0.4098191, 0.4278156, 0.4582111, 0.5167299, 0.6433628, 0.9027463", \
-                    "0.5067423, 0.5247182, 0.5550967, 0.6136776, 0.7404177, 0.999868", \
-                    "0.7604189, 0.7805073, 0.8138546, 0.8766717, 1.008059, 1.270322");
+                values("0.3362933, 0.3542503, 0.3846658, 0.443191, 0.5698124, 0.8291951", \
+                    "0.3543684, 0.3723461, 0.4027769, 0.4613111, 0.5879307, 0.8473133", \
+                    "0.4103615, 0.4283247, 0.4587049, 0.5172393, 0.6438703, 0.9032686", \
+                    "0.5074351, 0.5253561, 0.5557451, 0.614333, 0.7410715, 1.000534", \
+                    "0.7614565, 0.7814902, 0.8148713, 0.8776744, 1.00904, 1.271319");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.08074319, 0.1030642, 0.1485468, 0.2582696, 0.5477929, 1.195928", \
-                    "0.08068979, 0.1031463, 0.1486328, 0.258329, 0.5478588, 1.196175", \
-                    "0.08069258, 0.1034047, 0.1486671, 0.2583545, 0.5480012, 1.196185", \
-                    "0.08305888, 0.1054551, 0.1499756, 0.2588204, 0.547935, 1.196164", \
-                    "0.09552943, 0.1176616, 0.1596359, 0.2655374, 0.5511428, 1.196748");
+                values("0.0807431, 0.1030645, 0.1485473, 0.2582695, 0.5477927, 1.195907", \
+                    "0.08069022, 0.1031463, 0.1486322, 0.2583291, 0.5478587, 1.19617", \
+                    "0.08069206, 0.1034048, 0.148667, 0.2583547, 0.5480009, 1.196187", \
+                    "0.08305931, 0.1054552, 0.1499752, 0.2588205, 0.5479362, 1.196173", \
+                    "0.0955299, 0.1176611, 0.1596371, 0.2655367, 0.5511447, 1.196747");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.07443566, 0.08811848, 0.1134315, 0.1698228, 0.3147932, 0.6508222", \
-                    "0.07496073, 0.08833974, 0.1133936, 0.1698222, 0.3148669, 0.650753", \
-                    "0.07448809, 0.08784893, 0.1135584, 0.1699273, 0.314887, 0.6507255", \
-                    "0.07512768, 0.08860887, 0.11379, 0.170243, 0.3149015, 0.6513733", \
-                    "0.08726085, 0.100873, 0.1260534, 0.1817573, 0.3238648, 0.6561171");
+                values("0.07474412, 0.08830976, 0.1133091, 0.1697315, 0.3148183, 0.6507962", \
+                    "0.07455569, 0.08793673, 0.113487, 0.1698492, 0.3148891, 0.6507064", \
+                    "0.07462917, 0.08813851, 0.1134739, 0.1698679, 0.3148589, 0.6507186", \
+                    "0.07515861, 0.08867132, 0.1136979, 0.1701666, 0.3149205, 0.6513436", \
+                    "0.08728755, 0.1008277, 0.1260255, 0.1817063, 0.3239003, 0.6561436");
             }
             }
             timing () {
@@ -532,38 +532,38 @@ library ("es_sc_hd__ss_100C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.3395839, 0.3603135, 0.3984358, 0.482104, 0.6915301, 1.153687", \
-                    "0.3570669, 0.3777609, 0.4159149, 0.4995775, 0.7089808, 1.171121", \
-                    "0.4308595, 0.4515818, 0.4897441, 0.5734137, 0.7827683, 1.244858", \
-                    "0.5768637, 0.5975948, 0.6357336, 0.7194382, 0.9287988, 1.390785", \
-                    "0.9279818, 0.9487776, 0.9870132, 1.070922, 1.280871, 1.74351");
+                values("0.3388169, 0.3595287, 0.3976642, 0.4813217, 0.690748, 1.152912", \
+                    "0.3567033, 0.3774112, 0.4155631, 0.4992212, 0.7086275, 1.170774", \
+                    "0.4308203, 0.4515481, 0.4897118, 0.5733798, 0.7827352, 1.244829", \
+                    "0.5768648, 0.5975816, 0.6357386, 0.7194404, 0.9288149, 1.3908", \
+                    "0.9279364, 0.9487243, 0.9869764, 1.070892, 1.280837, 1.743471");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.3017393, 0.3199134, 0.3504958, 0.4090777, 0.5357032, 0.7950373", \
-                    "0.3146006, 0.3327943, 0.3634463, 0.4221182, 0.5487864, 0.8081162", \
-                    "0.3806245, 0.3987819, 0.4294204, 0.4881577, 0.6149254, 0.8742987", \
-                    "0.523581, 0.541681, 0.5723342, 0.6311304, 0.7581039, 1.017623", \
-                    "0.931945, 0.9536587, 0.9886189, 1.052585, 1.184498, 1.446154");
+                values("0.3014152, 0.3195083, 0.3500934, 0.4086783, 0.5353007, 0.7946399", \
+                    "0.3146354, 0.3328377, 0.3634869, 0.4221514, 0.5488188, 0.8081482", \
+                    "0.3807209, 0.3988807, 0.4295112, 0.4882421, 0.615008, 0.8743824", \
+                    "0.5236939, 0.5417908, 0.5724339, 0.6312267, 0.7582015, 1.01772", \
+                    "0.9321978, 0.9538664, 0.9888094, 1.05276, 1.184671, 1.446322");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.08236051, 0.1042333, 0.1494084, 0.2590205, 0.5484961, 1.196726", \
-                    "0.08223604, 0.1041303, 0.1494074, 0.2590332, 0.5484978, 1.196763", \
-                    "0.0819909, 0.1042018, 0.1495131, 0.2590842, 0.5485368, 1.196662", \
-                    "0.08200036, 0.1042131, 0.1495209, 0.2591638, 0.5488165, 1.1966", \
-                    "0.08302857, 0.1050696, 0.1502354, 0.2600135, 0.5499244, 1.197689");
+                values("0.08232692, 0.104223, 0.1495109, 0.2590941, 0.5485488, 1.196999", \
+                    "0.08226521, 0.1042548, 0.1494882, 0.2590848, 0.5485537, 1.196857", \
+                    "0.08207283, 0.10429, 0.1495214, 0.259153, 0.5486135, 1.196706", \
+                    "0.08211884, 0.1042906, 0.1496251, 0.2592188, 0.5487633, 1.19679", \
+                    "0.08317728, 0.1051403, 0.1504254, 0.2603468, 0.549953, 1.197862");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.07540052, 0.0885429, 0.113765, 0.170207, 0.3154541, 0.6511441", \
-                    "0.07523429, 0.08860494, 0.1137534, 0.1703059, 0.3154168, 0.6511878", \
-                    "0.07512017, 0.08855902, 0.1139467, 0.1704018, 0.3156813, 0.6512141", \
-                    "0.07560742, 0.08896744, 0.1143748, 0.1706813, 0.3157117, 0.6513862", \
-                    "0.09939552, 0.1112436, 0.1343941, 0.1866198, 0.3261279, 0.6557803");
+                values("0.07518151, 0.08839564, 0.1138328, 0.1701588, 0.3154563, 0.6511732", \
+                    "0.07509518, 0.08845936, 0.1136988, 0.1702603, 0.3154137, 0.651177", \
+                    "0.07531307, 0.08852421, 0.1138764, 0.1703812, 0.3157062, 0.6512098", \
+                    "0.07562021, 0.08902892, 0.1143051, 0.1706918, 0.3158773, 0.6513213", \
+                    "0.09927591, 0.1112234, 0.1341307, 0.1866105, 0.3260299, 0.6557563");
             }
             }
             internal_power () {
@@ -571,20 +571,20 @@ library ("es_sc_hd__ss_100C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0099652, 0.01194299, 0.01586864, 0.02494256, 0.04808096, 0.0993088", \
-                    "0.009808096, 0.0117863, 0.0157128, 0.02478896, 0.04792832, 0.0991552", \
-                    "0.0096616, 0.01163768, 0.01555968, 0.02463152, 0.04777232, 0.0990048", \
-                    "0.009531952, 0.01149933, 0.01541088, 0.02447568, 0.0476192, 0.0988672", \
-                    "0.009433568, 0.01138491, 0.01527584, 0.02431456, 0.04744976, 0.0987008");
+                values("0.009963168, 0.01194096, 0.01586656, 0.02494064, 0.04807888, 0.0992832", \
+                    "0.009805984, 0.01178421, 0.01571072, 0.02478688, 0.0479264, 0.0991296", \
+                    "0.00966176, 0.01163782, 0.01555984, 0.02463168, 0.04777264, 0.0989776", \
+                    "0.009528688, 0.01149608, 0.01540768, 0.02447248, 0.04761616, 0.0988304", \
+                    "0.009432416, 0.01138376, 0.01527472, 0.02431344, 0.0474488, 0.0986432");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01252218, 0.01067514, 0.006947712, -0.001860272, -0.02475656, -0.07584037", \
-                    "0.01246517, 0.01061765, 0.006890368, -0.00191672, -0.02481243, -0.07589531", \
-                    "0.01239035, 0.01054112, 0.006811152, -0.001997568, -0.02489062, -0.07596632", \
-                    "0.01232445, 0.01046741, 0.006727712, -0.002084704, -0.02496778, -0.07602059", \
-                    "0.01226341, 0.01038718, 0.00662312, -0.002209568, -0.02508248, -0.07606899");
+                values("0.01254926, 0.01070176, 0.006974, -0.001834032, -0.0247304, -0.07578854", \
+                    "0.01249261, 0.01064478, 0.006917072, -0.00189008, -0.02478584, -0.07584229", \
+                    "0.01242226, 0.01057277, 0.00684272, -0.001966064, -0.02485923, -0.07590573", \
+                    "0.01235413, 0.01049701, 0.00675744, -0.00205496, -0.0249381, -0.07595507", \
+                    "0.01229365, 0.01041744, 0.00665344, -0.002178992, -0.02505181, -0.07597797");
             }
             }
             internal_power () {
@@ -592,20 +592,20 @@ library ("es_sc_hd__ss_100C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0186016, 0.02057904, 0.0245032, 0.03357808, 0.05674784, 0.1080048", \
-                    "0.01846896, 0.0204464, 0.02437072, 0.03344496, 0.05661104, 0.107864", \
-                    "0.01829664, 0.02027296, 0.024196, 0.0332688, 0.05642736, 0.1076656", \
-                    "0.01818624, 0.0201624, 0.02408592, 0.03316256, 0.05632096, 0.1075344", \
-                    "0.01811888, 0.02009104, 0.02400816, 0.0330768, 0.05621872, 0.1073664");
+                values("0.0185744, 0.02055168, 0.02447536, 0.03354944, 0.05671904, 0.1079456", \
+                    "0.01845584, 0.02043328, 0.02435744, 0.03343136, 0.05659744, 0.1078208", \
+                    "0.01829872, 0.0202752, 0.0241984, 0.03327152, 0.05643056, 0.1076336", \
+                    "0.01819088, 0.02016704, 0.02409056, 0.03316736, 0.05632608, 0.1074912", \
+                    "0.01812688, 0.02009904, 0.02401616, 0.03308544, 0.05622672, 0.1072768");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01648576, 0.01464016, 0.0109088, 0.00207616, -0.02086624, -0.07202112", \
-                    "0.01618672, 0.01434416, 0.01061824, 0.0017912, -0.02115168, -0.07231104", \
-                    "0.01588832, 0.01404016, 0.01030816, 0.001484, -0.02144816, -0.07260496", \
-                    "0.01572128, 0.01385664, 0.01010608, 0.00127888, -0.02162224, -0.07274768", \
-                    "0.0157096, 0.0138136, 0.0100248, 0.00116608, -0.02172, -0.07279152");
+                values("0.01647856, 0.01463232, 0.01090128, 0.00206848, -0.0208744, -0.0720296", \
+                    "0.01618912, 0.01434656, 0.01062048, 0.00179328, -0.02114976, -0.07230944", \
+                    "0.01589072, 0.01404272, 0.01031072, 0.00148656, -0.0214456, -0.07260256", \
+                    "0.01572496, 0.01386032, 0.01010992, 0.0012824, -0.02161872, -0.07274432", \
+                    "0.01571328, 0.01381744, 0.01002864, 0.00117008, -0.021716, -0.07278768");
             }
             }
         }

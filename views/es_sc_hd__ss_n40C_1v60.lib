@@ -123,20 +123,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
         pin ("D") {
             direction : input;
             clock : false;
-            capacitance : 0.001825781;
-            rise_capacitance : 0.001832062;
-            fall_capacitance : 0.0018195;
+            capacitance : 0.001821884;
+            rise_capacitance : 0.001831406;
+            fall_capacitance : 0.001812362;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.00200696, -0.00202752, -0.002040992, -0.00204808, -0.0020448");
+                values("-0.002006784, -0.002027168, -0.00204104, -0.00205072, -0.002051024");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.002195088, 0.002198608, 0.002197824, 0.002201216, 0.002208448");
+                values("0.0022008, 0.002204144, 0.002201296, 0.002202064, 0.002204608");
             }
             }
             timing () {
@@ -181,20 +181,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
         pin ("GATE") {
             direction : input;
             clock : true;
-            capacitance : 0.003057897;
-            rise_capacitance : 0.003056375;
-            fall_capacitance : 0.003059419;
+            capacitance : 0.003057487;
+            rise_capacitance : 0.003056419;
+            fall_capacitance : 0.003058556;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.0003424176, -0.0003856592, -0.0004760464, -0.0005426752, -0.0005917664");
+                values("-0.0003389488, -0.0003834464, -0.000475128, -0.0005449376, -0.0005979664");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.007024064, 0.006915024, 0.006836192, 0.006797104, 0.006757856");
+                values("0.007051248, 0.006940432, 0.006858656, 0.006829376, 0.006796528");
             }
             }
             timing () {
@@ -220,38 +220,38 @@ library ("es_sc_hd__ss_n40C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.2020609, 0.2274996, 0.2767495, 0.3894306, 0.6760467, 1.310353", \
-                    "0.2211079, 0.2465207, 0.2957987, 0.4085089, 0.6951652, 1.329459", \
-                    "0.2883714, 0.3137195, 0.3628886, 0.475491, 0.762215, 1.396624", \
-                    "0.4154379, 0.4408538, 0.4899555, 0.6024647, 0.8892398, 1.523859", \
-                    "0.7462813, 0.7724639, 0.8221062, 0.934749, 1.221882, 1.856565");
+                values("0.2020538, 0.2274919, 0.276745, 0.3894289, 0.676036, 1.310371", \
+                    "0.2211044, 0.2465177, 0.2957919, 0.4084896, 0.6951502, 1.329445", \
+                    "0.2883739, 0.3137212, 0.3628846, 0.4754955, 0.7622212, 1.396653", \
+                    "0.4154347, 0.4408563, 0.4899551, 0.6024698, 0.8892348, 1.523915", \
+                    "0.7463127, 0.7724753, 0.8221163, 0.9347474, 1.221869, 1.856564");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.3917206, 0.4079714, 0.4352635, 0.4869879, 0.5965851, 0.8166293", \
-                    "0.4138479, 0.4301149, 0.4573997, 0.5091358, 0.6187414, 0.8387906", \
-                    "0.4953821, 0.5116944, 0.5389473, 0.5906828, 0.7002911, 0.920345", \
-                    "0.6481523, 0.6644522, 0.6917164, 0.7434391, 0.8530807, 1.073153", \
-                    "1.137295, 1.154183, 1.182366, 1.235337, 1.346142, 1.566616");
+                values("0.3920695, 0.4083377, 0.4356233, 0.4873465, 0.596943, 0.8170183", \
+                    "0.4141779, 0.4304836, 0.4577292, 0.5094704, 0.6190813, 0.8391631", \
+                    "0.4959502, 0.5122462, 0.5394805, 0.5912099, 0.7008194, 0.9209069", \
+                    "0.6488222, 0.6651035, 0.6923757, 0.7440985, 0.8537396, 1.073847", \
+                    "1.138212, 1.15508, 1.183266, 1.236217, 1.347016, 1.567506");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.08991877, 0.1206622, 0.1835445, 0.3324998, 0.7181595, 1.575628", \
-                    "0.0898524, 0.1206369, 0.1835801, 0.3325238, 0.7181914, 1.57567", \
-                    "0.0900127, 0.1206444, 0.183497, 0.3325557, 0.71831, 1.575744", \
-                    "0.09125345, 0.121532, 0.1839478, 0.3325871, 0.7182613, 1.575593", \
-                    "0.09747975, 0.126641, 0.1875351, 0.335562, 0.7196612, 1.576047");
+                values("0.0899226, 0.1206753, 0.1835672, 0.3325198, 0.7181345, 1.575747", \
+                    "0.08987809, 0.1206099, 0.1835173, 0.3325095, 0.7181923, 1.575647", \
+                    "0.08998993, 0.1207342, 0.1834845, 0.3325634, 0.7185167, 1.575627", \
+                    "0.0912169, 0.1215417, 0.1839352, 0.3325807, 0.71824, 1.575712", \
+                    "0.09751309, 0.1265059, 0.1874541, 0.3355596, 0.7197923, 1.576117");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.06955232, 0.0809951, 0.101751, 0.1480747, 0.2650232, 0.5365849", \
-                    "0.06962356, 0.08072748, 0.1018762, 0.1480299, 0.264986, 0.5366323", \
-                    "0.06930746, 0.08072394, 0.1017707, 0.1480103, 0.2649794, 0.5365052", \
-                    "0.0694048, 0.08088919, 0.1018977, 0.1480285, 0.2651201, 0.5365503", \
-                    "0.07408537, 0.08601788, 0.1060403, 0.1517374, 0.2672071, 0.5375587");
+                values("0.06961701, 0.08057409, 0.1018185, 0.1480315, 0.2650224, 0.5365195", \
+                    "0.06951731, 0.08080835, 0.1018221, 0.1480814, 0.2649819, 0.536574", \
+                    "0.06931943, 0.08076669, 0.101814, 0.1480266, 0.2649678, 0.536523", \
+                    "0.06935441, 0.08087021, 0.1018633, 0.1479952, 0.2651448, 0.5365306", \
+                    "0.07407385, 0.08585336, 0.1058746, 0.1514893, 0.2672781, 0.5376771");
             }
             }
             timing () {
@@ -261,38 +261,38 @@ library ("es_sc_hd__ss_n40C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1904731, 0.2162007, 0.2657094, 0.3782852, 0.6644064, 1.298238", \
-                    "0.2077556, 0.2334318, 0.2829708, 0.3957218, 0.6819227, 1.315688", \
-                    "0.2775813, 0.3030494, 0.3523305, 0.4650799, 0.7518497, 1.386052", \
-                    "0.4080322, 0.4336053, 0.4827876, 0.595354, 0.8822378, 1.516957", \
-                    "0.7199636, 0.7460809, 0.7956554, 0.9083906, 1.195984, 1.830879");
+                values("0.1904796, 0.2162068, 0.265715, 0.378288, 0.6644077, 1.298246", \
+                    "0.2077734, 0.2334478, 0.2829873, 0.3957371, 0.681941, 1.315708", \
+                    "0.2776048, 0.3030728, 0.352356, 0.4651031, 0.7518752, 1.38608", \
+                    "0.4080859, 0.4336478, 0.482828, 0.5953897, 0.8822767, 1.516996", \
+                    "0.7200155, 0.746147, 0.795722, 0.908449, 1.196039, 1.830962");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.4046178, 0.4208026, 0.447899, 0.49955, 0.6091746, 0.8293415", \
-                    "0.4225687, 0.4389041, 0.4662199, 0.5179749, 0.6276694, 0.8478598", \
-                    "0.4891596, 0.5055794, 0.5329432, 0.5847746, 0.6945205, 0.9147516", \
-                    "0.5946077, 0.6109915, 0.6383294, 0.6901196, 0.7998084, 1.020014", \
-                    "0.8473235, 0.8637661, 0.8910951, 0.9429686, 1.052937, 1.273849");
+                values("0.4046335, 0.4208472, 0.4479424, 0.4995925, 0.6092192, 0.8293876", \
+                    "0.4225878, 0.4389224, 0.4662392, 0.5179917, 0.6276865, 0.8478758", \
+                    "0.4891242, 0.5055307, 0.532891, 0.5847308, 0.6944857, 0.9147169", \
+                    "0.5946224, 0.6110214, 0.6383456, 0.6901371, 0.7998256, 1.02003", \
+                    "0.8473458, 0.8637208, 0.891107, 0.9429789, 1.052944, 1.27385");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.09131366, 0.121811, 0.1844647, 0.3334928, 0.7190222, 1.576425", \
-                    "0.09133831, 0.1218572, 0.1845101, 0.3335043, 0.7190634, 1.576471", \
-                    "0.09138443, 0.1219277, 0.1845043, 0.3336043, 0.7192005, 1.576504", \
-                    "0.09304331, 0.1231532, 0.1852807, 0.3335518, 0.7191986, 1.576642", \
-                    "0.1000591, 0.1285065, 0.1889678, 0.3363141, 0.7210665, 1.577281");
+                values("0.09138707, 0.1218718, 0.1845028, 0.3335423, 0.7190581, 1.576472", \
+                    "0.0913999, 0.1219152, 0.1845735, 0.3335588, 0.7191044, 1.576535", \
+                    "0.09146261, 0.1219952, 0.1845636, 0.333663, 0.7192138, 1.576492", \
+                    "0.09309103, 0.1232535, 0.1853308, 0.3335954, 0.7192513, 1.576699", \
+                    "0.09994829, 0.1285852, 0.1889478, 0.3363542, 0.7211345, 1.577268");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.06947047, 0.080595, 0.1015253, 0.1476991, 0.264799, 0.5364222", \
-                    "0.06935941, 0.0804781, 0.1016654, 0.1478111, 0.2647612, 0.5364515", \
-                    "0.0691365, 0.08042229, 0.101594, 0.1477664, 0.2649505, 0.536487", \
-                    "0.06902472, 0.08025039, 0.1013918, 0.1476926, 0.2647812, 0.5365447", \
-                    "0.06928321, 0.08060852, 0.1018759, 0.1482654, 0.2659166, 0.5384686");
+                values("0.06960504, 0.08068135, 0.1015448, 0.1477237, 0.2647868, 0.5365284", \
+                    "0.06937131, 0.08042276, 0.1016631, 0.1477853, 0.2647693, 0.5365254", \
+                    "0.0691182, 0.080418, 0.10156, 0.1477296, 0.2649682, 0.5365068", \
+                    "0.06897765, 0.08027714, 0.1014345, 0.1477326, 0.2647491, 0.5364644", \
+                    "0.06903679, 0.0805991, 0.1018179, 0.1483356, 0.2657855, 0.5383989");
             }
             }
             internal_power () {
@@ -300,20 +300,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.008678112, 0.01064766, 0.01456208, 0.02361952, 0.04673664, 0.0978816", \
-                    "0.008581104, 0.01055082, 0.01446576, 0.02352592, 0.04664528, 0.0977856", \
-                    "0.008488784, 0.01045341, 0.01435872, 0.02341088, 0.04653408, 0.097672", \
-                    "0.008382176, 0.0103395, 0.01423536, 0.02327968, 0.04640496, 0.0975296", \
-                    "0.00825384, 0.01020243, 0.01408544, 0.02310864, 0.04624464, 0.0972208");
+                values("0.008676848, 0.01064638, 0.0145608, 0.02361824, 0.0467368, 0.097808", \
+                    "0.008579536, 0.01054925, 0.01446416, 0.02352432, 0.04664512, 0.0977088", \
+                    "0.00848984, 0.01045443, 0.01435968, 0.023412, 0.04653648, 0.0975872", \
+                    "0.008379584, 0.01033698, 0.0142328, 0.02327728, 0.04640368, 0.097416", \
+                    "0.008252944, 0.01020155, 0.01408464, 0.0231096, 0.04624256, 0.097008");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01236522, 0.01050846, 0.006757792, -0.002093152, -0.02503938, -0.07608437", \
-                    "0.01231379, 0.0104571, 0.006706816, -0.002143072, -0.02508848, -0.07612944", \
-                    "0.01224494, 0.0103875, 0.006635968, -0.002213744, -0.02515717, -0.07618072", \
-                    "0.01219813, 0.01033642, 0.006579984, -0.00227096, -0.02520838, -0.07618725", \
-                    "0.01211565, 0.01024499, 0.00647856, -0.002375168, -0.0252963, -0.07609469");
+                values("0.01238712, 0.01053043, 0.006779712, -0.0020712, -0.02501742, -0.07598342", \
+                    "0.01233053, 0.01047382, 0.006723616, -0.002126272, -0.02507166, -0.0760309", \
+                    "0.01226454, 0.01040694, 0.006655472, -0.002194176, -0.02513755, -0.0760689", \
+                    "0.01221664, 0.01035498, 0.006598672, -0.00225216, -0.02518958, -0.07605208", \
+                    "0.01214218, 0.01027173, 0.0065056, -0.002347952, -0.02526901, -0.07584973");
             }
             }
             internal_power () {
@@ -321,20 +321,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.009997168, 0.0119893, 0.01592384, 0.02497056, 0.0480504, 0.0991392", \
-                    "0.009813584, 0.01180323, 0.0157384, 0.02479824, 0.0478888, 0.0989696", \
-                    "0.009513392, 0.01148136, 0.01539296, 0.02445424, 0.04759248, 0.0986944", \
-                    "0.009260928, 0.01121824, 0.01511552, 0.02416544, 0.04731824, 0.0984256", \
-                    "0.009016864, 0.01096418, 0.0148464, 0.02387664, 0.04700896, 0.0980064");
+                values("0.009999808, 0.01199197, 0.01592672, 0.02497312, 0.04805296, 0.099072", \
+                    "0.009816288, 0.01180598, 0.01574128, 0.02480096, 0.04789168, 0.0988992", \
+                    "0.009516144, 0.01148438, 0.015396, 0.02445696, 0.04759536, 0.0986144", \
+                    "0.009262832, 0.01122022, 0.01511744, 0.02416752, 0.04732048, 0.09832", \
+                    "0.009019968, 0.01096733, 0.0148496, 0.02388, 0.04701232, 0.097808");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.009640832, 0.00777976, 0.004028304, -0.004807568, -0.02771501, -0.07882862", \
-                    "0.009544, 0.007686688, 0.00393776, -0.004898352, -0.02780586, -0.07891717", \
-                    "0.009302, 0.007445984, 0.003698832, -0.005139824, -0.02805347, -0.07916406", \
-                    "0.009132768, 0.007279376, 0.00353336, -0.005310576, -0.02824035, -0.07936162", \
-                    "0.008985792, 0.00712824, 0.003374656, -0.005479952, -0.02842589, -0.07956685");
+                values("0.00965096, 0.007790032, 0.00403864, -0.004797296, -0.02770482, -0.07881848", \
+                    "0.009554336, 0.007697024, 0.003948112, -0.004888048, -0.02779566, -0.07890702", \
+                    "0.009311456, 0.007455424, 0.003708256, -0.005130336, -0.02804402, -0.07915461", \
+                    "0.009143408, 0.007290048, 0.003544016, -0.005299856, -0.02822968, -0.07935101", \
+                    "0.009000736, 0.007142976, 0.003389424, -0.005465152, -0.02841138, -0.07955229");
             }
             }
         }
@@ -394,20 +394,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
         pin ("D") {
             direction : input;
             clock : false;
-            capacitance : 0.001763909;
-            rise_capacitance : 0.001773137;
-            fall_capacitance : 0.001754681;
+            capacitance : 0.001763687;
+            rise_capacitance : 0.001773706;
+            fall_capacitance : 0.001753669;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.001981008, -0.00201136, -0.002028496, -0.002039024, -0.002033584");
+                values("-0.001979776, -0.002010544, -0.002028192, -0.002039552, -0.002042224");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.002229152, 0.002232672, 0.002231392, 0.002233136, 0.002231232");
+                values("0.00223576, 0.0022392, 0.00223624, 0.002238304, 0.00223704");
             }
             }
             timing () {
@@ -452,20 +452,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
         pin ("GATE_N") {
             direction : input;
             clock : true;
-            capacitance : 0.00305345;
-            rise_capacitance : 0.0030386;
-            fall_capacitance : 0.0030683;
+            capacitance : 0.003054609;
+            rise_capacitance : 0.003040956;
+            fall_capacitance : 0.003068262;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-6.426624e-05, -0.0001093, -0.0002042928, -0.0002719328, -0.0003441152");
+                values("-3.754272e-05, -8.532736e-05, -0.0001771248, -0.0002432096, -0.0003044832");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.006677744, 0.006564704, 0.006482976, 0.006456192, 0.006417424");
+                values("0.006683504, 0.0065696, 0.006487968, 0.006460848, 0.006432064");
             }
             }
             timing () {
@@ -491,38 +491,38 @@ library ("es_sc_hd__ss_n40C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.208952, 0.2344201, 0.2837232, 0.3964378, 0.6831889, 1.317761", \
-                    "0.2277722, 0.253263, 0.3025794, 0.4153203, 0.7021077, 1.336666", \
-                    "0.2925543, 0.3179762, 0.3672184, 0.4798754, 0.7667145, 1.401387", \
-                    "0.4174694, 0.4429621, 0.4921442, 0.6047004, 0.8915862, 1.526495", \
-                    "0.7470112, 0.7732724, 0.8230174, 0.9357408, 1.222966, 1.857883");
+                values("0.2089431, 0.2344137, 0.2837194, 0.3964227, 0.683174, 1.317744", \
+                    "0.2277945, 0.2532529, 0.3025868, 0.4153253, 0.7021132, 1.336672", \
+                    "0.29255, 0.3179765, 0.3672129, 0.4798673, 0.7667071, 1.401381", \
+                    "0.4174773, 0.4429723, 0.4921509, 0.6047076, 0.8915935, 1.526503", \
+                    "0.7470126, 0.7732736, 0.8230186, 0.9357422, 1.222968, 1.857884");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.3886167, 0.4048081, 0.4320455, 0.4836697, 0.593184, 0.81328", \
-                    "0.4109022, 0.4271369, 0.4543458, 0.5059939, 0.615521, 0.8356231", \
-                    "0.4927944, 0.5090737, 0.5362672, 0.5879176, 0.6974446, 0.9175519", \
-                    "0.6459596, 0.6622127, 0.6894191, 0.7410559, 0.850615, 1.070741", \
-                    "1.135336, 1.152167, 1.180312, 1.2332, 1.343955, 1.564488");
+                values("0.3889191, 0.4051431, 0.4323899, 0.4840153, 0.5935288, 0.8136567", \
+                    "0.4112061, 0.427458, 0.4546763, 0.5063259, 0.6158533, 0.8359879", \
+                    "0.4933443, 0.5096209, 0.5368105, 0.5884578, 0.6979826, 0.918123", \
+                    "0.6466166, 0.6628672, 0.6900747, 0.7417118, 0.8512705, 1.07143", \
+                    "1.136266, 1.15309, 1.18123, 1.234108, 1.34485, 1.565407");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.09008263, 0.1207988, 0.183583, 0.3326425, 0.7181307, 1.576094", \
-                    "0.09021533, 0.1208301, 0.1837297, 0.3326714, 0.7182282, 1.575872", \
-                    "0.09017397, 0.1208461, 0.1836172, 0.3325484, 0.7185934, 1.576053", \
-                    "0.09135269, 0.1216193, 0.1842082, 0.3326171, 0.7182869, 1.576032", \
-                    "0.09761561, 0.1268497, 0.1876748, 0.3357269, 0.7198899, 1.576477");
+                values("0.09003887, 0.1208474, 0.1835396, 0.332643, 0.718132, 1.576094", \
+                    "0.0902114, 0.1208598, 0.18375, 0.3326721, 0.7182277, 1.575872", \
+                    "0.09024094, 0.1207869, 0.1836245, 0.3325477, 0.7185907, 1.576053", \
+                    "0.09137139, 0.1216336, 0.1842024, 0.3326168, 0.7182869, 1.576032", \
+                    "0.09762049, 0.1268483, 0.1876744, 0.3357307, 0.7198899, 1.576477");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.06939031, 0.0810298, 0.1015925, 0.1478438, 0.2648826, 0.536729", \
-                    "0.06955261, 0.08059807, 0.1016201, 0.1478335, 0.2648751, 0.5368122", \
-                    "0.06910482, 0.08053312, 0.1015563, 0.1477779, 0.2648403, 0.5366777", \
-                    "0.06920645, 0.08069131, 0.101648, 0.1477885, 0.2650032, 0.5366835", \
-                    "0.07375165, 0.08577474, 0.1057004, 0.1514206, 0.2672363, 0.5377671");
+                values("0.06941699, 0.0805172, 0.1015534, 0.1478228, 0.2648717, 0.5367072", \
+                    "0.06945021, 0.08054036, 0.1016819, 0.147837, 0.2648776, 0.5368212", \
+                    "0.06906697, 0.08051508, 0.1015375, 0.1477677, 0.2648419, 0.5366722", \
+                    "0.06920091, 0.0806947, 0.101645, 0.1477801, 0.2650085, 0.5367006", \
+                    "0.0736982, 0.08575831, 0.1056732, 0.1513495, 0.2671813, 0.5378706");
             }
             }
             timing () {
@@ -532,38 +532,38 @@ library ("es_sc_hd__ss_n40C_1v60") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.3527478, 0.3781815, 0.4274403, 0.5401327, 0.8270479, 1.462106", \
-                    "0.3728332, 0.3982472, 0.4475014, 0.5601728, 0.847031, 1.482043", \
-                    "0.4606956, 0.4861693, 0.5354011, 0.6480732, 0.9348831, 1.569794", \
-                    "0.6411133, 0.6665468, 0.715768, 0.8284487, 1.115257, 1.750068", \
-                    "1.183366, 1.208842, 1.258159, 1.371087, 1.658092, 2.292973");
+                values("0.352677, 0.3781183, 0.4273753, 0.5400687, 0.826991, 1.462051", \
+                    "0.372784, 0.3982212, 0.4474687, 0.5601402, 0.8469991, 1.482013", \
+                    "0.4606774, 0.4861553, 0.5353886, 0.6480608, 0.9348743, 1.569782", \
+                    "0.6410935, 0.666533, 0.7157617, 0.8284501, 1.115255, 1.750067", \
+                    "1.183373, 1.208846, 1.258167, 1.371091, 1.658126, 2.292961");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.3507608, 0.3672499, 0.3945582, 0.4462347, 0.5557222, 0.7758041", \
-                    "0.3657402, 0.3822579, 0.409681, 0.461406, 0.5709331, 0.7910212", \
-                    "0.4454643, 0.4619067, 0.4892965, 0.5410665, 0.650642, 0.8707369", \
-                    "0.6166808, 0.6331596, 0.6605181, 0.7123616, 0.8220711, 1.042244", \
-                    "1.186978, 1.20444, 1.233159, 1.286343, 1.396936, 1.617402");
+                values("0.3508525, 0.367346, 0.3946579, 0.4463271, 0.5558139, 0.7758956", \
+                    "0.3658765, 0.3823881, 0.4098054, 0.4615373, 0.5710634, 0.7911512", \
+                    "0.4456205, 0.4620578, 0.4894515, 0.5412148, 0.6507893, 0.8708868", \
+                    "0.6168612, 0.6333331, 0.660699, 0.7125365, 0.8222448, 1.04242", \
+                    "1.187298, 1.204734, 1.233452, 1.28662, 1.397203, 1.617682");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.09138118, 0.1218478, 0.1844458, 0.3334208, 0.7190563, 1.576834", \
-                    "0.091358, 0.1218833, 0.1844372, 0.3334333, 0.7190558, 1.577019", \
-                    "0.09134391, 0.1218948, 0.1844438, 0.333581, 0.719053, 1.576959", \
-                    "0.09131999, 0.1218724, 0.1844878, 0.3335386, 0.7190852, 1.576892", \
-                    "0.09174268, 0.1223655, 0.1850935, 0.334428, 0.719611, 1.577101");
+                values("0.09150234, 0.1219473, 0.1844913, 0.3334668, 0.7191061, 1.577044", \
+                    "0.09139091, 0.1219435, 0.184484, 0.3334864, 0.7191082, 1.577011", \
+                    "0.0914058, 0.1219424, 0.1845017, 0.3336351, 0.7191052, 1.577079", \
+                    "0.09137112, 0.1219173, 0.1845786, 0.3335776, 0.719141, 1.576865", \
+                    "0.09184414, 0.1224109, 0.1851157, 0.334501, 0.7196391, 1.577115");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.0697846, 0.08103741, 0.1019154, 0.1479962, 0.2650445, 0.5368926", \
-                    "0.06969778, 0.08084649, 0.1017212, 0.1480018, 0.265056, 0.5369171", \
-                    "0.06945012, 0.08069356, 0.1018681, 0.1480324, 0.2651157, 0.5369699", \
-                    "0.06983359, 0.08113996, 0.1022089, 0.1482292, 0.2653377, 0.5368628", \
-                    "0.07832453, 0.08896865, 0.1087419, 0.1524604, 0.2671773, 0.5375504");
+                values("0.06984503, 0.08101241, 0.1019099, 0.1479732, 0.2650497, 0.5368818", \
+                    "0.06971877, 0.08083648, 0.1017594, 0.1480016, 0.2650431, 0.5369074", \
+                    "0.06944755, 0.08066061, 0.1018451, 0.1480604, 0.265115, 0.5369391", \
+                    "0.06984447, 0.08114016, 0.1021996, 0.1482264, 0.2653669, 0.5368402", \
+                    "0.07859149, 0.08885379, 0.1086631, 0.1524633, 0.2671146, 0.537535");
             }
             }
             internal_power () {
@@ -571,20 +571,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.00940288, 0.01137152, 0.01528464, 0.02434272, 0.04746528, 0.0986112", \
-                    "0.009307536, 0.01127614, 0.0151896, 0.0242504, 0.0473752, 0.0985168", \
-                    "0.009214, 0.01117946, 0.01508576, 0.02413952, 0.04726656, 0.0984048", \
-                    "0.00910992, 0.01106837, 0.01496576, 0.02401184, 0.04713984, 0.098264", \
-                    "0.008983088, 0.01093258, 0.0148168, 0.0238432, 0.04697792, 0.0979552");
+                values("0.00940248, 0.0113711, 0.01528416, 0.02434224, 0.04746464, 0.0985376", \
+                    "0.009304896, 0.01127352, 0.01518704, 0.02424784, 0.0473728, 0.0984384", \
+                    "0.009210272, 0.0111756, 0.01508176, 0.02413568, 0.04726272, 0.0983152", \
+                    "0.0091072, 0.01106568, 0.01496304, 0.02400928, 0.04713728, 0.0981504", \
+                    "0.00898256, 0.01093205, 0.01481632, 0.02384272, 0.04697744, 0.0977424");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01165474, 0.0097976, 0.006046352, -0.002805584, -0.02575328, -0.07679794", \
-                    "0.01160254, 0.009745376, 0.005994496, -0.002856432, -0.02580333, -0.07684394", \
-                    "0.01153659, 0.00967864, 0.005926432, -0.002924352, -0.02586926, -0.07689285", \
-                    "0.01149408, 0.009631776, 0.005874544, -0.002977456, -0.02591624, -0.07689536", \
-                    "0.01141266, 0.009541424, 0.005774256, -0.003080736, -0.02600318, -0.07680144");
+                values("0.01167741, 0.009820256, 0.006068992, -0.00278296, -0.02573074, -0.0766951", \
+                    "0.01162394, 0.009766816, 0.006015952, -0.00283496, -0.02578189, -0.07673946", \
+                    "0.01155864, 0.00970064, 0.005948416, -0.002902368, -0.02584726, -0.0767776", \
+                    "0.01151704, 0.009654784, 0.005897632, -0.00295432, -0.0258931, -0.07675504", \
+                    "0.01143923, 0.009568096, 0.005801072, -0.003053712, -0.02597611, -0.07655574");
             }
             }
             internal_power () {
@@ -592,20 +592,20 @@ library ("es_sc_hd__ss_n40C_1v60") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01782144, 0.01978848, 0.0236976, 0.03275408, 0.05589648, 0.10704", \
-                    "0.01763728, 0.01960352, 0.02351168, 0.0325664, 0.05570384, 0.1068384", \
-                    "0.01750368, 0.01946992, 0.02337776, 0.03243184, 0.0555648, 0.1066592", \
-                    "0.01742016, 0.01938592, 0.02329296, 0.03234624, 0.05548096, 0.1064864", \
-                    "0.01728736, 0.01924992, 0.0231488, 0.03218912, 0.05532976, 0.1058304");
+                values("0.01782128, 0.01978848, 0.02369792, 0.03275472, 0.05589728, 0.106944", \
+                    "0.01763936, 0.01960544, 0.0235136, 0.03256816, 0.05570576, 0.1067392", \
+                    "0.01750816, 0.01947456, 0.0233824, 0.03243648, 0.05556928, 0.106544", \
+                    "0.0174232, 0.0193888, 0.023296, 0.03234928, 0.05548384, 0.1063168", \
+                    "0.0172928, 0.01925536, 0.02315424, 0.03219488, 0.05533584, 0.1053344");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01575648, 0.01390256, 0.01014608, 0.00126528, -0.0217304, -0.07291712", \
-                    "0.01548272, 0.01363216, 0.0098808, 0.00100464, -0.02199296, -0.07318528", \
-                    "0.01524536, 0.01339186, 0.00963904, 0.0007704, -0.02221856, -0.0734144", \
-                    "0.01511603, 0.01325102, 0.009487504, 0.000623616, -0.02233776, -0.07351488", \
-                    "0.0149339, 0.01305763, 0.0092832, 0.000420192, -0.02250499, -0.0736317");
+                values("0.01576, 0.01390608, 0.0101496, 0.0012688, -0.02172704, -0.07291376", \
+                    "0.01548656, 0.01363584, 0.00988464, 0.00100848, -0.02198912, -0.07318144", \
+                    "0.01524941, 0.01339587, 0.00964304, 0.0007744, -0.02221456, -0.0734104", \
+                    "0.01512026, 0.01325526, 0.009491872, 0.000627888, -0.02233344, -0.07351072", \
+                    "0.0149383, 0.01306206, 0.009287632, 0.000424672, -0.02250038, -0.07362781");
             }
             }
         }

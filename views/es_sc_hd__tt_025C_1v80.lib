@@ -123,20 +123,20 @@ library ("es_sc_hd__tt_025C_1v80") {
         pin ("D") {
             direction : input;
             clock : false;
-            capacitance : 0.002015856;
-            rise_capacitance : 0.002028006;
-            fall_capacitance : 0.002003706;
+            capacitance : 0.002014844;
+            rise_capacitance : 0.002025717;
+            fall_capacitance : 0.002003972;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.002870442, -0.002912706, -0.002937888, -0.002950704, -0.00295353");
+                values("-0.002884356, -0.002915244, -0.00293661, -0.002950326, -0.002954952");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.003180276, 0.003177648, 0.003184362, 0.003187548, 0.003196656");
+                values("0.00318537, 0.003183966, 0.0031932, 0.003191886, 0.003192966");
             }
             }
             timing () {
@@ -181,20 +181,20 @@ library ("es_sc_hd__tt_025C_1v80") {
         pin ("GATE") {
             direction : input;
             clock : true;
-            capacitance : 0.003240658;
-            rise_capacitance : 0.003245633;
-            fall_capacitance : 0.003235683;
+            capacitance : 0.003242175;
+            rise_capacitance : 0.003245767;
+            fall_capacitance : 0.003238583;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.0005690592, -0.0007092252, -0.0008162856, -0.0006811848, 0.0002610288");
+                values("-0.0005646222, -0.0007051086, -0.000811656, -0.0006749568, 0.0002644578");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.009253404, 0.009031662, 0.008993718, 0.00915579, 0.009964746");
+                values("0.009282096, 0.009062334, 0.009025344, 0.009187506, 0.01000233");
             }
             }
             timing () {
@@ -220,38 +220,38 @@ library ("es_sc_hd__tt_025C_1v80") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1133942, 0.127678, 0.1547487, 0.215585, 0.3692748, 0.7089473", \
-                    "0.1249023, 0.1391608, 0.1662114, 0.2270572, 0.3807648, 0.7204247", \
-                    "0.1625974, 0.1769242, 0.2039059, 0.2647184, 0.4185246, 0.7583624", \
-                    "0.206154, 0.2208107, 0.2481445, 0.3091406, 0.4632776, 0.8032378", \
-                    "0.248448, 0.2651032, 0.2941861, 0.355945, 0.5098603, 0.8500817");
+                values("0.1134065, 0.1276835, 0.1547416, 0.2155847, 0.3692738, 0.70894", \
+                    "0.1249018, 0.1391651, 0.1661986, 0.2270445, 0.3807486, 0.7204178", \
+                    "0.1626036, 0.1769261, 0.2039051, 0.2647212, 0.4185262, 0.7583584", \
+                    "0.2061596, 0.2208151, 0.2481519, 0.3091513, 0.4632695, 0.8032444", \
+                    "0.2484475, 0.2651036, 0.2941776, 0.3559379, 0.5098531, 0.850105");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.2128097, 0.2249251, 0.245382, 0.2846127, 0.3692076, 0.5417744", \
-                    "0.2285702, 0.2406867, 0.2611276, 0.3003453, 0.3849506, 0.557527", \
-                    "0.2775642, 0.2896621, 0.3100741, 0.3492995, 0.4339232, 0.6065207", \
-                    "0.3636426, 0.3762139, 0.3972795, 0.4373793, 0.5226916, 0.6954942", \
-                    "0.5833493, 0.5979181, 0.6217595, 0.6657526, 0.7556596, 0.9311593");
+                values("0.2129329, 0.2250516, 0.2455083, 0.2847408, 0.3693366, 0.541904", \
+                    "0.2287468, 0.2408644, 0.2613042, 0.3005226, 0.3851278, 0.5577051", \
+                    "0.2778344, 0.2899357, 0.3103477, 0.3495719, 0.4341953, 0.6067928", \
+                    "0.3639504, 0.3765194, 0.397585, 0.4376795, 0.5229876, 0.6957874", \
+                    "0.5835234, 0.5980893, 0.6219417, 0.6659231, 0.755823, 0.9313228");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.05351435, 0.07060634, 0.1057999, 0.189741, 0.4086408, 0.8945222", \
-                    "0.0535358, 0.07068766, 0.1057845, 0.1897296, 0.4082487, 0.8943032", \
-                    "0.05444061, 0.07138533, 0.1062346, 0.189912, 0.408264, 0.8940757", \
-                    "0.05803101, 0.07424077, 0.1081765, 0.1909425, 0.408711, 0.8945354", \
-                    "0.071357, 0.08559214, 0.1163706, 0.1947136, 0.4096411, 0.8956556");
+                values("0.05351329, 0.07060042, 0.1058007, 0.1897527, 0.40857, 0.8944038", \
+                    "0.05348971, 0.0706787, 0.1057831, 0.1898184, 0.4079576, 0.8940496", \
+                    "0.05440649, 0.07137677, 0.1062268, 0.1898184, 0.4082677, 0.8940761", \
+                    "0.05801964, 0.0742374, 0.1082261, 0.1909432, 0.4087466, 0.8945333", \
+                    "0.07134326, 0.08563937, 0.1162885, 0.1945744, 0.4097593, 0.8956567");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.05003763, 0.05891914, 0.0755872, 0.1126768, 0.208135, 0.4286365", \
-                    "0.05014268, 0.05884622, 0.07543771, 0.1127397, 0.2080509, 0.4286739", \
-                    "0.05014184, 0.05886736, 0.07559345, 0.1127327, 0.2081165, 0.4286908", \
-                    "0.05316557, 0.06186066, 0.07835017, 0.1151157, 0.2093537, 0.4291236", \
-                    "0.06517496, 0.07412135, 0.09040842, 0.1264893, 0.2186494, 0.4346954");
+                values("0.05003204, 0.05893071, 0.07561475, 0.112683, 0.208136, 0.4286151", \
+                    "0.05015322, 0.05885185, 0.07543985, 0.1127432, 0.2080582, 0.4286591", \
+                    "0.05014194, 0.05885899, 0.0755903, 0.112728, 0.2081308, 0.4286925", \
+                    "0.05314755, 0.0618444, 0.07833139, 0.1151188, 0.2093382, 0.4290931", \
+                    "0.06517166, 0.07410081, 0.09046065, 0.1264833, 0.2186348, 0.4347542");
             }
             }
             timing () {
@@ -261,38 +261,38 @@ library ("es_sc_hd__tt_025C_1v80") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1037915, 0.1182394, 0.1454388, 0.2062361, 0.3598637, 0.6994543", \
-                    "0.1161347, 0.1305118, 0.1576883, 0.2185816, 0.3723321, 0.7119606", \
-                    "0.1573067, 0.17175, 0.198915, 0.2598452, 0.4139533, 0.7538964", \
-                    "0.1965861, 0.2112542, 0.2385509, 0.2996327, 0.4543309, 0.7944403", \
-                    "0.2198055, 0.2371152, 0.2664461, 0.3279248, 0.4817334, 0.8222309");
+                values("0.1034011, 0.1178497, 0.1450505, 0.2058452, 0.3594697, 0.6990818", \
+                    "0.1161038, 0.1304825, 0.1576656, 0.218558, 0.3723109, 0.7119514", \
+                    "0.1573254, 0.171761, 0.1989263, 0.25986, 0.4139754, 0.7539329", \
+                    "0.1966042, 0.2112705, 0.2385656, 0.2996517, 0.4543617, 0.7944931", \
+                    "0.2198345, 0.2371427, 0.2664721, 0.327952, 0.4817714, 0.8222922");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.2182371, 0.2303211, 0.2507365, 0.2899602, 0.3746313, 0.5472929", \
-                    "0.2288028, 0.2409562, 0.2614494, 0.3007434, 0.3854552, 0.558143", \
-                    "0.2531647, 0.2653419, 0.2858438, 0.325134, 0.4098234, 0.5824904", \
-                    "0.2677501, 0.2798101, 0.3001857, 0.339429, 0.4243527, 0.5976689", \
-                    "0.2506741, 0.2626489, 0.282913, 0.321988, 0.4066291, 0.579464");
+                values("0.2182053, 0.2302912, 0.2507089, 0.2899332, 0.3746052, 0.5472716", \
+                    "0.2288083, 0.2409653, 0.26145, 0.3007408, 0.3854547, 0.558132", \
+                    "0.2531657, 0.2653481, 0.2858469, 0.3251376, 0.409829, 0.5825064", \
+                    "0.2677552, 0.2798068, 0.3001826, 0.3394284, 0.4243515, 0.59768", \
+                    "0.2506758, 0.2626486, 0.282914, 0.3219908, 0.4066301, 0.5794794");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.05450367, 0.07151383, 0.1065365, 0.1904088, 0.4091832, 0.8951032", \
-                    "0.05446116, 0.07147913, 0.1065447, 0.1904181, 0.4087016, 0.8952078", \
-                    "0.05591382, 0.07264095, 0.1072824, 0.1905973, 0.4088247, 0.8947177", \
-                    "0.06014299, 0.07578157, 0.1093186, 0.1919467, 0.4095584, 0.8950662", \
-                    "0.07879968, 0.09160722, 0.1199925, 0.1961003, 0.4103689, 0.8966768");
+                values("0.05451261, 0.07154961, 0.1065608, 0.190441, 0.4088113, 0.8950982", \
+                    "0.054484, 0.07150082, 0.1065611, 0.1904339, 0.409296, 0.8947327", \
+                    "0.0559608, 0.07266154, 0.1073093, 0.190628, 0.4087612, 0.8947677", \
+                    "0.06018429, 0.07581948, 0.1093121, 0.1919425, 0.4096531, 0.895253", \
+                    "0.07882698, 0.09163826, 0.1200153, 0.1961258, 0.410424, 0.8963867");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.05000207, 0.05873603, 0.07531949, 0.112648, 0.2081611, 0.4290776", \
-                    "0.04984896, 0.05872191, 0.07534059, 0.1126278, 0.2081354, 0.4288416", \
-                    "0.04974072, 0.05855979, 0.07522536, 0.1125879, 0.2082502, 0.4289924", \
-                    "0.04892329, 0.05786846, 0.07489851, 0.1126598, 0.2090044, 0.4300413", \
-                    "0.04865948, 0.05770235, 0.07458443, 0.1123005, 0.2083372, 0.42962");
+                values("0.04994352, 0.05872107, 0.07531082, 0.1126539, 0.2081449, 0.4290384", \
+                    "0.0498699, 0.05865241, 0.07532501, 0.1126628, 0.2081691, 0.4288338", \
+                    "0.04972822, 0.05854408, 0.07518446, 0.1125742, 0.2081976, 0.428791", \
+                    "0.04887395, 0.05787759, 0.07484583, 0.1126845, 0.2090733, 0.4300477", \
+                    "0.04864726, 0.0576865, 0.07455861, 0.1123034, 0.2082381, 0.4294121");
             }
             }
             internal_power () {
@@ -300,20 +300,20 @@ library ("es_sc_hd__tt_025C_1v80") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01136599, 0.01389069, 0.01888452, 0.03038418, 0.05965128, 0.124524", \
-                    "0.0111647, 0.01368662, 0.01867608, 0.03017466, 0.0594432, 0.1243188", \
-                    "0.01094107, 0.01344193, 0.01840734, 0.02989602, 0.05918436, 0.1240974", \
-                    "0.01084894, 0.01333138, 0.01827576, 0.0297486, 0.05904324, 0.1239966", \
-                    "0.01142642, 0.01388066, 0.01878912, 0.03022002, 0.05948838, 0.1244736");
+                values("0.01136452, 0.01388921, 0.01888308, 0.03038292, 0.05965398, 0.1245186", \
+                    "0.01116457, 0.0136865, 0.01867608, 0.03017466, 0.05944734, 0.1243152", \
+                    "0.01094134, 0.01344215, 0.01840752, 0.02989638, 0.0591894, 0.1240938", \
+                    "0.01084444, 0.01332689, 0.01827126, 0.02974428, 0.05904396, 0.1239894", \
+                    "0.01142435, 0.01387858, 0.01878696, 0.03021858, 0.05949162, 0.12447");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01700604, 0.01467227, 0.00995994, -0.00118674, -0.03016962, -0.09486792", \
-                    "0.01688216, 0.01454699, 0.009833814, -0.0013122, -0.030294, -0.09499176", \
-                    "0.01676218, 0.0144205, 0.009699372, -0.00144909, -0.03042126, -0.09510822", \
-                    "0.0167063, 0.01434775, 0.009607284, -0.001549494, -0.03050532, -0.09516924", \
-                    "0.01721052, 0.01481526, 0.01002924, -0.00116856, -0.0301212, -0.09474588");
+                values("0.01703365, 0.01469871, 0.0099855, -0.00116154, -0.0301446, -0.09484164", \
+                    "0.01690817, 0.01457269, 0.009859338, -0.001287, -0.0302688, -0.09496512", \
+                    "0.01678925, 0.01444739, 0.009726246, -0.00142218, -0.03039462, -0.09507996", \
+                    "0.01672832, 0.01436974, 0.009629334, -0.001527282, -0.03048318, -0.0951453", \
+                    "0.01722564, 0.01483056, 0.01004436, -0.00115326, -0.03010572, -0.0947286");
             }
             }
             internal_power () {
@@ -321,20 +321,20 @@ library ("es_sc_hd__tt_025C_1v80") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01291014, 0.0154647, 0.020475, 0.03194514, 0.0611469, 0.1259658", \
-                    "0.01259192, 0.01512792, 0.02012994, 0.03162096, 0.0608481, 0.125676", \
-                    "0.01207687, 0.014573, 0.01954116, 0.03104586, 0.0603531, 0.1252584", \
-                    "0.01214199, 0.01460644, 0.01953738, 0.03100878, 0.06032106, 0.1252854", \
-                    "0.01385512, 0.01626282, 0.02110446, 0.0324531, 0.06167736, 0.1266606");
+                values("0.01286474, 0.01541988, 0.02042982, 0.03189816, 0.06110082, 0.1259136", \
+                    "0.01259026, 0.0151263, 0.02012832, 0.03161916, 0.06084882, 0.1256706", \
+                    "0.01208093, 0.01457707, 0.0195453, 0.03105, 0.06036048, 0.1252602", \
+                    "0.01214683, 0.01461134, 0.01954224, 0.03101382, 0.0603297, 0.125289", \
+                    "0.01386016, 0.01626804, 0.0211095, 0.0324585, 0.06168654, 0.1266642");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01300376, 0.01066432, 0.005950836, -0.005176404, -0.03411142, -0.09876897", \
-                    "0.0126574, 0.01032136, 0.005611554, -0.00551439, -0.03444892, -0.09910445", \
-                    "0.01224315, 0.009915678, 0.005213466, -0.005916546, -0.0348689, -0.0995348", \
-                    "0.01223791, 0.00990729, 0.005196384, -0.005950458, -0.03492605, -0.09960534", \
-                    "0.01297508, 0.01063685, 0.00591426, -0.005244498, -0.0342306, -0.0989208");
+                values("0.01301245, 0.01067285, 0.005959296, -0.005167872, -0.03410296, -0.0987606", \
+                    "0.01266775, 0.01033171, 0.005621904, -0.005504058, -0.03443873, -0.0990943", \
+                    "0.01225408, 0.009926586, 0.005224356, -0.005905674, -0.03485808, -0.09952416", \
+                    "0.0122497, 0.009918954, 0.005208228, -0.005938524, -0.03491415, -0.09959357", \
+                    "0.01299168, 0.01065343, 0.005930748, -0.005227974, -0.03421415, -0.09890449");
             }
             }
         }
@@ -394,20 +394,20 @@ library ("es_sc_hd__tt_025C_1v80") {
         pin ("D") {
             direction : input;
             clock : false;
-            capacitance : 0.001959081;
-            rise_capacitance : 0.001970306;
-            fall_capacitance : 0.001947856;
+            capacitance : 0.001957564;
+            rise_capacitance : 0.001969256;
+            fall_capacitance : 0.001945872;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-0.002820168, -0.002885328, -0.002925144, -0.002936934, -0.002934288");
+                values("-0.002840112, -0.002886228, -0.00292203, -0.002927088, -0.00294354");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.003243636, 0.003241872, 0.003246012, 0.00324738, 0.003239604");
+                values("0.00324972, 0.00324729, 0.003254472, 0.003254166, 0.003249558");
             }
             }
             timing () {
@@ -452,20 +452,20 @@ library ("es_sc_hd__tt_025C_1v80") {
         pin ("GATE_N") {
             direction : input;
             clock : true;
-            capacitance : 0.003229856;
-            rise_capacitance : 0.003208261;
-            fall_capacitance : 0.00325145;
+            capacitance : 0.003228703;
+            rise_capacitance : 0.00320605;
+            fall_capacitance : 0.003251356;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
             rise_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("-9.281628e-05, -0.0002278854, -0.0003414456, -0.0002033424, 0.0007247502");
+                values("-6.175458e-05, -0.0001958886, -0.0003092454, -0.0001731537, 0.0007732188");
             }
             fall_power ("power_pin") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
-                values("0.008733042, 0.008509302, 0.008473914, 0.008638182, 0.009454698");
+                values("0.008738856, 0.008515386, 0.008479782, 0.008645184, 0.00947322");
             }
             }
             timing () {
@@ -491,38 +491,38 @@ library ("es_sc_hd__tt_025C_1v80") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1168629, 0.1311454, 0.1582583, 0.2191833, 0.3729658, 0.7127774", \
-                    "0.1276073, 0.1419149, 0.1690053, 0.2299256, 0.383728, 0.7235478", \
-                    "0.1635031, 0.1778736, 0.2049364, 0.2658147, 0.4196907, 0.759662", \
-                    "0.2065141, 0.2212248, 0.2486416, 0.3097246, 0.4639334, 0.804024", \
-                    "0.2486201, 0.2652847, 0.2944171, 0.3562817, 0.5102946, 0.850659");
+                values("0.116853, 0.1311601, 0.1582718, 0.2191798, 0.3729612, 0.7127859", \
+                    "0.127613, 0.1418958, 0.1689988, 0.2299182, 0.3837197, 0.7235286", \
+                    "0.1635365, 0.1778858, 0.2049475, 0.265829, 0.419705, 0.7596859", \
+                    "0.2065327, 0.2212344, 0.2486506, 0.3097326, 0.4639416, 0.8040008", \
+                    "0.2486196, 0.2652842, 0.2944168, 0.3562811, 0.5102942, 0.8506874");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.2106425, 0.2227461, 0.2431776, 0.2823598, 0.3669049, 0.539529", \
-                    "0.2266964, 0.2388053, 0.2592196, 0.2983817, 0.382934, 0.5555608", \
-                    "0.2760704, 0.288165, 0.3085484, 0.3477159, 0.4322898, 0.6049422", \
-                    "0.3622451, 0.374817, 0.3958416, 0.4359102, 0.5211803, 0.694051", \
-                    "0.5818324, 0.5964049, 0.6202347, 0.6642012, 0.7540729, 0.9296251");
+                values("0.2108003, 0.2229669, 0.2433947, 0.2825618, 0.3671113, 0.5397333", \
+                    "0.2268571, 0.2389656, 0.2593751, 0.2985588, 0.3831048, 0.5557364", \
+                    "0.2763111, 0.2884051, 0.3087951, 0.3479728, 0.4325461, 0.6051986", \
+                    "0.3625837, 0.3751244, 0.3961435, 0.4362129, 0.5214791, 0.694348", \
+                    "0.5820071, 0.5965779, 0.6204028, 0.6643671, 0.7542355, 0.9297854");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.05369491, 0.07076525, 0.1059094, 0.1898359, 0.4086415, 0.8946628", \
-                    "0.05363233, 0.0707795, 0.1059289, 0.1898567, 0.4081799, 0.8943501", \
-                    "0.05460571, 0.07146498, 0.1063688, 0.1899845, 0.4083295, 0.8943373", \
-                    "0.05801715, 0.07430075, 0.1083678, 0.1910414, 0.4088197, 0.8947688", \
-                    "0.07116923, 0.08557345, 0.1163499, 0.1949057, 0.4097972, 0.895884");
+                values("0.05361889, 0.07075546, 0.1059084, 0.1898351, 0.4086777, 0.8947981", \
+                    "0.05368388, 0.07080674, 0.1059261, 0.1898556, 0.4083562, 0.8947054", \
+                    "0.05463232, 0.07148299, 0.1063797, 0.1899837, 0.4082997, 0.8943512", \
+                    "0.05801839, 0.07429804, 0.1083647, 0.1910418, 0.4086689, 0.894484", \
+                    "0.07115436, 0.085572, 0.1163509, 0.1949081, 0.4097575, 0.8955069");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.05000673, 0.05883214, 0.07545157, 0.1125223, 0.2079738, 0.4288056", \
-                    "0.05007304, 0.05875081, 0.07530948, 0.1125806, 0.2079466, 0.4288437", \
-                    "0.05006331, 0.05873823, 0.07544307, 0.1126261, 0.2079652, 0.4288504", \
-                    "0.05319386, 0.06184454, 0.07830893, 0.1149124, 0.209308, 0.4293158", \
-                    "0.06514488, 0.07392492, 0.09029525, 0.1263682, 0.2185885, 0.4348266");
+                values("0.04995925, 0.0586561, 0.07541954, 0.1126379, 0.2079996, 0.4288075", \
+                    "0.04983582, 0.05876644, 0.07546122, 0.1125233, 0.207945, 0.4288465", \
+                    "0.04985676, 0.05878808, 0.07548526, 0.112606, 0.2079879, 0.4288453", \
+                    "0.05303795, 0.06183114, 0.07823216, 0.1149152, 0.2092994, 0.429315", \
+                    "0.0651512, 0.0739698, 0.09030759, 0.1263462, 0.2185768, 0.434848");
             }
             }
             timing () {
@@ -532,38 +532,38 @@ library ("es_sc_hd__tt_025C_1v80") {
             cell_rise ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1861255, 0.2003994, 0.2275025, 0.2884683, 0.4426737, 0.7830253", \
-                    "0.2021528, 0.2164467, 0.2435446, 0.3044893, 0.4586595, 0.7990112", \
-                    "0.2707837, 0.2850614, 0.3121647, 0.3731363, 0.5272892, 0.8675496", \
-                    "0.3790408, 0.3933395, 0.4205035, 0.4816646, 0.6358829, 0.9760951", \
-                    "0.623224, 0.6375559, 0.6647294, 0.725863, 0.8802607, 1.220917");
+                values("0.1858528, 0.2001325, 0.2272307, 0.2881909, 0.4424017, 0.7827699", \
+                    "0.2021518, 0.2164331, 0.2435331, 0.3044809, 0.4586554, 0.7990216", \
+                    "0.2707928, 0.2850712, 0.3121753, 0.3731515, 0.5273123, 0.8675826", \
+                    "0.3790458, 0.3933435, 0.4205093, 0.4816632, 0.6358985, 0.9761241", \
+                    "0.6232605, 0.637574, 0.6647484, 0.7259072, 0.8802909, 1.220964");
             }
             cell_fall ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.1850192, 0.1972304, 0.2177212, 0.2568961, 0.3414072, 0.5139793", \
-                    "0.1969032, 0.2090972, 0.2295759, 0.2687826, 0.3533244, 0.5259029", \
-                    "0.2607914, 0.2728988, 0.2933452, 0.3325737, 0.4171967, 0.5898356", \
-                    "0.3890704, 0.4017335, 0.4229195, 0.4628373, 0.54795, 0.7207374", \
-                    "0.6843879, 0.7013545, 0.7281864, 0.7750077, 0.8666029, 1.04254");
+                values("0.1849877, 0.1972012, 0.2176948, 0.2568681, 0.3413775, 0.5139508", \
+                    "0.1969466, 0.2091234, 0.2296246, 0.268827, 0.353368, 0.5259472", \
+                    "0.2608299, 0.2729397, 0.2933829, 0.3326141, 0.4172366, 0.5898717", \
+                    "0.3891403, 0.4018005, 0.4229735, 0.4628876, 0.5479968, 0.7207846", \
+                    "0.6845118, 0.7014289, 0.72826, 0.7750836, 0.8666786, 1.042614");
             }
             rise_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.05451949, 0.0715392, 0.1066108, 0.1904644, 0.4086944, 0.8950797", \
-                    "0.05445801, 0.07153893, 0.1066124, 0.1904675, 0.4086823, 0.8950173", \
-                    "0.05450389, 0.07155685, 0.1066609, 0.1904756, 0.408688, 0.8953098", \
-                    "0.05489469, 0.07197469, 0.1070087, 0.1908446, 0.4089232, 0.89547", \
-                    "0.05580497, 0.07271941, 0.107574, 0.1913041, 0.4101977, 0.8962974");
+                values("0.05457119, 0.07156901, 0.1066429, 0.1904938, 0.4087242, 0.8950994", \
+                    "0.05452824, 0.07156126, 0.1066389, 0.1904936, 0.4087078, 0.8949394", \
+                    "0.05454243, 0.07158559, 0.1066865, 0.190509, 0.4087181, 0.8954283", \
+                    "0.05490979, 0.07201128, 0.1070797, 0.1909067, 0.4089568, 0.8955109", \
+                    "0.05586066, 0.07278564, 0.1077047, 0.1913418, 0.4103846, 0.8963851");
             }
             fall_transition ("delay_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.04984621, 0.05847203, 0.07530663, 0.1127002, 0.2082552, 0.4289929", \
-                    "0.04966258, 0.05861279, 0.07529523, 0.1126861, 0.2082493, 0.4290026", \
-                    "0.04988679, 0.05871918, 0.07543995, 0.1128351, 0.2083057, 0.4290208", \
-                    "0.05478017, 0.06311495, 0.07898727, 0.1151095, 0.209358, 0.4292477", \
-                    "0.08027105, 0.08876846, 0.1036262, 0.13611, 0.2234725, 0.4369119");
+                values("0.04996865, 0.05851128, 0.07528377, 0.1126809, 0.2082338, 0.428987", \
+                    "0.0496816, 0.05852456, 0.07528741, 0.1126788, 0.208258, 0.4290127", \
+                    "0.04986853, 0.05863899, 0.07543439, 0.112809, 0.2083211, 0.4290608", \
+                    "0.05485371, 0.0631436, 0.07894655, 0.1151058, 0.2094313, 0.429287", \
+                    "0.08020612, 0.08863947, 0.1036311, 0.1360945, 0.2234819, 0.4369061");
             }
             }
             internal_power () {
@@ -571,20 +571,20 @@ library ("es_sc_hd__tt_025C_1v80") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01250541, 0.01502874, 0.02002212, 0.03152556, 0.06080508, 0.1256778", \
-                    "0.01230066, 0.01482264, 0.01981332, 0.03131622, 0.060597, 0.1254726", \
-                    "0.01208491, 0.01458833, 0.01955664, 0.0310482, 0.06034536, 0.1252548", \
-                    "0.01199252, 0.01447753, 0.0194247, 0.03090078, 0.06020424, 0.125154", \
-                    "0.01256416, 0.0150201, 0.01993068, 0.03136554, 0.06064236, 0.1256238");
+                values("0.01250422, 0.01502748, 0.02002086, 0.03152412, 0.06079986, 0.125676", \
+                    "0.0122994, 0.01482156, 0.01981224, 0.03131496, 0.06059178, 0.1254708", \
+                    "0.01208493, 0.01458826, 0.01955646, 0.03104784, 0.0603405, 0.125253", \
+                    "0.01198811, 0.01447312, 0.0194202, 0.03089592, 0.06019452, 0.1251468", \
+                    "0.01256211, 0.01501812, 0.0199287, 0.03136284, 0.06063498, 0.1256184");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.01587776, 0.0135421, 0.008828028, -0.002320668, -0.0313063, -0.096007", \
-                    "0.01576339, 0.01342692, 0.008711784, -0.002436732, -0.03142134, -0.09612157", \
-                    "0.01564421, 0.01330052, 0.008577108, -0.002573712, -0.03154874, -0.09623813", \
-                    "0.01558645, 0.01322591, 0.008483004, -0.002676222, -0.03163462, -0.09630072", \
-                    "0.01609778, 0.0137011, 0.008912898, -0.00228744, -0.03124244, -0.09586913");
+                values("0.01590768, 0.01357184, 0.008857422, -0.002291742, -0.03127756, -0.09597686", \
+                    "0.01578751, 0.01345052, 0.008735256, -0.002413404, -0.03139805, -0.09609682", \
+                    "0.01566997, 0.01332621, 0.008602992, -0.00254781, -0.03152288, -0.09621067", \
+                    "0.01561145, 0.01325074, 0.008508078, -0.002650986, -0.0316094, -0.09627381", \
+                    "0.01611349, 0.01371676, 0.008928576, -0.002271618, -0.03122647, -0.09585113");
             }
             }
             internal_power () {
@@ -592,20 +592,20 @@ library ("es_sc_hd__tt_025C_1v80") {
             rise_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02350332, 0.0260199, 0.03100248, 0.04250052, 0.07183422, 0.1367532", \
-                    "0.02322486, 0.02574054, 0.03072168, 0.04221702, 0.0715437, 0.1364598", \
-                    "0.02305566, 0.02556918, 0.03055014, 0.0420507, 0.07137054, 0.1362726", \
-                    "0.02313774, 0.02564766, 0.03062358, 0.04212126, 0.07143372, 0.1363266", \
-                    "0.02384874, 0.02634552, 0.03130704, 0.04279482, 0.07208622, 0.1370268");
+                values("0.02347542, 0.02599164, 0.03097368, 0.04247064, 0.07180398, 0.1367208", \
+                    "0.02322576, 0.02574126, 0.0307224, 0.04221756, 0.07154424, 0.1364598", \
+                    "0.02305998, 0.02557368, 0.03055464, 0.04205502, 0.07137468, 0.1362744", \
+                    "0.02314278, 0.0256527, 0.03062844, 0.0421263, 0.0714384, 0.1363302", \
+                    "0.02385666, 0.02635362, 0.03131514, 0.04280274, 0.07209324, 0.1370304");
             }
             fall_power ("power_drive1") {
                 index_1("0.01, 0.05, 0.2, 0.5, 1.5");
                 index_2("0.0005, 0.002, 0.005, 0.012, 0.03, 0.07");
-                values("0.02062332, 0.01829268, 0.01357344, 0.0023913, -0.02665206, -0.09139878", \
-                    "0.02007774, 0.0177462, 0.01302858, 0.00185022, -0.02719314, -0.09194328", \
-                    "0.0198243, 0.01747368, 0.01273788, 0.00156348, -0.02745018, -0.09218124", \
-                    "0.019998, 0.01761768, 0.01285146, 0.0016704, -0.02729934, -0.09198072", \
-                    "0.02156832, 0.01913256, 0.01429506, 0.0030456, -0.02593476, -0.09056808");
+                values("0.02062404, 0.0182934, 0.01357416, 0.00239184, -0.0266517, -0.0913986", \
+                    "0.02008206, 0.01775034, 0.01303272, 0.00185418, -0.02718918, -0.09193932", \
+                    "0.01982862, 0.01747836, 0.01274238, 0.00156816, -0.02744568, -0.09217692", \
+                    "0.02000304, 0.01762272, 0.01285668, 0.0016758, -0.0272943, -0.09197586", \
+                    "0.021573, 0.01913778, 0.0143001, 0.00305064, -0.02592972, -0.09056304");
             }
             }
         }
