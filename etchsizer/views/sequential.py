@@ -7,8 +7,7 @@ DC operating point defines its state; the enable's active level is `Latch.active
 lat_n: GATE_N = 0). Thresholds: spec `characterisation`; schedule and search: `liberty.latch`.
 
 The arc deck: one copy per (slew, load) point of the cell's index, D and the enable both ramped
-with that slew, through ten events, each in a window of its own (`window` where Q switches,
-`quiet_window` where it does not):
+with that slew, through ten events one window apart:
 
     event  0 D rises (open)      D->Q rise: cell_rise, rise_transition, Q rise_power (related D),
                                  D rise_capacitance (at the pin-capacitance point)
@@ -117,11 +116,9 @@ def ramp_pwl(events, vdd: float, start: int) -> str:
         if new == level:
             continue
         a, b = t50 - ramp / 2, t50 + ramp / 2
-        if a < points[-1][0] - 1e-9:
+        if a <= points[-1][0]:
             raise LatchError(f"ramp at {t50} ns overlaps the edge before it")
-        if a > points[-1][0] + 1e-9:               # a ramp may start where the last point is
-            points.append((a, level * vdd))
-        points.append((b, new * vdd))
+        points += [(a, level * vdd), (b, new * vdd)]
         level = new
     return " ".join(f"{n(t)}n {n(v)}" for t, v in points)
 
@@ -168,21 +165,9 @@ def _header(corner: str, dut: lb.Dut, what: str, max_step_key: str = "max_step")
 
 
 # --------------------------------------------------------------------------- the arc deck
-def event_window(k: int) -> float:
-    """Length (ns) of arc event k's window: `window` where Q switches (it must settle within it),
-    `quiet_window` where it does not."""
-    switches = k == 0 or Q_AFTER[k] != Q_AFTER[k - 1]
-    return _cfg()["window" if switches else "quiet_window"]
-
-
-def window_start(k: int) -> float:
-    return sum(event_window(e) for e in range(k))
-
-
 def event_time(k: int) -> float:
-    """50 % time (ns) of arc event k's input ramp: `lead()` into its window, so the slowest ramp
-    starts inside it and the rest of the window is left to Q."""
-    return window_start(k) + lead()
+    """50 % time (ns) of arc event k: each event in the middle of its window."""
+    return (k + 0.5) * _cfg()["window"]
 
 
 def lead() -> float:
@@ -215,7 +200,7 @@ def arc_deck(cell, corner: str, dut: lb.Dut) -> str:
                   f"x_{k} {_nets(dut, latch, f'd_{k}', f'e_{k}', f'q_{k}', f'vdd_{k}')} {dut.subckt}",
                   f"cl_{k} q_{k} 0 {n(load)}p"]
         lines += arc_measures(latch, k, vdd)
-    lines += [f".tran {n(_cfg()['max_step'])}n {n(window_start(ARC_EVENTS) + _cfg()['max_step'])}n", ".end"]
+    lines += [f".tran {n(_cfg()['max_step'])}n {n(event_time(ARC_EVENTS))}n", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -248,8 +233,9 @@ def arc_measures(latch, k: str, vdd: float) -> list:
     ch = lb._ch()
     n = sim.num
     mid, lo, hi = (n(ch[key] * vdd) for key in ("delay_threshold", "slew_lower", "slew_upper"))
-    start = lambda e: n(window_start(e))
-    stop = lambda e: n(window_start(e + 1))
+    w = _cfg()["window"]
+    start = lambda e: n(event_time(e) - w / 2)          # an event's window: half a window each side
+    stop = lambda e: n(event_time(e) + w / 2)
     en_open, en_close = enable_edge(latch, True), enable_edge(latch, False)
     out = []
     # delays and Q transitions: D arc on events 0/1, enable arc on events 4/7
