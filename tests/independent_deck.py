@@ -1,10 +1,12 @@
 """The hand-written FO4 deck (tests/cases/independent/fo4.sp), filled in and run with plain
 ngspice: no etchsizer runner, no bench code. Any single-input inverting cell runs in it, behind a
 wrapper subcircuit in the deck's port order when its netlist orders the ports otherwise."""
+import hashlib
 import os
 import re
 import string
 import subprocess
+import threading
 from pathlib import Path
 
 from etchsizer.sim import fo4 as bench
@@ -37,17 +39,35 @@ def wrapped(netlist: Path, subckt: str, folder: Path) -> tuple:
     return wrapper, "es_indep_dut"
 
 
+_RUNS = {}                           # deck key -> figures: one run per distinct deck in a test process
+_LOCKS = {}
+_GUARD = threading.Lock()
+
+
 def run_independent(corner: str, netlist: Path, folder: Path, subckt: str = "es_sc_hd__inv_1") -> dict:
-    """Figures of the deck in ns and pF."""
+    """Figures of the deck in ns and pF. A test process runs each distinct deck once (the report's,
+    the bench's and the clocked-storage bench's checks all ask for the reference inverter's): the
+    key is the filled-in deck without the netlist's path, the subckt and the netlist's text."""
     ch = S.spec()["characterisation"]
     lib, section = models.library(corner)
     corner_spec = S.corner(corner)
     folder.mkdir(parents=True, exist_ok=True)
     include, name = wrapped(netlist, subckt, folder)
-    deck = string.Template(DECK.read_text()).substitute(
-        lib=lib, section=section, temp=corner_spec["temp"], vdd=corner_spec["vdd"],
-        netlist=include, cell=name, half=ch["fo4_half_period"], edge=ch["fo4_source_edge"],
-        step=ch["tran_step"])
+    fill = dict(lib=lib, section=section, temp=corner_spec["temp"], vdd=corner_spec["vdd"],
+                cell=name, half=ch["fo4_half_period"], edge=ch["fo4_source_edge"], step=ch["tran_step"])
+    deck = string.Template(DECK.read_text()).substitute(netlist=include, **fill)
+    # The wrapper (when there is one) follows from the netlist and the subckt name alone.
+    key = hashlib.sha256("\n".join((string.Template(DECK.read_text()).substitute(netlist="", **fill),
+                                     subckt, Path(netlist).read_text())).encode()).hexdigest()
+    with _GUARD:
+        lock = _LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key not in _RUNS:
+            _RUNS[key] = _run(deck, folder)
+        return dict(_RUNS[key])
+
+
+def _run(deck: str, folder: Path) -> dict:
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "indep.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "indep.sp"], cwd=folder, capture_output=True,
