@@ -42,7 +42,7 @@ report: setup           ## reports/spine.md, reports/latch.md and reports/latch_
 	$(ES) report
 
 test: setup
-	$(PY) -m pytest -q -ra
+	$(PY) -m pytest -q -ra --durations=40
 
 clean:
 	rm -rf $(BUILD)
