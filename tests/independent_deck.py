@@ -54,7 +54,7 @@ def run_independent(corner: str, netlist: Path, folder: Path, subckt: str = "es_
     folder.mkdir(parents=True, exist_ok=True)
     include, name = wrapped(netlist, subckt, folder)
     fill = dict(lib=lib, section=section, temp=corner_spec["temp"], vdd=corner_spec["vdd"],
-                cell=name, half=ch["fo4_half_period"], edge=ch["fo4_source_edge"], step=ch["tran_step"])
+                cell=name, half=ch["fo4_half_period"], edge=ch["fo4_source_edge"], step=ch["indep_step"])
     deck = string.Template(DECK.read_text()).substitute(netlist=include, **fill)
     # The wrapper (when there is one) follows from the netlist and the subckt name alone.
     key = hashlib.sha256("\n".join((string.Template(DECK.read_text()).substitute(netlist="", **fill),

@@ -513,7 +513,7 @@ def indep_faults(tmp_path_factory):
         lt = record.latch
         return I.Latch(record.name, Path(d.netlist), d.subckt, tuple(ports_of(d.netlist, d.subckt)),
                        lt.data, lt.enable, lt.active, lt.output)
-    jobs = [(cell, what, latch_of(rec, f"{cell.func}_{what}"))
+    jobs = [(cell, what, latch_of(rec, f"{cell.func}{what.replace(' ', '_')}"))
             for cell in OURS.values() for what, rec in (("", cell), (" halved", faults.halved_input_stage(cell)))]
 
     def run(job):
