@@ -1,4 +1,8 @@
-"""DRC sign-off: both tools report 0 for every cell in every context; damaged copies are caught."""
+"""DRC sign-off: both tools report 0 for every cell in every context; damaged copies are caught.
+
+Time: every damaged copy is written first and every tool run of the module's checks goes through one
+pool (tests/pooled.py, one thread a run); each test reads its own results.
+"""
 from dataclasses import dataclass
 
 import pytest
@@ -9,6 +13,8 @@ from etchsizer.signoff import drc
 from etchsizer.signoff import magic as M
 from etchsizer.signoff import rules
 from etchsizer import spec as S
+
+import pooled
 
 CELLS = list(C.CATALOGUE)
 
@@ -24,30 +30,46 @@ def cell_gds(drc_dir):
 
 
 @pytest.fixture(scope="module")
-def results(cell_gds, drc_dir):
-    """Every cell alone in every context, both tools (about 5 s per context)."""
-    out = {}
+def runs(cell_gds, spacing, planted, drc_dir):
+    """Every tool run of the checks below, through one pool: each cell alone in every context, all
+    cells in one array, the squeezed spacings between taps and in an array, the planted rules."""
+    jobs = {}
     for f, path in cell_gds.items():
         name = C.get(f).name
-        for r in drc.check({name: path}, drc_dir / name):
-            out[(f, r.context, r.tool)] = r
-    return out
+        jobs.update(pooled.drc_jobs(("cell", f), {name: path}, drc_dir / name))
+    paths = {C.get(f).name: p for f, p in cell_gds.items()}
+    jobs.update(pooled.drc_jobs(("library",), paths, drc_dir / "library", contexts=("array",), label="library"))
+    for (func, where), (_, gds) in spacing.items():
+        jobs.update(pooled.drc_jobs(("spacing", func, where), {C.get(func).name: gds}, gds.parent,
+                                    contexts=("taps",)))
+    (_, gds) = spacing[(CELLS[0], "below")]
+    jobs.update(pooled.drc_jobs(("subcell",), {C.get(CELLS[0]).name: gds}, drc_dir / "dmg" / "array",
+                                contexts=("array",), tools=("magic",)))
+    for (rule, step), gds in planted.items():
+        tools = tuple(drc.TOOLS) if step == 0 else tuple(PLANTED[rule].reasons)
+        jobs.update(pooled.drc_jobs(("planted", rule, step), {C.get(PLANTED_CELL).name: gds}, gds.parent,
+                                    contexts=("taps",), tools=tools))
+    return pooled.run(jobs)
+
+
+def _tools(runs, key, context):
+    """{tool: result} of every tool run on `context` under `key`."""
+    return {t: pooled.result(runs, (*key, context, t)) for t in drc.TOOLS if (*key, context, t) in runs}
 
 
 @pytest.mark.parametrize("tool", list(drc.TOOLS))
 @pytest.mark.parametrize("context", drc.CONTEXTS)
 @pytest.mark.parametrize("func", CELLS)
-def test_cell_clean_in_context(results, func, context, tool):
-    r = results[(func, context, tool)]
+def test_cell_clean_in_context(runs, func, context, tool):
+    r = pooled.result(runs, ("cell", func, context, tool))
     assert r.count == 0, r.line()
     assert r.reasons == {}
     drc.gate(r.count)
 
 
-def test_library_array_clean(cell_gds, drc_dir):
+def test_library_array_clean(runs):
     """All our cells abutting each other (upright and mirrored) in one array with kit cells and taps."""
-    paths = {C.get(f).name: p for f, p in cell_gds.items()}
-    res = drc.check(paths, drc_dir / "library", contexts=("array",), label="library")
+    res = list(_tools(runs, ("library",), "array").values())
     assert [r.count for r in res] == [0] * len(drc.TOOLS), [r.line() for r in res]
 
 
@@ -115,12 +137,21 @@ def _li_space():
     return S.spec()["rules"]["li_space"]
 
 
+@pytest.fixture(scope="module")
+def spacing(drc_dir):
+    """(func, "below" | "at") -> (drawing, gds): each cell's li1 squeezed one grid step below li.3's value, or to it."""
+    out = {}
+    for func in CELLS:
+        cell = C.get(func)
+        for where, gap in (("below", round(_li_space() - S.spec()["grid"], 6)), ("at", _li_space())):
+            d = D.squeeze_spacing(cell, "li1", gap)
+            out[(func, where)] = d, D.write(d, drc_dir / "dmg" / func / where / f"{cell.name}.gds")
+    return out
+
+
 @pytest.mark.parametrize("func", CELLS)
-def test_spacing_below_rule_is_caught(func, drc_dir):
-    cell = C.get(func)
-    gap = round(_li_space() - S.spec()["grid"], 6)
-    gds = D.write(D.squeeze_spacing(cell, "li1", gap), drc_dir / "dmg" / func / "below" / f"{cell.name}.gds")
-    res = {r.tool: r for r in drc.check({cell.name: gds}, drc_dir / "dmg" / func / "below", contexts=("taps",))}
+def test_spacing_below_rule_is_caught(runs, func):
+    res = _tools(runs, ("spacing", func, "below"), "taps")
     assert res["magic"].count > 0 and any("li.3" in k for k in res["magic"].reasons), res["magic"].line()
     assert res["klayout"].count > 0 and "li.3" in res["klayout"].reasons, res["klayout"].line()
     assert res["rules"].count == 0, res["rules"].line()        # li.3 is the kit decks' rule, not a project one
@@ -130,22 +161,17 @@ def test_spacing_below_rule_is_caught(func, drc_dir):
 
 
 @pytest.mark.parametrize("func", CELLS)
-def test_spacing_at_rule_passes(func, drc_dir):
-    cell = C.get(func)
-    d = D.squeeze_spacing(cell, "li1", _li_space())
+def test_spacing_at_rule_passes(runs, spacing, func):
+    d, _ = spacing[(func, "at")]
     assert D.facing_pairs(d, "li1")[0][0] == pytest.approx(_li_space())
-    gds = D.write(d, drc_dir / "dmg" / func / "at" / f"{cell.name}.gds")
-    res = drc.check({cell.name: gds}, drc_dir / "dmg" / func / "at", contexts=("taps",))
+    res = list(_tools(runs, ("spacing", func, "at"), "taps").values())
     assert [r.count for r in res] == [0] * len(drc.TOOLS), [r.line() for r in res]
 
 
-def test_error_inside_subcell_of_array_is_counted(drc_dir):
-    """The planted error sits in a subcell placed six times; the flat count sees it."""
-    cell = C.get(CELLS[0])
-    gap = round(_li_space() - S.spec()["grid"], 6)
-    gds = D.write(D.squeeze_spacing(cell, "li1", gap), drc_dir / "dmg" / "array" / f"{cell.name}.gds")
-    res = drc.check({cell.name: gds}, drc_dir / "dmg" / "array", contexts=("array",), tools=("magic",))
-    assert res[0].count > 0, res[0].line()
+def test_error_inside_subcell_of_array_is_counted(runs):
+    """The planted error (li1 a grid step below li.3) sits in a subcell placed six times; the flat count sees it."""
+    r = pooled.result(runs, ("subcell", "array", "magic"))
+    assert r.count > 0, r.line()
 
 
 # ------------------------------------------------------------------ planted errors, one per rule family drawn to
@@ -229,29 +255,33 @@ PLANTED = {
 PLANTED_CELL = "inv_1"
 
 
-def _planted(rule, step, drc_dir, tools):
-    case = PLANTED[rule]
-    value = round(_rule(case.key) - step * S.spec()["grid"], 6)      # every rule here is a minimum
+@pytest.fixture(scope="module")
+def planted(drc_dir):
+    """(rule, step) -> gds: the planted cell with the rule at its value (step 0) or one grid step past it (1)."""
     cell = C.get(PLANTED_CELL)
-    work = drc_dir / "planted" / rule / f"step{step}"
-    gds = D.write(case.damage(cell, value), work / f"{cell.name}.gds")
-    return {r.tool: r for r in drc.check({cell.name: gds}, work, contexts=("taps",), tools=tools)}
+    out = {}
+    for rule, case in PLANTED.items():
+        for step in (0, 1):
+            value = round(_rule(case.key) - step * S.spec()["grid"], 6)      # every rule here is a minimum
+            out[(rule, step)] = D.write(case.damage(cell, value),
+                                        drc_dir / "planted" / rule / f"step{step}" / f"{cell.name}.gds")
+    return out
 
 
 @pytest.mark.parametrize("rule", list(PLANTED))
-def test_planted_at_rule_passes(rule, drc_dir):
+def test_planted_at_rule_passes(runs, rule):
     """Exactly at the rule value: both tools report 0, so the damage is otherwise clean."""
-    res = _planted(rule, 0, drc_dir, tuple(drc.TOOLS))
+    res = _tools(runs, ("planted", rule, 0), "taps")
     assert [r.count for r in res.values()] == [0] * len(drc.TOOLS), [r.line() for r in res.values()]
 
 
 @pytest.mark.parametrize("rule", list(PLANTED))
-def test_planted_past_rule_fails(rule, drc_dir):
+def test_planted_past_rule_fails(runs, rule):
     """One grid step past the rule: every tool that checks it fails, naming it (and nothing unstated)."""
     case = PLANTED[rule]
     assert set(case.reasons) - {"rules"} == set(drc.KIT_TOOLS) or case.unchecked, f"{rule}: say why a tool is not asked"
     assert ("rules" in case.reasons) == (rule in rules.RULES), f"{rule}: the project rules check exactly their own"
-    res = _planted(rule, 1, drc_dir, tuple(case.reasons))
+    res = _tools(runs, ("planted", rule, 1), "taps")
     for tool, text in case.reasons.items():
         r = res[tool]
         assert r.count > 0 and any(text in why for why in r.reasons), r.line()
