@@ -1,4 +1,8 @@
-"""LVS sign-off: Magic extraction vs the Hdl21 schematic through netgen, with every gate's edges."""
+"""LVS sign-off: Magic extraction vs the Hdl21 schematic through netgen, with every gate's edges.
+
+Time: the module's LVS runs go through one pool (tests/pooled.py, one thread a run), in two rounds:
+the runs on a drawn layout, then the schematic variants against the real cells' extractions; each
+test reads its own result."""
 import dataclasses
 import re
 
@@ -13,6 +17,8 @@ from etchsizer import spec as S
 from etchsizer.cell import model_name
 from variants import inv_at
 
+import pooled
+
 CELLS = list(C.CATALOGUE)
 
 
@@ -22,14 +28,34 @@ def lvs_dir(build_dir):
 
 
 @pytest.fixture(scope="module")
-def real(lvs_dir):
-    """LVS of each real cell; its extracted netlist is reused by the schematic-variant tests."""
-    out = {}
+def drawn(lvs_dir):
+    """Every run of the module on a drawn layout, through one pool: LVS of each real cell, of the narrow
+    nfets (and one named plainly), of the damaged layouts and of an on-grid width; the cut strap's DRC."""
+    jobs = {}
     for f in CELLS:
-        cell = C.get(f)
-        gds = layout.write_gds(cell, lvs_dir / f / f"{cell.name}.gds")
-        out[f] = lvs.lvs(cell, gds, lvs_dir / f)
-    return out
+        jobs[("real", f)] = pooled.job(_lvs_job, C.get(f), lvs_dir / f)
+    for which in _narrow_widths():
+        jobs[("narrow", which)] = pooled.job(_narrow_job, lvs_dir, which)
+    jobs[("narrow_wrong",)] = pooled.job(_narrow_wrong_job, lvs_dir)
+    for func, name, damage in DAMAGE:
+        jobs[("damage", func, name)] = pooled.job(_damage_job, lvs_dir, func, name, damage)
+    cell = C.get("inv_4")
+    work = lvs_dir / "damage" / "cut_drc"
+    gds = D.write(D.cut_strap(cell, "Y", "n", -1), work / f"{cell.name}.gds")
+    jobs.update(pooled.drc_jobs(("cut_drc",), {cell.name: gds}, work, contexts=("taps",), tools=("magic",)))
+    jobs[("on_grid",)] = pooled.job(_lvs_job, inv_at(wn=ON_GRID_WN), lvs_dir / "on_grid")
+    return pooled.run(jobs)
+
+
+def _lvs_job(cell, work):
+    """LVS of the cell as drawn, in `work`."""
+    return lvs.lvs, cell, layout.write_gds(cell, work / f"{cell.name}.gds"), work
+
+
+@pytest.fixture(scope="module")
+def real(drawn):
+    """LVS of each real cell; its extracted netlist is reused by the schematic-variant tests."""
+    return {f: pooled.result(drawn, ("real", f)) for f in CELLS}
 
 
 @pytest.mark.parametrize("func", CELLS)
@@ -67,26 +93,33 @@ def _narrow_widths():
     return {"min": devs["nfet"]["w_min"], "just_below": round(limit - grid, 6), "model_min": devs["nfet"]["model_w_min"]}
 
 
+def _narrow_job(lvs_dir, which):
+    return _lvs_job(inv_at(wn=_narrow_widths()[which]).validate(), lvs_dir / f"narrow_{which}")
+
+
 @pytest.mark.parametrize("which", ["min", "just_below", "model_min"])
-def test_special_nfet_threshold(lvs_dir, which):
+def test_special_nfet_threshold(drawn, which):
     """Magic names nfets under areaid.sc below a width special_nfet_01v8: model_name must agree on
     both sides of the threshold, or the schematic and the extraction disagree."""
     w = _narrow_widths()[which]
-    cell = inv_at(wn=w).validate()
-    gds = layout.write_gds(cell, lvs_dir / f"narrow_{which}" / f"{cell.name}.gds")
-    r = lvs.lvs(cell, gds, lvs_dir / f"narrow_{which}")
+    r = pooled.result(drawn, ("narrow", which))
     assert _model_of("n", r) == [model_name("n", w)], f"w={w}: Magic extracts {_model_of('n', r)}"
     assert r.ok, r.line()
 
 
-def test_special_nfet_named_plainly_fails(lvs_dir):
+def _narrow_wrong_job(lvs_dir):
+    """The narrowest nfet's schematic naming it by the plain model."""
     nfet = S.spec()["devices"]["nfet"]
     cell = inv_at(wn=_narrow_widths()["min"]).validate()
     work = lvs_dir / "narrow_wrong"
     gds = layout.write_gds(cell, work / f"{cell.name}.gds")
     wrong = work / "wrong.spice"
     wrong.write_text(netlist.spice(cell).replace(nfet["special_model"], nfet["model"]))
-    r = lvs.lvs(cell, gds, work, schematic=wrong)
+    return lvs.lvs, cell, gds, work, wrong
+
+
+def test_special_nfet_named_plainly_fails(drawn):
+    r = pooled.result(drawn, ("narrow_wrong",))
     assert not r.ok
 
 
@@ -96,11 +129,12 @@ def _variant(cell, kind, **changes):
     return dataclasses.replace(cell, devices=devices)
 
 
-def _run_variant(real, func, name, schematic_text):
+def _variant_job(real, func, name, schematic_text):
+    """LVS of the real cell's extraction against the schematic text, in a folder of its own."""
     r0 = real[func]
     path = r0.layout_spice.parent / f"{name}.spice"
     path.write_text(schematic_text)
-    return lvs.lvs(C.get(func), None, r0.layout_spice.parent / name, schematic=path, layout=r0.layout_spice)
+    return lvs.lvs, C.get(func), None, r0.layout_spice.parent / name, path, r0.layout_spice
 
 
 def _tol(cell, kind, prop):
@@ -148,18 +182,61 @@ def _drawn(dev, prop):
     return dev.w if prop == "w" else S.spec()["devices"]["length"]
 
 
+def _edge_schematic(func, prop, kind, side, inside):
+    """(value, schematic text): one device kind's finger width or gate length at the edge asked."""
+    cell = C.get(func)
+    tol, dev = _tol(cell, kind, prop)
+    value = _edge_value(_drawn(dev, prop), tol, side, inside)
+    return value, _set_param(netlist.spice(cell), dev.name, prop, value)
+
+
+def _edge_job(real, func, prop, kind, side, inside):
+    _, text = _edge_schematic(func, prop, kind, side, inside)
+    return _variant_job(real, func, f"{prop}_{kind}_{side}_{inside}", text)
+
+
+def _finger_job(real, func, delta):
+    cell = C.get(func)
+    dev = next(d for d in cell.devices if d.kind == "n")
+    return _variant_job(real, func, f"m_{delta}", _set_param(netlist.spice(cell), dev.name, "m", dev.nf + delta))
+
+
+def _merged_job(real, func):
+    cell = C.get(func)
+    dev = next(d for d in cell.devices if d.kind == "p")
+    merged = _variant(cell, "p", w=dev.total_w, nf=1)
+    return _variant_job(real, func, "merged", netlist.spice(merged))
+
+
+MERGED = "inv_4"
+
+
+@pytest.fixture(scope="module")
+def variants(real):
+    """Every schematic variant against a real cell's extraction, through one pool: the property
+    edges, the finger counts off by one, the merged fingers."""
+    jobs = {}
+    for func in CELLS:
+        for prop in ("w", "l"):
+            for kind in ("n", "p"):
+                for side, inside in EDGES:
+                    jobs[("edge", func, prop, kind, side, inside)] = pooled.job(_edge_job, real, func, prop, kind,
+                                                                                side, inside)
+        for delta in (+1, -1):
+            jobs[("fingers", func, delta)] = pooled.job(_finger_job, real, func, delta)
+    jobs[("merged",)] = pooled.job(_merged_job, real, MERGED)
+    return pooled.run(jobs)
+
+
 @pytest.mark.parametrize("side,inside", EDGES, ids=EDGE_IDS)
 @pytest.mark.parametrize("kind", ["n", "p"])
 @pytest.mark.parametrize("prop", ["w", "l"])
 @pytest.mark.parametrize("func", CELLS)
-def test_property_tolerance_edges(real, func, prop, kind, side, inside):
+def test_property_tolerance_edges(variants, func, prop, kind, side, inside):
     """Schematic finger width or gate length of one device kind 0.1 % of the tolerance inside
     (matches) or past (property error) netgen's limit, in both setups (kit and finger-exact)."""
-    cell = C.get(func)
-    tol, dev = _tol(cell, kind, prop)
-    value = _edge_value(_drawn(dev, prop), tol, side, inside)
-    text = _set_param(netlist.spice(cell), dev.name, prop, value)
-    r = _run_variant(real, func, f"{prop}_{kind}_{side}_{inside}", text)
+    value, _ = _edge_schematic(func, prop, kind, side, inside)
+    r = pooled.result(variants, ("edge", func, prop, kind, side, inside))
     assert r.ok == inside, (value, r.problems)
     assert _problems_say_property(r) != inside, r.problems
     assert all(v.ok == inside for v in r.verdicts), r.problems
@@ -167,23 +244,17 @@ def test_property_tolerance_edges(real, func, prop, kind, side, inside):
 
 @pytest.mark.parametrize("delta", [+1, -1])
 @pytest.mark.parametrize("func", CELLS)
-def test_finger_count_off_by_one_fails(real, func, delta):
+def test_finger_count_off_by_one_fails(variants, func, delta):
     """m one more or one fewer than the drawn fingers (m=0 for inv_1, which no Cell may hold)."""
-    cell = C.get(func)
-    dev = next(d for d in cell.devices if d.kind == "n")
-    r = _run_variant(real, func, f"m_{delta}", _set_param(netlist.spice(cell), dev.name, "m", dev.nf + delta))
+    r = pooled.result(variants, ("fingers", func, delta))
     assert not r.ok, r.problems
 
 
-def test_fingers_merged_into_one_wide_device_fails(real):
+def test_fingers_merged_into_one_wide_device_fails(variants):
     """inv_4's four p fingers against one device of their total width: equal total width, so the kit
     setup alone matches; the finger-exact run must not. (The pfet: its model is the same at every
     width, while a narrow nfet finger is the special model and a merged one is not.)"""
-    func = "inv_4"
-    cell = C.get(func)
-    dev = next(d for d in cell.devices if d.kind == "p")
-    merged = _variant(cell, "p", w=dev.total_w, nf=1)
-    r = _run_variant(real, func, "merged", netlist.spice(merged))
+    r = pooled.result(variants, ("merged",))
     kit, fingers = r.verdicts
     assert kit.ok and not fingers.ok and not r.ok, r.problems
 
@@ -198,26 +269,25 @@ DAMAGE = [
 ]
 
 
-@pytest.mark.parametrize("func,name,damage", DAMAGE, ids=[f"{f}-{n}" for f, n, _ in DAMAGE])
-def test_damaged_layout_fails(lvs_dir, func, name, damage):
+def _damage_job(lvs_dir, func, name, damage):
     cell = C.get(func)
     work = lvs_dir / "damage" / f"{func}_{name}"
-    gds = D.write(damage(cell), work / f"{cell.name}.gds")
-    r = lvs.lvs(cell, gds, work)
+    return lvs.lvs, cell, D.write(damage(cell), work / f"{cell.name}.gds"), work
+
+
+@pytest.mark.parametrize("func,name,damage", DAMAGE, ids=[f"{f}-{n}" for f, n, _ in DAMAGE])
+def test_damaged_layout_fails(drawn, func, name, damage):
+    r = pooled.result(drawn, ("damage", func, name))
     assert not r.ok
     assert all(not v.ok for v in r.verdicts), r.problems
     with pytest.raises(lvs.LvsError):
         lvs.require_match(r)
 
 
-def test_cut_strap_leaves_drc_clean_layout(lvs_dir):
+def test_cut_strap_leaves_drc_clean_layout(drawn):
     """The inner-node cut is drawn legally: only LVS can catch it, so LVS must."""
-    from etchsizer.signoff import drc
-    cell = C.get("inv_4")
-    work = lvs_dir / "damage" / "cut_drc"
-    gds = D.write(D.cut_strap(cell, "Y", "n", -1), work / f"{cell.name}.gds")
-    res = drc.check({cell.name: gds}, work, contexts=("taps",), tools=("magic",))
-    assert res[0].count == 0, res[0].line()
+    r = pooled.result(drawn, ("cut_drc", "taps", "magic"))
+    assert r.count == 0, r.line()
 
 
 # ------------------------------------------------------------------ report parsing
@@ -283,11 +353,9 @@ def test_lvs_refuses_off_grid_width(real, lvs_dir):
     assert not work.exists()                               # refused before any folder or tool
 
 
-def test_on_grid_width_matches(lvs_dir):
+def test_on_grid_width_matches(drawn):
     """A width off the unit sizes but on the 5 nm grid is drawn as asked and matches."""
-    cell = inv_at(wn=ON_GRID_WN)
-    work = lvs_dir / "on_grid"
-    r = lvs.lvs(cell, layout.write_gds(cell, work / f"{cell.name}.gds"), work)
+    r = pooled.result(drawn, ("on_grid",))
     assert r.ok, r.line()
     widths = {float(m) for m in re.findall(r"\bw=([0-9.]+)", r.layout_spice.read_text())}
     assert ON_GRID_WN in widths, widths                    # Magic extracted the width asked for

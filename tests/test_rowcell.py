@@ -1,6 +1,7 @@
 """The rail-anchored stick drawer on small sticks: what it draws (split gates, levels, jogs, breaks,
 single-row gates, jumpers), the column pitches its compaction gives, and the StickError of a stick
-that cannot be drawn. Both kit decks pass the small sticks as drawn."""
+that cannot be drawn. Both kit decks pass the small sticks as drawn (every DRC run of the module through
+one pool, tests/pooled.py)."""
 from dataclasses import replace
 
 import pytest
@@ -12,6 +13,8 @@ from etchsizer.layout import levels as V
 from etchsizer.layout import rowcell as R
 from etchsizer.layout import stick as L
 from etchsizer.signoff import drc
+
+import pooled
 
 RU = S.spec()["rules"]
 W_N, W_P = S.spec()["devices"]["nfet"]["w_min"], S.spec()["devices"]["pfet"]["w_min"]
@@ -90,11 +93,24 @@ def test_compaction_pitches():
     assert x[3] - x[1] == pytest.approx(RU["poly_width"] + RU["poly_space"])
 
 
-@pytest.mark.parametrize("make", [clocked_inverter, broken_pair, series_pair])
-def test_small_sticks_are_drc_clean(make, tmp_path):
-    cell = make()
-    gds = L.write_gds(cell, tmp_path / f"{cell.name}.gds")
-    res = drc.check({cell.name: gds}, tmp_path, contexts=("taps",))
+SMALL_STICKS = [clocked_inverter, broken_pair, series_pair]
+
+
+@pytest.fixture(scope="module")
+def small_sticks_drc(tmp_path_factory):
+    """Each small stick between kit taps through every DRC tool, all runs through one pool."""
+    jobs = {}
+    for make in SMALL_STICKS:
+        cell = make()
+        work = tmp_path_factory.mktemp(make.__name__)
+        gds = L.write_gds(cell, work / f"{cell.name}.gds")
+        jobs.update(pooled.drc_jobs((make.__name__,), {cell.name: gds}, work, contexts=("taps",)))
+    return pooled.run(jobs)
+
+
+@pytest.mark.parametrize("make", SMALL_STICKS)
+def test_small_sticks_are_drc_clean(small_sticks_drc, make):
+    res = [pooled.result(small_sticks_drc, (make.__name__, "taps", tool)) for tool in drc.TOOLS]
     assert [r.count for r in res] == [0] * len(drc.TOOLS), [r.line() for r in res]
 
 

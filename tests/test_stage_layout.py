@@ -1,7 +1,10 @@
 """NAND2 and NOR2 stages of the logical-effort engine, drawn by the stick drawer: DRC-, LVS- and
 extraction-clean at the device minimum widths, at the row's largest fingers, between them and at
 the unit widths the engine fits them at (data/le_fit.yaml);
-sticks the drawer must refuse, and damaged copies LVS must catch."""
+sticks the drawer must refuse, and damaged copies LVS must catch.
+
+Time: every GDS is written first and every DRC, LVS and extraction run of the module goes through one
+pool (tests/pooled.py, one thread a run); each test reads its own results."""
 import dataclasses
 
 import pytest
@@ -16,6 +19,8 @@ from etchsizer.schematic import netlist
 from etchsizer.signoff import damage as D
 from etchsizer.signoff import drc, lvs
 from etchsizer.signoff import extract as X
+
+import pooled
 
 STAGES = {"nand2": nand2, "nor2": nor2}
 WIDTH_SETS = ("min", "mid", "max", "unit")
@@ -144,35 +149,38 @@ def stage_gds(stage_dir):
 
 
 @pytest.fixture(scope="module")
-def drc_results(stage_gds, stage_dir):
-    """Each stage alone in the library cells' contexts, both tools."""
-    out = {}
+def runs(stage_gds, damaged, stage_dir):
+    """Every tool run of the module, through one pool: each stage alone in the library cells' contexts
+    (every DRC tool), its LVS and its RC extraction; each damaged copy's LVS, the track cut's Magic DRC."""
+    jobs = {}
     for case, path in stage_gds.items():
-        name = stage(*case).name
-        for r in drc.check({name: path}, stage_dir / "drc" / name):
-            out[(*case, r.context, r.tool)] = r
-    return out
+        cell = stage(*case)
+        jobs.update(pooled.drc_jobs(("drc", *case), {cell.name: path}, stage_dir / "drc" / cell.name))
+        jobs[("lvs", *case)] = (lvs.lvs, cell, path, stage_dir / "lvs" / cell.name)
+        jobs[("rcx", *case)] = (X.extract_cell, cell, stage_dir / "rcx")
+    for (name, what), gds in damaged.items():
+        cell = stage(name, DAMAGE_WIDTHS)
+        jobs[("damage", name, what)] = (lvs.lvs, cell, gds, gds.parent)
+        if what == "track_cut":
+            jobs.update(pooled.drc_jobs(("track_cut", name), {cell.name: gds},
+                                        stage_dir / "damage" / f"{name}_track_cut_drc", contexts=("taps",),
+                                        tools=("magic",)))
+    return pooled.run(jobs)
 
 
 @pytest.mark.parametrize("tool", list(drc.TOOLS))
 @pytest.mark.parametrize("context", drc.CONTEXTS)
 @pytest.mark.parametrize("name,which", CASES, ids=CASE_IDS)
-def test_stage_drc_clean(drc_results, name, which, context, tool):
-    r = drc_results[(name, which, context, tool)]
+def test_stage_drc_clean(runs, name, which, context, tool):
+    r = pooled.result(runs, ("drc", name, which, context, tool))
     assert r.count == 0 and r.reasons == {}, r.line()
     drc.gate(r.count)
 
 
-@pytest.fixture(scope="module")
-def lvs_results(stage_gds, stage_dir):
-    return {case: lvs.lvs(stage(*case), path, stage_dir / "lvs" / stage(*case).name)
-            for case, path in stage_gds.items()}
-
-
 @pytest.mark.parametrize("name,which", CASES, ids=CASE_IDS)
-def test_stage_lvs_matches(lvs_results, name, which):
+def test_stage_lvs_matches(runs, name, which):
     cell = stage(name, which)
-    r = lvs_results[(name, which)]
+    r = pooled.result(runs, ("lvs", name, which))
     assert r.ok, r.line()
     assert [v.tag for v in r.verdicts] == ["kit", "fingers"] and all(v.ok for v in r.verdicts)
     want = {}
@@ -194,9 +202,9 @@ def _stack_gates_swapped(cell):
 
 
 @pytest.mark.parametrize("name,which", CASES, ids=CASE_IDS)
-def test_lvs_against_swapped_stack_fails(lvs_results, name, which):
+def test_lvs_against_swapped_stack_fails(runs, name, which):
     cell = stage(name, which)
-    r0 = lvs_results[(name, which)]
+    r0 = pooled.result(runs, ("lvs", name, which))
     work = r0.layout_spice.parent / "swapped"
     work.mkdir(parents=True, exist_ok=True)
     sch = work / "swapped.spice"
@@ -214,54 +222,45 @@ DAMAGE_WIDTHS = "mid"
 
 @pytest.fixture(scope="module")
 def damaged(stage_dir):
+    """(stage, damage) -> gds of the damaged copy, in the damage's own folder."""
     out = {}
     for name in STAGES:
         cell = stage(name, DAMAGE_WIDTHS)
         for what, damage in DAMAGE.items():
-            work = stage_dir / "damage" / f"{name}_{what}"
-            gds = D.write(damage(cell), work / f"{cell.name}.gds")
-            out[(name, what)] = (gds, lvs.lvs(cell, gds, work))
+            out[(name, what)] = D.write(damage(cell), stage_dir / "damage" / f"{name}_{what}" / f"{cell.name}.gds")
     return out
 
 
 @pytest.mark.parametrize("what", DAMAGE)
 @pytest.mark.parametrize("name", STAGES)
-def test_damaged_stage_fails_lvs(damaged, name, what):
-    _, r = damaged[(name, what)]
+def test_damaged_stage_fails_lvs(runs, name, what):
+    r = pooled.result(runs, ("damage", name, what))
     assert not r.ok and all(not v.ok for v in r.verdicts), r.problems
     with pytest.raises(lvs.LvsError):
         lvs.require_match(r)
 
 
 @pytest.mark.parametrize("name", STAGES)
-def test_track_cut_is_drc_clean(damaged, stage_dir, name):
+def test_track_cut_is_drc_clean(runs, name):
     """The track cut is drawn legally: only LVS can catch it, and does (above)."""
-    gds, _ = damaged[(name, "track_cut")]
-    cell = stage(name, DAMAGE_WIDTHS)
-    res = drc.check({cell.name: gds}, stage_dir / "damage" / f"{name}_track_cut_drc", contexts=("taps",),
-                    tools=("magic",))
-    assert res[0].count == 0, res[0].line()
+    r = pooled.result(runs, ("track_cut", name, "taps", "magic"))
+    assert r.count == 0, r.line()
 
 
 # ------------------------------------------------------------------ RC extraction and DC levels
-@pytest.fixture(scope="module")
-def extracted(stage_dir):
-    return {case: X.extract_cell(stage(*case), stage_dir / "rcx") for case in CASES}
-
-
 @pytest.mark.parametrize("name,which", CASES, ids=CASE_IDS)
-def test_stage_extracts(extracted, name, which):
+def test_stage_extracts(runs, name, which):
     cell = stage(name, which)
-    rcx = extracted[(name, which)]
+    rcx = pooled.result(runs, ("rcx", name, which))
     assert rcx.subckt == cell.name and sorted(rcx.ports) == sorted(cell.ports)
     lines = rcx.path.read_text().splitlines()
     assert len([l for l in lines if l.startswith("X")]) == sum(d.nf for d in cell.devices)
     assert any(l.startswith("R") for l in lines) and any(l.startswith("C") for l in lines)
 
 
-def test_stage_dc_levels(extracted, stage_dir):
+def test_stage_dc_levels(runs, stage_dir):
     """One ngspice run: every extracted stage's Y at its rail with both inputs low, then both high."""
-    items = [(rcx, stage(*case)) for case, rcx in extracted.items()]
+    items = [(pooled.result(runs, ("rcx", *case)), stage(*case)) for case in CASES]
     checks = X.dc_op_check(items, stage_dir / "rcx" / "dc_op")
     assert len(checks) == 2 * len(items)
     assert all(c.ok for c in checks), [c for c in checks if not c.ok]
