@@ -2,7 +2,10 @@
 netlist in ngspice agrees with the model in Icarus at the spec's latch corners, a latch holds a
 0 and a 1 through the spec's retention time, and the faults the checks exist for are caught:
 the keeper cut (retention), D and the enable swapped on the instance, the enable's sense
-flipped in the model (vectors)."""
+flipped in the model (vectors).
+
+Time: the latches' extractions, then every simulation of the module (ngspice, with Icarus beside it
+where the model is compared), go through one pool (tests/pooled.py); each test reads its own result."""
 import re
 
 import pytest
@@ -11,6 +14,8 @@ from etchsizer import cells as C
 from etchsizer.cells import faults
 from etchsizer.views import liberty as Lb
 from etchsizer.views import verilog as V
+
+import pooled
 
 # The netlist the latches are checked on. One-line switch: "extracted" (their RC extraction,
 # through etchsizer.signoff.extract.extract_cell) once the drawer draws the latches.
@@ -30,9 +35,14 @@ def latch(request):
 
 
 @pytest.fixture(scope="module")
-def dut(latch, tmp_path_factory):
-    """The latch's netlist (path, subckt, ports) the checks run on."""
-    return Lb.dut(latch, tmp_path_factory.mktemp(f"dut_{latch.func}"), source=SOURCE)
+def duts(tmp_path_factory):
+    """Each latch's netlist (path, subckt, ports) the checks run on, made through one pool."""
+    return pooled.run({f: (Lb.dut, C.get(f), tmp_path_factory.mktemp(f"dut_{f}"), SOURCE) for f in LATCHES})
+
+
+@pytest.fixture(scope="module")
+def dut(latch, duts):
+    return pooled.result(duts, latch.func)
 
 
 @pytest.fixture(scope="module")
@@ -78,44 +88,89 @@ def test_model_follows_the_latch_definition(latch, model, tmp_path):
     assert all(row[latch.latch.output] in (0, 1) for row in got)
 
 
-# --------------------------------------------------------------------------- netlist vs model
-@pytest.mark.parametrize("corner", CORNERS)
-def test_netlist_matches_model(latch, dut, model, tmp_path, corner):
-    assert dut.source == SOURCE
-    assert V.agree(latch, corner, dut, model, tmp_path) == []
-
-
-def test_swapped_data_and_enable_is_caught(latch, dut, model, tmp_path):
-    swapped = faults.swapped_instance(dut, latch.latch)
-    assert swapped.ports != dut.ports
-    assert V.agree(latch, CORNERS[0], swapped, model, tmp_path)
-
-
-def test_flipped_enable_sense_is_caught(latch, dut, model, tmp_path):
+# --------------------------------------------------------------------------- every simulation, one pool
+def _flipped_model(latch, model, folder):
+    """The model with the first test of the latch's enable level turned to the other level."""
     text = model.read_text()
     lt = latch.latch
     start = text.index(f"module {latch.name} ")
     test = re.compile(rf"if \({lt.enable} == 1'b{lt.active}\)")
     body, n = test.subn(f"if ({lt.enable} == 1'b{1 - lt.active})", text[start:], count=1)
     assert n == 1
-    bad = tmp_path / "flipped.v"
+    bad = folder / "flipped.v"
+    bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(text[:start] + body)
-    assert V.agree(latch, CORNERS[0], dut, bad, tmp_path / "run")
+    return bad
+
+
+def _keeper_cut_job(latch, corner, folder):
+    """The keeper-cut latch's retention at `corner` on its schematic netlist: (that netlist, its failures)."""
+    cut = faults.keeper_cut(latch)
+    cut_dut = Lb.dut(cut, folder / "dut", source="schematic")
+    return _keeper_cut_retention, cut, corner, cut_dut, folder / "run"
+
+
+def _keeper_cut_retention(cut, corner, cut_dut, folder):
+    return cut_dut, V.retention_failures(cut, corner, cut_dut, folder)
+
+
+def _latch_jobs(func, duts, model, folder):
+    """{key: job} of one latch's simulations; a job whose input cannot be made fails its own test."""
+    latch = C.get(func)
+    dut = lambda: pooled.result(duts, func)
+    jobs = {}
+    for k in CORNERS:
+        jobs[("agree", func, k)] = pooled.job(lambda: (V.agree, latch, k, dut(), model, folder / "agree" / k))
+        jobs[("retention", func, k)] = pooled.job(lambda: (V.retention_failures, latch, k, dut(),
+                                                           folder / "retention" / k))
+        jobs[("keeper_cut", func, k)] = pooled.job(_keeper_cut_job, latch, k, folder / "keeper_cut" / k)
+    jobs[("swapped", func)] = pooled.job(lambda: (V.agree, latch, CORNERS[0],
+                                                  faults.swapped_instance(dut(), latch.latch), model,
+                                                  folder / "swapped"))
+    jobs[("flipped", func)] = pooled.job(lambda: (V.agree, latch, CORNERS[0], dut(),
+                                                  _flipped_model(latch, model, folder / "flipped"),
+                                                  folder / "flipped" / "run"))
+    return jobs
+
+
+@pytest.fixture(scope="module")
+def sims(duts, model, tmp_path_factory):
+    """Every simulation below of both latches, through one pool."""
+    jobs = {}
+    for func in LATCHES:
+        jobs.update(_latch_jobs(func, duts, model, tmp_path_factory.mktemp(f"sims_{func}")))
+    return pooled.run(jobs)
+
+
+# --------------------------------------------------------------------------- netlist vs model
+@pytest.mark.parametrize("corner", CORNERS)
+def test_netlist_matches_model(latch, dut, sims, corner):
+    assert dut.source == SOURCE
+    assert pooled.result(sims, ("agree", latch.func, corner)) == []
+
+
+def test_swapped_data_and_enable_is_caught(latch, dut, sims):
+    swapped = faults.swapped_instance(dut, latch.latch)
+    assert swapped.ports != dut.ports
+    assert pooled.result(sims, ("swapped", latch.func))
+
+
+def test_flipped_enable_sense_is_caught(latch, sims):
+    assert pooled.result(sims, ("flipped", latch.func))
 
 
 # --------------------------------------------------------------------------- retention
 @pytest.mark.parametrize("corner", CORNERS)
-def test_latch_holds_a_0_and_a_1(latch, dut, tmp_path, corner):
-    assert V.retention_failures(latch, corner, dut, tmp_path) == []
+def test_latch_holds_a_0_and_a_1(latch, sims, corner):
+    assert pooled.result(sims, ("retention", latch.func, corner)) == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_keeper_cut_loses_the_stored_value(latch, tmp_path, corner):
+def test_keeper_cut_loses_the_stored_value(latch, sims, corner):
     """The keeper's output taken off the storage node in the cell's data (etchsizer.cells.faults), so
     its netlist is the schematic whatever SOURCE says: the drawer shares the storage node's diffusion
     between the input stage and the keeper. The same cut on the RC extraction is in
     tests/test_latch_faults.py."""
-    cut = faults.keeper_cut(latch)
-    cut_dut = Lb.dut(cut, tmp_path / "dut", source="schematic")
+    cut_dut, failures = pooled.result(sims, ("keeper_cut", latch.func, corner))
     assert faults.CUT_NODE in cut_dut.netlist.read_text()
-    assert V.retention_failures(cut, corner, cut_dut, tmp_path / "run")
+    assert failures
