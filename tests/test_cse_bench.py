@@ -3,7 +3,12 @@ and just past each of its limits, then its behaviour on our latch at one corner:
 long as the spec says, failures sit after the closing edge, the minimum D-Q is on its plateau, the
 energy cycles order as a latch's must, the FO4 slope is simulated once per corner, and a kit latch
 runs on the same bench. The planted faults the bench must catch (D and the clock pin swapped, the
-keeper cut, the input stage halved) are in tests/test_latch_faults.py."""
+keeper cut, the input stage halved) are in tests/test_latch_faults.py.
+
+Time: our latch's bench and the kit latch's at tt are among the session's bench runs (the cse_runs
+fixture of tests/conftest.py, in a pool of its own). The tests here ask for those runs first; a process
+runs each distinct bench once (cse.result_key: the netlist's text, not its folder, the instance, the
+latch record, the corner and the settings), so the benches below give the pool's results."""
 import dataclasses
 import json
 
@@ -218,7 +223,7 @@ def _bench(cell, root, ref, name, source="schematic"):
 
 
 @pytest.fixture(scope="module")
-def extracted(lat_p, root, ref):
+def extracted(cse_runs, lat_p, root, ref):
     return _bench(lat_p, root, ref, "extracted", source="extracted")
 
 
@@ -283,7 +288,7 @@ def test_pin_capacitances_and_slopes_are_figures(extracted):
     assert all(v > 0 for v in extracted.pin_slew.values())
 
 
-def test_a_kit_latch_runs_on_the_same_bench(lat_p, root, ref):
+def test_a_kit_latch_runs_on_the_same_bench(cse_runs, lat_p, root, ref):
     dut, latch = cse.kit_latch(kit_counterpart(lat_p), root / "kit")
     got = cse.bench(dut, latch, CORNER, root / "kit" / "run", ref=ref, cache=root)[0]
     assert got.cell == kit_counterpart(lat_p)
