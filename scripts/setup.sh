@@ -4,10 +4,29 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+pyenv_roots() {
+  # pyenv's root, found from its own executable or a shim on PATH (with an empty HOME, `pyenv root`
+  # would name a folder under that HOME instead).
+  local name exe
+  for name in pyenv python3.12 python3.11; do
+    exe=$(command -v "$name" 2>/dev/null) || continue
+    exe=$(readlink -f "$exe")
+    case "$exe" in
+      */libexec/pyenv | */bin/pyenv | */shims/*) dirname "$(dirname "$exe")" ;;
+    esac
+  done | sort -u
+}
+
 find_python() {
   # Real interpreters first: a pyenv shim may exist yet refuse to run without pyenv's HOME set-up.
-  for py in /root/.pyenv/versions/3.12*/bin/python3 /usr/bin/python3.12 /root/.pyenv/versions/3.11*/bin/python3 \
-            /usr/bin/python3.11 python3.12 python3.11; do
+  local roots=() root candidates=()
+  mapfile -t roots < <(pyenv_roots)
+  for v in 3.12 3.11; do
+    for root in "${roots[@]}"; do candidates+=("$root"/versions/"$v"*/bin/python3); done
+    candidates+=("/usr/bin/python$v")
+  done
+  candidates+=(python3.12 python3.11)
+  for py in "${candidates[@]}"; do
     if command -v "$py" >/dev/null 2>&1 && \
        "$py" -c 'import sys; sys.exit(0 if (3, 11) <= sys.version_info[:2] < (3, 13) else 1)' 2>/dev/null; then
       command -v "$py"; return 0

@@ -19,8 +19,8 @@ How these decks differ from the product's:
   * the path runs on KLU with spec liberty's step control (the product's path check: the default
     solver and a 1 ps step ceiling).
 
-The circuits are the product's (the figures must agree): the chain of the reference chapter's
-slide 27 (spec le: fanouts, chain_drivers, chain_loads, source_edge, half_period, cin_fanout) and
+The circuits are the product's (the figures must agree): the chain of Digital System Clocking,
+ch. 7, LE Characterization Setup for Static Gates (spec le: fanouts, chain_drivers, chain_loads, source_edge, half_period, cin_fanout) and
 the path of spec le.path.
 """
 from __future__ import annotations

@@ -301,7 +301,7 @@ def test_signoff_sta_used_each_corner_pairing(block_run):
 
 # ------------------------------------------------------------------ the read-back gate itself
 def _block_spec(**override) -> dict:
-    """spec.yaml `block` with some values replaced (the cases the review ran)."""
+    """spec.yaml `block` with some values replaced (the drift cases: each a value the flow could be handed in place of the spec's)."""
     b = copy.deepcopy(S.spec()["block"])
     for key, value in override.items():
         section = b["sdc"] if key in b["sdc"] else b["limits"] if key in b["limits"] else b
@@ -349,7 +349,7 @@ def test_sdc_gate_passes_spec_values():
 
 
 def test_sdc_gate_review_cases():
-    """The review's cases: `-period 5` for a spec of 5.4 and `set_max_capacitance 0` for 0.2."""
+    """Drift cases: `-period 5` for a spec of 5.4 and `set_max_capacitance 0` for 0.2."""
     spec_54 = _block_spec(clock_period=5.4)
     assert any("clock period" in p for p in BR.sdc_drift(_spec_sdc(spec_54, period="5"), spec_54))
     spec_02 = _block_spec(max_capacitance=0.2)
@@ -638,7 +638,7 @@ SDC_LIMIT = {"max_slew": "max_transition", "max_capacitance": "max_capacitance",
 
 @pytest.fixture(scope="module")
 def zero_limits(run, views, tmp_path_factory):
-    """STA at the flow corner with every limit 0 (the review's `set_max_capacitance 0`): each check's
+    """STA at the flow corner with every limit 0 (`set_max_capacitance 0`): each check's
     worst slack is then minus the largest figure (slew, capacitance, fanout) on the routed nets."""
     folder = tmp_path_factory.mktemp("zero_limits")
     sdc = _sdc_copy(run, folder, {lim: 0 for lim in SDC_LIMIT.values()})

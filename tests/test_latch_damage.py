@@ -1,5 +1,5 @@
 """Damaged copies of the latches that sign-off must catch, and the rail-anchored drawer's rules planted
-at and one grid step past their values (issue 7).
+at and one grid step past their values.
 
 LVS: two inputs of the asymmetric latch swapped, the keeper's output strap (X's met1 jumper) cut, the
 only contact of a node removed. DRC: every rule the rail-anchored drawer draws to, planted at its value

@@ -102,7 +102,7 @@ def test_bad_networks():
         E.textbook_g(Net.input("A"), Net.input("A"), ratio=0)
 
 
-# --------------------------------------------------------------------------- keeper (slide 47)
+# --------------------------------------------------------------------------- keeper (HLFF sizing example)
 def test_keeper_slide_47():
     """p pull-up of width 10 at ratio 2: 5 units; the keeper nfet of width 1 takes 1: 4 of 5 kept."""
     effect = E.keeper_conductance(10, "p", 1, "n", ratio=2)
@@ -222,7 +222,7 @@ def test_two_equal_branches():
 
 def test_unequal_branches_equalise_F():
     """G_a C_a = 4/3 * 3 = 4, G_b C_b = 12: b_a 4, b_b 4/3; splitting the node's capacitance by
-    them gives both paths the same F (slide 22: minimum delay when F_a = F_b)."""
+    them gives both paths the same F (Complex Multi-path Optimization: minimum delay when F_a = F_b)."""
     a, b = ([NAND2], 3.0), ([INV, INV], 12.0)
     b_a, b_b = E.branching([a, b])
     assert close(b_a, 4) and close(b_b, Fraction(4, 3)) and close(1 / b_a + 1 / b_b, 1)

@@ -155,7 +155,7 @@ EDITS = [
 @pytest.mark.parametrize("what,pattern,change,anchors,word", EDITS, ids=[e[0] for e in EDITS])
 def test_compare_reports_each_edited_attribute(committed, what, pattern, change, anchors, word):
     """Every attribute a user's tool reads: an edit of any one is a difference `compare` names
-    (the review's max_capacitance x10, max_transition x10, thresholds 10/90, voltage 1.6 and
+    (max_capacitance x10, max_transition x10, thresholds 10/90, voltage 1.6 and
     flipped timing_sense among them)."""
     good = committed["tt"]
     bad = _edit(good, pattern, change, anchors)
@@ -221,7 +221,7 @@ def _cell_body(text: str, cell) -> str:
 @pytest.mark.parametrize("corner", CORNERS)
 def test_load_index_and_max_capacitance_scale_with_drive(committed, corner):
     """Each cell's tables and its max_capacitance span the spec's unit-drive loads times the drive
-    its name states, so inv_4's limit is 4x inv_1's (not inv_1's, as the review found); each
+    its name states, so inv_4's limit is 4x inv_1's (not inv_1's); each
     table names a template of its drive, and the file holds that template pair."""
     text = committed[corner]
     tables = Lb.tables(text)

@@ -319,7 +319,7 @@ def test_kit_tolerances_read_from_setup():
 
 
 # ------------------------------------------------------------------ widths validated before netlisting and LVS
-OFF_GRID_WN = 0.552        # the review's case: a drawer that snapped it would draw 0.55
+OFF_GRID_WN = 0.552        # off the 5 nm grid: a drawer that snapped it would draw 0.55
 ON_GRID_WN = 0.555
 REFUSED = r"es_sc_hd__inv_1: device MN \(nfet\) width 0.552 um is off the 0.005 um grid"
 

@@ -118,7 +118,7 @@ def test_tolerance_edges(key, side):
 
 
 def test_a_doubled_and_a_halved_report_figure_fail(committed, independent):
-    """The review's case: one delay doubled and another halved in the report text are both caught."""
+    """One delay doubled and another halved in the report text are both caught."""
     text = report.REPORT.read_text()
     row = (C.combinational_cells()[0].name, "tt", "extracted")
     line = next(ln for ln in text.splitlines() if ln.startswith(f"| {row[0]} |") and f"| {row[1]} | {row[2]} |" in ln)

@@ -1,4 +1,4 @@
-"""Inverter driving a transmission gate (the chapter's slide 34): the latch's input path.
+"""Inverter driving a transmission gate (Digital System Clocking, ch. 7, Logical effort of gate driving a transmission gate): the latch's input path.
 Y = ~A while the gate passes (CLK high, CLKB low).
 
 The clocked inverter's stick (tinv.py) with its middle nodes joined into X: the pass gate's column

@@ -1,1 +1,1 @@
-"""Logical-effort engine: stages, chain bench, fit and path sizing (issue 6)."""
+"""Logical-effort engine: stages, chain bench, fit and path sizing."""

@@ -1,4 +1,4 @@
-"""The logical-effort chain bench, set up as the reference chapter's slide 27 (static gates).
+"""The logical-effort chain bench, set up as Digital System Clocking, ch. 7, LE Characterization Setup for Static Gates.
 
 For every fanout h of spec `le.fanouts`, one chain in the same deck, all fed by one ideal ramp:
 

@@ -1,4 +1,4 @@
-"""Fit the logical-effort table from ngspice runs of our own stages (issue 6, the chapter's slide 27).
+"""Fit the logical-effort table from ngspice runs of our own stages (Digital System Clocking, ch. 7, LE Characterization Setup for Static Gates).
 
     seed the reference inverter (FO4 balance on its extraction)
       -> every stage at its unit widths: schematic netlist, and RC extraction where the drawer draws it

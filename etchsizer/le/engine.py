@@ -1,12 +1,12 @@
 """Logical-effort engine: pure algebra over stage data (g, p, branching), no simulator.
 
-Follows the reference chapter (/work/shared/reference, digsysclkch7):
-  Network, textbook_g, textbook_p   g and p from a gate's topology (slides 13 and 33)
-  keeper_conductance                a keeper as negative conductance (slide 47)
-  size_path, path_delay,            path effort, best stage count, stage sizes (slides 14-17;
-  best_stage_count                  N = round(log4 F) from slide 43)
-  extra_buffering                   a K-stage cell plus N-K inverters (slides 42-43)
-  path_effort, branching            one node feeding several paths (slides 22-25)
+Follows Digital System Clocking, ch. 7 (slide titles in brackets):
+  Network, textbook_g, textbook_p   g and p from a gate's topology (Simple logic gates)
+  keeper_conductance                a keeper as negative conductance (HLFF sizing example)
+  size_path, path_delay,            path effort, best stage count, stage sizes (LE Path Delay,
+  best_stage_count                  LE Path Delay Optimization)
+  extra_buffering                   a K-stage cell plus N-K inverters (Additional buffering in simulation test bed)
+  path_effort, branching            one node feeding several paths (Complex Multi-path Optimization)
   widths                            capacitances to finger widths through a fitted template
 Delays are in tau, the time unit of d = tau (g h + p); `delay_ps` converts with a tau in ns.
 """
@@ -39,7 +39,7 @@ def _ratio(ratio) -> Fraction:
     return value
 
 
-# --------------------------------------------------------------------------- topology (slide 33)
+# --------------------------------------------------------------------------- topology (Simple logic gates)
 @dataclass(frozen=True)
 class Network:
     """A pull-down or pull-up network: an input's transistor, or a series/parallel of networks.
@@ -115,7 +115,7 @@ def textbook_p(pulldown: Network, pullup: Network, ratio=None) -> Fraction:
     return sum(width for _, width, at_output in transistors if at_output) / inverter
 
 
-# --------------------------------------------------------------------------- keeper (slide 47)
+# --------------------------------------------------------------------------- keeper (HLFF sizing example)
 @dataclass(frozen=True)
 class KeeperEffect:
     kept: float      # fraction of the driver's conductance left to move the node
@@ -200,7 +200,7 @@ def best_stage_count(F: float) -> int:
 
 
 def path_effort(stages) -> float:
-    """Product of g_i * b_i along a path (slide 25's internal-branching form)."""
+    """Product of g_i * b_i along a path (the internal-branching form of Complex Multi-path Optimization)."""
     return math.prod(st.g * st.b for st in _check_stages(stages))
 
 
@@ -214,7 +214,7 @@ def _caps_back(stages: tuple, c_out: float, f: float) -> tuple:
 
 
 def size_path(stages, c_in: float, c_out: float) -> PathSizing:
-    """Equal stage effort f = F^(1/n) over the path's n stages (slide 17)."""
+    """Equal stage effort f = F^(1/n) over the path's n stages (LE Path Delay Optimization)."""
     stages = _check_stages(stages)
     _check_caps(c_in=c_in, c_out=c_out)
     G = math.prod(st.g for st in stages)
@@ -229,7 +229,7 @@ def size_path(stages, c_in: float, c_out: float) -> PathSizing:
 
 def path_delay(stages, caps, c_out: float) -> float:
     """Delay in tau of given (e.g. rounded) stage input capacitances: sum(g_i h_i + p_i) with
-    h_i = b_i C_{i+1} / C_i (slide 14)."""
+    h_i = b_i C_{i+1} / C_i (LE Path Delay)."""
     stages = _check_stages(stages)
     caps = tuple(caps)
     if len(caps) != len(stages):

@@ -1,4 +1,4 @@
-"""The engine's path check (issue 6, item 6): a three-stage path sized by the engine from the
+"""The engine's path check: a three-stage path sized by the engine from the
 fitted table, built from copies of the extracted unit stages, simulated by a plain deck; the
 engine's predicted delay beside the simulated one at each corner of spec le.path.
 

@@ -103,7 +103,7 @@ def size_cell(names: list, c_in: float, c_load: float, table: dict | None = None
     c_in (pF, fixed) and load c_load (pF), from the table's fit (spec le.fit_view, le.fit_corner).
     pair_fingers False folds each device on its own (a cell that draws one finger per device).
 
-    As the chapter's slides 42-43: N = max(K, round(log4 G H)); the cell's K stages are sized for
+    As Digital System Clocking, ch. 7, Additional buffering in simulation test bed: N = max(K, round(log4 G H)); the cell's K stages are sized for
     the N-stage effort f, and the N - K inverters the load would also need are returned beside them."""
     table = table or T.load()
     if not names:
