@@ -72,7 +72,6 @@ from . import liberty as lb
 
 EDGES = ("rise", "fall")
 ARC_EVENTS = 10
-KINDS = ("setup", "hold", "pulse")
 
 
 def _cfg() -> dict:
@@ -154,7 +153,7 @@ def _nets(dut: lb.Dut, latch, d: str, en: str, q: str, vdd: str) -> str:
     return " ".join(nets[p.upper()] for p in dut.ports)
 
 
-def _header(corner: str, dut: lb.Dut, what: str, max_step_key: str = "max_step") -> list:
+def _header(corner: str, dut: lb.Dut, what: str) -> list:
     c = _cfg()
     n = sim.num
     return [f"* latch {what} of {dut.subckt} ({dut.source}) at {corner}",
@@ -525,7 +524,7 @@ def _run_trials(cell, corner: str, dut: lb.Dut, trials: list, folder: Path) -> d
     return out
 
 
-def search(cell, corner: str, dut: lb.Dut, folder: Path, progress=None) -> tuple:
+def search(cell, corner: str, dut: lb.Dut, folder: Path) -> tuple:
     """Every constraint of the cell at the corner: ({(kind, edge): rows}, [pulse per clock slew])."""
     vdd = sim.supply(corner)
     probs = problems()
@@ -571,11 +570,6 @@ def plateau_offset(p: Problem) -> float:
     slews = constraint_slews()
     data = pulse_data_slew() if p.kind == "pulse" else slews[p.data]
     return search_range(p.kind)[1] + lb.full_ramp(slews[p.clock]) + lb.full_ramp(data)
-
-
-def resolution() -> float:
-    """Widest final bracket of the searches (ns)."""
-    return _cfg()["resolution"]
 
 
 # --------------------------------------------------------------------------- one cell, one corner
