@@ -1,5 +1,6 @@
 """The kit XOR: our cells differ from every kit cell; a kit cell renamed, shifted one grid step,
-mirrored, flipped, rotated, or with one shape added or removed is a copy; the fraction's edges.
+mirrored, flipped, rotated, resized by up to the edge tolerance, or with one shape added or removed
+is a copy; the fraction's and the edge tolerance's edges.
 
 Every kit cell is read from the kit's GDS under $PDK_ROOT at test time and written renamed to tmp_path.
 """
@@ -21,6 +22,8 @@ KIT = S.kit()["kit_lib"] + "__"
 STOLEN = S.cell_name("stolen")
 F = S.spec()["signoff"]["kit_copy"]["fraction"]
 LAYERS = kitxor.compared_layers()
+TOLERANCE_STEPS = round(S.spec()["signoff"]["kit_copy"]["edge_tolerance"] / S.spec()["grid"])
+RESIZED_LAYERS = LAYERS + ("li1",)       # every routing and device layer a thief would touch
 EDGE = 0.001                 # the rules' "0.1 % inside / past" a limit
 STOLEN_FROM = ["inv_1", "inv_4", "nand2_1", "dlxtp_1"]
 
@@ -110,6 +113,25 @@ def remove(name: str, pick):
     return edit
 
 
+def resize(steps: int, names=RESIZED_LAYERS):
+    """Every shape of each layer (merged) grown (steps > 0) or shrunk by whole grid steps on every side."""
+    def edit(layout, cell):
+        d = steps * grid(layout)
+        for name in names:
+            shapes = cell.shapes(idx(layout, name))
+            grown = region(layout, cell, name).sized(d, d, 2)
+            shapes.clear()
+            shapes.insert(grown)
+    return edit
+
+
+def both(*edits):
+    def edit(layout, cell):
+        for e in edits:
+            e(layout, cell)
+    return edit
+
+
 GRID_STEP_EDITS = {
     "exact": None,
     "x+1": shift(1, 0), "x-1": shift(-1, 0), "y+1": shift(0, 1), "y-1": shift(0, -1),
@@ -135,6 +157,71 @@ def test_moved_kit_copy_is_caught(kit, kit_cell, edit, tmp_path):
     path = stolen(kit, kit_cell, tmp_path / "stolen.gds", GRID_STEP_EDITS[edit])
     assert KIT + kit_cell in kitxor.copied_kit_cells(path, STOLEN)
     assert set(match_for(path, kit_cell).fractions.values()) == {0.0}   # the alignment undid the move
+
+
+def resized_edits() -> dict:
+    """Every resize within the tolerance, alone and with a move or an orientation."""
+    out = {}
+    for steps in range(1, TOLERANCE_STEPS + 1):
+        for sign, word in ((1, "grown"), (-1, "shrunk")):
+            out[f"{word} {steps}"] = resize(sign * steps)
+    out["grown 1, x+1"] = both(resize(1), shift(1, 0))
+    out[f"shrunk {TOLERANCE_STEPS}, mirrored"] = both(resize(-TOLERANCE_STEPS), orient(kdb.Trans.M90))
+    out["poly grown 1, met1 shrunk 1"] = both(resize(1, ("poly",)), resize(-1, ("met1",)))
+    return out
+
+
+RESIZED_EDITS = resized_edits()
+
+
+@pytest.mark.parametrize("edit", list(RESIZED_EDITS))
+@pytest.mark.parametrize("kit_cell", STOLEN_FROM)
+def test_resized_kit_copy_is_caught(kit, kit_cell, edit, tmp_path):
+    """Edges moved by up to the edge tolerance count as the kit's own edges: the copy is named, each
+    layer at fraction 0, though the resize changed the thin layers' area by several percent."""
+    path = stolen(kit, kit_cell, tmp_path / "stolen.gds", RESIZED_EDITS[edit])
+    ours = kdb.Layout()
+    ours.read(str(path))
+    plain = {n: origin_fraction(region(ours, ours.cell(STOLEN), n), region(kit, kit.cell(KIT + kit_cell), n))
+             for n in LAYERS}
+    assert max(plain.values()) > F, "the case must be past the fraction without the tolerance"
+    assert KIT + kit_cell in kitxor.copied_kit_cells(path, STOLEN)
+    assert set(match_for(path, kit_cell).fractions.values()) == {0.0}
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["grown", "shrunk"])
+@pytest.mark.parametrize("kit_cell", STOLEN_FROM)
+def test_resize_one_step_past_the_tolerance_is_no_copy(kit, kit_cell, sign, tmp_path):
+    """One grid step past the tolerance on every edge leaves a sliver of one step on every shape:
+    at least two layers then differ by more than the fraction, so the verdict is no copy."""
+    path = stolen(kit, kit_cell, tmp_path / "stolen.gds", resize(sign * (TOLERANCE_STEPS + 1)))
+    assert KIT + kit_cell not in kitxor.copied_kit_cells(path, STOLEN)
+    match = match_for(path, kit_cell)
+    assert match is not None and match.shift == (0.0, 0.0)
+    assert sum(v > F for v in match.fractions.values()) >= 2, match.describe()
+
+
+def widen_largest(name: str, steps: int):
+    """The largest shape of one layer grown by whole grid steps, alone."""
+    def edit(layout, cell):
+        shapes = cell.shapes(idx(layout, name))
+        largest = max(shapes.each(), key=lambda s: s.area())
+        poly = largest.polygon
+        shapes.erase(largest)
+        shapes.insert(kdb.Region(poly).sized(steps * grid(layout), steps * grid(layout), 2))
+    return edit
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["grown", "shrunk"])
+@pytest.mark.parametrize("side", ["inside", "past"])
+@pytest.mark.parametrize("layer", LAYERS)
+def test_edge_tolerance_edge(kit, layer, side, sign, tmp_path):
+    """The tolerance's own gate, one layer and one shape: at t the layer is the kit's (fraction 0),
+    one grid step past it the sliver counts."""
+    steps = TOLERANCE_STEPS + (0 if side == "inside" else 1)
+    path = stolen(kit, "dlxtp_1", tmp_path / "stolen.gds", widen_largest(layer, sign * steps))
+    fractions = match_for(path, "dlxtp_1").fractions
+    assert {n for n, v in fractions.items() if v} == (set() if side == "inside" else {layer})
 
 
 @pytest.mark.parametrize("edit", list(ONE_SHAPE_EDITS))
@@ -259,16 +346,23 @@ def test_unknown_kit_is_one_line(monkeypatch, tmp_path, capsys):
     assert "nokit" in err and "\n" not in err
 
 
-def test_pruning_keeps_every_possible_copy(tmp_path):
+def pruning_subjects(kit, tmp_path) -> dict:
+    cell = C.get("inv_4")
+    return {"ours": (L.write_gds(cell, tmp_path / f"{cell.name}.gds"), cell.name),
+            "resized copy": (stolen(kit, "inv_1", tmp_path / "stolen.gds", resize(TOLERANCE_STEPS)), STOLEN)}
+
+
+@pytest.mark.parametrize("subject", ["ours", "resized copy"])
+def test_pruning_keeps_every_possible_copy(kit, subject, tmp_path):
     """Against every kit cell, unpruned: no kit cell's area bound exceeds its best score (so the
     pruned search skips only cells that could be neither a copy nor nearer), and the pruned search
-    names the same nearest cell."""
-    cell = C.get("inv_4")
-    gds = L.write_gds(cell, tmp_path / f"{cell.name}.gds")
-    kit, dbu = kitxor.kit_cells()
-    ours, areas = kitxor.our_regions(gds, cell.name, dbu)
-    every = [kitxor.best_alignment(ours, areas, kc, dbu) for kc in kit]
-    bounds = {kc.name: kitxor.lower_bound(areas, kc) for kc in kit}
+    names the same nearest cell. The resized copy's areas differ from the kit cell's by several
+    percent, which a bound ignoring the edge tolerance would take for a difference."""
+    gds, name = pruning_subjects(kit, tmp_path)[subject]
+    cells, dbu = kitxor.kit_cells()
+    ours = kitxor.our_regions(gds, name, dbu)
+    every = [kitxor.best_alignment(ours, kc, dbu) for kc in cells]
+    bounds = {kc.name: kitxor.lower_bound(ours, kc) for kc in cells}
     assert [m.kit_cell for m in every if bounds[m.kit_cell] > m.score] == []
     nearest = min(m.score for m in every)
-    assert kitxor.compare(gds, cell.name)[0].kit_cell in {m.kit_cell for m in every if m.score == nearest}
+    assert kitxor.compare(gds, name)[0].kit_cell in {m.kit_cell for m in every if m.score == nearest}

@@ -1,8 +1,14 @@
 """Proof that no cell of ours is a kit cell, near copies included: a KLayout XOR of the compared
 layers (spec `signoff.kit_copy.layers`: diff, poly, met1) against every kit cell at its best alignment.
 
-Fraction of a layer: area(ours XOR kit) / (area(ours) + area(kit)); 0 when the layer is empty in
-both. The layer matches when its fraction is at most f (`signoff.kit_copy.fraction`).
+Fraction of a layer: the area of each side that lies beyond the other side grown by the edge
+tolerance t (`signoff.kit_copy.edge_tolerance`), over the two areas,
+    (area(ours - (kit + t)) + area(kit - (ours + t))) / (area(ours) + area(kit)),
+0 when the layer is empty in both. With t = 0 it is area(ours XOR kit) / (A + B). The tolerance
+makes a copy whose edges each moved by at most t (every shape grown or shrunk a grid step or two)
+the same as the kit cell on that layer, whatever the area those slivers add up to: on a thin layer
+they are several percent, so no area fraction alone could tell such a copy apart. Beyond t an edge
+counts in full. The layer matches when its fraction is at most f (`signoff.kit_copy.fraction`).
 
 Alignment: the kit cell in each of four orientations (N as drawn; FN mirrored about the vertical
 axis; FS flipped about the horizontal axis; S rotated 180), moved by each candidate translation:
@@ -18,8 +24,10 @@ As one number, the score of an alignment is min(worst fraction, max(second-worst
 fraction among own layers)); a kit cell is copied when its best score is at most f. The best
 alignment minimises the score, and the nearest kit cell has the least best score.
 
-Pruning: a layer's XOR area is at least |A - B| whatever the alignment, so |A - B| / (A + B) is a
-lower bound of its fraction, and the score of these bounds a lower bound of the kit cell's score
+Pruning: whatever the alignment, area(ours - (kit + t)) >= A - area(kit + t), and the same the
+other way; growing a region and moving or turning it commute, so
+(max(0, A - area(kit + t)) + max(0, B - area(ours + t))) / (A + B) is a lower bound of the layer's
+fraction, and the score of these bounds a lower bound of the kit cell's score
 (the score never falls when a fraction rises). Kit cells are visited in order of that bound and the
 search stops once the bound exceeds both f and the best score found: a kit cell not visited can be
 neither a copy nor nearer.
@@ -27,6 +35,7 @@ neither a copy nor nearer.
 from __future__ import annotations
 
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -48,6 +57,22 @@ def compared_layers() -> tuple:
 
 def copy_fraction() -> float:
     return float(_rule()["fraction"])
+
+
+def edge_tolerance(dbu: float) -> int:
+    """t in database units, a whole number of grid steps."""
+    t, grid = float(_rule()["edge_tolerance"]), float(S.spec()["grid"])
+    steps = round(t / grid)
+    if steps < 0 or abs(steps * grid - t) > 1e-9:
+        raise S.SpecError(f"signoff.kit_copy.edge_tolerance: {t} um is not a whole number (>= 0) of "
+                          f"grid steps of {grid} um")
+    return steps * round(grid / dbu)
+
+
+def grown(region: kdb.Region, t: int) -> kdb.Region:
+    """The region with every edge moved out by t; square corners (sizing mode 2 keeps a right
+    angle's corner square, the kit's layers are Manhattan)."""
+    return region.sized(t, t, 2) if t else region
 
 
 @dataclass(frozen=True)
@@ -77,17 +102,42 @@ def score(fractions: dict, own: frozenset) -> float:
     return min(ranked[-1], max(second_worst, best_own))
 
 
-def fraction(ours: kdb.Region, theirs: kdb.Region, area_ours: int, area_theirs: int) -> float:
-    total = area_ours + area_theirs
-    return (ours ^ theirs).area() / total if total else 0.0
+@dataclass(frozen=True)
+class Layer:
+    """One compared layer of one side: merged shapes, the same grown by t, and its area."""
+    region: kdb.Region
+    grown: kdb.Region
+    area: int
+
+    @classmethod
+    def of(cls, region: kdb.Region, t: int) -> "Layer":
+        region = region.merged()
+        return cls(region, grown(region, t), region.area())
+
+    def transformed(self, trans) -> "Layer":
+        return Layer(self.region.transformed(trans), self.grown.transformed(trans), self.area)
+
+    def moved(self, dx: int, dy: int) -> "Layer":
+        return Layer(self.region.moved(dx, dy), self.grown.moved(dx, dy), self.area)
+
+
+def fraction(ours: Layer, theirs: Layer) -> float:
+    """The part of both areas beyond the other side's edges by more than t (module docstring)."""
+    total = ours.area + theirs.area
+    if not total:
+        return 0.0
+    beyond = (ours.region - theirs.grown).area() + (theirs.region - ours.grown).area()
+    return beyond / total
 
 
 def _regions(layout: kdb.Layout, cell: kdb.Cell) -> dict:
+    """Every compared layer of the cell, flattened, merged and grown by the edge tolerance."""
+    t = edge_tolerance(layout.dbu)
     out = {}
     for name in compared_layers():
         idx = layout.find_layer(*S.layer(name))
         region = kdb.Region() if idx is None else kdb.Region(cell.begin_shapes_rec(idx))
-        out[name] = region.merged()
+        out[name] = Layer.of(region, t)
     return out
 
 
@@ -103,45 +153,52 @@ def _template(bbox: kdb.Box, dbu: float) -> kdb.Region:
 @dataclass
 class KitCell:
     name: str
-    regions: dict
-    areas: dict
+    layers: dict                   # layer name -> Layer, as drawn
     own: frozenset                 # layers holding shapes beyond the template
     _oriented: dict
+
+    @property
+    def areas(self) -> dict:
+        return {n: lay.area for n, lay in self.layers.items()}
 
     def oriented(self, orientation: str) -> dict:
         if orientation not in self._oriented:
             trans = ORIENTATIONS[orientation]
-            self._oriented[orientation] = {n: r.transformed(trans) for n, r in self.regions.items()}
+            self._oriented[orientation] = {n: lay.transformed(trans) for n, lay in self.layers.items()}
         return self._oriented[orientation]
 
 
 def _kit_cell(layout: kdb.Layout, cell: kdb.Cell) -> KitCell:
-    regions = _regions(layout, cell)
+    layers = _regions(layout, cell)
     template = _template(cell.bbox(), layout.dbu)
-    own = frozenset(n for n, r in regions.items()
-                    if not (r - template if n == TEMPLATE_LAYER else r).is_empty())
-    areas = {n: r.area() for n, r in regions.items()}
-    return KitCell(cell.name, regions, areas, own, {})
+    own = frozenset(n for n, lay in layers.items()
+                    if not (lay.region - template if n == TEMPLATE_LAYER else lay.region).is_empty())
+    return KitCell(cell.name, layers, own, {})
 
 
 _KIT_CACHE: dict = {}
 
 
 def kit_cells(kit_gds: Path | None = None) -> tuple:
-    """Every kit cell's compared layers, read once per process; and the kit's database unit."""
+    """Every kit cell's compared layers, read once per process (per edge tolerance); and the kit's
+    database unit."""
     kit_gds = Path(kit_gds or S.kit()["kit_gds"])
-    if kit_gds not in _KIT_CACHE:
+    key = (kit_gds, float(_rule()["edge_tolerance"]))
+    if key not in _KIT_CACHE:
         layout = kdb.Layout()
         layout.read(str(kit_gds))
-        _KIT_CACHE[kit_gds] = ([_kit_cell(layout, c) for c in layout.each_cell()], layout.dbu)
-    return _KIT_CACHE[kit_gds]
+        _KIT_CACHE[key] = ([_kit_cell(layout, c) for c in layout.each_cell()], layout.dbu)
+    return _KIT_CACHE[key]
 
 
-def lower_bound(ours_areas: dict, kit: KitCell) -> float:
+def lower_bound(ours: dict, kit: KitCell) -> float:
+    """A score no alignment of the kit cell can beat (module docstring, Pruning)."""
     bounds = {}
-    for n, a in ours_areas.items():
-        total = a + kit.areas[n]
-        bounds[n] = abs(a - kit.areas[n]) / total if total else 0.0
+    for n, mine in ours.items():
+        theirs = kit.layers[n]
+        total = mine.area + theirs.area
+        beyond = max(0, mine.area - theirs.grown.area()) + max(0, theirs.area - mine.grown.area())
+        bounds[n] = beyond / total if total else 0.0
     return score(bounds, kit.own)
 
 
@@ -151,49 +208,53 @@ def _anchors(box: kdb.Box) -> list:
     return [(2 * x, 2 * y) for x, y in corners] + [(box.left + box.right, box.bottom + box.top)]
 
 
-def _boxes(regions: dict) -> list:
-    boxes = [r.bbox() for r in regions.values() if not r.is_empty()]
+def _boxes(layers: dict) -> list:
+    boxes = [lay.region.bbox() for lay in layers.values() if lay.area]
     union = kdb.Box()
     for b in boxes:
         union += b
     return boxes + [union] if boxes else []
 
 
-def translations(ours: dict, theirs: dict, grid: int) -> set:
-    """Shifts (dbu, on the grid) that put an anchor of a kit box onto the same anchor of ours."""
-    shifts = set()
+def translations(ours: dict, theirs: dict, grid: int) -> list:
+    """Shifts (dbu, on the grid) that put an anchor of a kit box onto the same anchor of ours.
+    Within the edge tolerance shifts a grid step apart may score the same, so the order names the
+    true one first: the shift most box centres agree on (a centre stays put when every edge moves
+    by the same amount, a corner does not), then the one most corners agree on."""
+    votes = Counter()
     for b_ours, b_kit in zip(_boxes(ours), _boxes(theirs)):
-        for (xo, yo), (xk, yk) in zip(_anchors(b_ours), _anchors(b_kit)):
-            shifts.add((grid * round((xo - xk) / (2 * grid)), grid * round((yo - yk) / (2 * grid))))
-    return shifts
+        for i, ((xo, yo), (xk, yk)) in enumerate(zip(_anchors(b_ours), _anchors(b_kit))):
+            shift = (grid * round((xo - xk) / (2 * grid)), grid * round((yo - yk) / (2 * grid)))
+            votes[shift] += 1 if i < 4 else 1000        # index 4 is the centre (_anchors)
+    return sorted(votes, key=lambda shift: (-votes[shift], shift))
 
 
 def _paired(ours: dict, theirs: dict) -> tuple:
     """The same layers kept in both (a layer empty on one side gives no box to align)."""
-    keep = [n for n in ours if not ours[n].is_empty() and not theirs[n].is_empty()]
+    keep = [n for n in ours if ours[n].area and theirs[n].area]
     return {n: ours[n] for n in keep}, {n: theirs[n] for n in keep}
 
 
-def best_alignment(ours: dict, areas: dict, kit: KitCell, dbu: float) -> Match:
+def best_alignment(ours: dict, kit: KitCell, dbu: float) -> Match:
     grid = round(S.spec()["grid"] / dbu)
     best = None
     for orientation in ORIENTATIONS:
         theirs = kit.oriented(orientation)
-        for dx, dy in sorted(translations(*_paired(ours, theirs), grid)):
-            fr = {n: fraction(ours[n], theirs[n].moved(dx, dy), areas[n], kit.areas[n]) for n in ours}
+        for dx, dy in translations(*_paired(ours, theirs), grid):
+            fr = {n: fraction(ours[n], theirs[n].moved(dx, dy)) for n in ours}
             key = (score(fr, kit.own), sum(fr.values()))
             if best is None or key < best[0]:
                 best = (key, Match(kit.name, orientation, (dx * dbu, dy * dbu), fr, key[0]))
             if key[1] == 0.0:
                 return best[1]
     if best is None:               # nothing to align: no compared layer is drawn on both sides
-        fr = {n: fraction(ours[n], kit.oriented("N")[n], areas[n], kit.areas[n]) for n in ours}
+        fr = {n: fraction(ours[n], kit.oriented("N")[n]) for n in ours}
         return Match(kit.name, "N", (0.0, 0.0), fr, score(fr, kit.own))
     return best[1]
 
 
-def our_regions(our_gds: Path, cell_name: str, kit_dbu: float) -> tuple:
-    """Our cell's compared layers and their areas, in the kit's database unit."""
+def our_regions(our_gds: Path, cell_name: str, kit_dbu: float) -> dict:
+    """Our cell's compared layers (name -> Layer), in the kit's database unit."""
     layout = kdb.Layout()
     layout.read(str(our_gds))
     cell = layout.cell(cell_name)
@@ -201,20 +262,19 @@ def our_regions(our_gds: Path, cell_name: str, kit_dbu: float) -> tuple:
         raise S.SpecError(f"{our_gds} has no cell {cell_name}")
     if abs(layout.dbu - kit_dbu) > 1e-12:
         raise S.SpecError(f"{our_gds}: database unit {layout.dbu} um, the kit's is {kit_dbu} um")
-    ours = _regions(layout, cell)
-    return ours, {n: r.area() for n, r in ours.items()}
+    return _regions(layout, cell)
 
 
 def compare(our_gds: Path, cell_name: str, kit_gds: Path | None = None) -> list:
     """Every kit cell that could be a copy or the nearest, at its best alignment, nearest first."""
     kit, dbu = kit_cells(kit_gds)
-    ours, areas = our_regions(our_gds, cell_name, dbu)
+    ours = our_regions(our_gds, cell_name, dbu)
     limit = copy_fraction()
     visited = []
-    for bound, kc in sorted(((lower_bound(areas, kc), kc) for kc in kit), key=lambda p: p[0]):
+    for bound, kc in sorted(((lower_bound(ours, kc), kc) for kc in kit), key=lambda p: p[0]):
         if visited and bound > max(limit, visited[0].score):
             break
-        visited.append(best_alignment(ours, areas, kc, dbu))
+        visited.append(best_alignment(ours, kc, dbu))
         visited.sort(key=lambda m: (m.score, sum(m.fractions.values())))
     return visited
 

@@ -1,0 +1,76 @@
+"""Run the cases kept beside the repository (../shared/cases), each as it stands, and require the
+verdict its README gives. Usage: shared_cases.py CASES_DIR NAME [NAME ...]; exits 1 on any miss.
+
+Each case is a folder with a README.md whose table names its inputs and the expected verdict.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+PY = str(REPO / ".venv" / "bin" / "python")
+
+
+def table_rows(readme: Path) -> list[list[str]]:
+    """The cells of every row of the README's first table, header and rule excluded."""
+    rows = []
+    for line in readme.read_text().splitlines():
+        if not line.startswith("|"):
+            if rows:
+                break
+            continue
+        cells = [c.strip().strip("`") for c in line.strip().strip("|").split("|")]
+        if all(re.fullmatch(r":?-+:?", c) for c in cells):
+            continue
+        rows.append(cells)
+    return rows[1:]
+
+
+def run(cmd: list[str], cwd: Path = REPO, **kw) -> subprocess.CompletedProcess:
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    return subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, **kw)
+
+
+def kit_copy_resized(case: Path) -> list[str]:
+    """Each GDS through the kit-copy check: the named kit cell reported copied, exit non-zero."""
+    misses = []
+    out = Path(tempfile.mkdtemp(prefix="kitcopy-"))
+    for file, _made_from, expected in table_rows(case / "README.md"):
+        kit_cell = re.fullmatch(r"copy of (\S+)", expected).group(1)
+        r = run([PY, "-m", "etchsizer", "kitxor", str(out), str(case / file)])
+        copied = [ln for ln in r.stdout.splitlines() if f": COPY OF {kit_cell} " in ln]
+        verdict = f"exit {r.returncode}, {'names' if copied else 'does not name'} {kit_cell} as copied"
+        print(f"  {file}: {verdict}")
+        if r.returncode == 0 or not copied:
+            misses.append(f"{case.name}/{file}: {verdict}")
+    shutil.rmtree(out, ignore_errors=True)
+    return misses
+
+
+CASES = {"c-kit-copy-resized": kit_copy_resized}
+
+
+def main(argv: list[str]) -> int:
+    cases_dir, names = Path(argv[0]), argv[1:]
+    misses = []
+    for name in names:
+        case = cases_dir / name
+        if not (case / "README.md").is_file():
+            misses.append(f"{name}: no case folder {case}")
+            continue
+        print(f"== case {name}")
+        misses += CASES[name](case)
+    for m in misses:
+        print(f"MISS {m}")
+    print(f"shared cases: {len(names)} run, {len(misses)} missed")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
