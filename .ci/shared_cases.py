@@ -53,7 +53,37 @@ def kit_copy_resized(case: Path) -> list[str]:
     return misses
 
 
-CASES = {"c-kit-copy-resized": kit_copy_resized}
+LVS_WITH_SCHEMATIC = """
+import sys
+from pathlib import Path
+from etchsizer import cells as C
+from etchsizer.layout import stick as L
+from etchsizer.signoff import lvs
+cell = next(c for c in C.all_cells() if c.name == sys.argv[1])
+work = Path(sys.argv[3])
+r = lvs.lvs(cell, L.write_gds(cell, work / f"{cell.name}.gds"), work, schematic=Path(sys.argv[2]))
+print(r.line())
+sys.exit(0 if r.ok else 1)
+"""
+
+
+def lvs_port_order(case: Path) -> list[str]:
+    """Each schematic file as the named cell's LVS reference against its drawn layout: must fail."""
+    misses = []
+    for file, change, expected in table_rows(case / "README.md"):
+        cell = re.search(r"\b(\w+__\w+)\b", change).group(1)
+        work = Path(tempfile.mkdtemp(prefix="lvsport-"))
+        r = run([PY, "-c", LVS_WITH_SCHEMATIC, cell, str(case / file), str(work)])
+        verdict = "fail" if r.returncode == 1 else ("match" if r.returncode == 0 else f"error {r.returncode}")
+        print(f"  {file} ({cell}): LVS {verdict}")
+        if verdict != expected:
+            misses.append(f"{case.name}/{file}: LVS {verdict}, expected {expected}: "
+                          f"{(r.stdout + r.stderr).strip()[-300:]}")
+        shutil.rmtree(work, ignore_errors=True)
+    return misses
+
+
+CASES = {"c-kit-copy-resized": kit_copy_resized, "c-lvs-port-order": lvs_port_order}
 
 
 def main(argv: list[str]) -> int:

@@ -225,7 +225,22 @@ def variants(real):
         for delta in (+1, -1):
             jobs[("fingers", func, delta)] = pooled.job(_finger_job, real, func, delta)
     jobs[("merged",)] = pooled.job(_merged_job, real, MERGED)
+    for func in CELLS:
+        for a, b in _swapped_pairs(func):
+            jobs[("ports", func, a, b)] = pooled.job(_ports_job, real, func, a, b)
     return pooled.run(jobs)
+
+
+def _swapped_pairs(func) -> list:
+    """Two inputs or an input and the output (the first two ports), and the first port with the
+    power pin: the pairs LVS runs end to end (every pair is checked without tools below)."""
+    ports = C.get(func).ports
+    return [(ports[0], ports[1]), (ports[0], "VPWR")]
+
+
+def _ports_job(real, func, a, b):
+    cell = C.get(func)
+    return _variant_job(real, func, f"ports_{a}_{b}", D.swap_subckt_ports(netlist.spice(cell), cell.name, a, b))
 
 
 @pytest.mark.parametrize("side,inside", EDGES, ids=EDGE_IDS)
@@ -257,6 +272,46 @@ def test_fingers_merged_into_one_wide_device_fails(variants):
     r = pooled.result(variants, ("merged",))
     kit, fingers = r.verdicts
     assert kit.ok and not fingers.ok and not r.ok, r.problems
+
+
+# ------------------------------------------------------------------ port order
+@pytest.mark.parametrize("func", CELLS)
+def test_ports_swapped_in_subckt_line_fail(variants, func):
+    """Two ports exchanged in the schematic's `.subckt` line, no device line changed: netgen pairs
+    pins by name and matches (both runs), the cell's LVS fails on the order."""
+    for a, b in _swapped_pairs(func):
+        r = pooled.result(variants, ("ports", func, a, b))
+        assert [v.ok for v in r.verdicts] == [True, True], r.problems
+        assert not r.ok and any("not in the cell's order" in p for p in r.problems), r.problems
+        with pytest.raises(lvs.LvsError):
+            lvs.require_match(r)
+
+
+@pytest.mark.parametrize("func", CELLS)
+def test_every_port_pair_swapped_is_an_order_problem(func, tmp_path):
+    """The order check alone, every pair of ports of the cell (no tool run): each swap is named, the
+    cell's own schematic has none."""
+    cell = C.get(func)
+    text = netlist.spice(cell)
+    (tmp_path / "own.spice").write_text(text)
+    assert lvs.port_order_problems(tmp_path / "own.spice", cell) == []
+    for i, a in enumerate(cell.ports):
+        for b in cell.ports[i + 1:]:
+            path = tmp_path / f"{a}_{b}.spice"
+            path.write_text(D.swap_subckt_ports(text, cell.name, a, b))
+            (problem,) = lvs.port_order_problems(path, cell)
+            assert f"{a} for {b}" in problem and f"{b} for {a}" in problem, problem
+
+
+def test_port_dropped_or_added_is_an_order_problem(tmp_path):
+    cell = C.get("lat_p_1")
+    text = netlist.spice(cell)
+    for name, changed in {"dropped": text.replace("+ D GATE Q", "+ GATE Q", 1),
+                          "added": text.replace("+ D GATE Q", "+ D GATE Q QN", 1)}.items():
+        assert changed != text, "the schematic text changed its form"
+        path = tmp_path / f"{name}.spice"
+        path.write_text(changed)
+        assert lvs.port_order_problems(path, cell), name
 
 
 # ------------------------------------------------------------------ damaged layouts

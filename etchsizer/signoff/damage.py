@@ -33,10 +33,14 @@ Cells of the rail-anchored drawer (the latches), shapes picked by layer, net, ro
   set_enclosure_of a picked outer shape's side put a given distance beyond the picked shapes it covers
                    (met1 around a jumper's mcon, npc around a poly contact).
 The drawer's npc comes as polygons; these functions take its rectangles as `npc` rects.
+A damaged schematic, as text:
+  swap_subckt_ports two ports exchanged in a cell's `.subckt` line, every device line kept: netgen
+                   pairs pins by name and passes it, the cell's LVS must fail it on the order.
 """
 from __future__ import annotations
 
 import copy
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -571,3 +575,25 @@ def set_enclosure_of(cell, outer: Pick, inner: Pick, side: str, value: float) ->
     if not moved:
         raise DamageError(f"{cell.name}: no {outer} covers a {inner}")
     return d
+
+
+# ------------------------------------------------------------------ schematic text
+def swap_subckt_ports(text: str, name: str, a: str, b: str) -> str:
+    """SPICE text with ports `a` and `b` of `.subckt name` exchanged in its header (continuation
+    lines included); device lines and every other subcircuit untouched."""
+    lines = text.splitlines(keepends=True)
+    start = next((i for i, ln in enumerate(lines)
+                  if ln.split()[:2] and ln.split()[0].lower() == ".subckt" and len(ln.split()) > 1
+                  and ln.split()[1].lower() == name.lower()), None)
+    if start is None:
+        raise DamageError(f"no .subckt {name} in the text")
+    end = start + 1
+    while end < len(lines) and lines[end].lstrip()[:1] in ("+", "*"):
+        end += 1
+    header = "".join(lines[start:end])
+    found = {p: len(re.findall(rf"(?<![\w=]){re.escape(p)}(?![\w=])", header)) for p in (a, b)}
+    if a == b or any(n != 1 for n in found.values()):
+        raise DamageError(f".subckt {name}: cannot swap ports {a} and {b} (found {found})")
+    swapped = re.sub(rf"(?<![\w=])({re.escape(a)}|{re.escape(b)})(?![\w=])",
+                     lambda m: b if m.group(1) == a else a, header)
+    return "".join(lines[:start]) + swapped + "".join(lines[end:])

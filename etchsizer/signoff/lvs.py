@@ -1,8 +1,11 @@
 """Cell LVS: Magic extraction of our GDS against the Hdl21 schematic, compared by netgen.
 
 netgen exits 0 whatever happens, so the verdict is read from its report: a pass needs
-"Circuits match uniquely." as the final result, no property errors, no pin mismatch, and the
-layout's ports equal to the cell's ports. Two netgen runs, both must pass:
+"Circuits match uniquely." as the final result, no property errors, no pin mismatch, the layout's
+ports equal to the cell's ports, and the schematic's `.subckt` line listing the cell's ports in the
+cell's own order. netgen pairs pins by name, so two ports swapped in the subcircuit line pass it;
+yet that order is the cell's interface (every netlist that instantiates the cell by position
+depends on it), so the order is compared here. Two netgen runs, both must pass:
   kit      the kit's setup file as installed (parallel fingers merge, widths add; W and L
            within the kit's tolerance);
   fingers  the kit's setup file, then widths made critical for parallel merging, so fingers
@@ -175,6 +178,17 @@ def schematic_models(cell) -> set:
     return {model_name(d.kind, d.w, cell.pfet) for d in cell.devices}
 
 
+def port_order_problems(schematic: Path, cell) -> list:
+    """The schematic's `.subckt` ports against the cell's, position by position (the layout's
+    extracted order is Magic's, so the layout is compared by name only)."""
+    ports, expected = subckt_ports(schematic, cell.name), list(cell.ports)
+    if ports == expected:
+        return []
+    moved = [f"{i + 1}: {p} for {e}" for i, (p, e) in enumerate(zip(ports, expected)) if p != e]
+    return [f"schematic .subckt {cell.name} ports {' '.join(ports)} are not in the cell's order "
+            f"{' '.join(expected)}" + (f" (position {', '.join(moved)})" if moved else "")]
+
+
 def lvs(cell, gds: Path, workdir: Path, schematic: Path | None = None, layout: Path | None = None) -> LvsResult:
     """LVS of `gds` (holding cell.name) against the cell's schematic (or a given one).
 
@@ -195,6 +209,7 @@ def lvs(cell, gds: Path, workdir: Path, schematic: Path | None = None, layout: P
     ports = subckt_ports(layout, cell.name)
     if sorted(ports) != sorted(cell.ports):
         problems.append(f"layout ports {ports} are not the cell's ports {list(cell.ports)}")
+    problems += port_order_problems(schematic, cell)
     models = device_models(layout)
     if set(models) != schematic_models(cell):
         problems.append(f"layout models {sorted(models)} are not the schematic's {sorted(schematic_models(cell))}")

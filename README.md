@@ -60,7 +60,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `data/le_fit.yaml` | the fitted table the engine sizes with (committed; `python -m etchsizer le` regenerates it) |
 | `etchsizer/schematic/` | `netlist.py` Hdl21 schematic from the widths (the LVS reference); `spicefile.py` `.subckt` reader |
 | `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template, diffusion hung from the channel at one column pitch (inverters, NAND2, NOR2); `rowcell.py` the rail-anchored drawer (diffusion from the rail side, split gates, jogs, contacts beside their column, li1 tracks and doglegs, met1 jumpers, per-cell npc: latches, tinv, inv_tg) with `levels.py` (channel level heights from the rules) and `compact.py` (left-to-right column compaction); `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare; `picture.py` a picture of each cell (`reports/cells/`) |
-| `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context, plus `rules.py` the project rules the kit decks lack (npc around poly contacts, implant enclosure of diffusion); `lvs.py` netgen LVS; `extract.py` RC extraction; `kitxor.py` XOR against every kit cell at its best alignment and orientation, an edge within two grid steps of the kit's counting as the kit's (a kit cell with every shape grown or shrunk that much is still reported a copy); `damage.py` damaged copies the checks must catch; `devices.py` the devices of an extracted netlist (count, widths, those on a pin's net) |
+| `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context, plus `rules.py` the project rules the kit decks lack (npc around poly contacts, implant enclosure of diffusion); `lvs.py` netgen LVS, and the schematic's `.subckt` port order against the cell's (netgen pairs pins by name, so only this catches two ports swapped in that line); `extract.py` RC extraction; `kitxor.py` XOR against every kit cell at its best alignment and orientation, an edge within two grid steps of the kit's counting as the kit's (a kit cell with every shape grown or shrunk that much is still reported a copy); `damage.py` damaged copies the checks must catch (drawings, and a schematic with two ports swapped in its `.subckt` line); `devices.py` the devices of an extracted netlist (count, widths, those on a pin's net) |
 | `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench; `pincap.py` a latch's D and clock pin capacitance; `cse.py` the clocked-storage-element bench of the latches (FO4-slope drivers, inverter-chain load, supplies per stage, energy per D transition, D-to-clock sweep with setup and hold, each point after a conditioning period so that its history is the same whatever ran before), its deck in `cse_deck.py`, its reading and searches in `sweep.py`, waveform measures in `wave.py` |
 | `etchsizer/views/` | `lef.py`, `liberty.py` (the combinational cells' characterisation, the writer and reader of every Liberty file), `sequential.py` (a latch's characterisation: arc, leakage and constraint decks, the searches, its cell group), `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
 | `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA with the latch checks; `sta_report.py` OpenSTA's endpoint, latch-path and pulse-width reports read back; `readback.py` what the flow used vs the spec |
