@@ -83,11 +83,59 @@ def lvs_port_order(case: Path) -> list[str]:
     return misses
 
 
-CASES = {"c-kit-copy-resized": kit_copy_resized, "c-lvs-port-order": lvs_port_order}
+def scratch_copy(folder: Path) -> Path:
+    """The repository's files (tracked, and new ones git does not ignore) copied into `folder`, its
+    .venv linked beside them."""
+    files = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=REPO,
+                           capture_output=True, text=True, check=True).stdout.split("\0")
+    for rel in filter(None, files):
+        if not (REPO / rel).is_file():
+            continue
+        dst = folder / rel
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(REPO / rel, dst)
+    (folder / ".venv").symlink_to(REPO / ".venv")
+    return folder
+
+
+def patched_tests_fail(case: Path, tests: list[str]) -> list[str]:
+    """Each deliberate test bug (*.patch) on a scratch copy of its own: the patch must apply and the
+    test modules must then fail (pytest exit 1; -x stops at the first failure)."""
+    misses = []
+    patches = sorted(case.glob("*.patch"))
+    copies = {p: scratch_copy(Path(tempfile.mkdtemp(prefix=f"{p.stem}-")) / "p") for p in patches}   # all first
+    for patch in patches:
+        copy = copies[patch]
+        work = copy.parent
+        applied = run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy)
+        if applied.returncode != 0:
+            misses.append(f"{case.name}/{patch.name}: does not apply: "
+                          f"{(applied.stdout + applied.stderr).strip()[-300:]}")
+            continue
+        r = run([PY, "-m", "pytest", "-x", "-q", "-p", "no:cacheprovider", *tests], cwd=copy)
+        # a test that failed, or one whose fixture raised; not a module that could not be collected
+        failed = [ln for ln in r.stdout.splitlines() if ln.startswith("FAILED ")
+                  or (ln.startswith("ERROR ") and "::" in ln.split()[1])]
+        tail = r.stdout.strip().splitlines()[-1:] or ["(no output)"]
+        print(f"  {patch.name}: pytest exit {r.returncode}: {failed[0] if failed else tail[0]}")
+        if r.returncode != 1 or not failed:
+            misses.append(f"{case.name}/{patch.name}: the tests did not fail (pytest exit {r.returncode}: "
+                          f"{tail[0]})")
+        shutil.rmtree(work, ignore_errors=True)
+    return misses
+
+
+SLOW_CORNER_TESTS = ["tests/test_latch_vectors.py", "tests/test_latch_faults.py", "tests/test_verilog.py"]
+BLOCK_TESTS = ["tests/test_block.py"]
+
+CASES = {"c-kit-copy-resized": kit_copy_resized, "c-lvs-port-order": lvs_port_order,
+         "c-block-gates": lambda case: patched_tests_fail(case, BLOCK_TESTS),
+         "c-slow-corner-proof": lambda case: patched_tests_fail(case, SLOW_CORNER_TESTS)}
 
 
 def main(argv: list[str]) -> int:
-    cases_dir, names = Path(argv[0]), argv[1:]
+    sys.stdout.reconfigure(line_buffering=True)          # progress lines as they come, also into a log
+    cases_dir, names = Path(argv[0]).resolve(), argv[1:]
     misses = []
     for name in names:
         case = cases_dir / name

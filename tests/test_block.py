@@ -147,6 +147,150 @@ def test_lvs_match(block_run):
         assert re.findall(r"Final result: (.*)", text)[-1].strip() == L.MATCH
 
 
+# ------------------------------------------------------------------ each term of the block verdict alone
+# (These come early in the module and need no tool run beyond the flow's own sign-off: a copy of the
+# product with one term blinded fails here first.)
+def _signoff_from_summary(summary: dict) -> BS.SignoffResult:
+    """The block CLI's sign-off result, rebuilt from its summary.json: every term as it ran."""
+    checks = [drc.DrcResult(tool, S.spec()["block"]["design"], "block", r["count"], r["reasons"], r["seconds"],
+                            Path(r["report"])) for tool, r in summary["drc"].items()]
+    lv = summary["lvs"]
+    lvs_result = BS.BlockLvs(lv["ok"], lv["problems"], [], Path(lv["layout"]), Path(lv["schematic"]),
+                             lv["seconds_extract"], lv["seconds_netgen"])
+    timing = [_timing(c, t, Path(t["log"])) for c, t in summary["timing"].items()]
+    return BS.SignoffResult(summary["cells_used"], summary["cells_changed"], checks, lvs_result, timing,
+                            summary["drift"], summary["seconds"])
+
+
+@pytest.fixture(scope="module")
+def passing_signoff(run, block_run):
+    """The block's own sign-off, every term of which passes (the CLI's verdict, rebuilt)."""
+    result = _signoff_from_summary(block_run[1])
+    assert result.passed is True and block_run[1]["passed"] is True, BS.summary(run, result, 0.0)
+    assert [r.tool for r in result.drc] == ["klayout", "magic"]
+    return result
+
+
+@pytest.fixture(scope="module")
+def spec_timing(run, views, unmet_signoff):
+    """Every corner's STA on the flow's final SDC, as the spec gives it."""
+    return [BS.sta(run, views, c, unmet_signoff[1] / "good") for c in S.spec()["corners"]]
+
+
+@pytest.mark.parametrize("tool", ["klayout", "magic"])
+def test_verdict_fails_on_a_drc_count_of_one(run, passing_signoff, tool):
+    """One tool's DRC count of one, the other tool and every other term clean: the block verdict
+    fails and its summary says which tool."""
+    i = [r.tool for r in passing_signoff.drc].index(tool)
+    one = dataclasses.replace(passing_signoff.drc[i], count=1, reasons={"planted error": 1})
+    bad = dataclasses.replace(passing_signoff, drc=[one if j == i else r for j, r in enumerate(passing_signoff.drc)])
+    assert bad.passed is False
+    text = BS.summary(run, bad, 0.0)
+    assert text.startswith(f"block {run.design}: FAIL") and re.search(rf"^DRC {tool}\s+1 error", text, re.M), text
+
+
+@pytest.mark.parametrize("tool", ["klayout", "magic"])
+def test_verdict_fails_on_one_tools_real_drc_error(passing_signoff, li1_bar_drc, tool):
+    """The same with that tool's real result on the merged GDS with an li1 bar a grid step too
+    narrow, beside the other tool's result on the bar at the rule."""
+    inside, past = li1_bar_drc
+    i = [r.tool for r in inside].index(tool)
+    assert [r.tool for r in past] == [r.tool for r in inside] and past[i].count > 0
+    bad = dataclasses.replace(passing_signoff, drc=[past[i] if j == i else r for j, r in enumerate(inside)])
+    assert bad.passed is False
+    assert dataclasses.replace(passing_signoff, drc=inside).passed is True
+
+
+def _one_edge_moved(name: str, layer: str):
+    """An edit of the merged GDS: in our cell `name`, the first shape on `layer` one grid step wider."""
+    import klayout.db as kdb
+
+    def edit(ly, top):
+        grid = round(S.spec()["grid"] / ly.dbu)
+        cell = ly.cell(name)
+        shapes = cell.shapes(ly.layer(*S.layer(layer)))
+        box = next(shapes.each()).bbox()
+        shapes.insert(kdb.Box(box.right, box.bottom, box.right + grid, box.top))
+    return edit
+
+
+@pytest.mark.parametrize("func", sorted(C.CATALOGUE))
+def test_as_drawn_catches_one_of_our_cells_changed(run, views, passing_signoff, func, tmp_path):
+    """The merged GDS with one shape of one of our cells a grid step wider: the as-drawn XOR counts
+    that one layer of that cell alone, and the verdict fails on it while every other term passes."""
+    name = C.get(func).name
+    ours = [c.name for c in C.all_cells()]
+    gds = _damaged_gds(run.result("6_final.gds"), tmp_path / "changed.gds", _one_edge_moved(name, "li1"))
+    changed = BS.cells_as_drawn(gds, views.gds, ours)
+    assert changed == {c: (1 if c == name else 0) for c in ours}, changed
+    assert BS.cells_as_drawn(run.result("6_final.gds"), views.gds, ours) == {c: 0 for c in ours}
+    bad = dataclasses.replace(passing_signoff, cells_changed=changed)
+    assert bad.passed is False
+    assert "as drawn: {" in BS.summary(run, bad, 0.0).splitlines()[1]
+
+
+def _final_v_with_one_net_changed(run, folder: Path) -> Path:
+    """A copy of the flow's final Verilog with one pin of one of our inverters on another net."""
+    text = run.result("6_final.v").read_text()
+    cell = C.get("inv_1")
+    inst = re.search(rf"^\s*{cell.name}\s+\S+\s*\((.*?)\);", text, re.M | re.S)
+    pin = cell.inputs[0]
+    conn = re.search(rf"\.{pin}\(([^)]*)\)", inst.group(1))
+    changed = inst.group(0).replace(conn.group(0), f".{pin}(es_planted_net)", 1)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "6_final.v"
+    path.write_text(text.replace(inst.group(0), changed, 1))
+    return path
+
+
+@pytest.fixture(scope="module")
+def lvs_dropped_cell(run, tmp_path_factory):
+    """The block LVS function on the merged GDS with one lat_p_1 instance removed, the flow's
+    netlists as they are."""
+    folder = tmp_path_factory.mktemp("block_lvs_dropped")
+    name = C.get("lat_p_1").name
+
+    def drop_one(ly, top):
+        next(i for i in top.each_inst() if i.cell.name == name).delete()
+    gds = _damaged_gds(run.result("6_final.gds"), folder / "dropped.gds", drop_one)
+    return BS.lvs(gds, run.result("6_final.odb"), run.result("6_final.v"), run.design,
+                  [c.name for c in C.all_cells()], folder / "lvs")
+
+
+@pytest.fixture(scope="module")
+def lvs_changed_net(run, tmp_path_factory):
+    """The block LVS function on the merged GDS as it is, against a final Verilog with one net changed."""
+    folder = tmp_path_factory.mktemp("block_lvs_renetted")
+    final_v = _final_v_with_one_net_changed(run, folder / "final_v")
+    return BS.lvs(run.result("6_final.gds"), run.result("6_final.odb"), final_v, run.design,
+                  [c.name for c in C.all_cells()], folder / "lvs")
+
+
+def test_block_lvs_fails_on_netgen_alone(lvs_dropped_cell):
+    """A cell missing from the layout: netgen's verdict fails, the netlist comparison has nothing to
+    say, and the block LVS fails on netgen's problems."""
+    dropped = lvs_dropped_cell
+    assert [v.ok for v in dropped.verdicts] == [False]
+    assert not any(p.startswith(("final instance", "LVS netlist")) for p in dropped.problems)
+    assert dropped.ok is False and dropped.problems
+
+
+def test_block_lvs_fails_on_the_netlist_comparison_alone(lvs_changed_net):
+    """The flow's final Verilog differs from the database's netlist by one net: netgen matches the
+    layout, the comparison with the final Verilog fails the block LVS."""
+    renetted = lvs_changed_net
+    assert [v.ok for v in renetted.verdicts] == [True]
+    assert renetted.ok is False
+    assert any(p.startswith("final instance") for p in renetted.problems), renetted.problems
+
+
+def test_verdict_fails_on_block_lvs_alone(run, passing_signoff, lvs_dropped_cell, lvs_changed_net):
+    for damaged in (lvs_dropped_cell, lvs_changed_net):
+        bad = dataclasses.replace(passing_signoff, lvs=damaged)
+        assert bad.passed is False
+        assert "LVS FAIL" in BS.summary(run, bad, 0.0)
+
+
 def test_timing_met_at_spec_period_every_corner(block_run):
     timing = block_run[1]["timing"]
     assert sorted(timing) == sorted(S.spec()["corners"])
@@ -348,7 +492,7 @@ def test_sdc_gate_passes_spec_values():
     assert BR.sdc_drift(_spec_sdc(derated), derated) == []
 
 
-def test_sdc_gate_review_cases():
+def test_sdc_gate_catches_a_wrong_period_and_a_zero_limit():
     """Drift cases: `-period 5` for a spec of 5.4 and `set_max_capacitance 0` for 0.2."""
     spec_54 = _block_spec(clock_period=5.4)
     assert any("clock period" in p for p in BR.sdc_drift(_spec_sdc(spec_54, period="5"), spec_54))
@@ -675,7 +819,7 @@ def unmet_signoff(run, views, block_run, tmp_path_factory):
     return result, folder
 
 
-def test_signoff_fails_on_negative_slack(run, views, unmet_signoff):
+def test_signoff_fails_on_negative_slack(run, views, unmet_signoff, spec_timing):
     result, _ = unmet_signoff
     assert [t.met for t in result.timing] == [False] * len(S.spec()["corners"])
     assert all(t.setup_ws < 0 for t in result.timing)
@@ -687,8 +831,7 @@ def test_signoff_fails_on_negative_slack(run, views, unmet_signoff):
     assert any("set_clock_uncertainty" in p for p in result.drift), result.drift
     # the timing alone fails the sign-off; the same parts with the spec SDC's timing pass
     assert dataclasses.replace(result, drift=[]).passed is False
-    good = [BS.sta(run, views, c, unmet_signoff[1] / "good") for c in S.spec()["corners"]]
-    assert dataclasses.replace(result, drift=[], timing=good).passed is True
+    assert dataclasses.replace(result, drift=[], timing=spec_timing).passed is True
 
 
 def test_signoff_fails_on_limit_violation(run, unmet_signoff, zero_limits):
@@ -731,17 +874,23 @@ def _li1_box(ly, top, width: float):
     top.shapes(ly.layer(*S.layer("li1"))).insert(kdb.DBox(x0, y0, x0 + width, y0 + length))
 
 
-def test_block_drc_gate_just_inside_and_just_past(run, tmp_path):
-    """A minimum-width li1 bar added to the merged GDS passes both tools; one grid step narrower fails both."""
+@pytest.fixture(scope="module")
+def li1_bar_drc(run, tmp_path_factory):
+    """(inside, past): the block DRC of the merged GDS with a minimum-width li1 bar added, and with
+    one a grid step narrower."""
     rules, grid = S.spec()["rules"], S.spec()["grid"]
     ours = [c.name for c in C.all_cells()]
-    top = run.design
-    inside = _damaged_gds(run.result("6_final.gds"), tmp_path / "inside.gds",
-                          lambda ly, t: _li1_box(ly, t, rules["li_width"]))
-    past = _damaged_gds(run.result("6_final.gds"), tmp_path / "past.gds",
-                        lambda ly, t: _li1_box(ly, t, rules["li_width"] - grid))
-    ok = BS.drc(inside, top, ours, tmp_path / "inside")
-    bad = BS.drc(past, top, ours, tmp_path / "past")
+    folder = tmp_path_factory.mktemp("li1_bar")
+    out = {}
+    for side, width in (("inside", rules["li_width"]), ("past", rules["li_width"] - grid)):
+        gds = _damaged_gds(run.result("6_final.gds"), folder / f"{side}.gds", lambda ly, t, w=width: _li1_box(ly, t, w))
+        out[side] = BS.drc(gds, run.design, ours, folder / side)
+    return out["inside"], out["past"]
+
+
+def test_block_drc_gate_just_inside_and_just_past(li1_bar_drc):
+    """A minimum-width li1 bar added to the merged GDS passes both tools; one grid step narrower fails both."""
+    ok, bad = li1_bar_drc
     assert [r.count for r in ok] == [0, 0], [r.line() for r in ok]
     assert all(r.count > 0 for r in bad), [r.line() for r in bad]
     with pytest.raises(drc.DrcError):
