@@ -54,14 +54,22 @@ def table():
 
 
 @pytest.fixture(scope="module")
-def independent(committed, copies, table, tmp_path_factory):
+def unit_nets(table, tmp_path_factory):
+    """{stage: (extracted netlist, subckt)} of the path's unit stages at the table's seed widths."""
+    root = tmp_path_factory.mktemp("le_path_stages")
+    seed = table["seed"]
+    out = {}
+    for name in dict.fromkeys(["inv", *CFG["stages"]]):
+        rcx = extract_cell(stages.unit_cell(name, seed["wn"], seed["wp"]), root / name)
+        out[name] = (rcx.path, rcx.subckt)
+    return out
+
+
+@pytest.fixture(scope="module")
+def independent(committed, copies, unit_nets, tmp_path_factory):
     """{(corner, edge): path delay ns} from the independent deck, one run per corner."""
     root = tmp_path_factory.mktemp("le_path")
-    seed = table["seed"]
-    nets = {}
-    for name in dict.fromkeys(["inv", *CFG["stages"]]):
-        rcx = extract_cell(stages.unit_cell(name, seed["wn"], seed["wp"]), root / "stages" / name)
-        nets[name] = I.read_net(rcx.path, rcx.subckt)
+    nets = {name: I.read_net(path, subckt) for name, (path, subckt) in unit_nets.items()}
 
     def one(corner):
         return corner, I.path(nets, copies, corner, root / corner)
@@ -87,6 +95,21 @@ def test_report_simulated_column_matches_the_independent_deck(committed, indepen
         got = committed[key]["simulated"]
         print(f"\n{key}: report {got * 1e3:.1f} ps, independent {ns * 1e3:.2f} ps ({got / ns - 1:+.4%})", end="")
     assert [k for k in independent if not close(committed[k]["simulated"], independent[k])] == []
+
+
+def test_product_path_run_matches_the_independent_deck_and_proves_its_corner(table, unit_nets, independent,
+                                                                              monkeypatch, tmp_path):
+    """pathcheck.run, the report's own simulation, agrees with the independent deck at every corner;
+    with its deck head loading tt's section and temperature at every corner, its corner witness
+    refuses the first corner that is not tt."""
+    from etchsizer.sim import witness
+    got = {(r["corner"], r["edge"]): r["simulated"] for r in pathcheck.run(table, tmp_path / "ok", nets=unit_nets)}
+    assert set(got) == set(independent)
+    assert [k for k in independent if not close(got[k], independent[k])] == []
+    real = sim.corner_header
+    monkeypatch.setattr(sim, "corner_header", lambda corner, library=None: real("tt", library))
+    with pytest.raises(witness.CornerError, match="not run at"):
+        pathcheck.run(table, tmp_path / "typical", nets=unit_nets)
 
 
 def test_a_swapped_edge_or_corner_or_doubled_delay_would_be_caught(committed, independent):

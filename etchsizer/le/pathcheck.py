@@ -13,7 +13,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import spec as S
-from ..sim import fo4, ngspice as sim
+from ..sim import fo4, ngspice as sim, witness
 from . import bench, engine, stages, table as T
 
 
@@ -99,7 +99,7 @@ def deck(nets: dict, n: list, corner: str) -> str:
         f"* path check: {' -> '.join(names)} x {n}, load {cfg['load']}, corner {corner}",
         sim.corner_header(corner), *(f".include {p}" for p in includes), *subckts,
         f"vdd vdd 0 {sim.num(vdd)}", fo4.source_line("src", vdd, t),
-        *(line for d in decks.values() for line in d.lines),
+        *(line for d in decks.values() for line in d.lines), *witness.lines("vdd", f"{t['stop']}n"),
         f".tran {sim.num(ch['tran_step'])}n {t['stop']}n", *meas, ".end"])
 
 
@@ -128,6 +128,7 @@ def run(table: dict, work: Path, progress=None, nets: dict | None = None) -> lis
     rows = []
     for corner in _cfg()["corners"]:
         result = sim.run(deck(nets, n, corner), work / corner, name="path")
+        witness.require(result.measures, corner, f"path check at {corner}")
         if progress:
             progress.done(f"path check at {corner} (copies {n})", result.seconds)
         for edge in ("rise", "fall"):

@@ -33,6 +33,7 @@ from pathlib import Path
 from .. import cells as C
 from ..views import liberty as Lb
 from ..sim import ngspice as sim
+from ..sim import witness
 from .. import spec as S
 
 BUILD = S.build_dir() / "views" / "verilog"
@@ -543,8 +544,10 @@ def spice(cell, corner: str, dut: "Lb.Dut", vecs: list[dict], folder: Path) -> l
     for k in range(len(vecs)):
         for p in cell.outputs:
             lines.append(f".meas tran s_{p.lower()}_{k} find v(out_{p}) at={n((k + 1) * period)}n")
+    lines += witness.lines("vdd", f"{n(period)}n")
     lines += [f".tran {n(S.spec()['characterisation']['tran_step'])}n {n(len(vecs) * period)}n", ".end"]
     res = sim.run("\n".join(lines) + "\n", folder, name="vectors")
+    witness.require(res.measures, corner, f"{cell.name} vectors at {corner}")
     return [{p: logic_level(res.measures[f"s_{p.lower()}_{k}"], vdd) for p in cell.outputs}
             for k in range(len(vecs))]
 
@@ -586,6 +589,7 @@ def retention_deck(cell, corner: str, dut: "Lb.Dut") -> str:
         tag = f"_s{stored}"
         lines += [*_instance(cell, dut, tag), *_sources(cell, seq, vdd, tag),
                   f".meas tran q{tag} find v(out_{cell.latch.output}{tag}) at={n(end)}"]
+    lines += witness.lines("vdd", n(end))
     lines += [f".tran {n(step)} {n(end)}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -593,6 +597,7 @@ def retention_deck(cell, corner: str, dut: "Lb.Dut") -> str:
 def retention(cell, corner: str, dut: "Lb.Dut", folder: Path) -> dict:
     """stored value -> Q (V) at the end of the hold."""
     res = sim.run(retention_deck(cell, corner, dut), folder, name="retention")
+    witness.require(res.measures, corner, f"{cell.name} retention at {corner}")
     return {s: res.measures[f"q_s{s}"] for s in (0, 1)}
 
 
