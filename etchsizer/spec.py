@@ -27,8 +27,22 @@ class SetupError(EtchError):
 
 @functools.lru_cache(maxsize=None)
 def load(path: str | os.PathLike = SPEC_FILE) -> dict:
-    with open(path) as f:
-        return yaml.safe_load(f)
+    """The spec file read and checked (etchsizer.spec_check): a YAML error or a key outside its
+    rule is a SpecError naming the file, the line or key, and the rule."""
+    from . import spec_check
+    try:
+        with open(path) as f:
+            data = yaml.safe_load(f)
+    except yaml.YAMLError as err:
+        mark = getattr(err, "problem_mark", None)
+        where = f" line {mark.line + 1}, column {mark.column + 1}" if mark else ""
+        what = getattr(err, "problem", None) or str(err).splitlines()[0]
+        raise SpecError(f"{Path(path).name}:{where}: not valid YAML: {what}") from None
+    problems = spec_check.problems(data)
+    if problems:
+        more = f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""
+        raise SpecError(f"{Path(path).name}: {problems[0]}{more}")
+    return data
 
 
 def spec() -> dict:
@@ -72,13 +86,20 @@ def out_dir(argv: list, default: str) -> Path:
     return (Path(argv[0]) if argv else build_dir() / default).resolve()
 
 
-def kit(name: str | None = None) -> dict:
-    """Kit entry with every path resolved under $PDK_ROOT/<kit>; unknown kits fail loudly."""
+def kit_entry(name: str | None = None) -> dict:
+    """The spec's entry of the kit (default $ES_KIT, else $PDK, else sky130A), unresolved; an
+    unknown kit fails loudly, also for steps that never open the kit's files."""
     name = name or kit_name()
     kits = spec()["kits"]
     if name not in kits:
         raise SpecError(f"unknown process kit '{name}'; this spec knows {sorted(kits)}")
-    entry = dict(kits[name])
+    return dict(kits[name])
+
+
+def kit(name: str | None = None) -> dict:
+    """Kit entry with every path resolved under $PDK_ROOT/<kit>; unknown kits fail loudly."""
+    name = name or kit_name()
+    entry = kit_entry(name)
     root_env = entry.pop("root_env")
     try:
         base = env_dir(root_env) / name

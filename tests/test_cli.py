@@ -13,6 +13,7 @@ from etchsizer.schematic import netlist
 from etchsizer.views import spice
 
 KIT_STEPS = sorted(name for name, step in cli.STEPS.items() if step.kit)
+ALL_STEPS = sorted(cli.STEPS)
 TOOL_STEPS = sorted(name for name, step in cli.STEPS.items() if step.tools)
 
 
@@ -41,12 +42,133 @@ def test_unknown_step_is_one_line():
     assert "unknown step 'frobnicate'" in one_line(err)
 
 
-@pytest.mark.parametrize("step", KIT_STEPS)
-def test_unknown_kit_names_the_kit_given(step):
-    code, out, err = etchsizer(step, env={**os.environ, "ES_KIT": "nokit"})
+def tree_state() -> str:
+    """What git sees of the work tree: changed and new files (a step that writes into the
+    repository, the committed views or a stray folder, shows here)."""
+    proc = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], cwd=S.REPO,
+                          capture_output=True, text=True, check=True)
+    return proc.stdout
+
+
+@pytest.mark.parametrize("step", ALL_STEPS)
+def test_unknown_kit_names_the_kit_given(step, tmp_path):
+    """Every step, those that draw without opening the kit's files among them: the kit the spec does
+    not know is refused before anything is drawn or written."""
+    before = tree_state()
+    env = {**os.environ, "ES_KIT": "nokit", "ES_BUILD": str(tmp_path / "build")}
+    code, out, err = etchsizer(step, env=env)
     assert code == 1 and out == ""
     line = one_line(err)
     assert line.startswith(f"etchsizer {step}: unknown process kit 'nokit'"), line
+    assert tree_state() == before and not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("word", ["--bogus", "--help", "-x"])
+@pytest.mark.parametrize("step", ALL_STEPS)
+def test_unknown_option_is_refused_before_any_work(step, word, tmp_path):
+    """An option the step does not take is never read as an output folder: one line naming it and
+    the step's usage, exit 2, nothing written (the step would otherwise run for minutes)."""
+    before = tree_state()
+    code, out, err = etchsizer(step, word, env={**os.environ, "ES_BUILD": str(tmp_path / "build")},
+                               cwd=tmp_path)
+    line = one_line(err)
+    assert code == 2 and out == "", (code, out)
+    assert line == f"etchsizer {step}: unknown option '{word}'; usage: python -m etchsizer {step} " \
+                   f"{cli.STEPS[step].args}".rstrip(), line
+    assert list(tmp_path.iterdir()) == [] and tree_state() == before
+
+
+FIXED_ARITY = [s for s in ALL_STEPS if not cli.Usage.of(cli.STEPS[s].args).repeats]   # kitxor takes any number
+
+
+@pytest.mark.parametrize("step", FIXED_ARITY)
+def test_one_argument_too_many_is_refused(step, tmp_path):
+    usage = cli.Usage.of(cli.STEPS[step].args)
+    extra = [str(tmp_path / f"a{i}") for i in range(len(usage.positionals) + 1)]
+    code, _, err = etchsizer(step, *extra, env={**os.environ, "ES_BUILD": str(tmp_path / "build")})
+    assert code == 2 and f"unexpected argument '{extra[-1]}'" in one_line(err)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("step", ["le", "bench"])
+def test_the_arguments_a_step_takes_pass_the_check(step):
+    """The check refuses nothing the usage names (what the steps themselves read)."""
+    usage = cli.Usage.of(cli.STEPS[step].args)
+    cli.check_args(step, [f"/nowhere/{p}" for p in usage.positionals] + sorted(usage.flags))
+
+
+def test_option_without_its_value_is_refused(tmp_path):
+    code, _, err = etchsizer("block", str(tmp_path / "out"), "--views")
+    assert code == 2 and "option '--views' needs a value" in one_line(err)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("content", [b"# not a layout\n", b""], ids=["markdown", "empty"])
+def test_kitxor_refuses_a_file_that_is_not_a_layout(content, tmp_path):
+    """Read before any cell is drawn: one line naming the file, exit 1, the output folder not made."""
+    bad = tmp_path / "some.md"
+    bad.write_bytes(content)
+    code, out, err = etchsizer("kitxor", str(tmp_path / "out"), str(bad))
+    line = one_line(err)
+    assert code == 1 and out == "" and line.startswith(f"etchsizer kitxor: {bad} is not a layout file"), line
+    assert not (tmp_path / "out").exists()
+
+
+# --------------------------------------------------------------------------- a spec that breaks its rules
+def _copy_with_spec(tmp_path, old: str, new: str):
+    """The package and spec.yaml copied into tmp_path with one line of the spec changed."""
+    import shutil
+    shutil.copytree(S.REPO / "etchsizer", tmp_path / "etchsizer", ignore=shutil.ignore_patterns("__pycache__"))
+    text = S.SPEC_FILE.read_text()
+    assert text.count(old) == 1, old
+    (tmp_path / "spec.yaml").write_text(text.replace(old, new))
+    return tmp_path
+
+
+SPEC_EDITS = {   # id: (line as committed, line changed, what the one line must say)
+    "yaml syntax": ("  row_height: 2.72\n", "  row_height: 2.72:\n", "spec.yaml: line 69"),
+    "negative nfet width": ("    w_min: 0.36 ", "    w_min: -0.36 ",
+                            "devices.nfet.w_min is -0.36: the nfet's minimum width must be a positive length"),
+    "off-grid rule": ("  poly_width: 0.15 ", "  poly_width: 0.152 ", "rules.poly_width is 0.152"),
+    "supply as text": ("vdd: 1.80,", "vdd: high,", "corners.tt.vdd is 'high': a corner's supply must be"),
+    "negative tolerance": ("  resim_match: {rel: 0.05,", "  resim_match: {rel: -0.05,",
+                           "characterisation.resim_match.rel is -0.05: a tolerance (rel)"),
+    "missing key": ("  row_height: 2.72\n", "\n", "template.row_height is missing"),
+}
+
+
+@pytest.mark.parametrize("edit", list(SPEC_EDITS))
+def test_spec_outside_its_rules_is_one_line(edit, tmp_path):
+    old, new, says = SPEC_EDITS[edit]
+    root = _copy_with_spec(tmp_path / "repo", old, new)
+    code, out, err = etchsizer("cells", str(tmp_path / "out"), cwd=root,
+                               env={**os.environ, "ES_BUILD": str(tmp_path / "build")})
+    line = one_line(err)
+    assert code == 1 and out == "" and line.startswith("etchsizer cells: spec.yaml") and says in line, line
+    assert not (tmp_path / "out").exists() and not (tmp_path / "build").exists()
+
+
+def test_committed_spec_keeps_its_rules():
+    import yaml
+    from etchsizer import spec_check
+    assert spec_check.problems(yaml.safe_load(S.SPEC_FILE.read_text())) == []
+
+
+GRID = S.spec()["grid"]
+RULE_EDGES = [  # (rule kind, value just inside, value just past)
+    ("length", GRID, 0.0), ("length", GRID, GRID * 1.001), ("positive", 1e-9, 0.0),
+    ("nonneg", 0.0, -1e-12), ("fraction", 0.999, 1.0), ("fraction", 0.001, 0.0),
+    ("coordinate", -GRID, -GRID * 1.001), ("grid_nonneg", 0.0, -GRID), ("count", 1, 0),
+    ("band", [0.0, GRID], [GRID, GRID]), ("ascending", [GRID, 2 * GRID], [GRID, GRID]),
+    ("layer", [65535, 0], [65536, 0]), ("text", "tt", " "),
+]
+
+
+@pytest.mark.parametrize("kind, inside, past", RULE_EDGES)
+def test_spec_rule_edges(kind, inside, past):
+    from etchsizer import spec_check
+    assert spec_check._check(kind, inside, GRID) is None
+    assert spec_check._check(kind, past, GRID) is not None
 
 
 @pytest.mark.parametrize("step", KIT_STEPS)

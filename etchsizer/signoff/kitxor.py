@@ -285,9 +285,19 @@ def copied_kit_cells(our_gds: Path, cell_name: str, kit_gds: Path | None = None)
 
 
 def _top_cells(gds: Path) -> list:
+    """The top cells of a layout file; a file KLayout cannot read as a layout is a SpecError."""
+    if not Path(gds).is_file():
+        raise S.SpecError(f"no GDS file {gds}")
     layout = kdb.Layout()
-    layout.read(str(gds))
-    return [c.name for c in layout.top_cells()]
+    try:
+        layout.read(str(gds))
+    except RuntimeError as err:
+        reason = str(err).splitlines()[0].split(" in Layout.read")[0]
+        raise S.SpecError(f"{gds} is not a layout file ({reason})") from None
+    tops = [c.name for c in layout.top_cells()]
+    if not tops:
+        raise S.SpecError(f"{gds} holds no cell")
+    return tops
 
 
 def check(gds: Path, cell_name: str) -> bool:
@@ -309,11 +319,8 @@ def main(argv=None) -> int:
     from ..layout import stick as L
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0]) if argv else S.build_dir() / "kitxor"
-    given = [Path(a) for a in argv[1:]]
-    for gds in given:
-        if not gds.is_file():
-            raise S.SpecError(f"no GDS file {gds}")
+    given = [(gds, name) for gds in map(Path, argv[1:]) for name in _top_cells(gds)]   # all read before any work
     targets = [(L.write_gds(cell, out / f"{cell.name}.gds"), cell.name) for cell in C.all_cells()]
-    targets += [(gds, name) for gds in given for name in _top_cells(gds)]
+    targets += given
     copies = [check(gds, name) for gds, name in targets]
     return 1 if any(copies) else 0
