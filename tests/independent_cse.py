@@ -5,7 +5,7 @@ etchsizer.sim. Only the netlists come from etchsizer (the RC extractions of the 
 of our latches and of the kit's), with the spec's settings and the trimmed model library.
 
 What is built differently from the bench:
-  * the FO4 slope comes from the hand-written FO4 deck (tests/independent_deck.py), whose input
+  * the FO4 slope comes from the independent FO4 deck (tests/independent_deck.py), whose input
     slews are the same 20-80 % times at the input of an FO4-loaded inverter;
   * a group of n inverters in parallel is a subckt written here from the netlist's text, every
     resistor divided by n, every capacitor times n and m=n on the transistors only (the bench
@@ -109,7 +109,7 @@ def kit_latch(name: str, folder: Path) -> Latch:
 
 # --------------------------------------------------------------------------- the FO4 slope
 def fo4_slope(corner: str, ref: Inverter, folder: Path) -> dict:
-    """edge -> ns: the 20-80 % slews (de-rated) at the input of the hand-written FO4 deck's cell."""
+    """edge -> ns: the 20-80 % slews (de-rated) at the input of the independent FO4 deck's cell."""
     got = run_independent(corner, ref.netlist, Path(folder).resolve(), ref.subckt)
     return {"rise": got["in_slew_rise"], "fall": got["in_slew_fall"]}
 

@@ -1,4 +1,5 @@
-"""The hand-written FO4 deck (tests/cases/independent/fo4.sp), filled in and run with plain
+"""The independent FO4 deck (tests/cases/independent/fo4.sp: plain deck text kept apart from the
+product's deck builders), filled in and run with plain
 ngspice: no etchsizer runner, no bench code. Any single-input inverting cell runs in it, behind a
 wrapper subcircuit in the deck's port order when its netlist orders the ports otherwise."""
 import hashlib

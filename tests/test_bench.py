@@ -26,10 +26,10 @@ CELL = "es_sc_hd__inv_1"
 # ---------------------------------------------------------------- the independent deck
 
 def test_independent_deck_fits_the_spec_setup():
-    """The hand-written deck has 3 drivers, fanout 4 and loads of 4 then 16: the spec must too."""
+    """The independent deck has 3 drivers, fanout 4 and loads of 4 then 16: the spec must too."""
     ch = S.spec()["characterisation"]
     assert (ch["fo4_stages"], ch["fo4_fanout"], ch["fo4_load_stages"]) == (3, 4, 2), \
-        "tests/cases/independent/fo4.sp is written for this set-up; rewrite it by hand"
+        "tests/cases/independent/fo4.sp is written for this set-up; a new set-up needs a new deck"
 
 
 # ---------------------------------------------------------------- runs shared by the tests
@@ -89,7 +89,7 @@ def test_bench_matches_independent_deck(runs, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bench_on_extraction_matches_independent_deck(runs, corner):
-    """The report's extracted figures: same bench, same hand-written deck, Magic's RC netlist."""
+    """The report's extracted figures: same bench, same independent deck, Magic's RC netlist."""
     got, ref = runs[("bench_rcx", corner)], runs[("indep_rcx", corner)]
     assert bench.mismatches(got, ref, TOL) == []
     # parasitics must show: the extracted cell is slower and heavier than its schematic

@@ -1,5 +1,5 @@
 """The committed latch report (reports/latch.md), read back: every pin capacitance in it against a
-hand-written plain ngspice deck (tests/cases/independent/latch_pincap.sp: own deck text, own sense
+plain ngspice deck kept apart from the product's (tests/cases/independent/latch_pincap.sp: own deck text, own sense
 sources and .meas, run by tests/plain_ngspice.py), at the spec's latch_report.cap_match tolerance,
 which is tight enough that a doubled or halved figure, the other edge (where the edges differ),
 the other pin, the other cell or the milder D state in place of the worst all fail; the device

@@ -1,6 +1,7 @@
 """The logical-effort chain bench: the schematic inverter's chain at tt (delays and energy grow
-with h, nearly linearly; its h = 4 point agrees with the FO4 bench), the deck of a hand-written
-NAND2 with its side input tied, and the one-line refusals of a missing tie or an unknown pin.
+with h, nearly linearly; its h = 4 point agrees with the FO4 bench), the deck of a plain NAND2
+subcircuit (tests/cases/le/nand2.spice) with its side input tied, and the one-line refusals of a
+missing tie or an unknown pin.
 Two ngspice runs in all (the chain and the FO4 bench, side by side)."""
 import re
 from concurrent.futures import ThreadPoolExecutor

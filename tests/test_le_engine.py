@@ -1,5 +1,6 @@
 """Logical-effort engine: textbook efforts, keeper, path sizing, buffering, branching, widths.
-Every figure is worked by hand (exact fractions) and beside it a wrong answer that must not match."""
+Every expected figure is an exact fraction worked from the slides' formulas (Digital System Clocking,
+ch. 7, The Method of Logical Effort), and beside it a wrong answer that must not match."""
 import math
 from fractions import Fraction
 
@@ -126,7 +127,7 @@ def test_keeper_taking_all_conductance_fails():
 
 
 # --------------------------------------------------------------------------- path sizing
-def test_size_path_by_hand():
+def test_size_path_worked_from_the_formulas():
     """INV -> NAND2 -> INV into 48: G 4/3, F 64, three stages of f 4; C from the output back
     48 -> 12 -> 4 -> 1; D = 3 * 4 + (1 + 2 + 1) = 16 tau."""
     sizing = E.size_path([INV, NAND2, INV], 1.0, 48.0)

@@ -1,5 +1,5 @@
 """The committed report (reports/spine.md), read back: every FO4 figure in it (ours and the kit's,
-schematic and extracted, every corner) against a fresh run of the hand-written independent deck,
+schematic and extracted, every corner) against a fresh run of the independent deck (plain text apart from the product's deck builders),
 at the spec's `fo4_match` tolerance; and that tolerance is tight enough that the report could
 not hide a factor of 2, a swapped edge, another corner's figure or the other netlist's figure."""
 import os

@@ -1,5 +1,6 @@
 """OpenSTA reads each Liberty view and times a path through every combinational cell; the arrival
-equals the hand walk through the Liberty tables over the index the file states. A Liberty copy
+equals the arrival interpolated from the Liberty tables over the index the file states
+(etchsizer.views.sta.expected, which shares no code with the timer). A Liberty copy
 with one delay halved, or with another load index, shifts the arrival.
 
 Each latch: every figure OpenSTA prints (enable-to-Q and D-to-Q delays per Q edge, setup and hold

@@ -121,7 +121,8 @@ def run(liberty: Path, cells=None, folder: Path | None = None) -> dict:
 
 
 def expected(liberty_text: str, cells=None) -> dict:
-    """Arrival at `out` per output edge, walked through the Liberty tables by hand."""
+    """Arrival at `out` per output edge, interpolated here from the Liberty tables over the index the
+    file states, arc after arc along the chain (no timer code)."""
     cells = list(cells or C.combinational_cells())
     figs = Lb.read(liberty_text)
     tables = Lb.tables(liberty_text)

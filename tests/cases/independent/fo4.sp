@@ -1,4 +1,5 @@
-* Independent FO4 deck for a single-input inverting cell, written by hand (not by etchsizer.bench).
+* Independent FO4 deck for a single-input inverting cell: plain deck text kept apart from the
+* product's deck builders (etchsizer.sim.fo4 writes the bench's own).
 *
 * Same set-up as the bench (three FO4-loaded drivers, the cell, a load of 4 then 16 copies),
 * but built differently: every group of N copies is N plain instances in parallel (the bench
@@ -10,7 +11,7 @@
 * Filled in by tests/independent_deck.py (string.Template): lib, section, temp, vdd, netlist,
 * cell, half (ns), edge (ns), step (ns).
 * Port order of ${cell}: A Y VPWR VGND VPB VNB (a cell whose netlist orders them otherwise is
-* given a hand-written wrapper subcircuit in this order).
+* given a wrapper subcircuit in this order, written by tests/independent_deck.py).
 
 .lib ${lib} ${section}
 .temp ${temp}

@@ -1,5 +1,5 @@
-* Independent pin-capacitance deck for a level-sensitive latch, written by hand (not by
-* etchsizer.sim.pincap).
+* Independent pin-capacitance deck for a level-sensitive latch: plain deck text kept apart from
+* the product's deck builder (etchsizer.sim.pincap).
 *
 * Four copies of the latch, each with one pin ramped by an ideal source through a 0 V sense
 * source in series with the pin (the product integrates its ramp source's own current):
@@ -13,8 +13,8 @@
 * Filled in by tests/test_latch_report.py (string.Template): lib, section, temp, vdd, netlist,
 * cell, on (clock active level, 0 or 1), ramp (ns, rail to rail), t1 (first edge, ns), window
 * (ns), load (pF), gmin (S).
-* Port order of ${cell}: D CK Q VPWR VGND VPB VNB (a hand-written wrapper in the test puts any
-* latch's ports in this order).
+* Port order of ${cell}: D CK Q VPWR VGND VPB VNB (a wrapper subcircuit the test writes puts
+* any latch's ports in this order).
 
 .lib ${lib} ${section}
 .temp ${temp}

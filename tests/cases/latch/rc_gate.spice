@@ -1,4 +1,4 @@
-* A hand-written extracted-style netlist for the device census (etchsizer.signoff.devices): the clock
+* A small netlist in the form Magic's RC extraction writes, made for the census test, for the device census (etchsizer.signoff.devices): the clock
 * pin CK reaches two gates through resistors, one by a sub-node whose name does not start with CK
 * (n7), and a third gate only through a capacitor (not on CK's net). Widths in um.
 .subckt rc_gate D CK Q VPWR VGND VPB VNB

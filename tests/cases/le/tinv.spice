@@ -1,4 +1,5 @@
-* A clocked (tristate) inverter written by hand for the chain bench's tests: drives Y = !A while
+* A clocked (tristate) inverter, a plain subcircuit kept apart from the Hdl21 netlister, for the
+* chain bench's tests: drives Y = !A while
 * CLK = 1 and CLKB = 0, floats otherwise. Widths and lengths in um, as the Hdl21 netlists.
 .subckt le_tinv A CLK CLKB Y VPWR VGND VPB VNB
 XMPA pm A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15

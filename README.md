@@ -13,7 +13,7 @@ built yet; what it holds today:
   in 10 sites, widths from the engine, drawn by the rail-anchored stick drawer (split gate columns, a
   poly jog for the crossed clock pair, li1 tracks on channel levels, a met1 jumper), each through
   DRC, LVS, RC extraction, a sequential vector check and a 0.1 s retention test against its Verilog
-  model at tt and ss, LEF, SPICE, Liberty and Verilog views, planted faults that the checks catch (D and
+  model at tt and ss (each run shows the corner it ran at: `etchsizer/sim/witness.py`), LEF, SPICE, Liberty and Verilog views, planted faults that the checks catch (D and
   the clock swapped, the keeper cut, the input stage halved), and a report beside the kit's dlxtp_1 /
   dlxtn_1 on the chapter's clocked-storage-element bench (`reports/latch.md`). Their Liberty view at
   every corner is characterised on the RC extraction (`etchsizer/views/sequential.py`): the kit's latch
@@ -33,7 +33,8 @@ built yet; what it holds today:
   passes Magic and KLayout DRC and netgen LVS, and OpenSTA at every corner with its paired RC checks
   setup and hold (at the latches too), the time each latch borrows and every clock pin's pulse width.
 
-The latch and clock-gate work is in the issues; what is not met yet is listed in `GAPS.md`.
+The clock gates and the rest of the product not built yet, and every figure not met yet, are listed in
+`GAPS.md`.
 
 ## Two commands on a fresh machine
 
@@ -61,7 +62,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `etchsizer/schematic/` | `netlist.py` Hdl21 schematic from the widths (the LVS reference); `spicefile.py` `.subckt` reader |
 | `etchsizer/layout/` | `stick.py` stick diagram → GDS (gdstk) on the hd template, diffusion hung from the channel at one column pitch (inverters, NAND2, NOR2); `rowcell.py` the rail-anchored drawer (diffusion from the rail side, split gates, jogs, contacts beside their column, li1 tracks and doglegs, met1 jumpers, per-cell npc: latches, tinv, inv_tg) with `levels.py` (channel level heights from the rules) and `compact.py` (left-to-right column compaction); `library.py` every cell's GDS and schematic, and the library GDS; `geometry.py` the text digest the tests compare; `picture.py` a picture of each cell (`reports/cells/`) |
 | `etchsizer/signoff/` | `magic.py` runner; `drc.py` Magic full + KLayout DRC in context, plus `rules.py` the project rules the kit decks lack (npc around poly contacts, implant enclosure of diffusion); `lvs.py` netgen LVS, and the schematic's `.subckt` port order against the cell's (netgen pairs pins by name, so only this catches two ports swapped in that line); `extract.py` RC extraction; `kitxor.py` XOR against every kit cell at its best alignment and orientation, an edge within two grid steps of the kit's counting as the kit's (a kit cell with every shape grown or shrunk that much is still reported a copy); `damage.py` damaged copies the checks must catch (drawings, and a schematic with two ports swapped in its `.subckt` line); `devices.py` the devices of an extracted netlist (count, widths, those on a pin's net) |
-| `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `fo4.py` the FO4 bench; `pincap.py` a latch's D and clock pin capacitance; `cse.py` the clocked-storage-element bench of the latches (FO4-slope drivers, inverter-chain load, supplies per stage, energy per D transition, D-to-clock sweep with setup and hold, each point after a conditioning period so that its history is the same whatever ran before), its deck in `cse_deck.py`, its reading and searches in `sweep.py`, waveform measures in `wave.py` |
+| `etchsizer/sim/` | `models.py` trimmed model library; `ngspice.py` batch runner; `witness.py` the corner a run ran at, read from the run (temperature, supply, one nfet's and one pfet's current against a plain deck of the corner written from spec.yaml), which the vector, retention and path checks require; `fo4.py` the FO4 bench; `pincap.py` a latch's D and clock pin capacitance; `cse.py` the clocked-storage-element bench of the latches (FO4-slope drivers, inverter-chain load, supplies per stage, energy per D transition, D-to-clock sweep with setup and hold, each point after a conditioning period so that its history is the same whatever ran before), its deck in `cse_deck.py`, its reading and searches in `sweep.py`, waveform measures in `wave.py` |
 | `etchsizer/views/` | `lef.py`, `liberty.py` (the combinational cells' characterisation, the writer and reader of every Liberty file), `sequential.py` (a latch's characterisation: arc, leakage and constraint decks, the searches, its cell group), `spice.py`, `verilog.py` and their checks; `sta.py` OpenSTA on the Liberty files |
 | `etchsizer/block/` | `config.py` inputs from the spec; `flow.py` the ORFS run; `netlist.py` routed netlist for LVS; `signoff.py` DRC, LVS, STA with the latch checks; `sta_report.py` OpenSTA's endpoint, latch-path and pulse-width reports read back; `readback.py` what the flow used vs the spec |
 | `etchsizer/report.py`, `latch_report.py` | `reports/spine.md` and `reports/latch.md`: the latches beside the kit's (sites, area, devices, pin capacitance; the clocked-storage-element bench's D-Q, Clk-Q, setup, hold, pin capacitance and energy per stage at tt and ss; the halved input stage's setup; the sweep plot `reports/latch_sweep.png`); run times go to `build/report/` |
@@ -91,5 +92,10 @@ views and report regenerate to the same text, so `make` leaves `git status` clea
 layout change (a new seed in `data/le_fit.yaml` is one), `python -m etchsizer geometry` rewrites the
 geometry references and `make lib` the committed views; the tests fail until both are regenerated.
 
-A step that cannot run says why in one line and exits 1: an unknown kit (`ES_KIT`), `$PDK_ROOT`
-unset or empty, a tool missing from `PATH`, `$FLOW_HOME` unset.
+A step that cannot run says why in one line and exits 1, before any work: an unknown kit (`ES_KIT`;
+every step, also those that only draw), `$PDK_ROOT` unset or empty, a tool missing from `PATH`,
+`$FLOW_HOME` unset, a `spec.yaml` that is not valid YAML or holds a key outside its rule (the rules
+are in `etchsizer/spec_check.py`: lengths positive and on the grid, bands ordered, tolerances not
+negative, ...), a file given to `kitxor` that is not a layout. An option or argument a step does not
+take (`python -m etchsizer` lists each step's) is refused in one line with exit 2, so a mistyped
+option is never taken for an output folder.
