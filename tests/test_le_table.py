@@ -52,6 +52,36 @@ def test_fit_match_absolute_floor_edges(offset, fails):
     assert bool(T.differences({"energy_fall": offset * TOL["abs"]}, ref)) is fails
 
 
+RESIDUAL = S.spec()["le"]["fit_match"]["residual"]
+RESIDUAL_LEAVES = [("rise", "rms", "rms_time"), ("energy", "rms", "rms_energy"), ("fall", "worst_rel", "worst_rel"),
+                   ("energy", "worst_rel", "worst_rel")]
+
+
+@pytest.mark.parametrize("side", [0.999, 1.001], ids=["inside", "past"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("series, leaf, key", RESIDUAL_LEAVES)
+def test_fit_residual_absolute_edges(committed, series, leaf, key, sign, side):
+    """A fit's rms or worst residual moved by its absolute tolerance 0.1 % inside or past, each way:
+    only past it is a difference, named at that leaf."""
+    edited = copy.deepcopy(committed)
+    fit = T.fit(edited, "nand2")
+    fit[series][leaf] = T.fit(committed, "nand2")[series][leaf] + sign * side * RESIDUAL[key]
+    found = T.differences(edited, committed)
+    assert len(found) == (side > 1) and all(f"/{series}/{leaf}:" in d for d in found), found
+
+
+def test_residuals_are_not_compared_relatively(committed):
+    """A residual several percent off itself but within its absolute tolerance is no difference;
+    the same relative change of a g is."""
+    edited = copy.deepcopy(committed)
+    fit = T.fit(edited, "nand2")
+    fit["rise"]["rms"] *= 1.05
+    fit["rise"]["worst_rel"] *= 1.05
+    assert T.differences(edited, committed) == []
+    fit["rise"]["g"] *= 1.05
+    assert [d for d in T.differences(edited, committed) if "/rise/g" in d]
+
+
 def test_differences_name_missing_keys_and_changed_text(committed):
     edited = copy.deepcopy(committed)
     del edited["stages"]["nor2"]

@@ -86,9 +86,21 @@ def tau(table: dict, view: str | None = None, corner: str | None = None) -> dict
         raise TableError(f"the fitted table has no tau for the {view} view at {corner}") from None
 
 
+def residual_tolerance(where: str) -> float | None:
+    """The absolute tolerance of a fit's residual statistic at this leaf (spec le.fit_match.residual),
+    or None for any other number."""
+    res = S.spec()["le"]["fit_match"]["residual"]
+    leaf = where.rsplit("/", 1)[-1]
+    if leaf == "worst_rel":
+        return res["worst_rel"]
+    if leaf == "rms":
+        return res["rms_energy"] if "/energy/" in where else res["rms_time"]
+    return None
+
+
 def differences(committed, regenerated, where: str = "") -> list:
-    """Every leaf of two tables that differs: numbers beyond spec le.fit_match, anything else unequal,
-    keys present in one only."""
+    """Every leaf of two tables that differs: numbers beyond spec le.fit_match (a fit's residuals
+    in absolute terms), anything else unequal, keys present in one only."""
     tol = S.spec()["le"]["fit_match"]
     if isinstance(committed, dict) and isinstance(regenerated, dict):
         out = [f"{where}/{k}: only in the {'committed' if k in committed else 'regenerated'} table"
@@ -103,6 +115,11 @@ def differences(committed, regenerated, where: str = "") -> list:
         return [d for i, (a, b) in enumerate(zip(committed, regenerated)) for d in differences(a, b, f"{where}[{i}]")]
     numbers = (int, float)
     if isinstance(committed, numbers) and isinstance(regenerated, numbers) and not isinstance(committed, bool):
+        residual = residual_tolerance(where)
+        if residual is not None:
+            if abs(committed - regenerated) <= residual:
+                return []
+            return [f"{where}: committed {committed:.6g}, regenerated {regenerated:.6g} (abs {residual})"]
         if within(committed, regenerated, tol["rel"], tol["abs"]):
             return []
         return [f"{where}: committed {committed:.6g}, regenerated {regenerated:.6g} (rel {tol['rel']}, abs {tol['abs']})"]
