@@ -68,6 +68,10 @@ RULES = (
     ("signoff.kit_copy.edge_tolerance", "grid_nonneg", "the kit-copy edge tolerance"),
 )
 
+# The sections the code reads: each must be there, as a mapping of keys.
+SECTIONS = ("kits", "cells", "library", "layers", "template", "stick", "rules", "devices", "corners",
+            "characterisation", "block", "views", "liberty", "signoff", "le", "latch_report", "cse_bench", "faults")
+
 # Tolerances anywhere in the spec: a negative one would pass nothing, or everything.
 TOLERANCE_KEYS = ("rel", "abs", "abs_*", "*_abs", "*_tolerance", "tolerance")
 
@@ -125,6 +129,10 @@ def problems(data) -> list[str]:
     """Every key outside its rule, as 'key is value: what it is must be ...' (empty when all hold)."""
     if not isinstance(data, dict):
         return ["the file does not hold a mapping of keys"]
+    missing = [f"{k} is {'missing' if k not in data else repr(data[k])}: the section must be a mapping of keys"
+               for k in SECTIONS if not isinstance(data.get(k), dict)]
+    if missing:
+        return missing
     flat = _flatten(data)
     grid = flat.get("grid")
     if not _number_ok("positive", grid, 1.0):

@@ -201,6 +201,20 @@ def test_verdict_fails_on_one_tools_real_drc_error(passing_signoff, li1_bar_drc,
     assert dataclasses.replace(passing_signoff, drc=inside).passed is True
 
 
+def test_verdict_fails_on_drift_alone(run, passing_signoff):
+    """One read-back mismatch with every other term passing fails the verdict and is printed."""
+    bad = dataclasses.replace(passing_signoff, drift=["SDC: clock period 5.4, spec 5.0"])
+    assert bad.passed is False
+    assert "spec read-back: DRIFT: SDC: clock period 5.4" in BS.summary(run, bad, 0.0)
+
+
+@pytest.mark.parametrize("func", sorted(C.CATALOGUE))
+def test_verdict_fails_on_one_cell_left_out_of_the_block(passing_signoff, func):
+    name = C.get(func).name
+    bad = dataclasses.replace(passing_signoff, cells_used={**passing_signoff.cells_used, name: 0})
+    assert bad.passed is False
+
+
 def _one_edge_moved(name: str, layer: str):
     """An edit of the merged GDS: in our cell `name`, the first shape on `layer` one grid step wider."""
     import klayout.db as kdb

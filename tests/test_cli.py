@@ -134,6 +134,7 @@ SPEC_EDITS = {   # id: (line as committed, line changed, what the one line must 
     "negative tolerance": ("  resim_match: {rel: 0.05,", "  resim_match: {rel: -0.05,",
                            "characterisation.resim_match.rel is -0.05: a tolerance (rel)"),
     "missing key": ("  row_height: 2.72\n", "\n", "template.row_height is missing"),
+    "missing section": ("\nfaults:", "\nfaults_gone:", "faults is missing: the section must be a mapping"),
 }
 
 
