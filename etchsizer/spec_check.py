@@ -18,6 +18,8 @@ NUMBER_KINDS = {
     "length": "a positive length on the {grid} um grid",
     "coordinate": "a coordinate on the {grid} um grid",
     "grid_nonneg": "a length no less than 0 on the {grid} um grid",
+    "percent": "a number above 0 and up to 100",
+    "whole": "a whole number no less than 0",
 }
 
 RULES = (
@@ -66,6 +68,59 @@ RULES = (
     ("liberty.jobs", "count", "the concurrent ngspice sessions"),
     ("signoff.kit_copy.fraction", "fraction", "the kit-copy fraction"),
     ("signoff.kit_copy.edge_tolerance", "grid_nonneg", "the kit-copy edge tolerance"),
+    ("signoff.klayout_threads", "count", "KLayout's threads"),
+    ("characterisation.fo4_fanout", "count", "the FO4 fanout"),
+    ("characterisation.fo4_stages", "count", "the FO4 driver stages"),
+    ("characterisation.fo4_load_stages", "count", "the FO4 load stages"),
+    ("characterisation.fo4_half_period", "positive", "the FO4 bench's half period"),
+    ("characterisation.fo4_settle", "fraction", "the FO4 bench's settling margin"),
+    ("characterisation.indep_step", "positive", "the independent deck's step"),
+    ("block.sdc.clock_period", "positive", "the block's clock period"),
+    ("block.sdc.input_delay", "nonneg", "the block's input delay"),
+    ("block.sdc.output_delay", "nonneg", "the block's output delay"),
+    ("block.sdc.max_time_borrow", "nonneg", "the latches' time-borrow limit"),
+    ("block.limits.*", "positive", "a block limit"),
+    ("block.core_utilization", "percent", "the core utilisation"),
+    ("block.place_density", "fraction", "the placement density"),
+    ("block.gate_probe", "fraction", "the gate tests' probe"),
+    ("block.seed", "whole", "the flow's seed"),
+    ("views.verilog.vector_period", "positive", "the vector period"),
+    ("views.verilog.rail_margin", "fraction", "the rail margin"),
+    ("views.verilog.latch.corners", "corners", "the latch check's corners"),
+    ("views.verilog.latch.hold", "positive", "the retention hold"),
+    ("views.verilog.latch.step", "positive", "the retention step"),
+    ("liberty.settle", "positive", "the Liberty deck's settling time"),
+    ("liberty.window", "positive", "the Liberty deck's window"),
+    ("liberty.gmin", "positive", "the Liberty deck's gmin"),
+    ("liberty.max_step", "positive", "the Liberty deck's largest step"),
+    ("liberty.chgtol", "positive", "the Liberty deck's charge tolerance"),
+    ("liberty.latch.window", "positive", "the latch deck's window"),
+    ("liberty.latch.settle", "fraction", "the latch deck's settling margin"),
+    ("liberty.latch.max_step", "positive", "the latch deck's largest step"),
+    ("liberty.latch.gmin", "positive", "the latch deck's gmin"),
+    ("liberty.latch.degrade", "fraction", "the push-out criterion"),
+    ("liberty.latch.resolution", "positive", "the constraint searches' resolution"),
+    ("liberty.latch.steps", "count", "the constraint searches' rounds"),
+    ("le.fanouts", "ascending", "the chain bench's fanouts"),
+    ("le.chain_drivers", "count", "the chain's drivers"),
+    ("le.chain_loads", "count", "the chain's load groups"),
+    ("le.source_edge", "positive", "the chain's source edge"),
+    ("le.half_period", "positive", "the chain's half period"),
+    ("le.linearity_rel", "fraction", "the linearity limit"),
+    ("le.fo4_match_rel", "fraction", "the chain-vs-FO4 limit"),
+    ("le.stage_per_fo4", "positive", "the best stage effort"),
+    ("le.jobs", "count", "the fitting runs at once"),
+    ("le.path.load", "positive", "the path check's load"),
+    ("le.path.corners", "corners", "the path check's corners"),
+    ("le.path.match.*", "fraction", "a path-check limit"),
+    ("latch_report.corners", "corners", "the latch report's corners"),
+    ("cse_bench.fanouts", "ascending", "the bench's fanouts"),
+    ("cse_bench.window", "positive", "the bench's window"),
+    ("cse_bench.sweep.points", "count", "the sweep's points"),
+    ("cse_bench.refine", "count", "the sweep's refinement steps"),
+    ("cse_bench.push_out", "fraction", "the bench's push-out criterion"),
+    ("cse_bench.runaway", "positive", "the runaway Clk-Q limit"),
+    ("cse_bench.max_step", "positive", "the bench's largest step"),
 )
 
 # The sections the code reads: each must be there, as a mapping of keys.
@@ -98,12 +153,16 @@ def _number_ok(kind: str, v, grid: float) -> bool:
     if not _is_number(v):
         return False
     return {"positive": v > 0, "nonneg": v >= 0, "fraction": 0 < v < 1, "number": True,
+            "percent": 0 < v <= 100, "whole": isinstance(v, int) and v >= 0,
             "length": v > 0 and _on_grid(v, grid), "coordinate": _on_grid(v, grid),
             "grid_nonneg": v >= 0 and _on_grid(v, grid)}[kind]
 
 
-def _check(kind: str, v, grid: float) -> str | None:
+def _check(kind: str, v, grid: float, corners=()) -> str | None:
     """None when v keeps the rule, else what the rule asks for."""
+    if kind == "corners":
+        ok = isinstance(v, list) and v and all(isinstance(c, str) and c in corners for c in v)
+        return None if ok else f"a list of the spec's corners ({', '.join(corners)})"
     if kind in NUMBER_KINDS:
         return None if _number_ok(kind, v, grid) else NUMBER_KINDS[kind].format(grid=grid)
     if kind == "text":
@@ -148,7 +207,7 @@ def problems(data) -> list[str]:
             rule = ("nonneg", f"a tolerance ({leaf})")
         if rule is None:
             continue
-        wanted = _check(rule[0], value, grid)
+        wanted = _check(rule[0], value, grid, tuple(data["corners"]))
         if wanted:
             out.append(f"{key} is {value!r}: {rule[1]} must be {wanted}")
     return out

@@ -135,6 +135,9 @@ SPEC_EDITS = {   # id: (line as committed, line changed, what the one line must 
                            "characterisation.resim_match.rel is -0.05: a tolerance (rel)"),
     "missing key": ("  row_height: 2.72\n", "\n", "template.row_height is missing"),
     "missing section": ("\nfaults:", "\nfaults_gone:", "faults is missing: the section must be a mapping"),
+    "unknown corner": ("      corners: [tt, ss]    # a typical", "      corners: [tt, slow]    # a typical",
+                       "views.verilog.latch.corners is ['tt', 'slow']: the latch check's corners must be a list"),
+    "zero period": ("    clock_period: 5.0", "    clock_period: 0", "block.sdc.clock_period is 0"),
 }
 
 
@@ -161,8 +164,17 @@ RULE_EDGES = [  # (rule kind, value just inside, value just past)
     ("nonneg", 0.0, -1e-12), ("fraction", 0.999, 1.0), ("fraction", 0.001, 0.0),
     ("coordinate", -GRID, -GRID * 1.001), ("grid_nonneg", 0.0, -GRID), ("count", 1, 0),
     ("band", [0.0, GRID], [GRID, GRID]), ("ascending", [GRID, 2 * GRID], [GRID, GRID]),
-    ("layer", [65535, 0], [65536, 0]), ("text", "tt", " "),
+    ("layer", [65535, 0], [65536, 0]), ("text", "tt", " "), ("percent", 100, 100.1), ("percent", 0.1, 0),
+    ("whole", 0, -1), ("whole", 3, 3.5),
 ]
+
+
+def test_spec_corner_lists_name_the_spec_corners():
+    from etchsizer import spec_check
+    known = tuple(S.spec()["corners"])
+    assert spec_check._check("corners", ["tt", "ss"], GRID, known) is None
+    assert spec_check._check("corners", ["tt", "sss"], GRID, known) is not None
+    assert spec_check._check("corners", [], GRID, known) is not None
 
 
 @pytest.mark.parametrize("kind, inside, past", RULE_EDGES)
