@@ -40,7 +40,7 @@ The clock gates and the rest of the product not built yet, and every figure not 
 
 ```sh
 make            # set up (.venv, trimmed models) and run the main job: logical effort, cells, sign-off, views, block, report
-make test       # run the tests (what .ci/run calls)
+make test       # run the tests (what .ci/run calls, after the cases kept beside the repository in ../shared/cases)
 ```
 
 Needs the machine's EDA tools on `PATH` (Magic, Netgen, KLayout, ngspice, Icarus, OpenROAD/OpenSTA,
@@ -55,7 +55,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 |---|---|
 | `spec.yaml` | every process, template, device, corner, SDC, limit and RC number |
 | `etchsizer/__main__.py` | the command line, `python -m etchsizer STEP` (one step of the pipeline each) |
-| `etchsizer/spec.py`, `cell.py` | the spec reader, kit, tool and build-folder lookups; the cell record (topology, widths, stick) |
+| `etchsizer/spec.py`, `spec_check.py`, `cell.py` | the spec reader, kit, tool and build-folder lookups; the rules spec.yaml's keys keep, checked when it is read; the cell record (topology, widths, stick) |
 | `etchsizer/cells/` | cells as data, each a function of its widths: `inv.py` (library inverters take theirs from the engine), `latch.py` (lat_p / lat_n: topology and stick; widths from `le.seed.latch_widths`), the logical-effort stages `nand2.py`, `nor2.py`, `tinv.py`, `inv_tg.py`, and `faults.py` the latches' planted faults, made from their data (D and the clock pin swapped on the instance or in the drawing, the keeper cut in the cell record or in the RC extraction, the input stage halved), with the stages found by topology |
 | `etchsizer/le/` | the logical-effort engine: `stages.py` which stages and their unit widths; `bench.py` the chain bench; `fit.py` d = tau (g h + p); `characterise.py` the `le` step; `table.py` `data/le_fit.yaml`; `engine.py` path sizing (pure algebra); `seed.py` the reference inverter and `size_cell`, every cell's widths; `pathcheck.py` an engine-sized path simulated; `report.py` `reports/le.md` |
 | `data/le_fit.yaml` | the fitted table the engine sizes with (committed; `python -m etchsizer le` regenerates it) |
@@ -70,6 +70,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `block/` | the demonstration block's Verilog (kit flops, lock-up latches, master-slave latch pairs) and its config/SDC templates |
 | `views/` | committed LEF, SPICE (the schematics), Verilog and Liberty (one file per corner) of every cell |
 | `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
+| `.ci/` | `run` (CI: setup, the shared cases, `make test`); `shared_cases.py` runs each case folder of `../shared/cases` as it stands and requires the verdict its README gives (kit copies named, LVS failures, a failing test on a scratch copy with each deliberate test bug applied) |
 | `GAPS.md` | the one list of what is not met or not built yet |
 
 ## Steps
