@@ -36,13 +36,18 @@ find_python() {
 }
 
 need_apt=()
-for tool in magic netgen klayout ngspice iverilog yosys openroad sta; do
+for tool in magic netgen klayout ngspice iverilog yosys openroad sta patch; do
   command -v "$tool" >/dev/null 2>&1 || need_apt+=("$tool")
 done
 if ((${#need_apt[@]})); then
-  # Only Icarus comes from Debian here; the others are part of the machine image.
-  if [[ " ${need_apt[*]} " == *" iverilog "* ]] && command -v apt-get >/dev/null; then
-    apt-get update -qq && apt-get install -y -qq iverilog
+  # Icarus and GNU patch (CI applies the shared cases' deliberate test bugs) come from Debian here,
+  # under their own names; the others are part of the machine image.
+  from_debian=()
+  for tool in iverilog patch; do
+    [[ " ${need_apt[*]} " == *" $tool "* ]] && from_debian+=("$tool")
+  done
+  if ((${#from_debian[@]})) && command -v apt-get >/dev/null; then
+    apt-get update -qq && apt-get install -y -qq "${from_debian[@]}"
   fi
   for tool in "${need_apt[@]}"; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed" >&2; exit 1; }
