@@ -171,12 +171,6 @@ def passing_signoff(run, block_run):
     return result
 
 
-@pytest.fixture(scope="module")
-def spec_timing(run, views, unmet_signoff):
-    """Every corner's STA on the flow's final SDC, as the spec gives it."""
-    return [BS.sta(run, views, c, unmet_signoff[1] / "good") for c in S.spec()["corners"]]
-
-
 @pytest.mark.parametrize("tool", ["klayout", "magic"])
 def test_verdict_fails_on_a_drc_count_of_one(run, passing_signoff, tool):
     """One tool's DRC count of one, the other tool and every other term clean: the block verdict
@@ -833,7 +827,7 @@ def unmet_signoff(run, views, block_run, tmp_path_factory):
     return result, folder
 
 
-def test_signoff_fails_on_negative_slack(run, views, unmet_signoff, spec_timing):
+def test_signoff_fails_on_negative_slack(run, views, unmet_signoff):
     result, _ = unmet_signoff
     assert [t.met for t in result.timing] == [False] * len(S.spec()["corners"])
     assert all(t.setup_ws < 0 for t in result.timing)
@@ -845,7 +839,8 @@ def test_signoff_fails_on_negative_slack(run, views, unmet_signoff, spec_timing)
     assert any("set_clock_uncertainty" in p for p in result.drift), result.drift
     # the timing alone fails the sign-off; the same parts with the spec SDC's timing pass
     assert dataclasses.replace(result, drift=[]).passed is False
-    assert dataclasses.replace(result, drift=[], timing=spec_timing).passed is True
+    good = [BS.sta(run, views, c, unmet_signoff[1] / "good") for c in S.spec()["corners"]]
+    assert dataclasses.replace(result, drift=[], timing=good).passed is True
 
 
 def test_signoff_fails_on_limit_violation(run, unmet_signoff, zero_limits):

@@ -60,13 +60,8 @@ def copy_fraction() -> float:
 
 
 def edge_tolerance(dbu: float) -> int:
-    """t in database units, a whole number of grid steps."""
-    t, grid = float(_rule()["edge_tolerance"]), float(S.spec()["grid"])
-    steps = round(t / grid)
-    if steps < 0 or abs(steps * grid - t) > 1e-9:
-        raise S.SpecError(f"signoff.kit_copy.edge_tolerance: {t} um is not a whole number (>= 0) of "
-                          f"grid steps of {grid} um")
-    return steps * round(grid / dbu)
+    """t in database units (the spec check keeps it a whole number of grid steps, >= 0)."""
+    return round(float(_rule()["edge_tolerance"]) / dbu)
 
 
 def grown(region: kdb.Region, t: int) -> kdb.Region:
@@ -157,10 +152,6 @@ class KitCell:
     own: frozenset                 # layers holding shapes beyond the template
     _oriented: dict
 
-    @property
-    def areas(self) -> dict:
-        return {n: lay.area for n, lay in self.layers.items()}
-
     def oriented(self, orientation: str) -> dict:
         if orientation not in self._oriented:
             trans = ORIENTATIONS[orientation]
@@ -221,12 +212,12 @@ def translations(ours: dict, theirs: dict, grid: int) -> list:
     Within the edge tolerance shifts a grid step apart may score the same, so the order names the
     true one first: the shift most box centres agree on (a centre stays put when every edge moves
     by the same amount, a corner does not), then the one most corners agree on."""
-    votes = Counter()
+    centres, corners = Counter(), Counter()
     for b_ours, b_kit in zip(_boxes(ours), _boxes(theirs)):
         for i, ((xo, yo), (xk, yk)) in enumerate(zip(_anchors(b_ours), _anchors(b_kit))):
             shift = (grid * round((xo - xk) / (2 * grid)), grid * round((yo - yk) / (2 * grid)))
-            votes[shift] += 1 if i < 4 else 1000        # index 4 is the centre (_anchors)
-    return sorted(votes, key=lambda shift: (-votes[shift], shift))
+            (centres if i == 4 else corners)[shift] += 1        # _anchors: four corners, then the centre
+    return sorted(centres | corners, key=lambda shift: (-centres[shift], -corners[shift], shift))
 
 
 def _paired(ours: dict, theirs: dict) -> tuple:

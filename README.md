@@ -70,7 +70,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `block/` | the demonstration block's Verilog (kit flops, lock-up latches, master-slave latch pairs) and its config/SDC templates |
 | `views/` | committed LEF, SPICE (the schematics), Verilog and Liberty (one file per corner) of every cell |
 | `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
-| `.ci/` | `run` (CI: setup, the shared cases, `make test`); `shared_cases.py` runs each case folder of `../shared/cases` as it stands and requires the verdict its README gives (kit copies named, LVS failures, a failing test on a scratch copy with each deliberate test bug applied) |
+| `.ci/` | `run` (CI: setup, the shared cases, `make test`); `shared_cases.py` runs each case folder of `../shared/cases` (beside the checkout, or beside the one a local clone came from) as it stands and requires the verdict its README gives (kit copies named, LVS failures, a failing test on a scratch copy with each deliberate test bug applied) |
 | `GAPS.md` | the one list of what is not met or not built yet |
 
 ## Steps
