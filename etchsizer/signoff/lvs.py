@@ -199,6 +199,7 @@ def lvs(cell, gds: Path, workdir: Path, schematic: Path | None = None, layout: P
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     schematic = Path(schematic) if schematic else netlist.write(cell, workdir / f"{cell.name}.schematic.spice")
+    subckt_ports(schematic, cell.name)       # a schematic without the cell is an error, never a mismatch
     if layout is None:
         layout, t_extract = extract_lvs(gds, cell.name, workdir)
     else:

@@ -70,7 +70,7 @@ kit's model library outside the repository (`$TMPDIR/etchsizer/models/`).
 | `block/` | the demonstration block's Verilog (kit flops, lock-up latches, master-slave latch pairs) and its config/SDC templates |
 | `views/` | committed LEF, SPICE (the schematics), Verilog and Liberty (one file per corner) of every cell |
 | `tests/cases/` | test inputs written here (nothing is taken from elsewhere yet; such files would go to `tests/fixtures/`) |
-| `.ci/` | `run` (CI: setup, the shared cases, `make test`); `shared_cases.py` runs each case folder of `../shared/cases` (beside the checkout, or beside the one a local clone came from) as it stands and requires the verdict its README gives (kit copies named, LVS failures, a failing test on a scratch copy with each deliberate test bug applied) |
+| `.ci/` | `run` (CI: setup, the shared cases, `make test`); `shared_cases.py` runs each case folder of `../shared/cases` (beside the checkout, or beside the one a local clone came from) as it stands and requires the verdict its README gives, made by the check that owns it: kit copies named by the kit-copy check's own line; LVS failures read from the LVS result (netgen's two reports, the port comparisons), a crash or a missing tool being no verdict; a retention verdict the same at the spec's gmin and a decade lower; for each deliberate test bug, a test that fails on a scratch copy with it applied and passes on an unpatched copy. A case that names no input, or names one that is not there, misses. Its own garbled inputs (`c-case-runner-inputs`: a table gone, the patches gone, the files gone, netgen or ngspice off PATH) must each end in a miss, and `tests/test_shared_cases.py` plants more |
 | `GAPS.md` | the one list of what is not met or not built yet |
 
 ## Steps
