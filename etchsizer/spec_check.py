@@ -89,6 +89,8 @@ RULES = (
     ("views.verilog.latch.corners", "corners", "the latch check's corners"),
     ("views.verilog.latch.hold", "positive", "the retention hold"),
     ("views.verilog.latch.step", "positive", "the retention step"),
+    ("views.verilog.latch.gmin", "positive", "the retention deck's gmin"),
+    ("views.verilog.latch.gmin_recheck", "fraction", "the retention verdict's gmin recheck factor"),
     ("liberty.settle", "positive", "the Liberty deck's settling time"),
     ("liberty.window", "positive", "the Liberty deck's window"),
     ("liberty.gmin", "positive", "the Liberty deck's gmin"),

@@ -139,7 +139,7 @@ def nets(build_dir):
 
 @pytest.fixture(scope="module")
 def runs(nets, build_dir):
-    """(func, what, corner, "bench" or "retention") -> BenchResult, {stored: Q volts}, or the exception raised."""
+    """(func, what, corner, "bench" or "retention") -> BenchResult, {stored: Q's level}, or the exception raised."""
     root = build_dir / "latch_faults"
     ref = cse.reference(root / "reference")
 
@@ -149,7 +149,7 @@ def runs(nets, build_dir):
         folder = root / func / what.replace(" ", "_") / corner / check
         try:
             if check == "retention":
-                return V.retention(cell, corner, dut, folder)
+                return V.retention_levels(cell, corner, dut, folder)
             sweep = F.fault_sweep() if what in SCHEMATIC else None
             return cse.bench(dut, cell.latch, corner, folder, ref=ref, cache=root, sweep=sweep)[0]
         except Exception as err:          # kept for the test that reads it
@@ -253,12 +253,13 @@ def test_keeper_cut_in_the_extraction_is_caught(func, corner, runs):
     retention is the check with the wide margin."""
     passed(runs, func, "drawn", corner)
     refused(runs, func, "keeper cut extracted", corner, "floats")
-    vdd = S.corner(corner)["vdd"]
     twin, cut = (runs[(func, what, corner, "retention")] for what in ("drawn", "keeper cut extracted"))
-    assert {s: V.logic_level(q, vdd) for s, q in twin.items()} == {0: 0, 1: 1}
-    lost = [s for s, q in cut.items() if V.logic_level(q, vdd) != s]
-    print(f"\n{func} {corner}: Q after the hold, stored 0/1: undamaged {twin}, keeper cut {cut}")
-    assert lost
+    for got in (twin, cut):
+        if isinstance(got, Exception):
+            raise got
+    print(f"\n{func} {corner}: Q's level after the hold, stored 0/1: undamaged {twin}, keeper cut {cut}")
+    assert twin == {0: 0, 1: 1}
+    assert [s for s, level in cut.items() if level != s]
 
 
 # --------------------------------------------------------------------------- the input stage halved

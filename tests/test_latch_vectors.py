@@ -1,7 +1,7 @@
 """The latches against their Verilog model: the vector sequence covers what a latch does, the
 netlist in ngspice agrees with the model in Icarus at the spec's latch corners, a latch holds a
 0 and a 1 through the spec's retention time, and the faults the checks exist for are caught:
-the keeper cut (retention), D and the enable swapped on the instance, the enable's sense
+the keeper cut (retention, a verdict that holds a decade below the deck's gmin), D and the enable swapped on the instance, the enable's sense
 flipped in the model (vectors).
 
 Time: the latches' extractions, then every simulation of the module (ngspice, with Icarus beside it
@@ -174,3 +174,17 @@ def test_keeper_cut_loses_the_stored_value(latch, sims, corner):
     cut_dut, failures = pooled.result(sims, ("keeper_cut", latch.func, corner))
     assert faults.CUT_NODE in cut_dut.netlist.read_text()
     assert failures
+
+
+NGSPICE_DEFAULT_GMIN = 1e-12          # S, what a deck that sets no gmin runs at
+
+
+def test_a_retention_verdict_resting_on_gmin_is_refused(latch, tmp_path, monkeypatch):
+    """The keeper-cut latch at the typical corner, run at ngspice's default gmin and a decade lower: there
+    gmin, not the cell, drains the floating node, the stored values lost differ between the two runs,
+    and the check refuses to give a verdict."""
+    cut = faults.keeper_cut(latch)
+    cut_dut = Lb.dut(cut, tmp_path / "dut", source="schematic")
+    monkeypatch.setattr(V, "retention_gmins", lambda: (NGSPICE_DEFAULT_GMIN, NGSPICE_DEFAULT_GMIN / 10))
+    with pytest.raises(V.VerilogError, match="moves with gmin"):
+        V.retention_failures(cut, CORNERS[0], cut_dut, tmp_path / "run")

@@ -457,3 +457,37 @@ def test_retention_gate_cases(monkeypatch, tmp_path, stored):
         monkeypatch.setattr(V, "retention", lambda *args, q=q: q)
         failures = V.retention_failures(cell, corner, None, tmp_path)
         assert (failures == []) is ok, (distance, failures)
+
+
+@pytest.mark.parametrize("off_at", ["gmin", "gmin_recheck"])
+@pytest.mark.parametrize("stored", [0, 1])
+def test_retention_verdict_that_moves_with_gmin_is_refused(monkeypatch, tmp_path, stored, off_at):
+    """One stored value's Q 0.1 % past the rail margin at one of the two gmins only (the other run at
+    the margin, the other copy at its rail): the verdict rests on gmin and is refused. At the margin
+    in both runs it stands."""
+    cell, corner = lat(1), V.latch_corners()[0]
+    vdd = S.corner(corner)["vdd"]
+    at = lambda value, d: vdd - d if value else d
+    gmins = dict(zip(("gmin", "gmin_recheck"), V.retention_gmins()))
+    assert gmins["gmin_recheck"] < gmins["gmin"]
+    for distance, ok in ((MARGIN * vdd, True), (MARGIN * vdd * 1.001, False)):
+        def runs(*args, gmin, distance=distance):
+            d = distance if gmin == gmins[off_at] else MARGIN * vdd
+            return {stored: at(stored, d), 1 - stored: at(1 - stored, 0.0)}
+        monkeypatch.setattr(V, "retention", lambda c, k, dut, folder, gmin: runs(gmin=gmin))
+        if ok:
+            assert V.retention_failures(cell, corner, None, tmp_path) == []
+        else:
+            with pytest.raises(V.VerilogError, match="moves with gmin"):
+                V.retention_failures(cell, corner, None, tmp_path)
+
+
+def test_retention_deck_sets_gmin(tmp_path):
+    """The deck ngspice reads carries the spec's gmin, or the one asked for, once."""
+    cell = lat(1)
+    dut = Lb.Dut(tmp_path / "x.spice", cell.name, tuple(cell.ports), "schematic")
+    spec_gmin = S.spec()["views"]["verilog"]["latch"]["gmin"]
+    for asked, want in ((None, spec_gmin), (spec_gmin / 10, spec_gmin / 10)):
+        deck = V.retention_deck(cell, V.latch_corners()[0], dut, asked)
+        got = re.findall(r"^\.option gmin=(\S+)$", deck, re.M)
+        assert len(got) == 1 and float(got[0]) == pytest.approx(want, rel=1e-9)

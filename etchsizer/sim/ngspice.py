@@ -26,6 +26,9 @@ SPICEINIT = (
     "set wr_vecnames",
 )
 
+# ngspice's last resort for a DC operating point: when source stepping fails too it starts the
+# transient from a pseudo-transient whose t = 0 values are not the DC solution.
+OP_FAILED = re.compile(r"source stepping failed", re.I)
 _MEASURE_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\S+)", re.I | re.M)
 _RESULT_LINE = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)
 _ERROR = re.compile(r"error|failed|timestep too small|singular matrix|aborted", re.I)

@@ -60,7 +60,6 @@ less does not. The push-out criterion (the kit's violation_delay_degrade_pct) is
 from __future__ import annotations
 
 import math
-import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -265,13 +264,10 @@ def run(deck: str, folder: Path, name: str, **kw) -> sim.Result:
     to a pseudo-transient whose t = 0 values are not the DC solution the leakage and every
     copy's starting state are read from)."""
     r = sim.run(deck, folder, name=name, **kw)
-    if OP_FAILED.search(r.log):
+    if sim.OP_FAILED.search(r.log):
         raise LatchError(f"{folder / name}.sp: the DC operating point did not converge "
                          f"(liberty.latch.gmin)")
     return r
-
-
-OP_FAILED = re.compile(r"source stepping failed", re.I)
 
 
 # --------------------------------------------------------------------------- figures

@@ -576,15 +576,25 @@ def retention_vectors(cell, stored: int) -> list[dict]:
             latch_input(cell, 1 - stored, False)]
 
 
-def retention_deck(cell, corner: str, dut: "Lb.Dut") -> str:
+def retention_gmins() -> tuple[float, float]:
+    """(gmin the retention deck runs at, the decade-lower gmin its verdict is checked against)."""
+    gmin = _latch_spec()["gmin"]
+    return gmin, gmin * _latch_spec()["gmin_recheck"]
+
+
+def retention_deck(cell, corner: str, dut: "Lb.Dut", gmin: float | None = None) -> str:
     """One copy of the latch per stored value, each with its own inputs: opaque with D at the
-    other level for the spec's hold time, on its coarse step; Q read at the end."""
+    other level for the spec's hold time, on its coarse step; Q read at the end. gmin is set low
+    (ngspice's 1e-12 S default across every junction would drain a floating node in ms, whatever
+    the cell), so the cell's own leakage decides."""
     hold, step = _latch_spec()["hold"], _latch_spec()["step"]
+    gmin = retention_gmins()[0] if gmin is None else gmin
     vdd = sim.supply(corner)
     n = sim.num
     vecs = {s: retention_vectors(cell, s) for s in (0, 1)}
     end = (len(vecs[0]) - 1) * _v()["vector_period"] * 1e-9 + hold      # s: periods (ns) to D's change, then the hold
     lines = _deck_head(cell, corner, dut, f"retention for {n(hold)} s")
+    lines.append(f".option gmin={n(gmin)}")
     for stored, seq in vecs.items():
         tag = f"_s{stored}"
         lines += [*_instance(cell, dut, tag), *_sources(cell, seq, vdd, tag),
@@ -594,18 +604,39 @@ def retention_deck(cell, corner: str, dut: "Lb.Dut") -> str:
     return "\n".join(lines) + "\n"
 
 
-def retention(cell, corner: str, dut: "Lb.Dut", folder: Path) -> dict:
-    """stored value -> Q (V) at the end of the hold."""
-    res = sim.run(retention_deck(cell, corner, dut), folder, name="retention")
+def retention(cell, corner: str, dut: "Lb.Dut", folder: Path, gmin: float | None = None) -> dict:
+    """stored value -> Q (V) at the end of the hold, at the spec's gmin or the one given."""
+    res = sim.run(retention_deck(cell, corner, dut, gmin), folder, name="retention")
+    if sim.OP_FAILED.search(res.log):
+        raise VerilogError(f"{folder}/retention.sp: the DC operating point did not converge "
+                           f"(views.verilog.latch.gmin)")
     witness.require(res.measures, corner, f"{cell.name} retention at {corner}")
     return {s: res.measures[f"q_s{s}"] for s in (0, 1)}
 
 
+def retention_levels(cell, corner: str, dut: "Lb.Dut", folder: Path) -> dict:
+    """stored value -> logic level of Q after the hold (1, 0 or 'x'), the same at the spec's gmin
+    and a decade lower: a verdict that moves with gmin is the simulator's, not the cell's, and is
+    refused."""
+    vdd = sim.supply(corner)
+    runs = {g: retention(cell, corner, dut, Path(folder) / tag, g)
+            for g, tag in zip(retention_gmins(), ("gmin", "gmin_recheck"))}
+    levels = {g: {s: logic_level(q, vdd) for s, q in got.items()} for g, got in runs.items()}
+    (gmin, got), (lower, again) = runs.items()
+    if levels[gmin] != levels[lower]:
+        raise VerilogError(f"{cell.name} {corner}: the retention verdict moves with gmin: Q after the hold "
+                           f"{_volts(got)} at gmin {gmin:g} S, {_volts(again)} at {lower:g} S")
+    return levels[gmin]
+
+
+def _volts(q: dict) -> str:
+    return ", ".join(f"stored {s}: {v:.4f} V" for s, v in q.items())
+
+
 def retention_failures(cell, corner: str, dut: "Lb.Dut", folder: Path) -> list[str]:
     """Stored values the latch lost (Q not within the rail margin of them) after the hold."""
-    vdd = sim.supply(corner)
-    return [f"{cell.name} {corner}: stored {s}, Q = {q:.4f} V after {_latch_spec()['hold']} s"
-            for s, q in retention(cell, corner, dut, folder).items() if logic_level(q, vdd) != s]
+    return [f"{cell.name} {corner}: stored {s}, Q = {level} after {_latch_spec()['hold']} s"
+            for s, level in retention_levels(cell, corner, dut, folder).items() if level != s]
 
 
 def main(argv=None) -> int:

@@ -12,9 +12,13 @@ built yet; what it holds today:
 - the first latches, `es_sc_hd__lat_p_1` (D, GATE) and `es_sc_hd__lat_n_1` (D, GATE_N): 12 devices
   in 10 sites, widths from the engine, drawn by the rail-anchored stick drawer (split gate columns, a
   poly jog for the crossed clock pair, li1 tracks on channel levels, a met1 jumper), each through
-  DRC, LVS, RC extraction, a sequential vector check and a 0.1 s retention test against its Verilog
-  model at tt and ss (each run shows the corner it ran at: `etchsizer/sim/witness.py`), LEF, SPICE, Liberty and Verilog views, planted faults that the checks catch (D and
-  the clock swapped, the keeper cut, the input stage halved), and a report beside the kit's dlxtp_1 /
+  DRC, LVS, RC extraction, a sequential vector check and a 1 s retention test against its Verilog
+  model at tt and ss (each run shows the corner it ran at: `etchsizer/sim/witness.py`; the retention
+  deck sets ngspice's gmin low and repeats at a tenth of it, refusing a verdict that moves, so the
+  cell's leakage decides it), LEF, SPICE, Liberty and Verilog views, planted faults that the checks
+  catch (D and the clock swapped: the bench and LVS; the keeper cut: the bench at tt, on the
+  extraction at ss too, and retention at tt and at ss; the input stage halved: setup rises on the
+  bench), and a report beside the kit's dlxtp_1 /
   dlxtn_1 on the chapter's clocked-storage-element bench (`reports/latch.md`). Their Liberty view at
   every corner is characterised on the RC extraction (`etchsizer/views/sequential.py`): the kit's latch
   group, clock-to-Q on the opening edge and D-to-Q over slew and load with transitions and internal
