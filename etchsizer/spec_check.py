@@ -94,6 +94,7 @@ RULES = (
     ("liberty.settle", "positive", "the Liberty deck's settling time"),
     ("liberty.window", "positive", "the Liberty deck's window"),
     ("liberty.gmin", "positive", "the Liberty deck's gmin"),
+    ("liberty.power_convention", "fraction", "the internal-power convention's band"),
     ("liberty.max_step", "positive", "the Liberty deck's largest step"),
     ("liberty.chgtol", "positive", "the Liberty deck's charge tolerance"),
     ("liberty.latch.window", "positive", "the latch deck's window"),

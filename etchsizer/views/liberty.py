@@ -21,6 +21,9 @@ Figures, at the cell's pins, with the kit's thresholds (spec `characterisation`)
   leakage_power per input state    VDD x current drawn from VPWR (VPB tied to it)
   rise_power / fall_power          energy from VPWR over the output edge minus C V^2 / 2 (the
                                    switching energy a tool adds per toggle), as the kit's tables
+                                   are written: a falling output draws almost nothing from VPWR,
+                                   so fall_power is near -C V^2 / 2 at heavy loads, in the kit's
+                                   files as in ours (tests/test_power_convention.py reads both)
 
 The committed-vs-regenerated comparison (`compare`) reads every attribute of both files: the
 characterised figures within `characterisation.liberty_match`, everything else (units,

@@ -14,6 +14,5 @@ and nowhere else. `.ci/run` prints this file. No release is cut while a row rema
 | Next release | the sizing-versus-load families (small, medium, large; 2 and 2+1 stages) swept over fanouts 4, 16, 42, 64, 128, and the best-sizing curve against log4 fanout, are not built | the bench takes a list of fanouts (`cse_bench.fanouts`); the families follow the sizing loop |
 | Demonstration block | the routed block is a latch shift register with kit flip-flops; the clock-gated register bank with the project's ICGs, placed and routed with CTS, is not built | needs the clock gates |
 | Verilog view | specify delays and checks are the tt Liberty values at one slew/load point; no per-corner or slew/load-dependent timing in the Verilog model. A latch's negative hold is not modelled: without the delayed-signal form of `$setuphold`, a D edge between the closing edge plus its (negative) hold and the closing edge is stored by the model while the latch keeps the old value | a behavioural model carries one delay set; corner timing is read from the Liberty files (OpenSTA). Plan: an SDF per corner from the Liberty tables, and delayed D and enable in the latch models |
-| Liberty internal power | `fall_power` of an inverting arc, and of a latch's Q falling, is negative at heavy loads (inv_4 about -0.46 pJ at 0.28 pF; lat_p_1 D->Q fall -0.09 pJ at 0.07 pF): each edge's VPWR energy minus C V^2 / 2, while a falling output draws almost nothing from VPWR; the kit's tables are small and positive on both edges | split each edge's energy by measuring VPWR and VGND separately (the bench's separate-supply energy), then compare with the kit's convention on the same bench |
 | Liberty leakage | a leakage figure below 1e-5 nW is not resolved: the input-low leakage of inv_1 and inv_4 at ss_cold (a few fA through the narrow special_nfet_01v8 the engine chose) comes out 2.5e-6 nW with ngspice's KLU solver and 8.5e-6 nW with its Sparse one, so a factor of 2 there goes uncaught. The latches' leakage is read with gmin 1e-15 (1e-16 and less give no DC solution at ss_cold), whose own share is under 1.5 % of their ~1 pA | read leakage from the off devices' own terminal currents (model-evaluated, not a source's branch current in the MNA solve), then tighten the floor and gmin |
 | Reproducible regeneration | `make le` rewrites `data/le_fit.yaml` byte for byte in every run seen, but Magic's RC extraction of the logical-effort nand2 was once seen one digit apart in one capacitor (0.09653 / 0.09654 fF). Where that happens, the table's last digits change and `make` leaves `git status` unclean; the committed-vs-regenerated check allows it (le.fit_match, residuals in absolute terms) | round the canonical netlist's parasitics to the digits Magic repeats, once the cause of the spread is found |
