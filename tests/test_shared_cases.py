@@ -225,3 +225,19 @@ def test_a_case_that_crashes_is_a_miss(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "MISS c-crash: the case could not run: IndexError" in out and "MISS c-unknown" in out
     assert "shared cases: 2 run, 2 missed" in out
+
+
+# --------------------------------------------------------------------------- retention at two gmins
+def test_retention_case_inputs(lvs_files, tmp_path):
+    """The keeper-cut lat_p_1 schematic gives one verdict at both gmins (no miss); a README naming no
+    netlist, a named netlist not there, and a netlist holding no latch (the check cannot run) miss."""
+    from etchsizer.cells import faults
+    from etchsizer.schematic import netlist
+    cut = netlist.write(faults.keeper_cut(C.get("lat_p_1")), tmp_path / "cut.spice").read_text()
+    good = make_case(tmp_path / "good", "# a case\n\n`cut.spice`\n", {"cut.spice": cut})
+    assert R.keeper_cut_gmin(good) == []
+    bad = make_case(tmp_path / "bad", "# a case\n\n`inv.spice`, `gone.spice`\n", {"inv.spice": lvs_files["view.spice"]})
+    misses = R.keeper_cut_gmin(bad)
+    assert len(misses) == 2 and "did not run" in missed(misses, "inv.spice")[0] and missed(misses, "gone.spice")
+    assert R.keeper_cut_gmin(make_case(tmp_path / "none", "# a case\n\nNo netlist.\n")) == \
+        ["none: its README names no netlist, so nothing would be checked"]
