@@ -66,6 +66,16 @@ def inputs(case: Path, columns: int) -> tuple[list[list[str]], list[str]]:
     return present, misses
 
 
+def named(case: Path, ending: str) -> list[str]:
+    """The file names ending in .`ending` that the case's README mentions."""
+    return sorted(set(re.findall(rf"[\w.-]+\.{ending}\b", (case / "README.md").read_text())))
+
+
+def named_missing(case: Path, ending: str) -> list[str]:
+    return [f"{case.name}/{n}: named in the README, not in the case folder" for n in named(case, ending)
+            if not (case / n).is_file()]
+
+
 def run(cmd: list[str], cwd: Path = REPO, env: dict | None = None, **kw) -> subprocess.CompletedProcess:
     """The command's result; a program that is not there gives exit 127, as a shell would."""
     env = dict(env or os.environ, OMP_NUM_THREADS="1")
@@ -126,7 +136,7 @@ cell = next(c for c in C.all_cells() if c.name == sys.argv[1])
 work, schematic = Path(sys.argv[3]), Path(sys.argv[2])
 r = lvs.lvs(cell, L.write_gds(cell, work / f"{cell.name}.gds"), work, schematic=schematic)
 print(json.dumps({"ok": r.ok, "problems": r.problems,
-                  "netgen": {v.tag: {"report": v.report.is_file(), "problems": v.problems} for v in r.verdicts}}))
+                  "netgen": {v.tag: {"report": v.report.is_file()} for v in r.verdicts}}))
 """
 
 
@@ -180,10 +190,7 @@ def scratch_copy(folder: Path) -> Path:
 
 def case_patches(case: Path) -> tuple[list[Path], list[str]]:
     """(the case's *.patch files, misses): none at all, or one its README names that is not there."""
-    present = sorted(case.glob("*.patch"))
-    named = sorted(set(re.findall(r"[\w.-]+\.patch\b", (case / "README.md").read_text())))
-    misses = [f"{case.name}/{n}: named in the README, not in the case folder" for n in named
-              if not (case / n).is_file()]
+    present, misses = sorted(case.glob("*.patch")), named_missing(case, "patch")
     if not present:
         misses.append(f"{case.name}: no deliberate test bug (*.patch) in the case, so nothing would be checked")
     return present, misses
@@ -250,25 +257,28 @@ dut = Lb.Dut(netlist, name, tuple(ports), "schematic")
 out = {}
 for k in V.latch_corners():
     vdd = V.sim.supply(k)
-    out[k] = {f"{g:g}": {s: V.logic_level(q, vdd) for s, q in V.retention(cell, k, dut, work / k / f"{g:g}", g).items()}
-              for g in V.retention_gmins()}
+    runs = V.retention_runs(cell, k, dut, work / k)
+    out[k] = {f"{g:g}": {s: V.logic_level(q, vdd) for s, q in got.items()} for g, got in runs.items()}
     try:
-        out[k]["product"] = V.retention_failures(cell, k, dut, work / k / "product")
+        out[k]["product"] = sorted(s for s, level in V.retention_verdict(cell, k, runs).items() if level != s)
     except V.VerilogError as err:
         out[k]["product"] = f"refused: {err}"
 print(json.dumps(out))
 """
 
 
+def losses(stored: list) -> str:
+    return "loses stored " + "/".join(map(str, sorted(stored))) if stored else "keeps 0 and 1"
+
+
 def keeper_cut_gmin(case: Path) -> list[str]:
-    """Each latch netlist the README names through the retention check at every latch corner, at the
-    spec's gmin and a decade lower: the two verdicts must agree, and the product's own run (which
-    makes both) must give that verdict."""
-    named = sorted(set(re.findall(r"[\w.-]+\.spice\b", (case / "README.md").read_text())))
-    misses = [f"{case.name}/{n}: named in the README, not in the case folder" for n in named if not (case / n).is_file()]
-    if not named:
+    """Each latch netlist the README names through the retention check at every latch corner: its
+    two runs (the spec's gmin and a decade lower) must give one verdict, and the product's verdict
+    on them must be that one, not a refusal."""
+    netlists, misses = named(case, "spice"), named_missing(case, "spice")
+    if not netlists:
         misses.append(f"{case.name}: its README names no netlist, so nothing would be checked")
-    for file in (n for n in named if (case / n).is_file()):
+    for file in (n for n in netlists if (case / n).is_file()):
         work = Path(tempfile.mkdtemp(prefix="retention-"))
         r = run([PY, "-c", RETENTION_AT_TWO_GMINS, str(case / file), str(work)])
         try:
@@ -278,16 +288,14 @@ def keeper_cut_gmin(case: Path) -> list[str]:
             continue
         for corner, runs in got.items():
             product = runs.pop("product")
-            verdicts = {g: sorted(int(s) for s, level in v.items() if level != int(s)) for g, v in runs.items()}
-            lost = set(map(tuple, verdicts.values()))
-            said = ", ".join(f"gmin {g}: {'loses stored ' + '/'.join(map(str, v)) if v else 'keeps 0 and 1'}"
-                             for g, v in verdicts.items())
-            print(f"  {file} {corner}: {said}; the product's check: {product or 'keeps 0 and 1'}")
-            if len(lost) != 1:
+            lost = {g: [int(s) for s, level in v.items() if level != int(s)] for g, v in runs.items()}
+            said = ", ".join(f"gmin {g}: {losses(v)}" for g, v in lost.items())
+            print(f"  {file} {corner}: {said}; the product's verdict: "
+                  f"{product if isinstance(product, str) else losses(product)}")
+            if len({tuple(sorted(v)) for v in lost.values()}) != 1:
                 misses.append(f"{case.name}/{file} {corner}: the verdict moves with gmin ({said})")
-            elif isinstance(product, str) or \
-                    sorted(int(m) for m in re.findall(r"stored (\d)", " ".join(product))) != list(next(iter(lost))):
-                misses.append(f"{case.name}/{file} {corner}: the product's check gives {product} beside {said}")
+            elif product != sorted(next(iter(lost.values()))):
+                misses.append(f"{case.name}/{file} {corner}: the product's verdict is {product} beside {said}")
         shutil.rmtree(work, ignore_errors=True)
     return misses
 

@@ -28,8 +28,9 @@ Delays run from the input's 50 % point to Q's, transitions are Q's 20-80 % (over
 pin capacitance is the charge the source drives into the pin over the edge's window / VDD.
 Internal energy is the energy the copy's supply gives over the event's window, less C V^2 / 2 of
 the load when Q switches (the switching energy a timer adds per toggle), as the combinational
-cells' tables and the kit's own latches (Q's fall_power is negative at heavy loads in both). Leakage: one more copy per state of (D, enable, Q), read at the DC operating point:
-transparent with D = Q, and opaque with each stored Q against each D. An opaque latch has two DC
+cells' tables and the kit's own latches (Q's fall_power is negative at heavy loads in both).
+Leakage: one more copy per state of (D, enable, Q), read at the DC operating point: transparent
+with D = Q, and opaque with each stored Q against each D. An opaque latch has two DC
 solutions: a switch ties Q to the rail of the stored value while the operating point is found (the
 keeper then sets the storage node; the switch carries no current in a state the latch holds, and
 Q's rail is the copy's own supply or ground, so no leakage path bypasses the supply), then opens,

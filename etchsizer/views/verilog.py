@@ -614,23 +614,27 @@ def retention(cell, corner: str, dut: "Lb.Dut", folder: Path, gmin: float | None
     return {s: res.measures[f"q_s{s}"] for s in (0, 1)}
 
 
-def retention_levels(cell, corner: str, dut: "Lb.Dut", folder: Path) -> dict:
-    """stored value -> logic level of Q after the hold (1, 0 or 'x'), the same at the spec's gmin
-    and a decade lower: a verdict that moves with gmin is the simulator's, not the cell's, and is
-    refused."""
-    vdd = sim.supply(corner)
-    runs = {g: retention(cell, corner, dut, Path(folder) / tag, g)
+def retention_runs(cell, corner: str, dut: "Lb.Dut", folder: Path) -> dict:
+    """gmin -> {stored value: Q (V) after the hold}, at the spec's gmin and a decade lower."""
+    return {g: retention(cell, corner, dut, Path(folder) / tag, g)
             for g, tag in zip(retention_gmins(), ("gmin", "gmin_recheck"))}
-    levels = {g: {s: logic_level(q, vdd) for s, q in got.items()} for g, got in runs.items()}
-    (gmin, got), (lower, again) = runs.items()
-    if levels[gmin] != levels[lower]:
-        raise VerilogError(f"{cell.name} {corner}: the retention verdict moves with gmin: Q after the hold "
-                           f"{_volts(got)} at gmin {gmin:g} S, {_volts(again)} at {lower:g} S")
-    return levels[gmin]
 
 
-def _volts(q: dict) -> str:
-    return ", ".join(f"stored {s}: {v:.4f} V" for s, v in q.items())
+def retention_verdict(cell, corner: str, runs: dict) -> dict:
+    """stored value -> logic level of Q after the hold (1, 0 or 'x'), the same in every run: a
+    verdict that moves with gmin is the simulator's, not the cell's, and is refused."""
+    vdd = sim.supply(corner)
+    levels = [{s: logic_level(q, vdd) for s, q in got.items()} for got in runs.values()]
+    if any(level != levels[0] for level in levels):
+        shown = "; ".join(f"at gmin {g:g} S " + ", ".join(f"stored {s}: {v:.4f} V" for s, v in got.items())
+                          for g, got in runs.items())
+        raise VerilogError(f"{cell.name} {corner}: the retention verdict moves with gmin: Q after the hold {shown}")
+    return levels[0]
+
+
+def retention_levels(cell, corner: str, dut: "Lb.Dut", folder: Path) -> dict:
+    """The retention verdict of the netlist at both gmins."""
+    return retention_verdict(cell, corner, retention_runs(cell, corner, dut, folder))
 
 
 def retention_failures(cell, corner: str, dut: "Lb.Dut", folder: Path) -> list[str]:
